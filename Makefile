@@ -1,0 +1,62 @@
+# kocgen: asynchronous cells for IHP SG13G2.
+#
+#   make library   build the generator and every configured cell (GDS, LEF, reports)
+#   make check     the unit tests, then `signoff run signoff/kocgen.toml`, whole
+#   make template  write template/sg13g2.tmpl again from the kit
+#
+# PYTHON_EXE is the Python with the klayout module (the machine's /opt/eda one by default).
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
+BUILD  := build
+CMAKE_BUILD := $(BUILD)/cmake
+VENV   := $(BUILD)/venv
+CELLS  := C2_1
+JOBS   ?= $(shell nproc)
+
+KOCGEN := $(CMAKE_BUILD)/kocgen
+
+.PHONY: library generator cells check unit pytest signoff template venv pending clean
+
+library: generator cells
+
+generator:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release -Wno-dev
+	cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+cells: generator
+	$(KOCGEN) --template template/sg13g2.tmpl --out $(BUILD) $(foreach c,$(CELLS),cells/$(c)/$(c).cell)
+
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+unit: generator
+	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
+
+pytest: venv library
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/python
+
+signoff: library
+	signoff run signoff/kocgen.toml
+
+check: library
+	$(MAKE) unit
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+template:
+	$(PYTHON_EXE) template/extract.py --pdk-root $(PDK_ROOT) --flow-home $(FLOW_HOME) -o template/sg13g2.tmpl
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

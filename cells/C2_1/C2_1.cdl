@@ -1,0 +1,19 @@
+* C2_1: two-input Muller C-element with a weak keeper (kocgen).
+* Hand-written schematic, the LVS reference. Written from the circuit, never from the layout.
+*   x = state node: pulled low by A and B in series, high by A and B in series (mirror stage)
+*   Y = NOT x (output inverter)
+*   keeper: a weak long-channel inverter from Y back to x
+.SUBCKT C2_1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+* mirror stage
+MN1 x A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2 n1 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP1 x A p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 p1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+* output inverter
+MN3 Y x VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP3 Y x VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+* keeper
+MN4 x Y VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.50u ng=1
+MP4 x Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.50u ng=1
+.ENDS C2_1

@@ -1,0 +1,36 @@
+// C2_1: two-input Muller C-element (kocgen). Hand-written behavioural model.
+// Y rises when A and B are both 1, falls when both are 0, and holds otherwise.
+// The specify delays are placeholders (zero) until characterisation fills them from the
+// Liberty tables; signoff/pending lists that.
+`timescale 1ns / 1ps
+
+`celldefine
+module C2_1 (A, B, Y);
+  input A, B;
+  output Y;
+
+  C2_1_state u_state (Y, A, B);
+
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+primitive C2_1_state (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+  //  A  B : Y : Y+
+      0  0 : ? : 0 ;
+      1  1 : ? : 1 ;
+      0  1 : ? : - ;
+      1  0 : ? : - ;
+      0  x : 0 : 0 ;
+      x  0 : 0 : 0 ;
+      1  x : 1 : 1 ;
+      x  1 : 1 : 1 ;
+  endtable
+endprimitive

@@ -1,0 +1,59 @@
+// kocgen: the cell file (cells/NAME/NAME.cell, TOML) and the devices derived from it.
+#pragma once
+#include <cstdint>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "netlist/expr.hpp"
+#include "template/template.hpp"
+
+namespace kocgen {
+
+// Every refusal names the file, the line and the cause.
+struct CellError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Stage {
+    std::string out;
+    ExprPtr pdn;
+    std::string pun_mode;  // "dual", "mirror" or "explicit"
+    ExprPtr pun;           // the pull-up as drawn (derived for dual and mirror)
+    int64_t wn = 0, wp = 0, l = 0;  // nm
+    std::vector<std::string> feedback;  // inputs taken from later stages on purpose
+    int line = 0;
+};
+
+struct Keeper {
+    bool present = false;
+    std::string node, from;
+    int64_t wn = 0, wp = 0, l = 0;
+    int line = 0;
+};
+
+struct Device {
+    std::string name;    // e.g. "MN_x_A"
+    std::string column;  // the column key: "x.A", "keeper", or a [[device]] name
+    bool pmos = false;
+    std::string drain, gate, source, bulk;
+    int64_t w = 0, l = 0;  // nm
+};
+
+struct Cell {
+    std::string file;
+    std::string name;
+    std::vector<std::string> ports;    // signal ports, as written
+    std::vector<std::string> inputs;   // ports that no stage drives
+    std::vector<std::string> outputs;  // ports that a stage drives
+    std::vector<Stage> stages;
+    Keeper keeper;
+    std::vector<Device> devices;       // derived, in a fixed order
+    std::vector<std::string> order;    // [place] order: the stand-in placement's columns
+    std::vector<std::string> probes;   // internal nets that benches probe (labelled)
+};
+
+Cell read_cell(const std::string& path, const Template& t);
+Cell parse_cell(const std::string& text, const std::string& source_name, const Template& t);
+
+}  // namespace kocgen

@@ -1,0 +1,46 @@
+// kocgen: drawing and wiring of a placed cell. This release holds a stand-in router: two
+// Metal1 tracks of the platform's grid between the NMOS and PMOS rows carry every
+// connection, each net on one track, chosen in a fixed order; column gaps grow until the
+// drawn shapes keep the template's rule values. The z3 router (plan, Section 8) replaces it.
+#pragma once
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "geom/layout.hpp"
+#include "netlist/cellfile.hpp"
+#include "place/standin.hpp"
+#include "template/template.hpp"
+
+namespace kocgen {
+
+struct RouteError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Pin {
+    std::string net;
+    bool output = false;
+    Rect rect;  // the Metal1 pin shape (also on the Metal1 pin layer)
+};
+
+struct DrawnCell {
+    Layout layout;
+    int64_t width = 0, height = 0;  // nm
+    std::vector<Pin> pins;
+    std::map<std::string, int> track_of;  // net -> band track (0 lower, 1 upper)
+    int iterations = 0;                   // gap-growing steps taken
+    std::string report;                   // text for build/kocgen/NAME/route.txt
+};
+
+// The step budget of the gap-growing loop (a count, never seconds).
+constexpr int kRouteStepLimit = 2000;
+
+DrawnCell draw_standin(const Cell& cell, const Placement& p, const Template& t);
+
+// Grid points (x on the Metal2 tracks, y on the Metal1 tracks of the platform) where a
+// Via1 with its Metal1 enclosures fits inside the rectangle, in the cell's own frame.
+int access_points(const Rect& r, const Template& t);
+
+}  // namespace kocgen

@@ -1,0 +1,150 @@
+// The stand-in placer and router on C2_1 and on cases that must fail.
+#include <gtest/gtest.h>
+
+#include "testutil.hpp"
+
+#include "lef/lef.hpp"
+#include "netlist/cellfile.hpp"
+#include "place/standin.hpp"
+#include "route/standin.hpp"
+
+using namespace kocgen;
+using kocgen::test::slurp;
+using kocgen::test::tmpl;
+
+namespace {
+
+struct Built {
+    Cell cell;
+    Placement place;
+    DrawnCell drawn;
+};
+
+Built build(const std::string& text) {
+    Built b;
+    b.cell = parse_cell(text, "case.cell", tmpl());
+    b.place = place_standin(b.cell);
+    b.drawn = draw_standin(b.cell, b.place, tmpl());
+    return b;
+}
+
+}  // namespace
+
+TEST(Layout, C2_1RowsShareEveryDiffusion) {
+    Built b = build(slurp("cells/C2_1/C2_1.cell"));
+    EXPECT_EQ(b.place.breaks, 0);
+    std::vector<std::string> n, p;
+    for (auto& r : b.place.nreg) n.push_back(r.net + (r.contacted ? "" : "~"));
+    for (auto& r : b.place.preg) p.push_back(r.net + (r.contacted ? "" : "~"));
+    EXPECT_EQ(n, (std::vector<std::string>{"Y", "VSS", "x", "n1~", "VSS"}));
+    EXPECT_EQ(p, (std::vector<std::string>{"Y", "VDD", "x", "p1~", "VDD"}));
+}
+
+TEST(Layout, C2_1SizeAndPins) {
+    const Template& t = tmpl();
+    Built b = build(slurp("cells/C2_1/C2_1.cell"));
+    EXPECT_EQ(b.drawn.height, t.height);
+    EXPECT_EQ(b.drawn.width % t.site, 0);
+    ASSERT_EQ(b.drawn.pins.size(), 3u);
+    for (auto& pin : b.drawn.pins) {
+        EXPECT_GE(access_points(pin.rect, t), 2) << pin.net;
+        // Pins sit between the rails, clear of them by M1.b.
+        EXPECT_GE(pin.rect.y0, t.rail_width / 2 + t.m1_b) << pin.net;
+        EXPECT_LE(pin.rect.y1, t.height - t.rail_width / 2 - t.m1_b) << pin.net;
+        EXPECT_GE(pin.rect.x0, t.m1_b / 2) << pin.net;
+        EXPECT_LE(pin.rect.x1, b.drawn.width - t.m1_b / 2) << pin.net;
+    }
+}
+
+TEST(Layout, EveryShapeOnTheGrid) {
+    const Template& t = tmpl();
+    Built b = build(slurp("cells/C2_1/C2_1.cell"));
+    for (auto& s : b.drawn.layout.shapes) {
+        EXPECT_EQ(s.rect.x0 % t.grid, 0);
+        EXPECT_EQ(s.rect.y0 % t.grid, 0);
+        EXPECT_EQ(s.rect.x1 % t.grid, 0);
+        EXPECT_EQ(s.rect.y1 % t.grid, 0);
+    }
+}
+
+TEST(Layout, AccessPointsCountsOnlyWholeVias) {
+    const Template& t = tmpl();
+    // A pin on y = 1.44 um just long enough for x = 0.42 and 0.84 um with the endcaps.
+    Rect r{420 - 95 - 50, 1440 - 105, 840 + 95 + 50, 1440 + 105};
+    EXPECT_EQ(access_points(r, t), 2);
+    Rect shorter = r;
+    shorter.x1 -= 5;  // one grid step short of the second via's endcap
+    EXPECT_EQ(access_points(shorter, t), 1);
+    Rect lower = r;
+    lower.y0 += 5;  // the via's side enclosure (V1.c) is lost
+    EXPECT_EQ(access_points(lower, t), 0);
+}
+
+TEST(Layout, LefCoversEveryMetal1Shape) {
+    const Template& t = tmpl();
+    Built b = build(slurp("cells/C2_1/C2_1.cell"));
+    std::string lef = lef_text(b.cell, b.drawn, t);
+    size_t rects = 0, m1 = 0;
+    for (size_t at = lef.find(" RECT "); at != std::string::npos; at = lef.find(" RECT ", at + 1)) ++rects;
+    for (auto& s : b.drawn.layout.shapes) m1 += s.layer == t.metal1;
+    EXPECT_EQ(rects, m1);
+    EXPECT_NE(lef.find("SIZE 3.36 BY 3.78 ;"), std::string::npos);
+    EXPECT_NE(lef.find("SHAPE ABUTMENT"), std::string::npos);
+}
+
+// A case with a diffusion break (NMOS Y.A joins Y and n1, Z.C joins Z and VSS): the stand-in placer refuses it (the z3 placer handles it).
+TEST(Layout, BreakIsRefusedByTheStandIn) {
+    std::string text = R"(cell = "T"
+ports = ["A", "B", "C", "Y", "Z"]
+[[stage]]
+out = "Y"
+pdn = "A & B"
+pun = "dual"
+wn = 0.74
+wp = 1.12
+[[stage]]
+out = "Z"
+pdn = "C"
+pun = "dual"
+wn = 0.74
+wp = 1.12
+[place]
+order = ["Y.A", "Z.C", "Y.B"]
+)";
+    Cell c = parse_cell(text, "case.cell", tmpl());
+    try {
+        place_standin(c);
+        FAIL() << "a break was placed";
+    } catch (const PlaceError& e) {
+        EXPECT_NE(std::string(e.what()).find("diffusion break needs the z3 placer"), std::string::npos) << e.what();
+    }
+}
+
+// One grid step past the row's single-finger NMOS limit fails; the limit itself draws.
+TEST(Layout, WidthPastTheFingerLimitFails) {
+    std::string base = slurp("cells/C2_1/C2_1.cell");
+    std::string at = base, past = base;
+    at.replace(at.find("wn = 0.74"), 9, "wn = 0.74");
+    EXPECT_NO_THROW(build(at));
+    past.replace(past.find("wn = 0.74"), 9, "wn = 0.745");
+    try {
+        build(past);
+        FAIL() << "a 0.745 um NMOS was drawn";
+    } catch (const RouteError& e) {
+        EXPECT_NE(std::string(e.what()).find("single-finger limit"), std::string::npos) << e.what();
+    }
+}
+
+TEST(Layout, MissingOrderFails) {
+    std::string text = slurp("cells/C2_1/C2_1.cell");
+    text = text.substr(0, text.find("[place]"));
+    Cell c = parse_cell(text, "case.cell", tmpl());
+    EXPECT_THROW(place_standin(c), PlaceError);
+}
+
+TEST(Layout, ColumnNamingNoDeviceFails) {
+    std::string text = slurp("cells/C2_1/C2_1.cell");
+    text.replace(text.find("\"x.B\"]"), 6, "\"x.C\"]");
+    Cell c = parse_cell(text, "case.cell", tmpl());
+    EXPECT_THROW(place_standin(c), PlaceError);
+}

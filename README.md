@@ -1,0 +1,77 @@
+# kocgen
+
+kocgen makes asynchronous standard cells for IHP SG13G2: Muller C-elements, mutexes and
+handshake controllers, drawn on the kit's 3.78 um rows so that they abut sg13g2_stdcell and
+route in an OpenROAD block. It is a C++17 generator: it reads a cell file (the pull-down
+networks, sizes and keeper), derives the pull-up and the devices, places both rows, wires
+them on Metal1 and writes GDS and LEF. Around it stand the hand-written schematic and
+Verilog of each cell, and the sign-off command `signoff`, which judges all of it.
+
+The plan is "kocgen: architecture"; its review is "kocgen: design review of the plan".
+
+## Set-up: two commands
+
+On a machine of the project's kind (the kit under $PDK_ROOT, ORFS under $FLOW_HOME, the
+EDA tools on PATH), after the apt packages below:
+
+1. `make library` builds the generator and every configured cell into build/
+   (build/gds/NAME.gds, build/lef/NAME.lef, build/kocgen/NAME/place.txt and route.txt).
+2. `make check` runs the tests: the unit tests (ctest and GoogleTest), the Python tests
+   (pytest, with KLayout's Python) and then `signoff run signoff/kocgen.toml`, whole.
+
+`.ci/run` installs every dependency and calls `make check`, then prints signoff/pending.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (it is on the machine; the project does not
+ship it). `signoff run signoff/kocgen.toml` judges DRC, LVS, extraction, LEF, originality,
+abutment, the routed block, logic, Liberty, arcs, the specification's rows, rebuilt views and
+planted faults. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending, with its reason.
+
+signoff/kocgen.limits.toml is an equal copy of the locked specification; signoff/kocgen.toml
+is the implementation's part and includes it.
+
+## Dependencies
+
+| need | what | from |
+|---|---|---|
+| build | cmake, g++ (C++17, -O2, never -march=native), make, pkg-config | apt |
+| graphs | Boost.Graph (libboost-graph-dev) | apt |
+| cell and template files | toml++ (libtomlplusplus-dev) | apt |
+| unit tests | GoogleTest (libgtest-dev) through ctest | apt |
+| Python tests | pytest, pinned in requirements.txt | pip, into build/venv |
+| SMT solver | z3-solver, pinned in requirements.txt (C++ headers and library of the wheel) | pip, into build/venv |
+| layout reading | KLayout's Python module ($PYTHON_EXE) | machine |
+| simulation | ngspice with the kit's models | machine |
+| kit | IHP SG13G2 under $PDK_ROOT | machine |
+| place and route | OpenROAD flow scripts, ihp-sg13g2 platform, under $FLOW_HOME | machine |
+| sign-off | `signoff` | machine |
+
+A missing tool makes `.ci/run` fail with its name.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| src/ | the generator, one folder a stage; main.cpp is the command `kocgen` |
+| cells/NAME/ | NAME.cell (what the cell is), NAME.cdl (hand-written schematic, the LVS reference), NAME.v (hand-written Verilog) |
+| template/ | extract.py (KLayout Python, reads the kit) and its output sg13g2.tmpl, generated |
+| views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
+| signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
+| tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote), fixtures/ (files from elsewhere), faults/ (planted-bug patches) |
+| benches/ | the project's ngspice benches and studies |
+| docs/ | the review table, cell descriptions, studies |
+
+## Commands
+
+    kocgen [--template template/sg13g2.tmpl] [--out build] cells/C2_1/C2_1.cell
+    make template     # write template/sg13g2.tmpl again from the kit
+    make pending      # print the open items
+
+## What is built
+
+C2_1 (two-input C-element, weak keeper) from its cell file to DRC, LVS, extraction, LEF,
+originality and abutment. Placement and routing are stand-ins (the cell file's column order;
+a two-track router); signoff/pending lists them with every cell, fault, bench and step not
+built yet.

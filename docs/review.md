@@ -1,0 +1,32 @@
+# The review table
+
+One row for each finding of "kocgen: design review of the plan": the test or run in the
+project that covers it, and what it showed. A finding whose part is not built yet says so,
+and its part stands in signoff/pending.
+
+Runs named here:
+- **signoff-C2_1**: `signoff run signoff/kocgen.toml` on this tree (C2_1 only); verdict
+  SIGNOFF OPEN, with drc, lvs, pex, lef, original, abutment, logic, lock and rebuilt passed and
+  routed, liberty, arcs and spec open (each on signoff/pending).
+- **kocgen-C2_1**: `make library`; build/kocgen/C2_1/route.txt: 7 sites (3.36 um), 8 gap
+  steps of the stand-in router.
+- **ctest**: `ctest --test-dir build/cmake` (GoogleTest cases Template.*, CellFile.*, Layout.*, Gds*).
+
+| finding | what the project does | test or run | what it showed |
+|---|---|---|---|
+| O1 keeper example fails its margin | C2_1's keeper is the plan's long-channel one: wn = wp = 0.15 um, l = 0.50 um (cells/C2_1/C2_1.cell) | keeper stall bench: **not built yet** (todo:bench:keeper_stall) | nothing yet; the margin row keeper_margin_C2_1 is open |
+| O2 AS = 0 dropped by the kit's model | not built yet: annotation (plan, Section 7) | **not built yet** (todo:step:annotate) | nothing yet |
+| O3 MUTEX2_1 lacks hand-over arcs | not built yet: MUTEX2_1 and its Liberty | **not built yet** (todo:cell:MUTEX2_1) | nothing yet |
+| O4 C2R_1 as planned sets instead of resets | the cell list no longer prescribes the structure ("The cells: function and rules") | **not built yet** (todo:cell:C2R_1) | nothing yet |
+| O5 listing all ten cells blocks PASS | signoff/kocgen.toml lists built cells only: C2_1 | signoff-C2_1 | abutment judged C2_1 with itself and kit cells, 15 junctions, clean; routed fails only for the missing block, and is on signoff/pending |
+| L1 keeper near stall on its NMOS side | the bench will grow each side in turn | **not built yet** (todo:bench:keeper_stall, todo:bench:keeper_skewed) | nothing yet |
+| L2 strong-keeper fault does not fail logic | two fault entries planned | **not planted yet** (todo:fault:keeper_equal_strength, todo:fault:keeper_past_stall) | nothing yet |
+| L3 dropped-constraint fault | planned on MUTEX2_1 | **not built yet** (todo:fault:dropped_share_constraint); the stand-in placer refuses a break outright (ctest Layout.BreakIsRefusedByTheStandIn) | the stand-in cannot merge two nets: it stops on the first break |
+| L4 unbuilt cells block routed | as O5 | signoff-C2_1 | as O5 |
+| L5 zero skew and symmetric hang | mutex bench planned with mismatch at zero | **not built yet** (todo:bench:mutex_skew) | nothing yet |
+| B1 z3 routing never proves its optimum | a stand-in router for now: two Metal1 band tracks, gap growing by a count limit (kRouteStepLimit = 2000 steps) | kocgen-C2_1; z3 router **not built yet** (todo:step:route_z3) | C2_1 wired in 8 gap steps; no routing time figure for z3 yet |
+| B2 placement time grows 4.5x a column | stand-in placement from the cell file's order | **not built yet** (todo:step:place_z3) | nothing yet |
+| B3 CI past 60 minutes | narrow CI for now: build, unit tests, signoff | the clean-clone CI run of this change (its time is in the closing note of the change); `taskset -c 0,1 make check` **not timed yet** (todo:step:budget) | not measured yet |
+| B4 brute force 2.64e9 configurations | not built yet | **not built yet** (todo:step:bruteforce) | nothing yet |
+| B5 keeper sweep too coarse or slow | bisection planned | **not built yet** (todo:bench:keeper_stall) | nothing yet |
+| also: Metal1 track 1 under M1.b; pin grid from make_tracks.tcl | the stand-in router wires only on two Metal1 tracks of the platform's 0.48 um grid between the rows (1.44 and 1.92 um), well clear of the rails; pins cover two Via1 access points of the platform's grid (Metal2 x every 0.42 um, Metal1 y every 0.48 um) | ctest Layout.C2_1SizeAndPins, Layout.AccessPointsCountsOnlyWholeVias; kocgen-C2_1 route.txt | pins A and B have 2 access points each, Y has 3; no wire lies on track 1 |
