@@ -23,7 +23,7 @@ KOCGEN := $(CMAKE_BUILD)/kocgen
 
 library: generator cells
 
-generator:
+generator: $(VENV)/.done
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release -Wno-dev
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 

@@ -1,9 +1,11 @@
 // kocgen: make a cell's layout and abstract from its cell file.
 //
-//   kocgen [--template template/sg13g2.tmpl] [--out build] cells/C2_1/C2_1.cell ...
+//   kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
 //
 // Writes, for each cell NAME: OUT/gds/NAME.gds, OUT/lef/NAME.lef, and in OUT/kocgen/NAME/
 // the placement report place.txt, the routing report route.txt and devices.cdl.
+// --place-only writes place.txt and devices.cdl alone (z3's placement, no routing): the
+// brute-force comparison runs on cases that the router does not draw.
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -14,7 +16,9 @@
 #include "gds/gds.hpp"
 #include "lef/lef.hpp"
 #include "netlist/cellfile.hpp"
-#include "place/standin.hpp"
+#include "graph/rowgraph.hpp"
+#include "place/placement.hpp"
+#include "place/z3place.hpp"
 #include "route/standin.hpp"
 #include "template/template.hpp"
 
@@ -35,12 +39,15 @@ static void write_text(const fs::path& p, const std::string& text) {
 int main(int argc, char** argv) {
     std::string tmpl = "template/sg13g2.tmpl", out = "build";
     std::vector<std::string> cells;
+    bool place_only = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
         if ((a == "--template" || a == "--out") && i + 1 < argc) {
             (a == "--template" ? tmpl : out) = argv[++i];
+        } else if (a == "--place-only") {
+            place_only = true;
         } else if (a == "-h" || a == "--help") {
-            std::cout << "usage: kocgen [--template FILE] [--out DIR] CELLFILE...\n";
+            std::cout << "usage: kocgen [--template FILE] [--out DIR] [--place-only] CELLFILE...\n";
             return 0;
         } else if (!a.empty() && a[0] == '-') {
             std::cerr << "kocgen: unknown option " << a << "\n";
@@ -50,24 +57,39 @@ int main(int argc, char** argv) {
         }
     }
     if (cells.empty()) {
-        std::cerr << "usage: kocgen [--template FILE] [--out DIR] CELLFILE...\n";
+        std::cerr << "usage: kocgen [--template FILE] [--out DIR] [--place-only] CELLFILE...\n";
         return 2;
     }
     try {
         kocgen::Template t = kocgen::read_template(tmpl);
         for (auto& path : cells) {
             kocgen::Cell cell = kocgen::read_cell(path, t);
-            kocgen::Placement p = kocgen::place_standin(cell);
-            kocgen::DrawnCell d = kocgen::draw_standin(cell, p, t);
+            kocgen::check_duality(cell);
+            kocgen::check_connected(cell);
             fs::path o(out);
+            write_text(o / "kocgen" / cell.name / "devices.cdl", kocgen::cdl_text(cell));
+            if (place_only) {
+                kocgen::PlaceOptions po;
+                po.rlimit = cell.rlimit;
+                kocgen::Placement p = kocgen::place_z3(cell, t, po);
+                write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p));
+                std::cout << "kocgen: " << cell.name << ": placement " << p.sites << " sites, " << p.breaks
+                          << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
+                continue;
+            }
+            kocgen::PlacedCell pc = kocgen::place_and_route(cell, t);
+            const kocgen::Placement& p = pc.placement;
+            const kocgen::DrawnCell& d = pc.drawn;
             fs::create_directories(o / "gds");
             kocgen::write_gds(d.layout, (o / "gds" / (cell.name + ".gds")).string());
             write_text(o / "lef" / (cell.name + ".lef"), kocgen::lef_text(cell, d, t));
             write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p));
-            write_text(o / "kocgen" / cell.name / "route.txt", d.report);
-            write_text(o / "kocgen" / cell.name / "devices.cdl", kocgen::cdl_text(cell));
+            std::string route = d.report;
+            for (auto& r : pc.refused) route += "refused_placement = " + r + "\n";
+            write_text(o / "kocgen" / cell.name / "route.txt", route);
             std::cout << "kocgen: " << cell.name << ": " << d.width / 1000.0 << " x " << d.height / 1000.0
-                      << " um, " << d.width / t.site << " sites\n";
+                      << " um, " << d.width / t.site << " sites drawn; placement " << p.sites << " sites, "
+                      << p.breaks << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
         }
     } catch (const std::exception& e) {
         std::cerr << "kocgen: " << e.what() << "\n";

@@ -217,8 +217,11 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     if (auto* pl = root.get("place")) {
         auto* pt = pl->as_table();
         if (!pt) c.fail(pl, "[place] is not a table");
-        only_keys(c, *pt, {"order"}, "[place]");
-        cell.order = str_list(c, need(c, *pt, "order", "[place]"), "place.order");
+        only_keys(c, *pt, {"rlimit"}, "[place]");
+        const auto& rl = need(c, *pt, "rlimit", "[place]");
+        if (!rl.is_integer() || *rl.value<int64_t>() <= 0)
+            c.fail(&rl, "place.rlimit must be a positive whole number (z3's resource count)");
+        cell.rlimit = static_cast<uint64_t>(*rl.value<int64_t>());
     }
     if (auto* pr = root.get("probes")) cell.probes = str_list(c, *pr, "probes");
 

@@ -49,7 +49,7 @@ struct Cell {
     std::vector<Stage> stages;
     Keeper keeper;
     std::vector<Device> devices;       // derived, in a fixed order
-    std::vector<std::string> order;    // [place] order: the stand-in placement's columns
+    uint64_t rlimit = 0;               // [place] rlimit: z3's resource limit for this cell
     std::vector<std::string> probes;   // internal nets that benches probe (labelled)
 };
 

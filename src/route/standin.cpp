@@ -1,5 +1,7 @@
 #include "route/standin.hpp"
 
+#include "place/z3place.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <set>
@@ -60,7 +62,7 @@ public:
             if (!push()) break;
         }
         if (step == kRouteStepLimit)
-            throw RouteError(cell.file + ": stand-in router: " + cell.name + " still breaks a rule after " +
+            throw OrderError(cell.file + ": stand-in router: " + cell.name + " still breaks a rule after " +
                              std::to_string(kRouteStepLimit) + " gap steps: " + last_violation);
         check_area();
         return finish(step);
@@ -82,6 +84,10 @@ private:
 
     [[noreturn]] void fail(const std::string& m) const {
         throw RouteError(cell.file + ": " + cell.name + ": " + m);
+    }
+    // A fault of this column order: the caller may place again without it.
+    [[noreturn]] void fail_order(const std::string& m) const {
+        throw OrderError(cell.file + ": " + cell.name + ": " + m);
     }
 
     // Rows and band tracks from the template: the two Metal1 tracks of the platform's grid
@@ -137,7 +143,11 @@ private:
 
     // Region height: the taller neighbour, and room for a contact where it has one.
     I region_h(int k, bool pmos) const {
-        I h = reg(k, pmos).contacted ? t.cnt_a + 2 * t.cnt_c : 0;
+        // A contact sits Cnt.c inside the region and, on the band side, clear of the band
+        // wires by M1.b with its Metal1 endcap.
+        I band_side = pmos ? std::max(t.cnt_c, (t1 + hw / 2) + t.m1_b + t.m1_c1 - yP)
+                           : std::max(t.cnt_c, yN - ((t0 - hw / 2) - t.m1_b - t.m1_c1));
+        I h = reg(k, pmos).contacted ? t.cnt_a + t.cnt_c + band_side : 0;
         if (k > 0) h = std::max(h, slot(k - 1, pmos).dev->w);
         if (k < n) h = std::max(h, slot(k, pmos).dev->w);
         return h;
@@ -177,7 +187,7 @@ private:
         if (k == 0) return margin_a + t.cnt_c;
         if (k == n) return xb - t.cnt_c - t.cnt_a;
         I lo = xa + side(k - 1, k, pm), hi = xb - side(k, k, pm) - t.cnt_a;
-        if (lo > hi) fail("region " + std::to_string(k) + " is too narrow for its contact");
+        if (lo > hi) fail_order("region " + std::to_string(k) + " is too narrow for its contact");
         return floor_to((lo + hi) / 2, t.grid);
     }
 
@@ -216,7 +226,7 @@ private:
                 if (pm) zlo = std::max(zlo, (t1 + hw / 2) + t.m1_b + t.m1_c1);
                 if (r.net != "VSS") zlo = std::max(zlo, t.rail_width / 2 + t.m1_b + t.m1_c1);
                 if (r.net != "VDD") zhi = std::min(zhi, t.height - t.rail_width / 2 - t.m1_b - t.m1_c1);
-                if (zhi - zlo < t.cnt_a) fail("region " + std::to_string(k) + " has no room for a contact");
+                if (zhi - zlo < t.cnt_a) fail_order("region " + std::to_string(k) + " has no room for a contact");
                 I count = (zhi - zlo - t.cnt_a) / (t.cnt_a + t.cnt_b) + 1;
                 I first = pm ? zhi - t.cnt_a : zlo;  // from the rail side
                 I ymin = first, ymax = first;
@@ -344,7 +354,7 @@ private:
                 if (ok && ports.count(net)) ok = extend_pin(net, terms);
             if (ok) return;
         }
-        fail("the stand-in router finds no assignment of nets to the two band tracks");
+        fail_order("the stand-in router finds no assignment of nets to the two band tracks");
     }
 
     bool extend_pin(const std::string& net, const std::map<std::string, std::vector<Term>>& terms) {
@@ -383,7 +393,7 @@ private:
             m << rule << " between " << L.what << " (" << L.net << ") and " << R.what << " (" << R.net
               << "): " << have << " nm, needs " << need << " nm";
             last_violation = m.str();
-            if (e > R.slo || e / 2 > n) fail("stand-in router cannot separate: " + last_violation);
+            if (e > R.slo || e / 2 > n) fail_order("stand-in router cannot separate: " + last_violation);
             I delta = ceil_to(static_cast<I>(std::ceil(need - have)), t.grid);
             gap[e / 2] += std::max(delta, t.grid);
             return true;
@@ -527,7 +537,42 @@ int access_points(const Rect& r, const Template& t) {
 }
 
 DrawnCell draw_standin(const Cell& cell, const Placement& p, const Template& t) {
+    for (auto* reg : {&p.nreg, &p.preg})
+        for (auto& r : *reg)
+            if (r.brk)
+                throw RouteError(cell.file + ": " + cell.name + ": the placement has a diffusion break (" + r.net + "/" +
+                                 r.right_net + "), which this release's router does not draw");
     return Drawer(cell, p, t).run();
+}
+
+PlacedCell place_and_route(const Cell& cell, const Template& t) {
+    PlaceOptions opt;
+    opt.rlimit = cell.rlimit;
+    PlacedCell out;
+    for (int attempt = 0; attempt <= kPlaceRetries; ++attempt) {
+        out.placement = place_z3(cell, t, opt);
+        if (out.placement.breaks > 0)
+            throw RouteError(cell.file + ": " + cell.name + ": the least placement has " +
+                             std::to_string(out.placement.breaks) +
+                             " diffusion breaks, which this release's router does not draw");
+        try {
+            out.drawn = draw_standin(cell, out.placement, t);
+            return out;
+        } catch (const OrderError& e) {
+            std::vector<std::string> order;
+            std::string text;
+            for (auto& c : out.placement.cols) {
+                order.push_back(c.key);
+                text += (text.empty() ? "" : " ") + c.key;
+            }
+            out.refused.push_back(text + ": " + e.what());
+            opt.excluded.push_back(order);
+        }
+    }
+    std::string why;
+    for (auto& r : out.refused) why += "\n  " + r;
+    throw RouteError(cell.file + ": " + cell.name + ": the router turned down " + std::to_string(kPlaceRetries + 1) +
+                     " placements:" + why);
 }
 
 }  // namespace kocgen

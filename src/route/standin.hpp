@@ -10,13 +10,18 @@
 
 #include "geom/layout.hpp"
 #include "netlist/cellfile.hpp"
-#include "place/standin.hpp"
+#include "place/placement.hpp"
 #include "template/template.hpp"
 
 namespace kocgen {
 
 struct RouteError : std::runtime_error {
     using std::runtime_error::runtime_error;
+};
+
+// The router cannot draw this column order; another order may route.
+struct OrderError : RouteError {
+    using RouteError::RouteError;
 };
 
 struct Pin {
@@ -38,6 +43,19 @@ struct DrawnCell {
 constexpr int kRouteStepLimit = 2000;
 
 DrawnCell draw_standin(const Cell& cell, const Placement& p, const Template& t);
+
+// How many placements the router may turn down before the cell fails (a count).
+constexpr int kPlaceRetries = 8;
+
+struct PlacedCell {
+    Placement placement;
+    DrawnCell drawn;
+    std::vector<std::string> refused;  // why each earlier placement was not drawn
+};
+
+// Place with z3 (the cell's rlimit), draw; an order the router cannot draw is excluded and
+// the cell is placed again, up to kPlaceRetries times; past that, an error naming the cell.
+PlacedCell place_and_route(const Cell& cell, const Template& t);
 
 // Grid points (x on the Metal2 tracks, y on the Metal1 tracks of the platform) where a
 // Via1 with its Metal1 enclosures fits inside the rectangle, in the cell's own frame.

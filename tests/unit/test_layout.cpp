@@ -1,11 +1,12 @@
-// The stand-in placer and router on C2_1 and on cases that must fail.
+// The router (a stand-in until the z3 router) on C2_1 placed by z3, and cases that must fail.
 #include <gtest/gtest.h>
 
 #include "testutil.hpp"
 
+#include <set>
+
 #include "lef/lef.hpp"
 #include "netlist/cellfile.hpp"
-#include "place/standin.hpp"
 #include "route/standin.hpp"
 
 using namespace kocgen;
@@ -23,8 +24,9 @@ struct Built {
 Built build(const std::string& text) {
     Built b;
     b.cell = parse_cell(text, "case.cell", tmpl());
-    b.place = place_standin(b.cell);
-    b.drawn = draw_standin(b.cell, b.place, tmpl());
+    PlacedCell pc = place_and_route(b.cell, tmpl());
+    b.place = pc.placement;
+    b.drawn = pc.drawn;
     return b;
 }
 
@@ -33,11 +35,11 @@ Built build(const std::string& text) {
 TEST(Layout, C2_1RowsShareEveryDiffusion) {
     Built b = build(slurp("cells/C2_1/C2_1.cell"));
     EXPECT_EQ(b.place.breaks, 0);
-    std::vector<std::string> n, p;
-    for (auto& r : b.place.nreg) n.push_back(r.net + (r.contacted ? "" : "~"));
-    for (auto& r : b.place.preg) p.push_back(r.net + (r.contacted ? "" : "~"));
-    EXPECT_EQ(n, (std::vector<std::string>{"Y", "VSS", "x", "n1~", "VSS"}));
-    EXPECT_EQ(p, (std::vector<std::string>{"Y", "VDD", "x", "p1~", "VDD"}));
+    std::multiset<std::string> n, p;
+    for (auto& r : b.place.nreg) n.insert(r.net + (r.contacted ? "" : "~"));
+    for (auto& r : b.place.preg) p.insert(r.net + (r.contacted ? "" : "~"));
+    EXPECT_EQ(n, (std::multiset<std::string>{"Y", "VSS", "x", "n1~", "VSS"}));
+    EXPECT_EQ(p, (std::multiset<std::string>{"Y", "VDD", "x", "p1~", "VDD"}));
 }
 
 TEST(Layout, C2_1SizeAndPins) {
@@ -92,31 +94,15 @@ TEST(Layout, LefCoversEveryMetal1Shape) {
     EXPECT_NE(lef.find("SHAPE ABUTMENT"), std::string::npos);
 }
 
-// A case with a diffusion break (NMOS Y.A joins Y and n1, Z.C joins Z and VSS): the stand-in placer refuses it (the z3 placer handles it).
-TEST(Layout, BreakIsRefusedByTheStandIn) {
-    std::string text = R"(cell = "T"
-ports = ["A", "B", "C", "Y", "Z"]
-[[stage]]
-out = "Y"
-pdn = "A & B"
-pun = "dual"
-wn = 0.74
-wp = 1.12
-[[stage]]
-out = "Z"
-pdn = "C"
-pun = "dual"
-wn = 0.74
-wp = 1.12
-[place]
-order = ["Y.A", "Z.C", "Y.B"]
-)";
-    Cell c = parse_cell(text, "case.cell", tmpl());
+// tests/cases/three_gates.cell has diffusion breaks: this release's router refuses to
+// draw it, by name.
+TEST(Layout, BreakIsRefusedByTheRouter) {
+    Cell c = parse_cell(slurp("tests/cases/three_gates.cell"), "three_gates.cell", tmpl());
     try {
-        place_standin(c);
-        FAIL() << "a break was placed";
-    } catch (const PlaceError& e) {
-        EXPECT_NE(std::string(e.what()).find("diffusion break needs the z3 placer"), std::string::npos) << e.what();
+        place_and_route(c, tmpl());
+        FAIL() << "a break was drawn";
+    } catch (const RouteError& e) {
+        EXPECT_NE(std::string(e.what()).find("diffusion breaks"), std::string::npos) << e.what();
     }
 }
 
@@ -135,16 +121,3 @@ TEST(Layout, WidthPastTheFingerLimitFails) {
     }
 }
 
-TEST(Layout, MissingOrderFails) {
-    std::string text = slurp("cells/C2_1/C2_1.cell");
-    text = text.substr(0, text.find("[place]"));
-    Cell c = parse_cell(text, "case.cell", tmpl());
-    EXPECT_THROW(place_standin(c), PlaceError);
-}
-
-TEST(Layout, ColumnNamingNoDeviceFails) {
-    std::string text = slurp("cells/C2_1/C2_1.cell");
-    text.replace(text.find("\"x.B\"]"), 6, "\"x.C\"]");
-    Cell c = parse_cell(text, "case.cell", tmpl());
-    EXPECT_THROW(place_standin(c), PlaceError);
-}

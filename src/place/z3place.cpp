@@ -1,0 +1,242 @@
+#include "place/z3place.hpp"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+#include <z3++.h>
+
+#include "graph/rowgraph.hpp"
+
+namespace kocgen {
+namespace {
+
+// The nets that need a contact wherever they share a region in this row: rails, ports,
+// gates, nets of the other row, and nets of more than two terminals in this row.
+std::set<std::string> contacted_nets(const Cell& cell, bool pmos) {
+    std::set<std::string> out{"VDD", "VSS"};
+    out.insert(cell.ports.begin(), cell.ports.end());
+    std::map<std::string, int> degree;
+    for (auto& d : cell.devices) {
+        out.insert(d.gate);
+        if (d.pmos != pmos) {
+            out.insert(d.drain);
+            out.insert(d.source);
+        } else {
+            ++degree[d.drain];
+            ++degree[d.source];
+        }
+    }
+    for (auto& [net, k] : degree)
+        if (k > 2) out.insert(net);
+    return out;
+}
+
+std::vector<Column> columns_of(const Cell& cell) {
+    std::vector<Column> cols;
+    std::map<std::string, size_t> at;
+    for (auto& d : cell.devices) {
+        if (!at.count(d.column)) {
+            at[d.column] = cols.size();
+            cols.push_back(Column{d.column, d.gate, d.l, {}, {}});
+        }
+        Column& c = cols[at[d.column]];
+        Slot& s = d.pmos ? c.p : c.n;
+        if (s.dev) throw PlaceError(cell.file + ": " + cell.name + ": column " + d.column + " holds two " +
+                                    (d.pmos ? "PMOS" : "NMOS") + " devices");
+        s.dev = &d;
+    }
+    for (auto& c : cols) {
+        if (!c.n.dev || !c.p.dev)
+            throw PlaceError(cell.file + ": " + cell.name + ": column " + c.key +
+                             " has a device in one row only; this release places full columns");
+        if (c.n.dev->gate != c.p.dev->gate) throw PlaceError(cell.file + ": column " + c.key + " joins two gate nets");
+        if (c.n.dev->l != c.p.dev->l) throw PlaceError(cell.file + ": column " + c.key + " has two channel lengths");
+    }
+    return cols;
+}
+
+}  // namespace
+
+Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt) {
+    if (opt.rlimit == 0) throw PlaceError(cell.file + ": " + cell.name + ": no rlimit for the z3 placer");
+    Placement pl;
+    pl.cols = columns_of(cell);
+    const int n = static_cast<int>(pl.cols.size());
+    const WidthModel wm(t);
+    RowGraph gn = row_graph(cell.devices, false), gp = row_graph(cell.devices, true);
+    pl.lower_bound_breaks = gn.least_breaks + gp.least_breaks;
+    pl.rlimit = opt.rlimit;
+
+    std::map<std::string, int> net_id;
+    auto id = [&](const std::string& s) {
+        auto it = net_id.find(s);
+        if (it != net_id.end()) return it->second;
+        int k = static_cast<int>(net_id.size());
+        net_id[s] = k;
+        return k;
+    };
+    for (auto& d : cell.devices) {
+        id(d.drain);
+        id(d.source);
+    }
+
+    z3::set_param("smt.random_seed", 0);
+    z3::set_param("sat.random_seed", 0);
+    z3::context ctx;
+    z3::optimize o(ctx);
+    z3::params prm(ctx);
+    prm.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(opt.rlimit, 0xffffffffu)));
+    o.set(prm);
+
+    std::vector<z3::expr> pos, fn, fp;
+    for (int c = 0; c < n; ++c) {
+        pos.push_back(ctx.int_const(("pos_" + std::to_string(c)).c_str()));
+        fn.push_back(ctx.bool_const(("flip_n_" + std::to_string(c)).c_str()));
+        fp.push_back(ctx.bool_const(("flip_p_" + std::to_string(c)).c_str()));
+        o.add(pos[c] >= 0 && pos[c] < n);
+    }
+    if (n > 1) {
+        z3::expr_vector all(ctx);
+        for (auto& p : pos) all.push_back(p);
+        o.add(z3::distinct(all));
+        o.add(pos[0] < pos[1]);  // a row and its mirror are one answer
+    }
+    for (auto& order : opt.excluded) {
+        // Exclude the order and its mirror.
+        z3::expr fwd = ctx.bool_val(true), mirror = ctx.bool_val(true);
+        for (int c = 0; c < n; ++c) {
+            auto it = std::find(order.begin(), order.end(), pl.cols[c].key);
+            if (it == order.end()) throw PlaceError(cell.file + ": excluded order does not name column " + pl.cols[c].key);
+            int k = static_cast<int>(it - order.begin());
+            fwd = fwd && pos[c] == k;
+            mirror = mirror && pos[c] == n - 1 - k;
+        }
+        o.add(!fwd && !mirror);
+    }
+
+    // Net ids at each position, per row.
+    auto net_at = [&](int i, bool pmos, bool right) {
+        z3::expr e = ctx.int_val(-1);
+        for (int c = n - 1; c >= 0; --c) {
+            const Device& d = *(pmos ? pl.cols[c].p : pl.cols[c].n).dev;
+            const z3::expr& f = pmos ? fp[c] : fn[c];
+            // flip false: source left, drain right; flip true: drain left, source right.
+            z3::expr side = right ? z3::ite(f, ctx.int_val(id(d.source)), ctx.int_val(id(d.drain)))
+                                  : z3::ite(f, ctx.int_val(id(d.drain)), ctx.int_val(id(d.source)));
+            e = z3::ite(pos[c] == i, side, e);
+        }
+        return e;
+    };
+    z3::expr breaks = ctx.int_val(0);
+    z3::expr width = ctx.int_val(static_cast<int>(2 * wm.end));
+    for (auto& c : pl.cols) width = width + ctx.int_val(static_cast<int>(c.l));
+    std::vector<std::vector<z3::expr>> share(2);
+    for (int i = 0; i + 1 < n; ++i) {
+        std::vector<z3::expr> gaps;
+        for (bool pmos : {false, true}) {
+            z3::expr r = net_at(i, pmos, true), l = net_at(i + 1, pmos, false);
+            z3::expr sh = ctx.bool_const(((pmos ? "share_p_" : "share_n_") + std::to_string(i)).c_str());
+            share[pmos].push_back(sh);
+            // Two facing terminals of different nets never share a diffusion.
+            o.add(z3::implies(sh, r == l));
+            z3::expr con = ctx.bool_val(false);
+            for (auto& net : contacted_nets(cell, pmos))
+                if (net_id.count(net)) con = con || r == ctx.int_val(net_id[net]);
+            z3::expr gap = z3::ite(sh, z3::ite(con, ctx.int_val(static_cast<int>(wm.contacted)),
+                                               ctx.int_val(static_cast<int>(wm.uncontacted))),
+                                   ctx.int_val(static_cast<int>(wm.brk)));
+            gaps.push_back(gap);
+            breaks = breaks + z3::ite(sh, ctx.int_val(0), ctx.int_val(1));
+        }
+        width = width + z3::ite(gaps[0] >= gaps[1], gaps[0], gaps[1]);
+    }
+    z3::expr sites = ctx.int_const("sites");
+    o.add(sites * ctx.int_val(static_cast<int>(t.site)) >= width);
+    o.add((sites - 1) * ctx.int_val(static_cast<int>(t.site)) < width);
+    o.add(breaks >= pl.lower_bound_breaks);
+    z3::optimize::handle hb = o.minimize(breaks);
+    z3::optimize::handle hs = o.minimize(sites);
+
+    z3::check_result res = o.check();
+    z3::stats st = o.statistics();
+    for (unsigned k = 0; k < st.size(); ++k)
+        if (st.key(k) == "rlimit count") pl.rlimit_used = st.uint_value(k);
+    if (res == z3::unsat)
+        throw PlaceError(cell.file + ": " + cell.name + ": z3 finds no placement (unsat)");
+    z3::model m(ctx);
+    try {
+        m = o.get_model();
+    } catch (const z3::exception&) {
+        throw PlaceError(cell.file + ": " + cell.name + ": z3 stopped at its rlimit " + std::to_string(opt.rlimit) +
+                         " with no valid placement");
+    }
+    if (m.size() == 0)
+        throw PlaceError(cell.file + ": " + cell.name + ": z3 stopped at its rlimit " + std::to_string(opt.rlimit) +
+                         " with no valid placement");
+    pl.minimal = res == z3::sat;
+    if (!pl.minimal) {
+        z3::expr lb = o.lower(hs);
+        pl.sites_lower_bound = lb.is_numeral() ? lb.get_numeral_int64() : 0;
+    }
+    (void)hb;
+
+    // Read the order and flips back.
+    std::vector<int> at(n, -1);
+    for (int c = 0; c < n; ++c) {
+        int p = m.eval(pos[c], true).get_numeral_int();
+        at[p] = c;
+    }
+    std::vector<Column> ordered;
+    for (int i = 0; i < n; ++i) {
+        Column col = pl.cols[at[i]];
+        for (bool pmos : {false, true}) {
+            Slot& s = pmos ? col.p : col.n;
+            s.flipped = m.eval(pmos ? fp[at[i]] : fn[at[i]], true).is_true();
+            s.left = s.flipped ? s.dev->drain : s.dev->source;
+            s.right = s.flipped ? s.dev->source : s.dev->drain;
+        }
+        ordered.push_back(col);
+    }
+    pl.cols = ordered;
+    // Regions, breaks and the width, from the model's choices.
+    pl.width_nm = 2 * wm.end;
+    for (auto& c : pl.cols) pl.width_nm += c.l;
+    std::vector<int64_t> gapw(std::max(0, n - 1), 0);
+    for (bool pmos : {false, true}) {
+        auto con = contacted_nets(cell, pmos);
+        std::vector<Region>& reg = pmos ? pl.preg : pl.nreg;
+        auto slot = [&](int i) -> const Slot& { return pmos ? pl.cols[i].p : pl.cols[i].n; };
+        Region first;
+        first.net = slot(0).left;
+        first.end = true;
+        reg.push_back(first);
+        for (int i = 0; i + 1 < n; ++i) {
+            Region r;
+            r.net = slot(i).right;
+            bool sh = m.eval(share[pmos][i], true).is_true();
+            if (sh) {
+                r.contacted = con.count(r.net) > 0;
+                gapw[i] = std::max(gapw[i], r.contacted ? wm.contacted : wm.uncontacted);
+            } else {
+                r.brk = true;
+                r.right_net = slot(i + 1).left;
+                (pmos ? pl.pbreaks : pl.nbreaks) += 1;
+                gapw[i] = std::max(gapw[i], wm.brk);
+            }
+            reg.push_back(r);
+        }
+        Region last;
+        last.net = slot(n - 1).right;
+        last.end = true;
+        reg.push_back(last);
+    }
+    for (auto g : gapw) pl.width_nm += g;
+    pl.breaks = pl.nbreaks + pl.pbreaks;
+    pl.sites = static_cast<int>((pl.width_nm + t.site - 1) / t.site);
+    pl.method = "z3 (optimize, lexicographic: breaks, then sites; fixed seeds; rlimit " +
+                std::to_string(opt.rlimit) + ")";
+    return pl;
+}
+
+}  // namespace kocgen

@@ -59,19 +59,24 @@ A missing tool makes `.ci/run` fail with its name.
 | template/ | extract.py (KLayout Python, reads the kit) and its output sg13g2.tmpl, generated |
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
 | signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
+| tools/bruteforce/ | the brute-force placement enumerator, written apart from src/place/ |
 | tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote), fixtures/ (files from elsewhere), faults/ (planted-bug patches) |
 | benches/ | the project's ngspice benches and studies |
 | docs/ | the review table, cell descriptions, studies |
 
 ## Commands
 
-    kocgen [--template template/sg13g2.tmpl] [--out build] cells/C2_1/C2_1.cell
+    kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell
     make template     # write template/sg13g2.tmpl again from the kit
     make pending      # print the open items
 
 ## What is built
 
 C2_1 (two-input C-element, weak keeper) from its cell file to DRC, LVS, extraction, LEF,
-originality and abutment. Placement and routing are stand-ins (the cell file's column order;
-a two-track router); signoff/pending lists them with every cell, fault, bench and step not
-built yet.
+originality and abutment. Placement is z3's (fewest breaks, then fewest sites; proved
+minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
+Routing is a stand-in (a two-track router); signoff/pending lists it with every cell, fault,
+bench and step not built yet.
+
+    bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl
+    bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl --evaluate build/kocgen/C2_1/place.txt

@@ -10,7 +10,8 @@ Runs named here:
   routed, liberty, arcs and spec open (each on signoff/pending).
 - **kocgen-C2_1**: `make library`; build/kocgen/C2_1/route.txt: 7 sites (3.36 um), 8 gap
   steps of the stand-in router.
-- **ctest**: `ctest --test-dir build/cmake` (GoogleTest cases Template.*, CellFile.*, Layout.*, Gds*).
+- **ctest**: `ctest --test-dir build/cmake` (GoogleTest cases Template.*, CellFile.*, Layout.*, Graph.*, Place.*, Gds*).
+- **pytest**: `build/venv/bin/python -m pytest tests/python` (KLayout read-back, template, enumerator, z3 against the enumerator, the placer fault).
 
 | finding | what the project does | test or run | what it showed |
 |---|---|---|---|
@@ -21,12 +22,12 @@ Runs named here:
 | O5 listing all ten cells blocks PASS | signoff/kocgen.toml lists built cells only: C2_1 | signoff-C2_1 | abutment judged C2_1 with itself and kit cells, 15 junctions, clean; routed fails only for the missing block, and is on signoff/pending |
 | L1 keeper near stall on its NMOS side | the bench will grow each side in turn | **not built yet** (todo:bench:keeper_stall, todo:bench:keeper_skewed) | nothing yet |
 | L2 strong-keeper fault does not fail logic | two fault entries planned | **not planted yet** (todo:fault:keeper_equal_strength, todo:fault:keeper_past_stall) | nothing yet |
-| L3 dropped-constraint fault | planned on MUTEX2_1 | **not built yet** (todo:fault:dropped_share_constraint); the stand-in placer refuses a break outright (ctest Layout.BreakIsRefusedByTheStandIn) | the stand-in cannot merge two nets: it stops on the first break |
+| L3 dropped-constraint fault | the z3 placer shares a boundary only where the facing nets are one; the fault patch drops that; the router would draw the merged region with the left device's net | pytest test_place_fault (patch applied to a copy, merge_bait case); the [[fault]] on LVS of MUTEX2_1 **not built yet** (todo:fault:dropped_share_constraint) | patched z3 placed merge_bait in 7 sites against the legal 8, same 2 breaks; the enumerator's evaluation said `legal = no`. With the graph bound asserted the fault cannot show as fewer breaks, only where a merge saves width |
 | L4 unbuilt cells block routed | as O5 | signoff-C2_1 | as O5 |
 | L5 zero skew and symmetric hang | mutex bench planned with mismatch at zero | **not built yet** (todo:bench:mutex_skew) | nothing yet |
 | B1 z3 routing never proves its optimum | a stand-in router for now: two Metal1 band tracks, gap growing by a count limit (kRouteStepLimit = 2000 steps) | kocgen-C2_1; z3 router **not built yet** (todo:step:route_z3) | C2_1 wired in 8 gap steps; no routing time figure for z3 yet |
-| B2 placement time grows 4.5x a column | stand-in placement from the cell file's order | **not built yet** (todo:step:place_z3) | nothing yet |
+| B2 placement time grows 4.5x a column | z3 placer with no third objective, mirror symmetry broken, the graph bound asserted, an rlimit per cell (a count, about 5x the measured use) | "Placement: z3, the graph bound and the brute-force referee", Runs | on 2 cores: C2_1 0.06 s (43,135 of 200,000), merge_bait (6 columns) 0.53 s (1,111,911); all minimal. No cell over 6 columns yet, so the review's 10-column figure is not met or refuted here |
 | B3 CI past 60 minutes | narrow CI for now: build, unit tests, signoff | the clean-clone CI run of this change (its time is in the closing note of the change); `taskset -c 0,1 make check` **not timed yet** (todo:step:budget) | not measured yet |
-| B4 brute force 2.64e9 configurations | not built yet | **not built yet** (todo:step:bruteforce) | nothing yet |
+| B4 brute force 2.64e9 configurations | tools/bruteforce, C++ -O2, exact mirror and pruning, a count bound n! x 4^n <= 2.7e9 | pytest test_bruteforce (limit 6143 fails and 6144 passes on 4 columns; 9 columns fail at once); "Placement: ...", Runs | 8-column C2_2-like netlist: 82.2 s exhaustive, under 0.01 s pruned, same answer; C2_1 and every case: 0.00 s |
 | B5 keeper sweep too coarse or slow | bisection planned | **not built yet** (todo:bench:keeper_stall) | nothing yet |
 | also: Metal1 track 1 under M1.b; pin grid from make_tracks.tcl | the stand-in router wires only on two Metal1 tracks of the platform's 0.48 um grid between the rows (1.44 and 1.92 um), well clear of the rails; pins cover two Via1 access points of the platform's grid (Metal2 x every 0.42 um, Metal1 y every 0.48 um) | ctest Layout.C2_1SizeAndPins, Layout.AccessPointsCountsOnlyWholeVias; kocgen-C2_1 route.txt | pins A and B have 2 access points each, Y has 3; no wire lies on track 1 |
