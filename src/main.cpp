@@ -2,16 +2,19 @@
 //
 //   kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
 //
-// Writes, for each cell NAME: OUT/gds/NAME.gds, OUT/lef/NAME.lef, and in OUT/kocgen/NAME/
+// Writes, for each cell NAME: OUT/gds/NAME.gds, OUT/lef/NAME.lef, OUT/annotated/NAME.cdl
+// (the netlist with AS, AD, PS, PD from the drawn regions), and in OUT/kocgen/NAME/
 // the placement report place.txt, the routing report route.txt and devices.cdl.
-// --place-only writes place.txt and devices.cdl alone (z3's placement, no routing): the
-// brute-force comparison runs on cases that the router does not draw.
+// --place-only writes place.txt, devices.cdl and the annotated netlist from the placement's
+// model sizes (z3's placement, no routing): the brute-force comparison and the annotation
+// read-back run on cases that the router does not draw.
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
 
+#include "annotate/annotate.hpp"
 #include "cdl/cdl.hpp"
 #include "gds/gds.hpp"
 #include "lef/lef.hpp"
@@ -73,6 +76,8 @@ int main(int argc, char** argv) {
                 po.rlimit = cell.rlimit;
                 kocgen::Placement p = kocgen::place_z3(cell, t, po);
                 write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p));
+                kocgen::Annotation an = kocgen::annotate(cell, p, kocgen::model_geometry(p, t));
+                write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
                 std::cout << "kocgen: " << cell.name << ": placement " << p.sites << " sites, " << p.breaks
                           << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
                 continue;
@@ -84,6 +89,8 @@ int main(int argc, char** argv) {
             kocgen::write_gds(d.layout, (o / "gds" / (cell.name + ".gds")).string());
             write_text(o / "lef" / (cell.name + ".lef"), kocgen::lef_text(cell, d, t));
             write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p));
+            kocgen::Annotation an = kocgen::annotate(cell, p, d.geom);
+            write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
             std::string route = d.report;
             for (auto& r : pc.refused) route += "refused_placement = " + r + "\n";
             write_text(o / "kocgen" / cell.name / "route.txt", route);

@@ -100,7 +100,18 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         z3::expr_vector all(ctx);
         for (auto& p : pos) all.push_back(p);
         o.add(z3::distinct(all));
-        o.add(pos[0] < pos[1]);  // a row and its mirror are one answer
+        if (opt.order.empty()) o.add(pos[0] < pos[1]);  // a row and its mirror are one answer
+    }
+    if (!opt.order.empty()) {
+        if (static_cast<int>(opt.order.size()) != n)
+            throw PlaceError(cell.file + ": " + cell.name + ": the fixed order names " +
+                             std::to_string(opt.order.size()) + " columns, the cell has " + std::to_string(n));
+        for (int c = 0; c < n; ++c) {
+            auto it = std::find(opt.order.begin(), opt.order.end(), pl.cols[c].key);
+            if (it == opt.order.end())
+                throw PlaceError(cell.file + ": " + cell.name + ": the fixed order does not name column " + pl.cols[c].key);
+            o.add(pos[c] == static_cast<int>(it - opt.order.begin()));
+        }
     }
     for (auto& order : opt.excluded) {
         // Exclude the order and its mirror.

@@ -17,6 +17,9 @@ struct PlaceOptions {
     uint64_t rlimit = 0;  // z3's resource limit; 0 is refused
     // Column orders the router could not draw: never offered again.
     std::vector<std::vector<std::string>> excluded;
+    // A fixed column order (column keys, left to right): z3 then chooses the flips alone.
+    // Used for a stated order, such as the lecture's; the mirror constraint is then dropped.
+    std::vector<std::string> order;
 };
 
 // Throws PlaceError naming the cell when z3 ends with no valid placement (unsat, or its

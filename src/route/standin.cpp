@@ -46,9 +46,7 @@ public:
         n = static_cast<int>(pl.cols.size());
         if (n == 0) throw RouteError(cell.file + ": " + cell.name + " has no columns");
         hw = t.v1_a + 2 * t.v1_c;
-        // Activ keeps half of Act.b from the cell edge, and pSD (drawn psd_overhang past the
-        // edge) encloses P+Activ by pSD.c.
-        margin_a = ceil_to(std::max((t.act_b + 1) / 2, t.psd_c - t.psd_overhang), t.grid);
+        margin_a = WidthModel(t).margin_a;
         vertical();
         for (auto& port : cell.ports) ports.insert(port);
     }
@@ -81,6 +79,7 @@ private:
     std::map<std::string, int> track;
     std::map<std::string, std::pair<I, I>> wire;  // net -> band wire x range
     std::string last_violation;
+    RowGeom geom;
 
     [[noreturn]] void fail(const std::string& m) const {
         throw RouteError(cell.file + ": " + cell.name + ": " + m);
@@ -204,6 +203,7 @@ private:
         // Diffusion, contacts and straps.
         struct Strap { int k; bool pm; I x0; I y0, y1; std::string net; };
         std::vector<Strap> straps;
+        geom = RowGeom{};
         for (bool pm : {false, true}) {
             for (int c = 0; c < n; ++c) {
                 const Device& d = *slot(c, pm).dev;
@@ -219,6 +219,16 @@ private:
                 I ib = (k < n && narrow(k, k, pm)) ? t.gat_d : 0;
                 add(Kind::Activ, {xa + ia, ylo(pm, h), xb - ib, yhi(pm, h)}, r.net, 2 * k, 2 * k,
                     "region " + std::to_string(k));
+                // The region's diffusion: the full-height part and, beside a narrower gate,
+                // that gate's own width for Gat.d. All parts share one edge (the band side),
+                // so the perimeter is the bounding box's.
+                RegionGeom rg;
+                rg.len = xb - xa;
+                rg.h = h;
+                rg.area = (rg.len - ia - ib) * h + (ia ? ia * slot(k - 1, pm).dev->w : 0) +
+                          (ib ? ib * slot(k, pm).dev->w : 0);
+                rg.perim = 2 * (rg.len + h);
+                (pm ? geom.p : geom.n).push_back(rg);
                 if (!r.contacted) continue;
                 I cx = contact_x(k, pm, xa, xb);
                 I zlo = ylo(pm, h) + t.cnt_c, zhi = yhi(pm, h) - t.cnt_c;
@@ -457,6 +467,7 @@ private:
         out.width = W;
         out.height = H;
         out.iterations = steps;
+        out.geom = geom;
         Layout& L = out.layout;
         L.name = cell.name;
         auto put = [&](LayerSpec ly, Rect r, const std::string& net) { L.shapes.push_back({ly, r, net}); };

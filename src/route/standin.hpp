@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "annotate/annotate.hpp"
 #include "geom/layout.hpp"
 #include "netlist/cellfile.hpp"
 #include "place/placement.hpp"
@@ -36,6 +37,7 @@ struct DrawnCell {
     std::vector<Pin> pins;
     std::map<std::string, int> track_of;  // net -> band track (0 lower, 1 upper)
     int iterations = 0;                   // gap-growing steps taken
+    RowGeom geom;                         // each region's drawn diffusion, for annotation
     std::string report;                   // text for build/kocgen/NAME/route.txt
 };
 

@@ -1,0 +1,127 @@
+#include "annotate/annotate.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <map>
+#include <sstream>
+
+namespace kocgen {
+
+RowGeom model_geometry(const Placement& p, const Template& t) {
+    RowGeom g;
+    const int n = static_cast<int>(p.cols.size());
+    for (bool pmos : {false, true}) {
+        const auto& reg = pmos ? p.preg : p.nreg;
+        auto& out = pmos ? g.p : g.n;
+        for (int k = 0; k <= n; ++k) {
+            const Region& r = reg[k];
+            int64_t wl = k > 0 ? (pmos ? p.cols[k - 1].p : p.cols[k - 1].n).dev->w : 0;
+            int64_t wr = k < n ? (pmos ? p.cols[k].p : p.cols[k].n).dev->w : 0;
+            RegionGeom rg;
+            rg.h = std::max(wl, wr);
+            if (r.end || r.brk)
+                rg.len = t.cnt_c + t.cnt_a + t.cnt_f;  // per side; a break is two such ends
+            else
+                rg.len = r.contacted ? 2 * t.cnt_f + t.cnt_a : t.gat_b;
+            rg.area = rg.len * rg.h;
+            rg.perim = 2 * (rg.len + rg.h);
+            out.push_back(rg);
+        }
+    }
+    return g;
+}
+
+Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g) {
+    const int n = static_cast<int>(p.cols.size());
+    if (n == 0) throw AnnotateError(cell.name + ": no placement to annotate");
+    if (static_cast<int>(p.nreg.size()) != n + 1 || static_cast<int>(p.preg.size()) != n + 1 ||
+        static_cast<int>(g.n.size()) != n + 1 || static_cast<int>(g.p.size()) != n + 1)
+        throw AnnotateError(cell.name + ": the placement's regions and their sizes do not match its columns");
+    Annotation a;
+    std::map<std::string, DeviceAnnotation> by_name;
+    for (bool pmos : {false, true}) {
+        const auto& reg = pmos ? p.preg : p.nreg;
+        const auto& geo = pmos ? g.p : g.n;
+        auto& letters = pmos ? a.pletters : a.nletters;
+        for (int k = 0; k <= n; ++k) {
+            const Region& r = reg[k];
+            if (r.end)
+                letters.push_back("b");
+            else if (r.brk)
+                letters.push_back("b/b");
+            else
+                letters.push_back(r.contacted ? "as" : "aa");
+            if (geo[k].area <= 0 || geo[k].perim <= 0 || geo[k].len <= 0)
+                throw AnnotateError(cell.name + ": region " + std::to_string(k) + " has no size");
+        }
+        for (int c = 0; c < n; ++c) {
+            const Slot& s = pmos ? p.cols[c].p : p.cols[c].n;
+            if (!s.dev) throw AnnotateError(cell.name + ": column " + p.cols[c].key + " has no device");
+            // The device's left side is region c (it is that region's right device); its
+            // right side is region c + 1 (its left device).
+            auto side = [&](int k, bool device_is_right) {
+                const Region& r = reg[k];
+                const RegionGeom& rg = geo[k];
+                char letter;
+                double share;
+                if (r.end || r.brk) {
+                    letter = 'b';
+                    share = 1.0;
+                } else {
+                    letter = r.contacted ? (device_is_right ? 's' : 'a') : 'a';
+                    share = 0.5;
+                }
+                struct Side { char letter; double area, perim; };
+                return Side{letter, rg.area * share * 1e-18, rg.perim * share * 1e-9};
+            };
+            auto left = side(c, true), right = side(c + 1, false);
+            // flipped: drain on the left, source on the right.
+            auto src = s.flipped ? right : left;
+            auto drn = s.flipped ? left : right;
+            DeviceAnnotation d;
+            d.name = s.dev->name;
+            d.letters = std::string(1, src.letter) + drn.letter;
+            d.as = src.area;
+            d.ps = src.perim;
+            d.ad = drn.area;
+            d.pd = drn.perim;
+            by_name[d.name] = d;
+        }
+    }
+    for (auto& d : cell.devices) {
+        auto it = by_name.find(d.name);
+        if (it == by_name.end()) throw AnnotateError(cell.name + ": device " + d.name + " is not placed");
+        a.devices.push_back(it->second);
+    }
+    return a;
+}
+
+std::string spice_name(const std::string& device) {
+    std::string s = "X" + device;
+    for (auto& ch : s)
+        if (ch == '.' || ch == '#') ch = '_';
+    return s;
+}
+
+std::string annotated_netlist(const Cell& cell, const Annotation& a) {
+    std::ostringstream o;
+    o << "* " << cell.name << ": annotated by kocgen from its placement (b / a / s letters).\n";
+    o << "* For pre-layout ngspice only; LVS compares against the hand-written schematic.\n";
+    o << ".SUBCKT " << cell.name;
+    for (auto& p : cell.ports) o << " " << p;
+    o << " VDD VSS\n";
+    for (size_t i = 0; i < cell.devices.size(); ++i) {
+        const Device& d = cell.devices[i];
+        const DeviceAnnotation& an = a.devices[i];
+        char buf[256];
+        std::snprintf(buf, sizeof buf, "w=%gu l=%gu ng=1 as=%.6g ad=%.6g ps=%.6g pd=%.6g", d.w / 1000.0,
+                      d.l / 1000.0, an.as, an.ad, an.ps, an.pd);
+        o << "* " << d.name << " letters " << an.letters << "\n";
+        o << spice_name(d.name) << " " << d.drain << " " << d.gate << " " << d.source << " " << d.bulk << " "
+          << (d.pmos ? "sg13_lv_pmos" : "sg13_lv_nmos") << " " << buf << "\n";
+    }
+    o << ".ENDS " << cell.name << "\n";
+    return o.str();
+}
+
+}  // namespace kocgen

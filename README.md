@@ -15,7 +15,8 @@ On a machine of the project's kind (the kit under $PDK_ROOT, ORFS under $FLOW_HO
 EDA tools on PATH), after the apt packages below:
 
 1. `make library` builds the generator and every configured cell into build/
-   (build/gds/NAME.gds, build/lef/NAME.lef, build/kocgen/NAME/place.txt and route.txt).
+   (build/gds/NAME.gds, build/lef/NAME.lef, build/annotated/NAME.cdl with AS, AD, PS, PD,
+   build/kocgen/NAME/place.txt and route.txt).
 2. `make check` runs the tests: the unit tests (ctest and GoogleTest), the Python tests
    (pytest, with KLayout's Python) and then `signoff run signoff/kocgen.toml`, whole.
 

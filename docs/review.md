@@ -16,7 +16,7 @@ Runs named here:
 | finding | what the project does | test or run | what it showed |
 |---|---|---|---|
 | O1 keeper example fails its margin | C2_1's keeper is the plan's long-channel one: wn = wp = 0.15 um, l = 0.50 um (cells/C2_1/C2_1.cell) | keeper stall bench: **not built yet** (todo:bench:keeper_stall) | nothing yet; the margin row keeper_margin_C2_1 is open |
-| O2 AS = 0 dropped by the kit's model | not built yet: annotation (plan, Section 7) | **not built yet** (todo:step:annotate) | nothing yet |
+| O2 AS = 0 dropped by the kit's model | annotation splits each shared region half to each side and never writes 0 (src/annotate); build/annotated/C2_1.cdl from the drawn regions, --place-only from the placement's model sizes | pytest test_annotation: ngspice read-back of `@n.xdut.X....nsg13_lv_nmos[as]` and the other three for all 8 devices of C2_1 and of the lecture gate; ctest Annotate.NoValueIsZero | ngspice kept every annotated value (relative 1e-6); per net, C2_1's annotated junction area and perimeter equal signoff extract's to 5 digits (worst 0.00%, tolerance 2%); delay from A 85.1/113.6 ps (rise/fall) annotated against 81.0/108.1 ps extracted, 5.2% (tolerance 20%) |
 | O3 MUTEX2_1 lacks hand-over arcs | not built yet: MUTEX2_1 and its Liberty | **not built yet** (todo:cell:MUTEX2_1) | nothing yet |
 | O4 C2R_1 as planned sets instead of resets | the cell list no longer prescribes the structure ("The cells: function and rules") | **not built yet** (todo:cell:C2R_1) | nothing yet |
 | O5 listing all ten cells blocks PASS | signoff/kocgen.toml lists built cells only: C2_1 | signoff-C2_1 | abutment judged C2_1 with itself and kit cells, 15 junctions, clean; routed fails only for the missing block, and is on signoff/pending |
