@@ -22,7 +22,7 @@
 #include "graph/rowgraph.hpp"
 #include "place/placement.hpp"
 #include "place/z3place.hpp"
-#include "route/standin.hpp"
+#include "route/route.hpp"
 #include "template/template.hpp"
 
 namespace fs = std::filesystem;
@@ -92,10 +92,10 @@ int main(int argc, char** argv) {
             kocgen::Annotation an = kocgen::annotate(cell, p, d.geom);
             write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
             std::string route = d.report;
-            for (auto& r : pc.refused) route += "refused_placement = " + r + "\n";
+            for (auto& r : pc.refused) route += "refused_width = " + r + "\n";
             write_text(o / "kocgen" / cell.name / "route.txt", route);
             std::cout << "kocgen: " << cell.name << ": " << d.width / 1000.0 << " x " << d.height / 1000.0
-                      << " um, " << d.width / t.site << " sites drawn; placement " << p.sites << " sites, "
+                      << " um, " << d.width / t.site << " sites drawn (" << d.edges << " Metal1 grid edges); placement " << p.sites << " sites, "
                       << p.breaks << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
         }
     } catch (const std::exception& e) {

@@ -3,7 +3,7 @@
 #include <string>
 
 #include "netlist/cellfile.hpp"
-#include "route/standin.hpp"
+#include "route/route.hpp"
 #include "template/template.hpp"
 
 namespace kocgen {

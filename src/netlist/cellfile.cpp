@@ -98,7 +98,7 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     } catch (const toml::parse_error& e) {
         c.fail(static_cast<int>(e.source().begin.line), std::string(e.description()));
     }
-    only_keys(c, root, {"cell", "ports", "stage", "keeper", "device", "place", "probes"}, "the cell file");
+    only_keys(c, root, {"cell", "ports", "stage", "keeper", "device", "place", "route", "probes"}, "the cell file");
 
     Cell cell;
     cell.file = source_name;
@@ -222,6 +222,15 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         if (!rl.is_integer() || *rl.value<int64_t>() <= 0)
             c.fail(&rl, "place.rlimit must be a positive whole number (z3's resource count)");
         cell.rlimit = static_cast<uint64_t>(*rl.value<int64_t>());
+    }
+    if (auto* rt = root.get("route")) {
+        auto* tt = rt->as_table();
+        if (!tt) c.fail(rt, "[route] is not a table");
+        only_keys(c, *tt, {"rlimit"}, "[route]");
+        const auto& rl = need(c, *tt, "rlimit", "[route]");
+        if (!rl.is_integer() || *rl.value<int64_t>() <= 0)
+            c.fail(&rl, "route.rlimit must be a positive whole number (z3's resource count)");
+        cell.route_rlimit = static_cast<uint64_t>(*rl.value<int64_t>());
     }
     if (auto* pr = root.get("probes")) cell.probes = str_list(c, *pr, "probes");
 

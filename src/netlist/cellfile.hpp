@@ -49,7 +49,8 @@ struct Cell {
     std::vector<Stage> stages;
     Keeper keeper;
     std::vector<Device> devices;       // derived, in a fixed order
-    uint64_t rlimit = 0;               // [place] rlimit: z3's resource limit for this cell
+    uint64_t rlimit = 0;               // [place] rlimit: z3's resource limit for placement
+    uint64_t route_rlimit = 0;         // [route] rlimit: the same for routing, each step
     std::vector<std::string> probes;   // internal nets that benches probe (labelled)
 };
 

@@ -7,7 +7,7 @@
 
 #include "annotate/annotate.hpp"
 #include "place/z3place.hpp"
-#include "route/standin.hpp"
+#include "route/route.hpp"
 
 using namespace kocgen;
 using kocgen::test::slurp;

@@ -1,4 +1,4 @@
-// The router (a stand-in until the z3 router) on C2_1 placed by z3, and cases that must fail.
+// The drawn C2_1 (placed and routed by z3), its LEF, and cases that must fail.
 #include <gtest/gtest.h>
 
 #include "testutil.hpp"
@@ -7,7 +7,7 @@
 
 #include "lef/lef.hpp"
 #include "netlist/cellfile.hpp"
-#include "route/standin.hpp"
+#include "route/route.hpp"
 
 using namespace kocgen;
 using kocgen::test::slurp;
@@ -102,7 +102,7 @@ TEST(Layout, BreakIsRefusedByTheRouter) {
         place_and_route(c, tmpl());
         FAIL() << "a break was drawn";
     } catch (const RouteError& e) {
-        EXPECT_NE(std::string(e.what()).find("diffusion breaks"), std::string::npos) << e.what();
+        EXPECT_NE(std::string(e.what()).find("without a diffusion break"), std::string::npos) << e.what();
     }
 }
 

@@ -12,8 +12,8 @@ The tolerance, 20%: the two netlists model the wiring differently. The extracted
 the wiring capacitance (2.3 fF in C2_1, signoff's pex figure) with the kit's pre_layout=0;
 the pre-layout one has no wiring and keeps the kit's pre_layout=1, whose larger gate overlap
 stands in for it. The junctions themselves agree (junctions.py). 20% still fails a factor of
-2 either way. First run (make check, 2026-12-20): rise 85.1 ps annotated against 81.0 ps
-extracted, fall 113.6 against 108.1 ps: 5.2% at worst.
+2 either way. Run on C2_1 as routed by z3 (2026-12-20): rise 85.2 ps annotated against
+80.8 ps extracted, fall 113.7 against 107.8 ps: 5.5% at worst.
 """
 import argparse
 import os

@@ -15,7 +15,9 @@ MACRO C2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.235 1.815 3.085 2.025 ;
+        RECT 2.295 1.84 2.455 2 ;
+        RECT 2.245 1.84 2.505 2 ;
+        RECT 2.375 1.815 3.085 2.025 ;
     END
   END A
   PIN B
@@ -23,6 +25,8 @@ MACRO C2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.69 1.36 2.85 1.52 ;
+        RECT 2.64 1.36 2.9 1.52 ;
         RECT 2.375 1.335 3.085 1.545 ;
     END
   END B
@@ -31,9 +35,23 @@ MACRO C2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.5 0.34 2.025 ;
-        RECT 0.18 1.815 0.34 3.24 ;
-        RECT 0.18 1.815 1.505 2.025 ;
+        RECT 0.18 0.5 0.34 1.1 ;
+        RECT 0.18 2.3 0.34 3.24 ;
+        RECT 0.18 0.88 0.34 1.04 ;
+        RECT 0.18 1.36 0.34 1.52 ;
+        RECT 0.575 1.36 0.735 1.52 ;
+        RECT 0.83 1.36 0.99 1.52 ;
+        RECT 1.3 1.36 1.46 1.52 ;
+        RECT 0.18 1.84 0.34 2 ;
+        RECT 0.18 2.32 0.34 2.48 ;
+        RECT 0.18 1.36 0.735 1.52 ;
+        RECT 0.575 1.36 0.99 1.52 ;
+        RECT 0.83 1.36 1.46 1.52 ;
+        RECT 0.18 0.88 0.34 1.52 ;
+        RECT 0.18 1.36 0.34 2 ;
+        RECT 0.18 1.84 0.34 2.48 ;
+        RECT 1.25 1.36 1.51 1.52 ;
+        RECT 0.695 1.335 1.405 1.545 ;
     END
   END Y
   PIN VDD
@@ -43,8 +61,8 @@ MACRO C2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 3.36 4 ;
-        RECT 0.825 2.3 0.985 3.78 ;
-        RECT 2.935 2.3 3.095 3.78 ;
+        RECT 0.83 2.3 0.99 3.78 ;
+        RECT 3.015 2.3 3.175 3.78 ;
     END
   END VDD
   PIN VSS
@@ -54,15 +72,33 @@ MACRO C2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.825 0 0.985 1.1 ;
-        RECT 2.935 0 3.095 1.1 ;
+        RECT 0.83 0 0.99 1.1 ;
+        RECT 3.015 0 3.175 1.1 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.895 0.5 2.055 1.545 ;
-      RECT 1.895 1.335 2.055 3.24 ;
-      RECT 0.52 1.335 2.055 1.545 ;
+      RECT 1.905 0.5 2.065 1.1 ;
+      RECT 1.905 2.3 2.065 3.24 ;
+      RECT 1.905 0.88 2.065 1.04 ;
+      RECT 1.905 1.36 2.065 1.52 ;
+      RECT 0.575 1.84 0.735 2 ;
+      RECT 0.83 1.84 0.99 2 ;
+      RECT 1.3 1.84 1.46 2 ;
+      RECT 1.905 1.84 2.065 2 ;
+      RECT 1.3 2.32 1.46 2.48 ;
+      RECT 1.905 2.32 2.065 2.48 ;
+      RECT 1.905 2.8 2.065 2.96 ;
+      RECT 0.575 1.84 0.99 2 ;
+      RECT 0.83 1.84 1.46 2 ;
+      RECT 1.3 1.84 2.065 2 ;
+      RECT 1.3 2.32 2.065 2.48 ;
+      RECT 1.905 0.88 2.065 1.52 ;
+      RECT 1.905 1.36 2.065 2 ;
+      RECT 1.3 1.84 1.46 2.48 ;
+      RECT 1.905 1.84 2.065 2.48 ;
+      RECT 1.905 2.32 2.065 2.96 ;
+      RECT 0.525 1.84 0.785 2 ;
   END
 END C2_1
 

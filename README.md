@@ -76,8 +76,9 @@ A missing tool makes `.ci/run` fail with its name.
 C2_1 (two-input C-element, weak keeper) from its cell file to DRC, LVS, extraction, LEF,
 originality and abutment. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
-Routing is a stand-in (a two-track router); signoff/pending lists it with every cell, fault,
-bench and step not built yet.
+Routing is z3's too, on a grid of Metal1 tracks and the contact and gate columns, with
+the gap widths chosen by z3. signoff/pending lists every cell, fault, bench and step not
+built yet.
 
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl --evaluate build/kocgen/C2_1/place.txt

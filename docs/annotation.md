@@ -30,7 +30,8 @@ placement's model sizes, used by `kocgen --place-only`.
 
 Where the cell is drawn (`make library`), the annotation takes each region's drawn length
 and height instead: the router may widen a gap beyond the model (C2_1's A-B region is
-0.265 um drawn, not 0.18 um, to keep Gat.b from the gate pads), and a region beside a
+0.265 um drawn, not 0.18 um, to keep Gat.b between a gate contact's poly pad and the next
+gate; z3 widened three more gaps by 140, 270 and 70 nm to route), and a region beside a
 narrower gate steps down to that gate's width for Gat.d. No value is ever 0: the kit's
 sg13_lv_nmos and sg13_lv_pmos recompute all four from w and ng when AS is 0 (design
 review, O2).
@@ -40,7 +41,7 @@ review, O2).
 | figure | against | tolerance and why | C2_1, 2026-12-20 |
 |---|---|---|---|
 | per-net junction area and perimeter, NMOS and PMOS apart | `signoff extract signoff/kocgen.toml C2_1` (Magic) | 2%: both measure the same drawn Activ and split shared regions alike; 2% covers Magic's five printed digits and is under one 5 nm grid step on the shortest region | worst 0.00% |
-| delay from A to Y, rise and fall, inputs from sg13g2_inv_1, Y into sg13g2_inv_1 | the same bench on the extracted netlist | 20%: the extracted netlist has 2.3 fF of wiring and pre_layout=0, the annotated one no wiring and the kit's pre_layout=1 | rise 85.1 / 81.0 ps, fall 113.6 / 108.1 ps: 5.2% |
+| delay from A to Y, rise and fall, inputs from sg13g2_inv_1, Y into sg13g2_inv_1 | the same bench on the extracted netlist | 20%: the extracted netlist has 2.3 fF of wiring and pre_layout=0, the annotated one no wiring and the kit's pre_layout=1 | rise 85.2 / 80.8 ps, fall 113.7 / 107.8 ps: 5.5% |
 
 Both comparisons fail on a swapped source and drain of one device, on a factor of 2, on a
 value just past the tolerance, and on a missing or garbled netlist (same test file).

@@ -34,13 +34,9 @@ and how the result is checked. Figures name the run that made them.
    reached with a placement is "not proved minimal: W sites found, lower bound L"; with none,
    an error naming the cell.
 
-The width model is the placer's objective, not the drawn width: the router (a stand-in
-until the z3 router) may grow gaps to keep the rules. C2_1: 6 sites placed, 7 drawn.
-
-When the router cannot draw a column order, that order and its mirror are excluded and the
-cell is placed again, at most 8 times (kPlaceRetries). C2_1's first order (keeper x.A x.B
-Y.x) crosses nets that the two-track stand-in router cannot separate; the second (Y.x
-keeper x.A x.B) is drawn. build/kocgen/C2_1/route.txt records the refused order.
+The width model is the placer's objective, not the drawn width: the router widens gaps
+where its wiring needs room ("Routing: z3 on the cell's grid"). C2_1: 6 sites placed, 7
+drawn.
 
 ## Runs
 
