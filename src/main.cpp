@@ -39,6 +39,15 @@ static void write_text(const fs::path& p, const std::string& text) {
     fs::rename(tmp, p);
 }
 
+// The b / a / s letters of every region, for the placement report.
+static std::string letters(const kocgen::Annotation& a) {
+    std::string out = "nmos_letters =";
+    for (auto& l : a.nletters) out += " " + l;
+    out += "\npmos_letters =";
+    for (auto& l : a.pletters) out += " " + l;
+    return out + "\n";
+}
+
 int main(int argc, char** argv) {
     std::string tmpl = "template/sg13g2.tmpl", out = "build";
     std::vector<std::string> cells;
@@ -75,8 +84,8 @@ int main(int argc, char** argv) {
                 kocgen::PlaceOptions po;
                 po.rlimit = cell.rlimit;
                 kocgen::Placement p = kocgen::place_z3(cell, t, po);
-                write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p));
                 kocgen::Annotation an = kocgen::annotate(cell, p, kocgen::model_geometry(p, t));
+                write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p) + letters(an));
                 write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
                 std::cout << "kocgen: " << cell.name << ": placement " << p.sites << " sites, " << p.breaks
                           << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
@@ -88,8 +97,8 @@ int main(int argc, char** argv) {
             fs::create_directories(o / "gds");
             kocgen::write_gds(d.layout, (o / "gds" / (cell.name + ".gds")).string());
             write_text(o / "lef" / (cell.name + ".lef"), kocgen::lef_text(cell, d, t));
-            write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p));
             kocgen::Annotation an = kocgen::annotate(cell, p, d.geom);
+            write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p) + letters(an));
             write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
             std::string route = d.report;
             for (auto& r : pc.refused) route += "refused_width = " + r + "\n";

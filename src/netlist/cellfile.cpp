@@ -214,24 +214,21 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         if (!used) c.fail(s.line, "stage output " + s.out + " is neither a port nor read by any gate");
     }
 
-    if (auto* pl = root.get("place")) {
-        auto* pt = pl->as_table();
-        if (!pt) c.fail(pl, "[place] is not a table");
-        only_keys(c, *pt, {"rlimit"}, "[place]");
-        const auto& rl = need(c, *pt, "rlimit", "[place]");
+    // [place] and [route] each hold z3's resource limit, a positive count.
+    auto rlimit_of = [&](const char* section) -> uint64_t {
+        auto* node = root.get(section);
+        if (!node) return 0;
+        auto* tab = node->as_table();
+        std::string where = std::string("[") + section + "]";
+        if (!tab) c.fail(node, where + " is not a table");
+        only_keys(c, *tab, {"rlimit"}, where);
+        const auto& rl = need(c, *tab, "rlimit", where);
         if (!rl.is_integer() || *rl.value<int64_t>() <= 0)
-            c.fail(&rl, "place.rlimit must be a positive whole number (z3's resource count)");
-        cell.rlimit = static_cast<uint64_t>(*rl.value<int64_t>());
-    }
-    if (auto* rt = root.get("route")) {
-        auto* tt = rt->as_table();
-        if (!tt) c.fail(rt, "[route] is not a table");
-        only_keys(c, *tt, {"rlimit"}, "[route]");
-        const auto& rl = need(c, *tt, "rlimit", "[route]");
-        if (!rl.is_integer() || *rl.value<int64_t>() <= 0)
-            c.fail(&rl, "route.rlimit must be a positive whole number (z3's resource count)");
-        cell.route_rlimit = static_cast<uint64_t>(*rl.value<int64_t>());
-    }
+            c.fail(&rl, std::string(section) + ".rlimit must be a positive whole number (z3's resource count)");
+        return static_cast<uint64_t>(*rl.value<int64_t>());
+    };
+    cell.rlimit = rlimit_of("place");
+    cell.route_rlimit = rlimit_of("route");
     if (auto* pr = root.get("probes")) cell.probes = str_list(c, *pr, "probes");
 
     cell.devices = derive_devices(cell);

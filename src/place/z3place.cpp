@@ -7,6 +7,7 @@
 #include <z3++.h>
 
 #include "graph/rowgraph.hpp"
+#include "place/z3common.hpp"
 
 namespace kocgen {
 namespace {
@@ -81,13 +82,10 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         id(d.source);
     }
 
-    z3::set_param("smt.random_seed", 0);
-    z3::set_param("sat.random_seed", 0);
+    z3_fixed_seeds();
     z3::context ctx;
     z3::optimize o(ctx);
-    z3::params prm(ctx);
-    prm.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(opt.rlimit, 0xffffffffu)));
-    o.set(prm);
+    o.set(z3_rlimit(ctx, opt.rlimit));
 
     std::vector<z3::expr> pos, fn, fp;
     for (int c = 0; c < n; ++c) {
@@ -170,9 +168,7 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
     z3::optimize::handle hs = o.minimize(sites);
 
     z3::check_result res = o.check();
-    z3::stats st = o.statistics();
-    for (unsigned k = 0; k < st.size(); ++k)
-        if (st.key(k) == "rlimit count") pl.rlimit_used = st.uint_value(k);
+    pl.rlimit_used = z3_rlimit_used(o);
     if (res == z3::unsat)
         throw PlaceError(cell.file + ": " + cell.name + ": z3 finds no placement (unsat)");
     z3::model m(ctx);

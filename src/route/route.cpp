@@ -7,6 +7,7 @@
 
 #include <z3++.h>
 
+#include "place/z3common.hpp"
 #include "place/z3place.hpp"
 
 namespace kocgen {
@@ -392,12 +393,10 @@ private:
 
     DrawnCell solve() {
         if (cell.route_rlimit == 0) fail("no [route] rlimit for the z3 router");
-        z3::set_param("smt.random_seed", 0);
-        z3::set_param("sat.random_seed", 0);
+        z3_fixed_seeds();
         z3::context ctx;
         z3::solver sol(ctx);
-        z3::params prm(ctx);
-        prm.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(cell.route_rlimit, 0xffffffffu)));
+        z3::params prm = z3_rlimit(ctx, cell.route_rlimit);
         sol.set(prm);
 
         const int C = static_cast<int>(cols_x.size()), Y = static_cast<int>(ys.size());
@@ -665,7 +664,7 @@ private:
             for (int m = 0; m < M; ++m) used = used + z3::ite(ev[k][m], ctx.int_val(1), ctx.int_val(0));
         std::ostringstream steps;
         z3::check_result r = sol.check();
-        uint64_t spent = rlimit_count(sol);
+        uint64_t spent = z3_rlimit_used(sol);
         steps << "step 0 (feasibility) = " << to_text(r) << ", rlimit used " << spent << "\n";
         if (r == z3::unsat)
             throw UnroutableError(cell.file + ": " + cell.name + ": z3 proves no route at " + std::to_string(W) +
@@ -681,7 +680,7 @@ private:
             sol.add(used < best_edges);
             sol.set(prm);
             z3::check_result ri = sol.check();
-            uint64_t now = rlimit_count(sol);
+            uint64_t now = z3_rlimit_used(sol);
             steps << "step " << step << " (fewer than " << best_edges << " edges) = " << to_text(ri)
                   << ", rlimit used " << now - spent << "\n";
             spent = now;
@@ -761,12 +760,6 @@ private:
         check_fixed();
     }
 
-    static uint64_t rlimit_count(z3::solver& s) {
-        z3::stats st = s.statistics();
-        for (unsigned k = 0; k < st.size(); ++k)
-            if (st.key(k) == "rlimit count") return st.uint_value(k);
-        return 0;
-    }
     static std::string to_text(z3::check_result r) {
         return r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown";
     }

@@ -6,6 +6,8 @@ least (breaks, sites) over every order and flip, and evaluates z3's report with 
 - An illegal report (two nets in one region, figures that do not add up) fails the test.
 - A cell of more than 8 columns is out of the enumerator's scope by count; it must stand in
   signoff/pending under todo:scope:bruteforce:CELL.
+- A placement that z3 did not prove minimal (rlimit reached) must stand in signoff/pending
+  under todo:place:not_minimal:CELL.
 - A z3 placement that is legal but not least is a miss: it must stand in signoff/pending
   under todo:miss:place:CELL, and then it does not fail CI. A pending row with no miss
   fails, so the list stays true.
@@ -43,6 +45,11 @@ def test_z3_equals_the_enumerator(cell, tmp_path):
     folder = next((tmp_path / "kocgen").iterdir())
     z3 = figures((folder / "place.txt").read_text())
     columns = len(z3["columns"].split())
+    if z3["result"] != "minimal":
+        # z3 stopped at its rlimit with a placement: said in the report and in the list.
+        text = (ROOT / "signoff" / "pending").read_text()
+        assert re.search(rf"^todo:place:not_minimal:{z3['cell']}\s", text, re.M), (
+            f"{z3['cell']}: {z3['result']}: list it as todo:place:not_minimal:{z3['cell']}")
     if columns > MAX_COLUMNS:
         # Out of the enumerator's scope by count (plan, Section 6): said, not skipped.
         text = (ROOT / "signoff" / "pending").read_text()
