@@ -1,9 +1,9 @@
 """The independent brute-force enumerator (tools/bruteforce), the referee of the z3 placer
 (the plan, Section 6). Every netlist here is hand-written in the format kocgen writes
-(devices.cdl); expected figures are worked out by hand in the comments, from the committed
+(devices.cdl); expected figures are worked out in the comments, from the committed
 template's rule values.
 
-Template values used in the hand calculations (template/sg13g2.tmpl, [rules] and [row]):
+Template values used in the calculations below (template/sg13g2.tmpl, [rules] and [row]):
     act_b 0.21, gat_b 0.18, cnt_a 0.16, cnt_c 0.07, cnt_f 0.11, grid 0.005,
     psd_c 0.18, psd_overhang 0.07, site 0.48 (um)
     margin_a    = max(ceil_to_grid(0.21 / 2) = 0.105, 0.18 - 0.07 = 0.11) = 110 nm
@@ -35,8 +35,8 @@ END, UNC, CON, BRK, SITE = 450, 180, 380, 890, 480
 def bf():
     if not BINARY.is_file():
         pytest.fail(f"{BINARY} is missing: build it first (make generator, or "
-                    f"cmake -S tools/bruteforce -B /tmp/bf && cmake --build /tmp/bf and "
-                    f"set KOCGEN_BRUTEFORCE=/tmp/bf/bruteforce)")
+                    f"cmake -S tools/bruteforce -B DIR && cmake --build DIR and "
+                    f"set KOCGEN_BRUTEFORCE=DIR/bruteforce)")
     return BINARY
 
 
@@ -89,7 +89,7 @@ LECTURE = cdl("LECTURE", ["A", "B", "C", "D", "Y"], [
     pmos("Y.C", "Y", "C", "VDD"), pmos("Y.D", "Y", "D", "VDD"),
 ])
 
-# The Euler paths, by hand (a row's diffusion graph: nets are vertices, devices edges).
+# The Euler paths, worked out (a row's diffusion graph: nets are vertices, devices edges).
 # NMOS: A Y-n1, B Y-n1, C n1-n2, D n2-VSS. Degrees Y 2, n1 3, n2 2, VSS 1: odd n1 and VSS,
 #   so a path runs VSS..n1 or n1..VSS. From VSS it is forced: D (to n2), C (to n1), then
 #   A and B round the Y loop in either order: D C A B, D C B A. From n1 the loop comes
@@ -101,7 +101,7 @@ LECTURE = cdl("LECTURE", ["A", "B", "C", "D", "Y"], [
 LECTURE_EULER_BOTH = {"Y.A Y.B Y.C Y.D", "Y.B Y.A Y.C Y.D",
                       "Y.D Y.C Y.A Y.B", "Y.D Y.C Y.B Y.A"}
 
-# Width of D C B A, by hand:
+# Width of D C B A, worked out:
 #   NMOS VSS -D- n2 -C- n1 -B- Y -A- n1 (the flips are forced by the path):
 #     D|C n2: degree 2, not a port, not a gate, not on the PMOS row: uncontacted 180
 #     C|B n1: degree 3: contacted 380;  B|A Y: a port: contacted 380

@@ -16,7 +16,7 @@ it showed, and the rule each cell's description must carry.
    (`.tran 2p ... 0 2p`; the plan allows up to 10 ps, kocgen: architecture, Section 11).
 4. Every figure below is a `name = value` line printed by the deck named with it.
 
-Step check (run `mutex_handover` with the step set to 1 ps and to 10 ps by hand): the plain
+Step check (run `mutex_handover` with its step edited to 1 ps and to 10 ps): the plain
 mutex's both-high time was 512.9 ps (1 ps), 512.9 ps (2 ps) and 512.2 ps (10 ps); peaks
 moved by less than 0.002 VDD. The 2 ps step is not what limits these figures.
 
