@@ -137,6 +137,7 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         }
         return e;
     };
+    const std::set<std::string> contacted[2] = {contacted_nets(cell, false), contacted_nets(cell, true)};
     z3::expr breaks = ctx.int_val(0);
     z3::expr width = ctx.int_val(static_cast<int>(2 * wm.end));
     for (auto& c : pl.cols) width = width + ctx.int_val(static_cast<int>(c.l));
@@ -150,7 +151,7 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
             // Two facing terminals of different nets never share a diffusion.
             o.add(z3::implies(sh, r == l));
             z3::expr con = ctx.bool_val(false);
-            for (auto& net : contacted_nets(cell, pmos))
+            for (auto& net : contacted[pmos])
                 if (net_id.count(net)) con = con || r == ctx.int_val(net_id[net]);
             z3::expr gap = z3::ite(sh, z3::ite(con, ctx.int_val(static_cast<int>(wm.contacted)),
                                                ctx.int_val(static_cast<int>(wm.uncontacted))),
@@ -211,7 +212,7 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
     for (auto& c : pl.cols) pl.width_nm += c.l;
     std::vector<int64_t> gapw(std::max(0, n - 1), 0);
     for (bool pmos : {false, true}) {
-        auto con = contacted_nets(cell, pmos);
+        const auto& con = contacted[pmos];
         std::vector<Region>& reg = pmos ? pl.preg : pl.nreg;
         auto slot = [&](int i) -> const Slot& { return pmos ? pl.cols[i].p : pl.cols[i].n; };
         Region first;

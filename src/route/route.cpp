@@ -75,8 +75,7 @@ public:
     DrawnCell run() {
         gaps();
         base_gap = gap;
-        build_rows();
-        check_fixed();
+        rebuild();
         W = W0 + extra_sites * t.site;
         grid();
         return solve();
@@ -302,8 +301,6 @@ private:
             }
     }
 
-    // A grid point in use is a Metal1 square of the least width; a gate contact's pad and a
-    // pin add their own shapes around it (pad_m1, pin_rect).
     // --- the grid ---------------------------------------------------------------------
 
     // Shift coefficients (see Pos) of a contact column in region k and of gate c.
@@ -530,11 +527,9 @@ private:
                 if (A.net != -1 && B.net != -1 && A.node < 0 && B.node < 0 && A.net == B.net) continue;
                 I need = need_x(A.r, B.r, t.m1_b);
                 if (need < 0 || !may_meet(A, B, need)) continue;
-                if (A.net == -2 && B.net == -2) continue;  // rail straps: fixed rows
+                // Two straps are always drawn and never move apart: the rows keep them (check_fixed).
+                if (A.present.is_true() && B.present.is_true()) continue;
                 z3::expr sep = apart(A, B, need);
-                if (A.node < 0 && B.node < 0 && A.net >= -2 && B.net >= -2 && A.net != -1 && B.net != -1 &&
-                    A.present.is_true() && B.present.is_true())
-                    continue;  // two straps: the rows keep them (check_fixed)
                 // Both drawn and of different nets: apart.
                 for (int m = 0; m < M; ++m) {
                     z3::expr a_is = A.owner_is(m, u, ctx);
@@ -705,23 +700,29 @@ private:
             for (int j = 0; j <= n; ++j) s += 5 * cols_x[ci].coef[j] * (widen[j] / 10);
             xs[ci] = cols_x[ci].base + s;
         }
+        std::vector<int> strap_cols;
+        for (auto& s : straps) strap_cols.push_back(strap_col(s));
         gap = base_gap;
         for (int j = 0; j <= n; ++j) gap[j] += widen[j];
         rebuild();
+        // Every column of the drawing lies where z3 put it.
         for (int c = 0; c < n; ++c)
-            if (gcen[c] != xs[gate_col_base(c)]) fail("the redrawn gate " + pl.cols[c].key + " is not where z3 put it");
+            if (gcen[c] != xs[gate_col(c)]) fail("the redrawn gate " + pl.cols[c].key + " is not where z3 put it");
+        if (straps.size() != strap_cols.size()) fail("the redrawn rows have another number of straps");
+        for (size_t i = 0; i < straps.size(); ++i)
+            if ((straps[i].r.x0 + straps[i].r.x1) / 2 != xs[strap_cols[i]])
+                fail("the redrawn strap of " + straps[i].net + " is not where z3 put its column");
         std::vector<S> drawn = shapes;
-        const int Cn = C;
-        for (int a = 0; a < N; ++a)
+                for (int a = 0; a < N; ++a)
             for (int m = 0; m < M; ++m)
                 if (best.eval(u[a][m], true).is_true()) {
-                    I x = xs[a % Cn], y = ys[a / Cn], h = t.m1_a / 2;
+                    I x = xs[a % C], y = ys[a / C], h = t.m1_a / 2;
                     drawn.push_back({Kind::Metal1, {x - h, y - h, x + h, y + h}, nets[m], -1, "point"});
                 }
         for (size_t k = 0; k < edges.size(); ++k)
             for (int m = 0; m < M; ++m)
                 if (best.eval(ev[k][m], true).is_true()) {
-                    I xa = xs[edges[k].a % Cn], ya = ys[edges[k].a / Cn], xb = xs[edges[k].b % Cn], yb = ys[edges[k].b / Cn];
+                    I xa = xs[edges[k].a % C], ya = ys[edges[k].a / C], xb = xs[edges[k].b % C], yb = ys[edges[k].b / C];
                     I h = t.m1_a / 2;
                     drawn.push_back({Kind::Metal1, {std::min(xa, xb) - h, std::min(ya, yb) - h, std::max(xa, xb) + h,
                                                     std::max(ya, yb) + h}, nets[m], -1, "edge"});
@@ -745,11 +746,9 @@ private:
                     pin_of.push_back({m, pr});
                     break;
                 }
-        std::vector<I> widened(widen.begin(), widen.end());
-        return draw(drawn, pin_of, pad_track, best_edges, steps.str(), last, widened);
+        return draw(drawn, pin_of, pad_track, best_edges, steps.str(), last, widen);
     }
 
-    int gate_col_base(int c) const { return gate_col_index[c]; }
     std::vector<int> gate_col_index;
 
     void rebuild() {

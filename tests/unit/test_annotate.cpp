@@ -24,7 +24,7 @@ struct Lecture {
 
 Lecture lecture() {
     Lecture l;
-    l.cell = parse_cell(slurp("tests/cases/lecture_gate.cell"), "lecture_gate.cell", tmpl());
+    l.cell = kocgen::test::cell_of("tests/cases/lecture_gate.cell");
     for (auto& d : l.cell.devices)
         if (!d.pmos && d.gate == "B") std::swap(d.drain, d.source);
     PlaceOptions o;
@@ -80,7 +80,7 @@ TEST(Annotate, NoValueIsZero) {
 }
 
 TEST(Annotate, PerNetSumEqualsTheDrawnDiffusion) {
-    Cell c = parse_cell(slurp("cells/C2_1/C2_1.cell"), "C2_1.cell", tmpl());
+    Cell c = kocgen::test::cell_of("cells/C2_1/C2_1.cell");
     PlacedCell pc = place_and_route(c, tmpl());
     Annotation a = annotate(c, pc.placement, pc.drawn.geom);
     // Sum of the annotated areas over all devices = sum of the drawn regions (nm2 -> m2).

@@ -97,7 +97,7 @@ TEST(Layout, LefCoversEveryMetal1Shape) {
 // tests/cases/three_gates.cell has diffusion breaks: this release's router refuses to
 // draw it, by name.
 TEST(Layout, BreakIsRefusedByTheRouter) {
-    Cell c = parse_cell(slurp("tests/cases/three_gates.cell"), "three_gates.cell", tmpl());
+    Cell c = kocgen::test::cell_of("tests/cases/three_gates.cell");
     try {
         place_and_route(c, tmpl());
         FAIL() << "a break was drawn";

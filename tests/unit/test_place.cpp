@@ -9,11 +9,11 @@
 
 using namespace kocgen;
 using kocgen::test::slurp;
+using kocgen::test::cell_of;
 using kocgen::test::tmpl;
 
 namespace {
 
-Cell cell_of(const std::string& rel) { return parse_cell(slurp(rel), rel, tmpl()); }
 
 std::vector<std::string> gates(const Placement& p) {
     std::vector<std::string> out;

@@ -15,7 +15,7 @@ using kocgen::test::tmpl;
 
 namespace {
 
-Cell c2_1() { return parse_cell(slurp("cells/C2_1/C2_1.cell"), "C2_1.cell", tmpl()); }
+Cell c2_1() { return kocgen::test::cell_of("cells/C2_1/C2_1.cell"); }
 
 Placement placed(const Cell& c, std::vector<std::string> order) {
     PlaceOptions o;

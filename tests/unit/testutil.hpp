@@ -4,6 +4,7 @@
 #include <sstream>
 #include <string>
 
+#include "netlist/cellfile.hpp"
 #include "template/template.hpp"
 
 namespace kocgen::test {
@@ -19,5 +20,8 @@ inline const Template& tmpl() {
     static Template t = read_template(std::string(KOCGEN_SOURCE_DIR) + "/template/sg13g2.tmpl");
     return t;
 }
+
+// A cell file of the source tree, read against the committed template.
+inline Cell cell_of(const std::string& rel) { return parse_cell(slurp(rel), rel, tmpl()); }
 
 }  // namespace kocgen::test
