@@ -10,6 +10,10 @@ namespace kocgen {
 RowGeom model_geometry(const Placement& p, const Template& t) {
     RowGeom g;
     const int n = static_cast<int>(p.cols.size());
+    if (static_cast<int>(p.nreg.size()) != n + 1 || static_cast<int>(p.preg.size()) != n + 1)
+        throw AnnotateError("the placement's regions do not match its " + std::to_string(n) + " columns");
+    for (auto& c : p.cols)
+        if (!c.n.dev || !c.p.dev) throw AnnotateError("column " + c.key + " of the placement has no device");
     for (bool pmos : {false, true}) {
         const auto& reg = pmos ? p.preg : p.nreg;
         auto& out = pmos ? g.p : g.n;

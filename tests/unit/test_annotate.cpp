@@ -97,6 +97,7 @@ TEST(Annotate, GarbledPlacementFails) {
     Placement bad = l.place;
     bad.nreg.pop_back();  // one region short of its columns
     EXPECT_THROW(annotate(l.cell, bad, g), AnnotateError);
+    EXPECT_THROW(model_geometry(bad, tmpl()), AnnotateError);
     RowGeom short_g = g;
     short_g.p.pop_back();
     EXPECT_THROW(annotate(l.cell, l.place, short_g), AnnotateError);
