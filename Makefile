@@ -42,7 +42,7 @@ unit: generator
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
 
 pytest: venv library
-	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/python
+	$(VENV)/bin/python -m pytest -v -p no:cacheprovider tests/python
 
 signoff: library
 	signoff run signoff/kocgen.toml

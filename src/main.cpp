@@ -1,21 +1,14 @@
-// kocgen: make a cell's layout and abstract from its cell file.
-//
-//   kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
-//
-// Writes, for each cell NAME: OUT/gds/NAME.gds, OUT/lef/NAME.lef, OUT/annotated/NAME.cdl
-// (the netlist with AS, AD, PS, PD from the drawn regions), and in OUT/kocgen/NAME/
-// the placement report place.txt, the routing report route.txt and devices.cdl.
-// --place-only writes place.txt, devices.cdl and the annotated netlist from the placement's
-// model sizes (z3's placement, no routing): the brute-force comparison and the annotation
-// read-back run on cases that the router does not draw.
+// kocgen: the command
 #include <filesystem>
-#include <fstream>
 #include <iostream>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "annotate/annotate.hpp"
 #include "cdl/cdl.hpp"
+#include "flow/outputs.hpp"
 #include "gds/gds.hpp"
 #include "lef/lef.hpp"
 #include "netlist/cellfile.hpp"
@@ -27,18 +20,6 @@
 
 namespace fs = std::filesystem;
 
-static void write_text(const fs::path& p, const std::string& text) {
-    fs::create_directories(p.parent_path());
-    fs::path tmp = p;
-    tmp += ".tmp";
-    {
-        std::ofstream o(tmp);
-        o << text;
-        if (!o) throw std::runtime_error(p.string() + ": cannot write");
-    }
-    fs::rename(tmp, p);
-}
-
 // The b / a / s letters of every region, for the placement report.
 static std::string letters(const kocgen::Annotation& a) {
     std::string out = "nmos_letters =";
@@ -48,9 +29,51 @@ static std::string letters(const kocgen::Annotation& a) {
     return out + "\n";
 }
 
+// Every output of one cell, in memory; nothing is written until the whole cell has succeeded.
+static std::vector<kocgen::OutputFile> build_cell(const kocgen::Cell& cell, const kocgen::Template& t, const fs::path& o,
+                                                  bool place_only, std::string& summary) {
+    std::vector<kocgen::OutputFile> files;
+    const fs::path folder = o / "kocgen" / cell.name;
+    files.push_back({folder / "devices.cdl", kocgen::cdl_text(cell)});
+    if (place_only) {
+        kocgen::PlaceOptions po;
+        po.rlimit = cell.rlimit;
+        kocgen::Placement p = kocgen::place_z3(cell, t, po);
+        kocgen::Annotation an = kocgen::annotate(cell, p, kocgen::model_geometry(p, t));
+        files.push_back({folder / "place.txt", kocgen::placement_report(cell, p) + letters(an)});
+        files.push_back({o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an)});
+        summary = "placement " + std::to_string(p.sites) + " sites, " + std::to_string(p.breaks) + " breaks, " +
+                  (p.minimal ? "minimal" : "not proved minimal");
+        return files;
+    }
+    kocgen::PlacedCell pc = kocgen::place_and_route(cell, t);
+    const kocgen::Placement& p = pc.placement;
+    const kocgen::DrawnCell& d = pc.drawn;
+    std::vector<uint8_t> gds = kocgen::gds_bytes(d.layout);
+    files.push_back({o / "gds" / (cell.name + ".gds"), std::string(gds.begin(), gds.end())});
+    files.push_back({o / "lef" / (cell.name + ".lef"), kocgen::lef_text(cell, d, t)});
+    kocgen::Annotation an = kocgen::annotate(cell, p, d.geom);
+    files.push_back({folder / "place.txt", kocgen::placement_report(cell, p) + letters(an)});
+    files.push_back({o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an)});
+    std::string route = d.report;
+    for (auto& r : pc.refused) route += "refused_width = " + r + "\n";
+    files.push_back({folder / "route.txt", route});
+    std::ostringstream s;
+    s << d.width / 1000.0 << " x " << d.height / 1000.0 << " um, " << d.width / t.site << " sites drawn (" << d.edges
+      << " Metal1 grid edges); placement " << p.sites << " sites, " << p.breaks << " breaks, "
+      << (p.minimal ? "minimal" : "not proved minimal");
+    summary = s.str();
+    return files;
+}
+
+static std::string upper(std::string s) {
+    for (auto& ch : s) ch = static_cast<char>(std::toupper(static_cast<unsigned char>(ch)));
+    return s;
+}
+
 int main(int argc, char** argv) {
     std::string tmpl = "template/sg13g2.tmpl", out = "build";
-    std::vector<std::string> cells;
+    std::vector<std::string> paths;
     bool place_only = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
@@ -65,50 +88,58 @@ int main(int argc, char** argv) {
             std::cerr << "kocgen: unknown option " << a << "\n";
             return 2;
         } else {
-            cells.push_back(a);
+            paths.push_back(a);
         }
     }
-    if (cells.empty()) {
+    if (paths.empty()) {
         std::cerr << "usage: kocgen [--template FILE] [--out DIR] [--place-only] CELLFILE...\n";
         return 2;
     }
+    const fs::path o(out);
+    std::string failed;  // the cell whose earlier outputs a fault clears
     try {
-        kocgen::Template t = kocgen::read_template(tmpl);
-        for (auto& path : cells) {
-            kocgen::Cell cell = kocgen::read_cell(path, t);
-            kocgen::check_duality(cell);
-            kocgen::check_connected(cell);
-            fs::path o(out);
-            write_text(o / "kocgen" / cell.name / "devices.cdl", kocgen::cdl_text(cell));
-            if (place_only) {
-                kocgen::PlaceOptions po;
-                po.rlimit = cell.rlimit;
-                kocgen::Placement p = kocgen::place_z3(cell, t, po);
-                kocgen::Annotation an = kocgen::annotate(cell, p, kocgen::model_geometry(p, t));
-                write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p) + letters(an));
-                write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
-                std::cout << "kocgen: " << cell.name << ": placement " << p.sites << " sites, " << p.breaks
-                          << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
-                continue;
+        // Read the template and every cell file
+        kocgen::Template t;
+        try {
+            t = kocgen::read_template(tmpl);
+        } catch (...) {
+            for (auto& path : paths) kocgen::remove_outputs(o, kocgen::cell_name_of(path));
+            throw;
+        }
+        std::vector<kocgen::Cell> cells;
+        for (auto& path : paths) {
+            failed = kocgen::cell_name_of(path);
+            cells.push_back(kocgen::read_cell(path, t));
+            kocgen::check_duality(cells.back());
+            kocgen::check_connected(cells.back());
+        }
+
+        // Refuse two files of one cell name
+        std::map<std::string, const kocgen::Cell*> seen;
+        for (auto& cell : cells) {
+            auto [it, fresh] = seen.emplace(upper(cell.name), &cell);
+            if (!fresh) {
+                failed = cell.name;
+                throw std::runtime_error(cell.file + ": cell " + cell.name + " is also made by " + it->second->file +
+                                         "; one call takes each cell name once");
             }
-            kocgen::PlacedCell pc = kocgen::place_and_route(cell, t);
-            const kocgen::Placement& p = pc.placement;
-            const kocgen::DrawnCell& d = pc.drawn;
-            fs::create_directories(o / "gds");
-            kocgen::write_gds(d.layout, (o / "gds" / (cell.name + ".gds")).string());
-            write_text(o / "lef" / (cell.name + ".lef"), kocgen::lef_text(cell, d, t));
-            kocgen::Annotation an = kocgen::annotate(cell, p, d.geom);
-            write_text(o / "kocgen" / cell.name / "place.txt", kocgen::placement_report(cell, p) + letters(an));
-            write_text(o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an));
-            std::string route = d.report;
-            for (auto& r : pc.refused) route += "refused_width = " + r + "\n";
-            write_text(o / "kocgen" / cell.name / "route.txt", route);
-            std::cout << "kocgen: " << cell.name << ": " << d.width / 1000.0 << " x " << d.height / 1000.0
-                      << " um, " << d.width / t.site << " sites drawn (" << d.edges << " Metal1 grid edges); placement " << p.sites << " sites, "
-                      << p.breaks << " breaks, " << (p.minimal ? "minimal" : "not proved minimal") << "\n";
+        }
+
+        // Build each cell, then write its outputs together
+        for (auto& cell : cells) {
+            failed = cell.name;
+            std::string summary;
+            std::vector<kocgen::OutputFile> files = build_cell(cell, t, o, place_only, summary);
+            kocgen::commit_outputs(o, cell.name, files);
+            std::cout << "kocgen: " << cell.name << ": " << summary << "\n";
         }
     } catch (const std::exception& e) {
         std::cerr << "kocgen: " << e.what() << "\n";
+        try {
+            kocgen::remove_outputs(o, failed);
+        } catch (const std::exception& r) {
+            std::cerr << "kocgen: " << r.what() << "\n";
+        }
         return 1;
     }
     return 0;

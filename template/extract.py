@@ -8,7 +8,8 @@ Every value is read from a kit or platform file; nothing is typed here:
   2. row, site, rails, tap strips, pSD and NWell: the kit's stdcell GDS (sg13g2_inv_1) and LEF;
   3. rule values: the KLayout DRC deck's default rule file (sg13g2_tech_default.json);
   4. Metal1 and Metal2 pitch: the technology LEF;
-  5. the router's track grid: the ORFS ihp-sg13g2 platform's make_tracks.tcl.
+  5. the router's track grid: the ORFS ihp-sg13g2 platform's make_tracks.tcl;
+  6. the device range of sg13_lv_nmos and sg13_lv_pmos: the kit's PCell parameters (sg13g2_tech.json).
 Any value that cannot be found stops the script with the file and the item.
 """
 import argparse
@@ -51,6 +52,13 @@ RULES = {
     "v1_a": "V1_a", "v1_b": "V1_b", "v1_c": "V1_c", "v1_c1": "V1_c1",
     "psd_c": "pSD_c", "psd_d": "pSD_d", "psd_i": "pSD_i", "psd_j": "pSD_j",
     "nw_c": "NW_c", "nw_d": "NW_d",
+}
+
+
+# template device key -> the PCell parameter of the kit's nmos and pmos
+DEVICES = {
+    f"{kind}_{size}_{bound}": f"{kind}_{bound}{size.upper()}"
+    for kind in ("nmos", "pmos") for size in ("w", "l") for bound in ("min", "max")
 }
 
 
@@ -212,6 +220,20 @@ def read_tracks(tcl):
     return out
 
 
+def read_devices(path):
+    with open(path) as f:
+        params = json.load(f).get("techParams")
+    if not isinstance(params, dict):
+        fail(f"{path}: no techParams table")
+    out = {}
+    for key, name in DEVICES.items():
+        m = re.fullmatch(r"([0-9.]+)u", str(params.get(name, "")))
+        if not m:
+            fail(f"{path}: no value in um for {name}")
+        out[key] = um(float(m.group(1)))
+    return out
+
+
 def toml_table(name, values, comment):
     lines = [f"# {comment}", f"[{name}]"]
     for k, v in values.items():
@@ -235,6 +257,7 @@ def main():
         "cell_lef": os.path.join(ref, "lef/sg13g2_stdcell.lef"),
         "tech_lef": os.path.join(ref, "lef/sg13g2_tech.lef"),
         "tracks": os.path.join(a.flow_home, "platforms", KIT, "make_tracks.tcl"),
+        "pcells": os.path.join(kit, "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"),
     }
     for k, p in files.items():
         if not os.path.isfile(p):
@@ -254,6 +277,8 @@ def main():
         toml_table("tech", read_tech(files["tech_lef"]), "from the technology LEF"),
         toml_table("tracks", read_tracks(files["tracks"]),
                    "the router's track grid, from the platform's make_tracks.tcl"),
+        toml_table("devices", read_devices(files["pcells"]),
+                   "sg13_lv_nmos and sg13_lv_pmos range, from the kit's PCell parameters"),
     ]
     text = "\n".join(out)
     tmp = a.output + ".tmp"

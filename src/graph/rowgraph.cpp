@@ -75,7 +75,8 @@ RowGraph row_graph(const std::vector<Device>& devices, bool pmos) {
 
 void check_duality(const Cell& cell) {
     for (auto& s : cell.stages) {
-        if (s.pun_mode != "dual") continue;
+        const bool mirror = s.pun_mode == "mirror";
+        if (s.pun_mode != "dual" && !mirror) continue;
         std::vector<const Device*> n, p;
         for (auto& d : cell.devices)
             if (d.column.rfind(s.out + ".", 0) == 0) (d.pmos ? p : n).push_back(&d);
@@ -84,16 +85,21 @@ void check_duality(const Cell& cell) {
         for (unsigned v = 0; v < (1u << inputs.size()); ++v) {
             auto high = [&](const std::string& g) {
                 auto it = std::find(inputs.begin(), inputs.end(), g);
-                return ((v >> (it - inputs.begin())) & 1u) != 0;
+                return it != inputs.end() && ((v >> (it - inputs.begin())) & 1u) != 0;
             };
             bool down = conducts(n, s.out, "VSS", [&](const Device& d) { return high(d.gate); });
             bool up = conducts(p, s.out, "VDD", [&](const Device& d) { return !high(d.gate); });
-            if (down == up) {
-                std::string vec;
-                for (size_t k = 0; k < inputs.size(); ++k) vec += inputs[k] + "=" + (high(inputs[k]) ? "1 " : "0 ");
-                throw GraphError(cell.file + ": stage " + s.out + ": pull-up is not the pull-down's dual: " +
-                                 (down ? "both conduct" : "neither conducts") + " at " + vec);
-            }
+            // A mirror pull-up conducts at the inverted vector exactly where the pull-down conducts.
+            bool up_inverted = conducts(p, s.out, "VDD", [&](const Device& d) { return high(d.gate); });
+            if ((!mirror && down != up) || (mirror && down == up_inverted)) continue;
+            std::string vec;
+            for (size_t k = 0; k < inputs.size(); ++k) vec += inputs[k] + "=" + (high(inputs[k]) ? "1 " : "0 ");
+            if (mirror)
+                throw GraphError(cell.file + ": stage " + s.out + ": pull-up is not the pull-down's mirror: the pull-down " +
+                                 (down ? "conducts" : "is off") + " at " + vec + "and the pull-up " +
+                                 (up_inverted ? "conducts" : "is off") + " at its inverse");
+            throw GraphError(cell.file + ": stage " + s.out + ": pull-up is not the pull-down's dual: " +
+                             (down ? "both conduct" : "neither conducts") + " at " + vec);
         }
     }
 }

@@ -1,7 +1,8 @@
 // kocgen: graph checks with Boost.Graph.
 //   - each row's diffusion multigraph (nets as vertices, devices as edges): components,
 //     odd-degree nets, and so the least number of diffusion breaks (Euler trails);
-//   - a `dual` pull-up conducts exactly when its pull-down does not, for every input;
+//   - a `dual` pull-up conducts exactly when its pull-down does not, for every input, and a
+//     `mirror` pull-up at the inverted inputs exactly when its pull-down does;
 //   - every net is connected: two terminals at least, and a channel path to a rail.
 #pragma once
 #include <stdexcept>
@@ -27,7 +28,8 @@ struct RowGraph {
 RowGraph row_graph(const std::vector<Device>& devices, bool pmos);
 
 // Throws GraphError naming the stage and the input vector where a dual pull-up and its
-// pull-down both conduct or neither does.
+// pull-down both conduct or neither does, or where a mirror pull-up at the inverted vector
+// differs from its pull-down.
 void check_duality(const Cell& cell);
 
 // Throws GraphError naming the net that has one terminal, or no channel path to a rail.

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -47,19 +48,76 @@ std::string need_str(const Ctx& c, const toml::table& t, const std::string& key,
     return *n.value<std::string>();
 }
 
-// A size in um, on the template grid and at least `least` nm; returned in nm.
-int64_t size_nm(const Ctx& c, const toml::node& n, const std::string& what, int64_t least,
-                const char* rule) {
+// A size in um, on the template grid and within [least, most] nm; returned in nm.
+struct Bound {
+    int64_t nm;
+    std::string why;  // the rule or range it comes from
+};
+
+std::string um_text(int64_t nm) {
+    std::ostringstream o;
+    o << nm / 1000.0;
+    return o.str();
+}
+
+int64_t size_nm(const Ctx& c, const toml::node& n, const std::string& what, const Bound& least,
+                const Bound& most) {
     if (!n.is_number()) c.fail(&n, what + " is not a number");
     double um = *n.value<double>();
+    std::ostringstream shown;
+    shown << um;
+    if (!std::isfinite(um) || um * 1000.0 > static_cast<double>(most.nm))
+        c.fail(&n, what + " = " + shown.str() + " um is over " + um_text(most.nm) + " um (" +
+                       most.why + ")");
     double steps = um * 1000.0 / kTemplateGridNm;
-    if (!std::isfinite(um) || std::fabs(steps - std::round(steps)) > 1e-6)
-        c.fail(&n, what + " = " + std::to_string(um) + " is off the 0.005 um grid");
+    if (std::fabs(steps - std::round(steps)) > 1e-6)
+        c.fail(&n, what + " = " + shown.str() + " is off the 0.005 um grid");
     int64_t nm = std::llround(steps) * kTemplateGridNm;
-    if (nm < least)
-        c.fail(&n, what + " = " + std::to_string(um) + " um is under the kit's minimum " +
-                       std::to_string(least / 1000.0) + " um (" + rule + ")");
+    if (nm < least.nm)
+        c.fail(&n, what + " = " + shown.str() + " um is under the kit's minimum " +
+                       um_text(least.nm) + " um (" + least.why + ")");
     return nm;
+}
+
+// The bounds of a width and a length in one row: the kit's device range, Act.a and Gat.a,
+// and the single finger that the row can hold.
+struct RowBounds {
+    Bound w_least, w_most, l_least, l_most;
+};
+
+RowBounds row_bounds(const Template& t, bool pmos) {
+    const char* device = pmos ? "sg13_lv_pmos" : "sg13_lv_nmos";
+    int64_t kit_w = pmos ? t.pmos_w_max : t.nmos_w_max;
+    int64_t row_w = row_finger_limit(t, pmos);
+    RowBounds b;
+    b.w_least = t.act_a >= (pmos ? t.pmos_w_min : t.nmos_w_min)
+                    ? Bound{t.act_a, "Act.a"}
+                    : Bound{pmos ? t.pmos_w_min : t.nmos_w_min, std::string(device) + " range"};
+    b.w_most = kit_w <= row_w ? Bound{kit_w, std::string(device) + " range"}
+                              : Bound{row_w, std::string("the widest single finger that the ") +
+                                                 (pmos ? "PMOS" : "NMOS") + " row holds"};
+    b.l_least = t.gat_a >= (pmos ? t.pmos_l_min : t.nmos_l_min)
+                    ? Bound{t.gat_a, "Gat.a"}
+                    : Bound{pmos ? t.pmos_l_min : t.nmos_l_min, std::string(device) + " range"};
+    b.l_most = Bound{pmos ? t.pmos_l_max : t.nmos_l_max, std::string(device) + " range"};
+    return b;
+}
+
+// A length shared by both rows: the tighter of the two rows' bounds.
+Bound tighter_least(const Bound& a, const Bound& b) { return a.nm >= b.nm ? a : b; }
+Bound tighter_most(const Bound& a, const Bound& b) { return a.nm <= b.nm ? a : b; }
+
+// The derived internal nets are n1, n2, ... and p1, p2, ...: no name of the cell may take
+// that form, in any case.
+bool derived_form(const std::string& s) {
+    return s.size() > 1 && (s[0] == 'n' || s[0] == 'N' || s[0] == 'p' || s[0] == 'P') &&
+           std::all_of(s.begin() + 1, s.end(), [](char ch) { return std::isdigit(static_cast<unsigned char>(ch)); });
+}
+
+std::string folded(const std::string& s) {
+    std::string out = s;
+    for (auto& ch : out) ch = static_cast<char>(std::toupper(static_cast<unsigned char>(ch)));
+    return out;
 }
 
 std::vector<std::string> str_list(const Ctx& c, const toml::node& n, const std::string& what) {
@@ -106,11 +164,23 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     if (!is_name(cell.name)) c.fail(root.get("cell"), "cell name \"" + cell.name + "\" is not a name");
     cell.ports = str_list(c, need(c, root, "ports", "the cell file"), "ports");
     std::set<std::string> port_set;
+    std::map<std::string, std::string> names;  // folded -> as written: SPICE and LVS fold case
+    auto claim = [&](const std::string& name, const toml::node* at, const std::string& what) {
+        if (folded(name) == "VDD" || folded(name) == "VSS")
+            c.fail(at, what + " \"" + name + "\" is a rail's name (VDD and VSS are implied; SPICE folds case)");
+        if (derived_form(name))
+            c.fail(at, what + " \"" + name + "\" has the form of a derived internal net (n1, p1, ...)");
+        auto [it, fresh] = names.emplace(folded(name), name);
+        if (!fresh)
+            c.fail(at, what + " \"" + name + "\" and \"" + it->second + "\" are one name once case is folded");
+    };
     for (auto& p : cell.ports) {
-        if (!is_name(p) || p == "VDD" || p == "VSS")
-            c.fail(root.get("ports"), "port \"" + p + "\" is not a signal name (VDD and VSS are implied)");
-        if (!port_set.insert(p).second) c.fail(root.get("ports"), "port " + p + " is listed twice");
+        if (!is_name(p)) c.fail(root.get("ports"), "port \"" + p + "\" is not a signal name");
+        claim(p, root.get("ports"), "port");
+        port_set.insert(p);
     }
+    const RowBounds nb = row_bounds(t, false), pb = row_bounds(t, true);
+    const Bound l_least = tighter_least(nb.l_least, pb.l_least), l_most = tighter_most(nb.l_most, pb.l_most);
 
     // Stages.
     auto* stages = root.get("stage");
@@ -122,9 +192,9 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         Stage s;
         s.line = static_cast<int>(st.source().begin.line);
         s.out = need_str(c, st, "out", "[[stage]]");
-        if (!is_name(s.out) || s.out == "VDD" || s.out == "VSS")
-            c.fail(st.get("out"), "stage output \"" + s.out + "\" is not a net name");
+        if (!is_name(s.out)) c.fail(st.get("out"), "stage output \"" + s.out + "\" is not a net name");
         if (stage_of.count(s.out)) c.fail(st.get("out"), "two stages drive " + s.out);
+        if (!port_set.count(s.out)) claim(s.out, st.get("out"), "stage output");
         s.pdn = expr_at(c, need(c, st, "pdn", "[[stage]]"), "pdn");
         const auto& pun = need(c, st, "pun", "[[stage]]");
         if (!pun.is_string()) c.fail(&pun, "pun is not a string");
@@ -139,9 +209,9 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
             s.pun_mode = "explicit";
             s.pun = expr_at(c, pun, "pun");
         }
-        s.wn = size_nm(c, need(c, st, "wn", "[[stage]]"), "wn", t.act_a, "Act.a");
-        s.wp = size_nm(c, need(c, st, "wp", "[[stage]]"), "wp", t.act_a, "Act.a");
-        s.l = st.get("l") ? size_nm(c, *st.get("l"), "l", t.gat_a, "Gat.a") : t.gat_a;
+        s.wn = size_nm(c, need(c, st, "wn", "[[stage]]"), "wn", nb.w_least, nb.w_most);
+        s.wp = size_nm(c, need(c, st, "wp", "[[stage]]"), "wp", pb.w_least, pb.w_most);
+        s.l = st.get("l") ? size_nm(c, *st.get("l"), "l", l_least, l_most) : l_least.nm;
         if (auto* fb = st.get("feedback")) s.feedback = str_list(c, *fb, "feedback");
         stage_of[s.out] = static_cast<int>(cell.stages.size());
         cell.stages.push_back(s);
@@ -157,9 +227,9 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         k.line = static_cast<int>(kt->source().begin.line);
         k.node = need_str(c, *kt, "node", "[keeper]");
         k.from = need_str(c, *kt, "from", "[keeper]");
-        k.wn = size_nm(c, need(c, *kt, "wn", "[keeper]"), "keeper wn", t.act_a, "Act.a");
-        k.wp = size_nm(c, need(c, *kt, "wp", "[keeper]"), "keeper wp", t.act_a, "Act.a");
-        k.l = size_nm(c, need(c, *kt, "l", "[keeper]"), "keeper l", t.gat_a, "Gat.a");
+        k.wn = size_nm(c, need(c, *kt, "wn", "[keeper]"), "keeper wn", nb.w_least, nb.w_most);
+        k.wp = size_nm(c, need(c, *kt, "wp", "[keeper]"), "keeper wp", pb.w_least, pb.w_most);
+        k.l = size_nm(c, need(c, *kt, "l", "[keeper]"), "keeper l", l_least, l_most);
         if (!stage_of.count(k.node)) c.fail(kt->get("node"), "keeper node " + k.node + " has no driver: no stage drives it");
         if (!stage_of.count(k.from) && !port_set.count(k.from))
             c.fail(kt->get("from"), "keeper input " + k.from + " has no driver");
@@ -232,12 +302,45 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     if (auto* pr = root.get("probes")) cell.probes = str_list(c, *pr, "probes");
 
     cell.devices = derive_devices(cell);
+    check_terminals(cell);
     for (auto& p : cell.probes) {
         bool found = false;
         for (auto& d : cell.devices) found |= d.drain == p || d.source == p || d.gate == p;
         if (!found || port_set.count(p)) c.fail(root.get("probes"), "probe " + p + " is not an internal net of the cell");
     }
     return cell;
+}
+
+void check_terminals(const Cell& cell) {
+    for (auto& d : cell.devices) {
+        if (folded(d.drain) != folded(d.source)) continue;
+        int line = cell.keeper.line;
+        for (auto& s : cell.stages)
+            if (d.column.rfind(s.out + ".", 0) == 0) line = s.line;
+        throw CellError(cell.file + ":" + std::to_string(line) + ": device " + d.name + " has its drain and source on one net, " +
+                        d.drain);
+    }
+}
+
+std::string cell_name_of(const std::string& path) {
+    std::ifstream in(path);
+    std::stringstream ss;
+    ss << in.rdbuf();
+    try {
+        toml::table root = toml::parse(ss.str(), path);
+        auto name = root["cell"].value<std::string>();
+        return name && is_name(*name) ? *name : "";
+    } catch (const toml::parse_error&) {
+    }
+
+    // Garbled elsewhere: take the cell line alone
+    static const std::regex line(R"re(^\s*cell\s*=\s*"([A-Za-z_][A-Za-z0-9_]*)"\s*(#.*)?$)re");
+    std::istringstream lines(ss.str());
+    std::string text;
+    std::smatch m;
+    while (std::getline(lines, text))
+        if (std::regex_match(text, m, line)) return m[1];
+    return "";
 }
 
 Cell read_cell(const std::string& path, const Template& t) {

@@ -55,6 +55,13 @@ struct Cell {
 };
 
 Cell read_cell(const std::string& path, const Template& t);
+
+// Refuses, with the file and the line, any device whose drain and source are one net.
+void check_terminals(const Cell& cell);
+
+// The `cell` name that a cell file gives, or "" where it cannot be read: used to clear a
+// failed cell's earlier outputs.
+std::string cell_name_of(const std::string& path);
 Cell parse_cell(const std::string& text, const std::string& source_name, const Template& t);
 
 }  // namespace kocgen

@@ -109,8 +109,8 @@ private:
             maxn = std::max(maxn, c.n.dev->w);
             maxp = std::max(maxp, c.p.dev->w);
         }
-        I nbot = std::max(t.psd_tap_half + t.psd_j, t.tap_activ_width / 2 + t.act_b);
-        I ptop = std::min(t.psd_pmos_y1 - t.psd_i, t.height - t.tap_activ_width / 2 - t.act_b);
+        I nbot = nmos_activ_floor(t);
+        I ptop = pmos_activ_ceiling(t);
         bool found = false;
         for (int k = 0; k < 64 && !found; ++k) {
             I y = t.metal1_y_offset + k * t.metal1_y_pitch;
@@ -916,10 +916,21 @@ PlacedCell place_and_route(const Cell& cell, const Template& t) {
     for (int attempt = 0; attempt < kPlaceRetries; ++attempt) {
         out.placement = place_z3(cell, t, opt);
         if (out.placement.breaks > 0) {
+            const Placement& p = out.placement;
             std::string why;
             for (auto& r : out.refused) why += "\n  " + r;
-            throw RouteError(cell.file + ": " + cell.name + ": no route for any placement without a diffusion break (" +
-                             std::to_string(attempt) + " tried; this release's router draws no break):" + why);
+            if (!p.minimal)
+                throw RouteError(cell.file + ": " + cell.name + ": the placement stopped at its rlimit " +
+                                 std::to_string(p.rlimit) + " ([place] rlimit; " + std::to_string(p.rlimit_used) +
+                                 " used) with " + std::to_string(p.breaks) +
+                                 " diffusion breaks, not proved least (the rows' graphs bound them below at " +
+                                 std::to_string(p.lower_bound_breaks) + "); this release's router draws no break" +
+                                 (why.empty() ? "" : "; routes refused before:" + why));
+            throw RouteError(cell.file + ": " + cell.name + ": the least placement " +
+                             (attempt ? "left after " + std::to_string(attempt) + " refused orders " : "") + "has " +
+                             std::to_string(p.breaks) + (p.breaks == 1 ? " diffusion break" : " diffusion breaks") +
+                             ", which this release's router does not draw" +
+                             (why.empty() ? "" : "; routes refused before:" + why));
         }
         std::vector<std::string> order;
         std::string text;

@@ -1,7 +1,9 @@
 #include "template/template.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <vector>
@@ -19,6 +21,15 @@ struct Reader {
     const toml::table& root;
     std::string file;
     std::set<std::string> seen;  // "table.key" read so far
+    std::map<std::string, int64_t> values;  // "table.key" -> nm, for the numbers
+
+    std::string line_of(const std::string& full) {
+        auto dot = full.find('.');
+        return line_of(full.substr(0, dot), full.substr(dot + 1));
+    }
+    std::string line_of(const std::string& tab, const std::string& key) {
+        return where(file, table(tab).get(key)->source());
+    }
 
     const toml::table& table(const std::string& name) {
         auto* node = root.get(name);
@@ -58,7 +69,9 @@ struct Reader {
         if (std::fabs(steps - std::round(steps)) > 1e-6)
             throw TemplateError(where(file, n.source()) + ": " + tab + "." + key + " = " +
                                 std::to_string(um) + " is off the 0.005 um grid");
-        return static_cast<int64_t>(std::llround(steps)) * kTemplateGridNm;
+        int64_t v = static_cast<int64_t>(std::llround(steps)) * kTemplateGridNm;
+        values[tab + "." + key] = v;
+        return v;
     }
 
     // An area in um2, returned in nm2; the grid applies to the value as written.
@@ -103,7 +116,7 @@ Template parse_template(const std::string& text, const std::string& source_name)
         throw TemplateError(source_name + ":" + std::to_string(e.source().begin.line) + ": " +
                             std::string(e.description()));
     }
-    Reader r{root, source_name, {}};
+    Reader r{root, source_name, {}, {}};
     Template t{};
     t.kit = r.str("source", "kit");
     t.ref_cell = r.str("source", "ref_cell");
@@ -141,19 +154,55 @@ Template parse_template(const std::string& text, const std::string& source_name)
     TRK(metal1_x_offset); TRK(metal1_x_pitch); TRK(metal1_y_offset); TRK(metal1_y_pitch);
     TRK(metal2_x_offset); TRK(metal2_x_pitch); TRK(metal2_y_offset); TRK(metal2_y_pitch);
 #undef TRK
+#define DEV(k) t.k = r.length("devices", #k)
+    DEV(nmos_w_min); DEV(nmos_w_max); DEV(nmos_l_min); DEV(nmos_l_max);
+    DEV(pmos_w_min); DEV(pmos_w_max); DEV(pmos_l_min); DEV(pmos_l_max);
+#undef DEV
     r.refuse_unknown();
 
-    auto positive = [&](int64_t v, const char* what) {
-        if (v <= 0) throw TemplateError(source_name + ": " + what + " must be positive");
+    // Refuse any other kit
+    if (t.kit != kKit)
+        throw TemplateError(r.line_of("source", "kit") + ": kit \"" + t.kit + "\" is not " + kKit +
+                            ", the only kit that kocgen draws for");
+
+    // Refuse a zero or negative value; a track offset may be zero
+    for (auto& key : r.seen) {
+        if (key.rfind("layers.", 0) == 0 || key.rfind("source.", 0) == 0) continue;
+        bool offset = key.find("_offset") != std::string::npos;
+        if (r.values.at(key) < 0 || (!offset && r.values.at(key) == 0))
+            throw TemplateError(r.line_of(key) + ": " + key + " must be " + (offset ? "zero or more" : "positive"));
+    }
+
+    // Check offsets, device ranges, grid and room for a finger
+    auto within = [&](const char* off, int64_t o, int64_t pitch) {
+        if (o >= pitch) throw TemplateError(r.line_of(std::string("tracks.") + off) + ": tracks." + off + " is not under its pitch");
     };
-    positive(t.height, "row.height");
-    positive(t.site, "row.site");
-    positive(t.grid, "rules.grid");
-    positive(t.metal1_y_pitch, "tracks.metal1_y_pitch");
-    positive(t.metal2_x_pitch, "tracks.metal2_x_pitch");
+    within("metal1_x_offset", t.metal1_x_offset, t.metal1_x_pitch);
+    within("metal1_y_offset", t.metal1_y_offset, t.metal1_y_pitch);
+    within("metal2_x_offset", t.metal2_x_offset, t.metal2_x_pitch);
+    within("metal2_y_offset", t.metal2_y_offset, t.metal2_y_pitch);
+    auto ordered = [&](const char* lo, int64_t a, const char* hi, int64_t b) {
+        if (a > b) throw TemplateError(r.line_of(std::string("devices.") + hi) + ": devices." + hi + " is under devices." + lo);
+    };
+    ordered("nmos_w_min", t.nmos_w_min, "nmos_w_max", t.nmos_w_max);
+    ordered("nmos_l_min", t.nmos_l_min, "nmos_l_max", t.nmos_l_max);
+    ordered("pmos_w_min", t.pmos_w_min, "pmos_w_max", t.pmos_w_max);
+    ordered("pmos_l_min", t.pmos_l_min, "pmos_l_max", t.pmos_l_max);
     if (t.height % t.grid || t.site % t.grid)
         throw TemplateError(source_name + ": row height or site is off the kit's grid");
+    for (bool pmos : {false, true})
+        if (row_finger_limit(t, pmos) <= 0)
+            throw TemplateError(source_name + ": the row leaves no room for " + (pmos ? "a PMOS" : "an NMOS") + " finger");
     return t;
+}
+
+int64_t nmos_activ_floor(const Template& t) {
+    return std::max(t.psd_tap_half + t.psd_j, t.tap_activ_width / 2 + t.act_b);
+}
+int64_t nmos_activ_ceiling(const Template& t) { return std::min(t.nwell_y0 - t.nw_d, t.psd_pmos_y0 - t.psd_j); }
+int64_t pmos_activ_floor(const Template& t) { return std::max(t.nwell_y0 + t.nw_c, t.psd_pmos_y0 + t.psd_c); }
+int64_t pmos_activ_ceiling(const Template& t) {
+    return std::min(t.psd_pmos_y1 - t.psd_i, t.height - t.tap_activ_width / 2 - t.act_b);
 }
 
 Template read_template(const std::string& path) {

@@ -33,12 +33,30 @@ struct Template {
     // [tracks] (nm): the router's grid from the platform
     int64_t metal1_x_offset, metal1_x_pitch, metal1_y_offset, metal1_y_pitch;
     int64_t metal2_x_offset, metal2_x_pitch, metal2_y_offset, metal2_y_pitch;
+    // [devices] (nm): the kit's range for sg13_lv_nmos and sg13_lv_pmos
+    int64_t nmos_w_min, nmos_w_max, nmos_l_min, nmos_l_max;
+    int64_t pmos_w_min, pmos_w_max, pmos_l_min, pmos_l_max;
 };
+
+// The only kit that the template may name.
+inline const char* const kKit = "ihp-sg13g2";
 
 // The template grid: every length must be a whole number of it.
 constexpr int64_t kTemplateGridNm = 5;
 
 Template read_template(const std::string& path);
+
+// Where a row's Activ may lie (nm): the NMOS between its floor and ceiling, clear of the VSS
+// tap's pSD and of NWell; the PMOS inside NWell and pSD, clear of the VDD tap strip.
+int64_t nmos_activ_floor(const Template& t);
+int64_t nmos_activ_ceiling(const Template& t);
+int64_t pmos_activ_floor(const Template& t);
+int64_t pmos_activ_ceiling(const Template& t);
+
+// The widest single finger that a row can hold at all (nm), before any band or wiring.
+inline int64_t row_finger_limit(const Template& t, bool pmos) {
+    return pmos ? pmos_activ_ceiling(t) - pmos_activ_floor(t) : nmos_activ_ceiling(t) - nmos_activ_floor(t);
+}
 Template parse_template(const std::string& text, const std::string& source_name);
 
 }  // namespace kocgen

@@ -3,6 +3,7 @@
 
 #include "testutil.hpp"
 
+#include "graph/rowgraph.hpp"
 #include "netlist/cellfile.hpp"
 
 using namespace kocgen;
@@ -163,3 +164,134 @@ TEST(CellFile, UnknownKey) {
 }
 
 TEST(CellFile, MissingFile) { EXPECT_THROW(read_cell("no/such.cell", tmpl()), CellError); }
+
+// A state node named like a derived net would give MN_n1.A a drain on its own source.
+TEST(CellFile, StateNodeNamedLikeADerivedNet) {
+    std::string e;
+    try {
+        kocgen::test::cell_of("tests/cases/refused/state_named_n1.cell");
+    } catch (const CellError& err) {
+        e = err.what();
+    }
+    EXPECT_NE(e.find("state_named_n1.cell:7: stage output \"n1\" has the form of a derived internal net"),
+              std::string::npos) << e;
+    std::string text = kBase;
+    text.replace(text.find("[\"A\", \"B\", \"Y\"]"), 15, "[\"P2\", \"B\", \"Y\"]");
+    text.replace(text.find("\"A & B\""), 7, "\"P2 & B\"");
+    e = error_of(text);
+    EXPECT_NE(e.find("case.cell:2: port \"P2\" has the form of a derived internal net"), std::string::npos) << e;
+    // A name that only starts like one loads
+    text = kBase;
+    for (size_t at = text.find("\"x\""); at != std::string::npos; at = text.find("\"x\"", at)) text.replace(at, 3, "\"n1x\"");
+    EXPECT_EQ(error_of(text), "");
+}
+
+TEST(CellFile, DrainEqualToSourceRefused) {
+    Cell c = kocgen::test::cell_of("cells/C2_1/C2_1.cell");
+    EXPECT_NO_THROW(check_terminals(c));
+    for (auto& d : c.devices)
+        if (d.name == "MN_x.A") d.source = d.drain;
+    try {
+        check_terminals(c);
+        FAIL() << "a device with drain = source passed";
+    } catch (const CellError& e) {
+        EXPECT_NE(std::string(e.what()).find("cells/C2_1/C2_1.cell:9: device MN_x.A has its drain and source on one net, x"),
+                  std::string::npos) << e.what();
+    }
+    // Case is folded, as LVS folds it
+    for (auto& d : c.devices)
+        if (d.name == "MN_x.A") d.source = "X";
+    EXPECT_THROW(check_terminals(c), CellError);
+}
+
+TEST(CellFile, MirrorPullUpChecked) {
+    Cell c = kocgen::test::cell_of("cells/C2_1/C2_1.cell");
+    EXPECT_NO_THROW(check_duality(c));
+    // MP_x.B tied to A: the pull-up conducts at A = 0 alone, where the pull-down needs A = B = 1
+    for (auto& d : c.devices)
+        if (d.name == "MP_x.B") d.gate = "A";
+    try {
+        check_duality(c);
+        FAIL() << "a broken mirror stage passed";
+    } catch (const GraphError& e) {
+        EXPECT_NE(std::string(e.what()).find("stage x: pull-up is not the pull-down's mirror"), std::string::npos) << e.what();
+    }
+}
+
+TEST(CellFile, NamesEqualOnceCaseIsFolded) {
+    std::string text = kBase;
+    text.replace(text.find("[\"A\", \"B\", \"Y\"]"), 15, "[\"A\", \"a\", \"B\", \"Y\"]");
+    std::string e = error_of(text);
+    EXPECT_NE(e.find("case.cell:2: port \"a\" and \"A\" are one name once case is folded"), std::string::npos) << e;
+    text = kBase;
+    text.replace(text.find("out = \"x\""), 9, "out = \"y\"");
+    text.replace(text.find("pdn = \"x\""), 9, "pdn = \"y\"");
+    e = error_of(text);
+    EXPECT_NE(e.find("case.cell:4: stage output \"y\" and \"Y\" are one name"), std::string::npos) << e;
+}
+
+TEST(CellFile, RailNameInAnyCaseRefused) {
+    // A port vdd used as a gate: KLayout's SPICE reader would join it to VDD
+    std::string text = kBase;
+    text.replace(text.find("[\"A\", \"B\", \"Y\"]"), 15, "[\"vdd\", \"B\", \"Y\"]");
+    text.replace(text.find("\"A & B\""), 7, "\"vdd & B\"");
+    std::string e = error_of(text);
+    EXPECT_NE(e.find("case.cell:2: port \"vdd\" is a rail's name"), std::string::npos) << e;
+    text = kBase;
+    text.replace(text.find("out = \"x\""), 9, "out = \"Vss\"");
+    e = error_of(text);
+    EXPECT_NE(e.find("case.cell:4: stage output \"Vss\" is a rail's name"), std::string::npos) << e;
+}
+
+// Each size at its bound loads; one grid step past it fails with the file, line and value.
+TEST(CellFile, SizesAtAndPastTheirBounds) {
+    struct Case {
+        std::string key, at, past;
+        int line;
+        std::string why;
+    };
+    const std::string keeper = "[keeper]\nnode = \"x\"\nfrom = \"Y\"\nwn = 0.15\nwp = 0.15\nl = 0.5\n";
+    const std::vector<Case> cases = {
+        {"wn = 0.74", "wn = 0.96", "wn = 0.965", 7, "the widest single finger that the NMOS row holds"},
+        {"wp = 1.12", "wp = 1.24", "wp = 1.245", 8, "the widest single finger that the PMOS row holds"},
+        {"l = 0.5\n", "l = 10.0\n", "l = 10.005\n", 20, "sg13_lv_nmos range"},
+    };
+    for (auto& k : cases) {
+        std::string at = std::string(kBase) + keeper, past = at;
+        at.replace(at.find(k.key), k.key.size(), k.at);
+        past.replace(past.find(k.key), k.key.size(), k.past);
+        EXPECT_EQ(error_of(at), "") << k.at;
+        std::string e = error_of(past);
+        std::string value = k.past.substr(0, k.past.find('\n'));
+        value.insert(0, k.line == 20 ? "keeper " : "");
+        EXPECT_NE(e.find("case.cell:" + std::to_string(k.line) + ": " + value + " um is over"), std::string::npos) << e;
+        EXPECT_NE(e.find(k.why), std::string::npos) << e;
+    }
+    // A stage's l has the same bound
+    std::string stage_l = kBase;
+    stage_l.replace(stage_l.find("wp = 1.12"), 9, "wp = 1.12\nl = 10.005");
+    EXPECT_NE(error_of(stage_l).find("case.cell:9: l = 10.005 um is over 10 um"), std::string::npos) << error_of(stage_l);
+    // The keeper of the first report: named at once, long before any drawing
+    std::string huge = std::string(kBase) + keeper;
+    huge.replace(huge.find("l = 0.5\n"), 8, "l = 1e9\n");
+    EXPECT_NE(error_of(huge).find("case.cell:20: keeper l = 1e+09 um is over"), std::string::npos) << error_of(huge);
+}
+
+// Where the kit's range is tighter than the row, the range bounds the width.
+TEST(CellFile, KitRangeBoundsTheWidth) {
+    std::string text = kocgen::test::slurp("template/sg13g2.tmpl");
+    text.replace(text.find("nmos_w_max = 10.0"), 17, "nmos_w_max = 0.5");
+    Template narrow = parse_template(text, "narrow.tmpl");
+    std::string at = kBase;
+    for (size_t k = at.find("wn = 0.74"); k != std::string::npos; k = at.find("wn = 0.74")) at.replace(k, 9, "wn = 0.5");
+    std::string past = at;
+    past.replace(past.find("wn = 0.5"), 8, "wn = 0.505");
+    EXPECT_NO_THROW(parse_cell(at, "case.cell", narrow));
+    try {
+        parse_cell(past, "case.cell", narrow);
+        FAIL() << "a width past the kit's range loaded";
+    } catch (const CellError& e) {
+        EXPECT_NE(std::string(e.what()).find("case.cell:7: wn = 0.505 um is over 0.5 um (sg13_lv_nmos range)"),
+                  std::string::npos) << e.what();
+    }
+}

@@ -102,17 +102,39 @@ TEST(Layout, BreakIsRefusedByTheRouter) {
         place_and_route(c, tmpl());
         FAIL() << "a break was drawn";
     } catch (const RouteError& e) {
-        EXPECT_NE(std::string(e.what()).find("without a diffusion break"), std::string::npos) << e.what();
+        EXPECT_NE(std::string(e.what()).find("THREE: the least placement has 2 diffusion breaks, which this release's "
+                                             "router does not draw"),
+                  std::string::npos) << e.what();
     }
 }
 
-// One grid step past the row's single-finger NMOS limit fails; the limit itself draws.
+// A placement that stops at its rlimit is named as the cause, with the cell and the count.
+TEST(Layout, PlacementRlimitIsNamed) {
+    Cell c = kocgen::test::cell_of("tests/cases/refused/placement_rlimit.cell");
+    try {
+        place_and_route(c, tmpl());
+        FAIL() << "the case routed";
+    } catch (const RouteError& e) {
+        std::string m = e.what();
+        EXPECT_NE(m.find("placement_rlimit.cell: AOI432: the placement stopped at its rlimit 5000000 ([place] rlimit"),
+                  std::string::npos) << m;
+        EXPECT_NE(m.find("not proved least"), std::string::npos) << m;
+        EXPECT_EQ(m.back() == ':', false) << m;
+    }
+}
+
+// The widest NMOS that the band tracks leave beside C2_1's 1.12 um PMOS is 0.74 um. The base
+// cell here is drawn at 0.5 um, so the case at the limit is a cell of its own.
 TEST(Layout, WidthPastTheFingerLimitFails) {
     std::string base = slurp("cells/C2_1/C2_1.cell");
+    for (size_t k = base.find("wn = 0.74"); k != std::string::npos; k = base.find("wn = 0.74")) base.replace(k, 9, "wn = 0.5");
     std::string at = base, past = base;
-    at.replace(at.find("wn = 0.74"), 9, "wn = 0.74");
-    EXPECT_NO_THROW(build(at));
-    past.replace(past.find("wn = 0.74"), 9, "wn = 0.745");
+    at.replace(at.find("wn = 0.5"), 8, "wn = 0.74");
+    Built b = build(at);
+    int64_t widest = 0;
+    for (auto& d : b.cell.devices) widest = std::max(widest, d.pmos ? int64_t{0} : d.w);
+    EXPECT_EQ(widest, 740);
+    past.replace(past.find("wn = 0.5"), 8, "wn = 0.745");
     try {
         build(past);
         FAIL() << "a 0.745 um NMOS was drawn";
@@ -120,4 +142,3 @@ TEST(Layout, WidthPastTheFingerLimitFails) {
         EXPECT_NE(std::string(e.what()).find("single-finger limit"), std::string::npos) << e.what();
     }
 }
-

@@ -63,7 +63,7 @@ TEST(Route, UnroutableWithinTheRetryCountFails) {
     std::string text = slurp("tests/cases/lecture_gate.cell") + "\n[route]\nrlimit = 50000000\n";
     Cell c = parse_cell(text, "lecture_gate.cell", tmpl());
     std::string e = error_of([&] { place_and_route(c, tmpl()); });
-    EXPECT_NE(e.find("LECTURE: no route for any placement without a diffusion break (2 tried"), std::string::npos) << e;
+    EXPECT_NE(e.find("LECTURE: the least placement left after 2 refused orders has 1 diffusion break, which"), std::string::npos) << e;
     EXPECT_NE(e.find("+3 sites"), std::string::npos) << e;
 }
 

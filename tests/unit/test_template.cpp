@@ -117,3 +117,63 @@ TEST(Template, RefusesBadLayer) {
 TEST(Template, RefusesMissingFile) {
     EXPECT_THROW(read_template("no/such/file.tmpl"), TemplateError);
 }
+
+// Each of these built a full GDS and LEF before the template's values were range-checked.
+TEST(Template, RefusesZeroOrNegativeRuleValues) {
+    std::string base = committed();
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"m1_b", "rules.m1_b must be positive"},
+        {"gat_b", "rules.gat_b must be positive"},
+        {"act_b", "rules.act_b must be positive"},
+        {"m1_d_area", "rules.m1_d_area must be positive"},
+        {"metal1_x_pitch", "tracks.metal1_x_pitch must be positive"},
+        {"nmos_w_max", "devices.nmos_w_max must be positive"},
+    };
+    for (auto& [key, says] : cases) {
+        int line = line_of(base, key);
+        for (const char* value : {"0", "-0.18"}) {
+            std::string e = error_of(replace_line(base, key, key + " = " + value));
+            EXPECT_NE(e.find("case.tmpl:" + std::to_string(line) + ": " + says), std::string::npos) << key << " " << e;
+        }
+        // The least positive value passes this check (it may fail another)
+        EXPECT_EQ(error_of(replace_line(base, key, key + " = 0.005")).find("must be positive"), std::string::npos) << key;
+    }
+}
+
+TEST(Template, TrackOffsetWithinItsPitch) {
+    std::string base = committed();
+    int line = line_of(base, "metal2_x_offset");
+    EXPECT_EQ(error_of(replace_line(base, "metal2_x_offset", "metal2_x_offset = 0.415")), "");
+    std::string e = error_of(replace_line(base, "metal2_x_offset", "metal2_x_offset = 0.42"));
+    EXPECT_NE(e.find("case.tmpl:" + std::to_string(line) + ": tracks.metal2_x_offset is not under its pitch"),
+              std::string::npos) << e;
+    e = error_of(replace_line(base, "metal2_x_offset", "metal2_x_offset = -0.005"));
+    EXPECT_NE(e.find("tracks.metal2_x_offset must be zero or more"), std::string::npos) << e;
+}
+
+TEST(Template, RefusesAnotherKit) {
+    std::string base = committed();
+    int line = line_of(base, "kit");
+    std::string e = error_of(replace_line(base, "kit", "kit = \"nokit\""));
+    EXPECT_NE(e.find("case.tmpl:" + std::to_string(line) + ": kit \"nokit\" is not ihp-sg13g2"), std::string::npos) << e;
+}
+
+TEST(Template, RefusesADeviceRangeOutOfOrder) {
+    std::string base = committed();
+    int line = line_of(base, "pmos_l_max");
+    std::string e = error_of(replace_line(base, "pmos_l_max", "pmos_l_max = 0.125"));
+    EXPECT_NE(e.find("case.tmpl:" + std::to_string(line) + ": devices.pmos_l_max is under devices.pmos_l_min"),
+              std::string::npos) << e;
+    EXPECT_EQ(error_of(replace_line(base, "pmos_l_max", "pmos_l_max = 0.13")), "");
+}
+
+TEST(Template, RowFingerLimits) {
+    const Template& t = kocgen::test::tmpl();
+    // NMOS from 0.48 um (the VSS tap's pSD and pSD.j) to 1.44 um (NWell less NW.d);
+    // PMOS from 2.06 um (NWell and NW.c) to 3.30 um (pSD less pSD.i)
+    EXPECT_EQ(row_finger_limit(t, false), 960);
+    EXPECT_EQ(row_finger_limit(t, true), 1240);
+    std::string e = error_of(replace_line(committed(), "nwell_y0", "nwell_y0 = 0.79"));
+    EXPECT_NE(e.find("the row leaves no room for an NMOS finger"), std::string::npos) << e;
+    EXPECT_EQ(error_of(replace_line(committed(), "nwell_y0", "nwell_y0 = 0.795")).find("NMOS"), std::string::npos);
+}
