@@ -1,48 +1,229 @@
-Design review: cases from the second review
-===========================================
+Design review table
+===================
 
-The second review filed two cases against cells that are not built yet. Each was run as
-one plain ngspice deck on schematic netlists with the kit's models, at the typical corner
-(mos_tt, 1.20 V, 25 C), with a 2 ps fixed step. The circuits, commands and full figures
-are in the study "Second review: two cases on unbuilt cells". Neither run used layout or
-extraction, and neither covered another corner.
+This is the project's one review table. It holds every finding of "kocgen: design review of
+the plan" (the first round O1 to B5, and the routing round R1 to R5), the two cases of the
+second review, and the cases found when kocgen was tried with hostile cell files and
+templates (T1 to T8). Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it with what it showed. A part that is not built
+yet says so, and its part stands in signoff/pending under the key named.
 
-MUTEX2_1: both grants high in a hand-over (held)
-------------------------------------------------
+Severity is serious where the case gives a wrong cell, a wrong figure or a check that
+cannot fail, moderate where it gives a confusing error or stale files, and minor otherwise.
 
-:Case: R1 = R2 = 1, G1 high, G1 loaded with 300 fF and G2 with 5 fF. R1 falls. G2 rises
-   one gate after o1, while G1 is still falling into its load. The review claimed both
-   grants stay above VDD/2 for about 0.4 ns.
-:Run: ``benches/studies/mutex_handover.sp``. It runs the plain Seitz mutex (cross-coupled
-   sg13g2_nand2_1 and the metastability filter) and two fixed forms side by side.
-:Showed: In the plain mutex both grants were above VDD/2 for 513 ps, and the peak
-   min(G1, G2) was 0.85 VDD. The other direction was clean, since there the light grant
-   falls. In the NOR form both-high time was 0 in both directions and the peak was
-   0.36 VDD. The cost was about 1 ns more for the 300 fF grant to rise.
-:Rule: Each grant rises only once the other grant's pin is below mid-rail. Each grant is
-   a NOR of its own o node and the other grant pin, with the pull-up sourced from the
-   other o node (16 devices). The cell's benches include this hand-over with unequal
-   loads, in both directions.
+The runs named in the table:
 
-CINV2_1: state on the output pin lost to crosstalk (held)
----------------------------------------------------------
+- **signoff-tree**: ``signoff run signoff/kocgen.toml`` on this tree, 2026-12-20. Verdict
+  SIGNOFF OPEN: drc, lvs, pex, lef, original, abutment, logic, lock and rebuilt passed on
+  C2_1; routed, liberty, arcs and spec are open, each on signoff/pending.
+- **kocgen-C2_1**: ``make library``, then build/kocgen/C2_1/route.txt, 2026-12-20.
+- **ctest**: ``make unit`` (GoogleTest through ctest). **pytest**: ``make pytest``.
 
-:Case: A = 1, B = 0, Y held high by the weak keeper alone. The net is 100 fF, of which
-   60 fF is coupled to two neighbours that fall 1.2 V together. The review claimed Y drops
-   about 0.7 V, below mid-rail, and the state is lost for good.
-:Run: ``benches/studies/cinv2_crosstalk.sp``. It runs the plain cell (mirror stage and
-   keeper on Y) and the fixed cell side by side, each with two sg13g2_inv_4 aggressors.
-:Showed: The plain cell's Y stepped from 1.20 V to 0.54 V. The keeper flipped within
-   0.1 ns, and Y was 0.00 V 20 ns later: the state was lost. The fixed cell's Y dipped to
-   0.555 V for 37 ps and came back. Its state node x moved by less than 8 mV, and Y was
-   1.20 V 20 ns later.
-:Rule: The state node is never a pin. State node x is inside the cell, the keeper is fed
-   from the first inverter x -> w, and Y is driven by a full-size inverter from w. This
-   keeps the function Y = !C(A, B). The plan's row for CINV2_1 ("state node drives the
-   output directly", kocgen: architecture, Section 10) still says the opposite and is to
-   be changed.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
 
-Cases not held
---------------
-
-None. Both cases of the second review held.
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - **O1.** The example keeper (wn = wp = 0.30 um, l = 0.13 um) stalls the state node
+       at a keeper NMOS of about 0.35 um: margin about 1.2 against 2.0.
+     - serious
+     - C2_1 draws the plan's long-channel keeper (wn = wp = 0.15 um, l = 0.50 um). It is
+       not yet sized from a stall bench.
+     - Keeper stall bench not built yet (todo:bench:keeper_stall); the row
+       keeper_margin_C2_1 is open.
+   * - **O2.** An annotated AS of 0 is thrown away by the kit's model, which recomputes all
+       four values from w and ng.
+     - serious
+     - Each shared region is split half to each side, and no value is ever 0.
+     - pytest test_annotation: ngspice kept every value of every device of C2_1 and of the
+       lecture gate (relative 1e-6). Per net, C2_1's junctions equal signoff extract's
+       (worst 0.00%, tolerance 2%). Delay from A, annotated against extracted: rise 85.2
+       against 80.8 ps, fall 113.7 against 107.8 ps, 5.5% (tolerance 20%; command and date
+       in "Annotation: b / a / s and AS, AD, PS, PD"). ctest Annotate.NoValueIsZero.
+   * - **O3.** MUTEX2_1's Liberty has no hand-over arcs.
+     - serious
+     - Four arcs are planned, with ``vectors`` that never raise both requests in one step.
+     - Not built yet (todo:cell:MUTEX2_1, todo:step:characterise).
+   * - **O4.** C2R_1 with a reset PMOS in the pull-up of x computes the set function.
+     - serious
+     - The plan no longer prescribes the structure. "The cells: function and rules" names
+       a NOR output stage with an explicit pull-up of x.
+     - Not built yet (todo:cell:C2R_1); signoff's logic check will judge it.
+   * - **O5.** Listing all ten cells from the start makes PASS unreachable (routed and
+       abutment need every listed cell).
+     - serious
+     - ``[library] cells`` lists built cells only (C2_1). Every unbuilt cell stands in
+       signoff/pending.
+     - signoff-tree: abutment passed on C2_1 with itself and the kit's cells; routed is
+       open only for the missing block.
+   * - **L1.** The keeper is near stall on its NMOS side and stalls at fs.
+     - serious
+     - The bench will grow each side of the keeper in turn and print the smaller margin;
+       sf and fs run as a study.
+     - Not built yet (todo:bench:keeper_stall, todo:bench:keeper_skewed).
+   * - **L2.** A keeper of equal strength still switches inside the logic check's step.
+     - serious
+     - Two fault entries: equal strength against the keeper margin row, and a keeper 1.5
+       times the stall width against logic.
+     - Not planted yet (todo:fault:keeper_equal_strength, todo:fault:keeper_past_stall).
+   * - **L3.** The dropped-constraint fault changes nothing on C2_1, whose rows are Euler
+       paths.
+     - serious
+     - The patch is planted where the rows need breaks. A merged region keeps its left
+       device's net, so the short is drawn and LVS sees it.
+     - pytest test_place_fault: the patched placer put tests/cases/merge_bait.cell in 7
+       sites against the legal 8, and the enumerator's evaluation said ``legal = no``. The
+       [[fault]] entry on MUTEX2_1 is not built yet (todo:fault:dropped_share_constraint).
+   * - **L4.** Unbuilt cells block routed.
+     - serious
+     - As O5.
+     - As O5.
+   * - **L5.** At zero skew a symmetric mutex netlist can hang metastable, and +0 and -0 are
+       one run.
+     - serious
+     - Skews of +-100, 10, 1, 0.1, 0.01, 0.001 ps and 0 from kit inverters, with mismatch
+       samples at 0; each run must end with exactly one grant.
+     - Not built yet (todo:bench:mutex_skew).
+   * - **B1.** z3 routing as an optimisation never proves its optimum.
+     - serious
+     - A feasibility model, then up to 4 steps for fewer Metal1 edges, each under the
+       cell's route rlimit (a count). The report says whether the last step proved its
+       bound.
+     - kocgen-C2_1: five widths were refused (order keeper x.A x.B Y.x at 6, 7, 8 and 9
+       sites, then Y.x keeper x.A x.B at 6 sites) before 7 sites routed. The largest step
+       used 684,053 of 3,500,000, and the last step was still sat ("not proved").
+   * - **B2.** Placement time grows about 4.5 times a column.
+     - serious
+     - No third objective, mirror symmetry broken, the graph bound asserted, an rlimit a
+       cell (a count, about 5 times its use).
+     - "Placement: z3, the graph bound and the brute-force referee", Runs: C2_1 in 0.06 s
+       (43,135 of 200,000), merge_bait in 0.53 s; all minimal. No cell has over 6 columns
+       yet, so the 10-column figure is neither met nor refuted.
+   * - **B3.** CI on 2 cores went past 60 minutes.
+     - serious
+     - A 10 ps step, driver calibration once per pin, narrow fault builds and a budget table.
+     - ``taskset -c 0,1 make check`` is not timed yet (todo:step:budget).
+   * - **B4.** The brute-force enumerator faces 2.64e9 configurations at 8 columns.
+     - serious
+     - C++ at -O2, exact mirror symmetry and pruning, a count bound of 2.7e9.
+     - pytest test_bruteforce: a limit of 6,143 fails and 6,144 passes on 4 columns; 9
+       columns are refused at once. "Placement: ...", Runs: C2_2-like netlist 80.86 s
+       exhaustive and 0.00 s pruned, eight inverters 77.50 s and 1.04 s, same answers (one
+       core each, 2026-12-20).
+   * - **B5.** A keeper sweep in 0.1 um steps cannot show a case just past 2.0.
+     - serious
+     - Bisection to 1%, about 10 runs a side.
+     - Not built yet (todo:bench:keeper_stall).
+   * - **Also seen.** Metal1 track 1 (0.42 um) breaks M1.b beside the rail, and the pin
+       grid is the platform's, not the technology LEF's.
+     - minor
+     - The router's tracks are the platform's Metal1 y grid that keeps M1.e from the rails
+       (0.96 to 2.88 um). Pins are Via1-ready runs between two Metal2 tracks.
+     - ctest Layout.C2_1SizeAndPins, Layout.AccessPointsCountsOnlyWholeVias. kocgen-C2_1:
+       pins A, B and Y have 2 access points each in the cell's own frame.
+   * - **Second review, case 1.** MUTEX2_1: a hand-over from a grant loaded with 300 fF to
+       one with 5 fF keeps both grants high.
+     - serious
+     - Rule M1 in "The cells: function and rules": each grant is a NOR of its own NAND
+       output and the other grant's pin.
+     - Run mutex_handover (study "Second review: two cases on unbuilt cells", tt): the
+       plain Seitz mutex had both grants above VDD/2 for 512.9 ps; the NOR form 0 ps. The
+       cell is not built yet (todo:cell:MUTEX2_1, todo:case:mutex_handover_overlap).
+   * - **Second review, case 2.** CINV2_1: a state node on the output pin is flipped for
+       good by crosstalk.
+     - serious
+     - Rule C1: the state node stays inside the cell, and Y is driven through two
+       inverters with the keeper fed from the first.
+     - Run cinv2_crosstalk (same study, tt): the plain cell lost its state; the fixed cell's
+       Y dipped to 0.555 V for 37 ps and came back. Not built yet (todo:cell:CINV2_1,
+       todo:case:cinv2_state_on_pin).
+   * - **R1.** Annotated junctions are not the drawn ones where the rows differ (an ``aa``
+       region beside a contacted one is drawn 0.38 um, sized 0.18 um).
+     - serious
+     - A region's length is its boundary's drawn gap. build/annotated is already written
+       from the drawn regions after routing; the comparison on a cell whose rows differ is
+       not built.
+     - Comparison on a21oi not built yet (todo:review:R1). C2_1's rows match, so its
+       comparison cannot show the case.
+   * - **R2.** A uniform Metal1 row grid can miss the gate-contact band between the rows.
+     - serious
+     - Rows by zone from the drawn Activ edges and the rules.
+     - Not built yet (todo:review:R2). The router still uses the platform's 0.48 um grid.
+   * - **R3.** Pin access is counted in the cell's own frame, but the platform's tracks
+       start at the die origin (7 x offsets, and y offsets a row).
+     - serious
+     - Each pin must hold a legal Via1 at every offset in both orientations.
+     - Not built yet (todo:review:R3).
+   * - **R4.** Three routing-set gates (o22ai, a211oi, o211ai) have no kit twin to bound
+       their width.
+     - moderate
+     - For these the drawn width may exceed the placement by at most one site.
+     - The routing set is not built yet (todo:review:R4).
+   * - **R5.** The CI budget had no line for the routing set.
+     - moderate
+     - A 4-minute line on 2 cores; past it, the set is judged as one array cell.
+     - Not measured yet (todo:review:R5).
+   * - **T1.** A state node named ``n1`` built with exit 0, and devices.cdl held
+       ``MN_n1.A n1 A n1 VSS``, a device whose drain is its source.
+     - serious
+     - Names of the form of a derived internal net (``n`` or ``p`` and digits, any case)
+       are refused. Any device whose drain and source are one net is refused by name.
+       Mirror stages are now checked against their pull-down too.
+     - ctest CellFile.StateNodeNamedLikeADerivedNet (tests/cases/refused/state_named_n1.cell),
+       CellFile.DrainEqualToSourceRefused, CellFile.MirrorPullUpChecked.
+   * - **T2.** A port ``vdd`` used as a gate built, and KLayout's SPICE reader joined it to
+       VDD. Ports ``A`` and ``a`` were both accepted.
+     - serious
+     - Two names equal once case is folded are refused, and so is any name equal to a
+       rail in any case.
+     - ctest CellFile.NamesEqualOnceCaseIsFolded, CellFile.RailNameInAnyCaseRefused.
+   * - **T3.** No upper bound on sizes: a keeper with ``l = 1e9`` ran 59 s and ended in
+       ``std::bad_alloc``, naming neither file nor value.
+     - moderate
+     - Each width is bounded by the kit's device range and the widest single finger its
+       row holds (0.96 um NMOS, 1.24 um PMOS), each length by the kit's range (10 um). The
+       range is read from the kit's PCell parameters into the template. The refusal gives
+       file, line and value before anything is placed.
+     - ctest CellFile.SizesAtAndPastTheirBounds (each bound loads, one grid step past it
+       fails; ``l = 1e9`` is refused at once), CellFile.KitRangeBoundsTheWidth,
+       Template.RowFingerLimits.
+   * - **T4.** Template values were not range-checked: ``m1_b = 0`` (which disarmed the
+       router's final self-check), a negative ``gat_b``, ``act_b`` or ``m1_d_area``, and
+       ``metal1_x_pitch = 0`` each built a GDS and LEF. ``kit = "nokit"`` was accepted.
+     - serious
+     - A zero or negative value is refused with its line (a track offset may be zero, and
+       must be under its pitch). So are a device range out of order, a row with no room
+       for a finger, and any kit but ihp-sg13g2.
+     - ctest Template.RefusesZeroOrNegativeRuleValues, Template.TrackOffsetWithinItsPitch,
+       Template.RefusesAnotherKit (with the made-up kit nokit),
+       Template.RefusesADeviceRangeOutOfOrder, Template.RowFingerLimits.
+   * - **T5.** A failed run left an earlier good cell's GDS, LEF, annotated CDL and
+       place.txt beside the new devices.cdl.
+     - moderate
+     - A cell's outputs are built in memory, staged apart, and moved in only once the whole
+       cell has succeeded, after the earlier ones are cleared. A cell that fails, even in
+       its cell file, loses every earlier output.
+     - ctest Outputs.*; pytest test_kocgen_command (a refused cell, a garbled cell file, a
+       cell that fails to route, and a placement-only run after a full one).
+   * - **T6.** Two cell files of one cell name in one call: the second overwrote the first,
+       exit 0.
+     - moderate
+     - Refused before anything is built, naming both files.
+     - pytest test_kocgen_command::test_two_files_of_one_cell_name_are_refused.
+   * - **T7.** A placement stopped at its rlimit was blamed on diffusion breaks ("no route
+       for any placement without a diffusion break (0 tried; ...):" and nothing more).
+     - moderate
+     - The error names the placement's rlimit, its use, the breaks found and the least the
+       rows' graphs allow. A placement proved least with breaks says so instead.
+     - ctest Layout.PlacementRlimitIsNamed (tests/cases/refused/placement_rlimit.cell, rlimit
+       5,000,000: "stopped at its rlimit 5000000 ... with 16 diffusion breaks, not proved
+       least"), Layout.BreakIsRefusedByTheRouter.
+   * - **T8.** tests/unit/test_layout.cpp replaced ``wn = 0.74`` with itself, so the half
+       that should draw at the limit rebuilt the base cell.
+     - minor
+     - The base cell is drawn at wn = 0.5 um, and the case at the limit raises one stage to
+       0.74 um, the widest NMOS beside C2_1's 1.12 um PMOS.
+     - ctest Layout.WidthPastTheFingerLimitFails: 0.74 um draws, 0.745 um is refused.

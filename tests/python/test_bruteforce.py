@@ -223,18 +223,10 @@ def test_nine_columns_are_past_the_default_limit(bf, tmp_path):
 # A C-element with two fingers a stage (C2_1's devices, twice, keys .0/.1), 8 columns.
 # Every net has even degree in both rows (NMOS: x 4, n1 2, n2 2, VSS 6, Y 2; PMOS alike),
 # so each row has an Euler circuit and min_breaks = 0.
-C2_2 = cdl("C2_2", ["A", "B", "Y"], [
-    nmos("x.A.0", "x", "A", "n1"), nmos("x.B.0", "n1", "B", "VSS"),
-    nmos("x.A.1", "x", "A", "n2"), nmos("x.B.1", "n2", "B", "VSS"),
-    pmos("x.A.0", "x", "A", "p1"), pmos("x.B.0", "p1", "B", "VDD"),
-    pmos("x.A.1", "x", "A", "p2"), pmos("x.B.1", "p2", "B", "VDD"),
-    nmos("Y.x.0", "Y", "x", "VSS"), pmos("Y.x.0", "Y", "x", "VDD"),
-    nmos("Y.x.1", "Y", "x", "VSS"), pmos("Y.x.1", "Y", "x", "VDD"),
-    nmos("keeper.0", "x", "Y", "VSS", w="0.15", l="0.5"),
-    pmos("keeper.0", "x", "Y", "VDD", w="0.15", l="0.5"),
-    nmos("keeper.1", "x", "Y", "VSS", w="0.15", l="0.5"),
-    pmos("keeper.1", "x", "Y", "VDD", w="0.15", l="0.5"),
-])
+C2_2 = (ROOT / "tests" / "cases" / "bruteforce" / "c2_2.cdl").read_text()
+# Eight inverters: each row's graph is a star of eight edges round its rail, with eight
+# odd nets (Y0 to Y7), so four trails and three breaks a row: six in all.
+INV8 = ROOT / "tests" / "cases" / "bruteforce" / "inv8.cdl"
 
 
 def test_eight_columns_are_within_the_default_limit(bf, tmp_path):
@@ -243,6 +235,13 @@ def test_eight_columns_are_within_the_default_limit(bf, tmp_path):
     out = parse(r.stdout)
     assert out["configurations"] == "2642411520"
     assert out["min_breaks"] == "0"
+
+
+def test_eight_inverters_need_three_breaks_a_row(bf):
+    r = run(bf, INV8)
+    assert r.returncode == 0, r.stderr
+    out = parse(r.stdout)
+    assert (out["min_breaks"], out["min_sites"]) == ("6", "13")
 
 
 # ---------------------------------------------------------------------------------------

@@ -9,7 +9,8 @@ both as `name = value`, and the worst relative deviation; exits 1 above the tole
 a run fails or a figure is missing.
 
 The tolerance, 20%: the two netlists model the wiring differently. The extracted one carries
-the wiring capacitance (2.3 fF in C2_1, signoff's pex figure) with the kit's pre_layout=0;
+the wiring capacitance (2.26 fF in C2_1, the sum of its Cw lines after `signoff extract
+signoff/kocgen.toml C2_1`, 2026-12-20) with the kit's pre_layout=0;
 the pre-layout one has no wiring and keeps the kit's pre_layout=1, whose larger gate overlap
 stands in for it. The junctions themselves agree (junctions.py). 20% still fails a factor of
 2 either way. Run on C2_1 as routed by z3 (2026-12-20): rise 85.2 ps annotated against

@@ -61,15 +61,19 @@ A missing tool makes `.ci/run` fail with its name.
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
 | signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
 | tools/bruteforce/ | the brute-force placement enumerator, written apart from src/place/ |
-| tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote), fixtures/ (files from elsewhere), faults/ (planted-bug patches) |
+| tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote; cases/refused/ holds cell files that kocgen must refuse), faults/ (planted-bug patches) |
 | benches/ | the project's ngspice benches and studies |
-| docs/ | the review table, cell descriptions, studies |
+| doc/ | the review table (design_review.rst), the cell file, cell descriptions, how each stage works, studies |
 
 ## Commands
 
-    kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell
+    kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
     make template     # write template/sg13g2.tmpl again from the kit
     make pending      # print the open items
+
+A cell's outputs are written together once the whole cell has succeeded. A cell that fails
+leaves none of its outputs in the output folder, not even those of an earlier run. One call
+takes each cell name once. The cell file's names and size bounds are in doc/cellfile.md.
 
 ## What is built
 

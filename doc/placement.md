@@ -56,11 +56,18 @@ evaluation of z3's report is legal (tests/python/test_place_vs_bruteforce.py). T
 include process start; the z3 times are far under the review's figures for these column
 counts (design review, B2), because these cells are small.
 
-The enumerator's exact speed-ups (mirror and pruning) against its own exhaustive search
-(`--exhaustive`), measured when it was written: an 8-column C2_2-like netlist, 82.2 s
-exhaustive and under 0.01 s pruned, same answer; 8 inverters 96.1 s and 1.46 s. Its bound
-is a count: n! x 4^n configurations, at most 2.7e9 (8 columns: 2.64e9); 9 columns fail at
-once (tests/python/test_bruteforce.py).
+The enumerator's exact speed-ups (mirror and pruning) against its own exhaustive search,
+`taskset -c N build/cmake/tools/bruteforce/bruteforce --template template/sg13g2.tmpl --cdl
+CASE [--exhaustive]`, one core each, 2026-12-20:
+
+| case | configurations | exhaustive | pruned | costed when pruned | answer |
+|---|---|---|---|---|---|
+| tests/cases/bruteforce/c2_2.cdl (C2_1's devices twice, 8 columns) | 2,642,411,520 | 80.86 s | 0.00 s | 513 | 0 breaks, 11 sites, 384 orders, both |
+| tests/cases/bruteforce/inv8.cdl (eight inverters) | 2,642,411,520 | 77.50 s | 1.04 s | 123,500 | 6 breaks, 13 sites, 40,320 orders, both |
+
+Both netlists are test inputs of tests/python/test_bruteforce.py. The
+enumerator's bound is a count: n! x 4^n configurations, at most 2.7e9 (8 columns: 2.64e9);
+9 columns fail at once (tests/python/test_bruteforce.py).
 
 ## The planted fault
 

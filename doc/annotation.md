@@ -41,7 +41,13 @@ review, O2).
 | figure | against | tolerance and why | C2_1, 2026-12-20 |
 |---|---|---|---|
 | per-net junction area and perimeter, NMOS and PMOS apart | `signoff extract signoff/kocgen.toml C2_1` (Magic) | 2%: both measure the same drawn Activ and split shared regions alike; 2% covers Magic's five printed digits and is under one 5 nm grid step on the shortest region | worst 0.00% |
-| delay from A to Y, rise and fall, inputs from sg13g2_inv_1, Y into sg13g2_inv_1 | the same bench on the extracted netlist | 20%: the extracted netlist has 2.3 fF of wiring and pre_layout=0, the annotated one no wiring and the kit's pre_layout=1 | rise 85.2 / 80.8 ps, fall 113.7 / 107.8 ps: 5.5% |
+| delay from A to Y, rise and fall, inputs from sg13g2_inv_1, Y into sg13g2_inv_1 | the same bench on the extracted netlist | 20%: the extracted netlist has 2.26 fF of wiring and pre_layout=0, the annotated one no wiring and the kit's pre_layout=1 | rise 85.2 / 80.8 ps, fall 113.7 / 107.8 ps: 5.5% |
+
+The wiring figure is the sum of the Cw lines of build/extracted/C2_1.spice, after
+`signoff extract signoff/kocgen.toml C2_1`, by
+`awk '/^Cw/ {s += $4} END {print s}' build/extracted/C2_1.spice` (2026-12-20). The delays are
+printed by `tools/compare/delay.py build/annotated/C2_1.cdl build/extracted/C2_1.spice` on
+the same day.
 
 Both comparisons fail on a swapped source and drain of one device, on a factor of 2, on a
 value just past the tolerance, and on a missing or garbled netlist (same test file).

@@ -47,7 +47,7 @@ C2_1, `taskset -c 0,1 build/cmake/kocgen cells/C2_1/C2_1.cell` (2 cores), 2026-1
 | Y.x keeper x.A x.B | 6 sites | unsat: Y.x's and x.A's gate contacts need room beside the Y and x straps |
 | Y.x keeper x.A x.B | 7 sites | sat: gaps widened 140, 0, 270, 0 and 70 nm; 15 Metal1 grid edges after 4 improvement steps (19, 18, 17, 16, 15), the last still sat: not proved least |
 
-Whole run 2.4 s. Largest step 684,053 rlimit counts; the cell keeps 3,500,000 a step
+Whole run 2.2 s (re-run after the repairs of the cell file and the outputs, same command and day). Largest step 684,053 rlimit counts; the cell keeps 3,500,000 a step
 (cells/C2_1/C2_1.cell). signoff: drc, lvs, pex, lef, original and abutment pass on this
 layout (`signoff run signoff/kocgen.toml`, same day).
 
