@@ -1,7 +1,9 @@
 # kocgen: asynchronous cells for IHP SG13G2.
 #
 #   make library   build the generator and every configured cell (GDS, LEF, reports)
-#   make check     the unit tests, then `signoff run signoff/kocgen.toml`, whole
+#   make check     the unit tests, then `signoff run signoff/kocgen.toml`, whole, and the routing
+#                  set's drc and lvs
+#   make routing   draw the routing set (tests/cases/routing), one kocgen a job
 #   make template  write template/sg13g2.tmpl again from the kit
 #
 # PYTHON_EXE is the Python with the klayout module (the machine's /opt/eda one by default).
@@ -18,8 +20,9 @@ CELLS  := C2_1
 JOBS   ?= $(shell nproc)
 
 KOCGEN := $(CMAKE_BUILD)/kocgen
+ROUTING := $(patsubst tests/cases/routing/%.cell,$(BUILD)/routing/done/%,$(wildcard tests/cases/routing/*.cell))
 
-.PHONY: library generator cells check unit pytest signoff template venv pending clean
+.PHONY: library generator cells routing check unit pytest signoff signoff-routing template venv pending clean
 
 library: generator cells
 
@@ -30,6 +33,15 @@ generator: $(VENV)/.done
 cells: generator
 	$(KOCGEN) --template template/sg13g2.tmpl --out $(BUILD) $(foreach c,$(CELLS),cells/$(c)/$(c).cell)
 
+# A case that does not route leaves no layout; signoff's drc and lvs then judge it missing.
+routing: generator
+	$(MAKE) -j $(JOBS) $(ROUTING)
+
+$(BUILD)/routing/done/%: tests/cases/routing/%.cell $(KOCGEN) template/sg13g2.tmpl
+	@mkdir -p $(@D)
+	$(KOCGEN) --template template/sg13g2.tmpl --out $(BUILD)/routing $< || echo "routing: $* did not route"
+	@touch $@
+
 $(VENV)/.done: requirements.txt
 	rm -rf $(VENV)
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -39,18 +51,23 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 unit: generator
-	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
+	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-pytest: venv library
+pytest: venv library routing
 	$(VENV)/bin/python -m pytest -v -p no:cacheprovider tests/python
 
 signoff: library
 	signoff run signoff/kocgen.toml
 
+signoff-routing: routing
+	signoff run signoff/routing.toml --only drc,lvs
+
 check: library
+	$(MAKE) routing
 	$(MAKE) unit
 	$(MAKE) pytest
 	$(MAKE) signoff
+	$(MAKE) signoff-routing
 
 template:
 	$(PYTHON_EXE) template/extract.py --pdk-root $(PDK_ROOT) --flow-home $(FLOW_HOME) -o template/sg13g2.tmpl

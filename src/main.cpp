@@ -15,7 +15,7 @@
 #include "graph/rowgraph.hpp"
 #include "place/placement.hpp"
 #include "place/z3place.hpp"
-#include "route/route.hpp"
+#include "flow/flow.hpp"
 #include "template/template.hpp"
 
 namespace fs = std::filesystem;
@@ -55,9 +55,7 @@ static std::vector<kocgen::OutputFile> build_cell(const kocgen::Cell& cell, cons
     kocgen::Annotation an = kocgen::annotate(cell, p, d.geom);
     files.push_back({folder / "place.txt", kocgen::placement_report(cell, p) + letters(an)});
     files.push_back({o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an)});
-    std::string route = d.report;
-    for (auto& r : pc.refused) route += "refused_width = " + r + "\n";
-    files.push_back({folder / "route.txt", route});
+    files.push_back({folder / "route.txt", d.report});
     std::ostringstream s;
     s << d.width / 1000.0 << " x " << d.height / 1000.0 << " um, " << d.width / t.site << " sites drawn (" << d.edges
       << " Metal1 grid edges); placement " << p.sites << " sites, " << p.breaks << " breaks, "

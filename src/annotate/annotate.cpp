@@ -1,5 +1,7 @@
 #include "annotate/annotate.hpp"
 
+#include "draw/draw.hpp"
+
 #include <algorithm>
 #include <cstdio>
 #include <map>
@@ -14,21 +16,45 @@ RowGeom model_geometry(const Placement& p, const Template& t) {
         throw AnnotateError("the placement's regions do not match its " + std::to_string(n) + " columns");
     for (auto& c : p.cols)
         if (!c.n.dev || !c.p.dev) throw AnnotateError("column " + c.key + " of the placement has no device");
+    std::vector<int64_t> gap;
+    try {
+        gap = least_gaps(p, t);
+    } catch (const DrawError& e) {
+        throw AnnotateError(e.what());
+    }
+    const int64_t end = t.cnt_c + t.cnt_a + t.cnt_f;  // gate edge to the Activ's end
     for (bool pmos : {false, true}) {
         const auto& reg = pmos ? p.preg : p.nreg;
         auto& out = pmos ? g.p : g.n;
+        auto width = [&](int column) { return (pmos ? p.cols[column].p : p.cols[column].n).dev->w; };
+
+        // A region steps down to a narrower neighbour's width Gat.d before its gate
+        auto sized = [&](int64_t len, int64_t h, int left, int right) {
+            RegionGeom rg;
+            int64_t inset_left = left >= 0 && width(left) < h ? t.gat_d : 0;
+            int64_t inset_right = right >= 0 && width(right) < h ? t.gat_d : 0;
+            rg.len = len;
+            rg.h = h;
+            rg.area = (len - inset_left - inset_right) * h + (inset_left ? inset_left * width(left) : 0) +
+                      (inset_right ? inset_right * width(right) : 0);
+            rg.perim = 2 * (len + h);
+            return rg;
+        };
         for (int k = 0; k <= n; ++k) {
             const Region& r = reg[k];
-            int64_t wl = k > 0 ? (pmos ? p.cols[k - 1].p : p.cols[k - 1].n).dev->w : 0;
-            int64_t wr = k < n ? (pmos ? p.cols[k].p : p.cols[k].n).dev->w : 0;
             RegionGeom rg;
-            rg.h = std::max(wl, wr);
-            if (r.end || r.brk)
-                rg.len = t.cnt_c + t.cnt_a + t.cnt_f;  // per side; a break is two such ends
-            else
-                rg.len = r.contacted ? 2 * t.cnt_f + t.cnt_a : t.gat_b;
-            rg.area = rg.len * rg.h;
-            rg.perim = 2 * (rg.len + rg.h);
+            if (r.brk) {
+                rg = sized(end, region_height(p, t, k, pmos, 0), k - 1, -1);
+                RegionGeom right = sized(end, region_height(p, t, k, pmos, 1), -1, k);
+                rg.right_len = right.len;
+                rg.right_h = right.h;
+                rg.right_area = right.area;
+                rg.right_perim = right.perim;
+            } else if (k == 0 || k == n) {
+                rg = sized(end, region_height(p, t, k, pmos, 0), k == n ? n - 1 : -1, k == 0 ? 0 : -1);
+            } else {
+                rg = sized(gap[k], region_height(p, t, k, pmos, 0), k - 1, k);
+            }
             out.push_back(rg);
         }
     }
@@ -55,7 +81,8 @@ Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g) {
                 letters.push_back("b/b");
             else
                 letters.push_back(r.contacted ? "as" : "aa");
-            if (geo[k].area <= 0 || geo[k].perim <= 0 || geo[k].len <= 0)
+            if (geo[k].area <= 0 || geo[k].perim <= 0 || geo[k].len <= 0 ||
+                (r.brk && (geo[k].right_area <= 0 || geo[k].right_perim <= 0)))
                 throw AnnotateError(cell.name + ": region " + std::to_string(k) + " has no size");
         }
         for (int c = 0; c < n; ++c) {
@@ -65,9 +92,14 @@ Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g) {
             // right side is region c + 1 (its left device).
             auto side = [&](int k, bool device_is_right) {
                 const Region& r = reg[k];
-                const RegionGeom& rg = geo[k];
+                RegionGeom rg = geo[k];
                 char letter;
                 double share;
+                if (r.brk && device_is_right) {
+                    // A break's right end belongs to the device on its right
+                    rg.area = rg.right_area;
+                    rg.perim = rg.right_perim;
+                }
                 if (r.end || r.brk) {
                     letter = 'b';
                     share = 1.0;

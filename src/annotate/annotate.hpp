@@ -24,6 +24,8 @@ struct AnnotateError : std::runtime_error {
 // edge, or gate edge to the Activ end), its height, area and perimeter.
 struct RegionGeom {
     int64_t len = 0, h = 0, area = 0, perim = 0;
+    // A diffusion break: the right end's own sizes (the fields above are the left end's).
+    int64_t right_len = 0, right_h = 0, right_area = 0, right_perim = 0;
 };
 
 // Region sizes per row (cols + 1 each), from the drawing or from the placement's model.
@@ -31,8 +33,9 @@ struct RowGeom {
     std::vector<RegionGeom> n, p;
 };
 
-// The placement's model sizes: a row end Cnt.c + Cont + Cnt.f long, an uncontacted region
-// Gat.b, a contacted one Cnt.f + Cont + Cnt.f; each as tall as its taller neighbour.
+// The placement's model sizes: a row end, and each end of a break, Cnt.c + Cont + Cnt.f long;
+// a shared region as long as its boundary's gap, the wider of the two rows' (the poly runs
+// straight through both). Each is as tall as its taller neighbour.
 RowGeom model_geometry(const Placement& p, const Template& t);
 
 struct DeviceAnnotation {

@@ -3,7 +3,7 @@
 #include <string>
 
 #include "netlist/cellfile.hpp"
-#include "route/route.hpp"
+#include "flow/flow.hpp"
 #include "template/template.hpp"
 
 namespace kocgen {

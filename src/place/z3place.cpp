@@ -165,6 +165,8 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
     o.add(sites * ctx.int_val(static_cast<int>(t.site)) >= width);
     o.add((sites - 1) * ctx.int_val(static_cast<int>(t.site)) < width);
     o.add(breaks >= pl.lower_bound_breaks);
+    if (opt.breaks >= 0) o.add(breaks == opt.breaks);
+    if (opt.sites >= 0) o.add(sites == opt.sites);
     z3::optimize::handle hb = o.minimize(breaks);
     z3::optimize::handle hs = o.minimize(sites);
 

@@ -20,6 +20,9 @@ struct PlaceOptions {
     // A fixed column order (column keys, left to right): z3 then chooses the flips alone.
     // Used for a stated order, such as the lecture's; the mirror constraint is then dropped.
     std::vector<std::string> order;
+    // Where zero or more: only placements of exactly this many breaks and sites (the router's
+    // next order of an equal placement).
+    int breaks = -1, sites = -1;
 };
 
 // Throws PlaceError naming the cell when z3 ends with no valid placement (unsat, or its

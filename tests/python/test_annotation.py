@@ -6,6 +6,7 @@
    C2_1 (a second measurement), at the stated 2%.
 3. Delay: C2_1's delay from A on the annotated netlist against the extracted one, each input
    from a kit inverter, at the stated 20%.
+2 and 3 run on A21OI of the routing set too, whose rows differ at a boundary (routing review, R1).
 4. The two comparisons fail a factor of 2 and a swapped source and drain, a value just past
    their tolerance, and a missing or garbled input.
 """
@@ -27,6 +28,8 @@ from netlist import NetlistError, devices  # noqa: E402
 KOCGEN = ROOT / "build" / "cmake" / "kocgen"
 ANNOTATED = ROOT / "build" / "annotated" / "C2_1.cdl"
 EXTRACTED = ROOT / "build" / "extracted" / "C2_1.spice"
+A21OI_ANNOTATED = ROOT / "build" / "routing" / "annotated" / "A21OI.cdl"
+A21OI_EXTRACTED = ROOT / "build" / "extracted" / "A21OI.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
@@ -63,22 +66,41 @@ def test_readback_c2_1(tmp_path):
 
 def test_readback_lecture_gate(tmp_path):
     r = subprocess.run([str(KOCGEN), "--template", str(ROOT / "template/sg13g2.tmpl"), "--out", str(tmp_path),
-                        "--place-only", str(ROOT / "tests/cases/lecture_gate.cell")], capture_output=True, text=True)
+                        "--place-only", str(ROOT / "tests/cases/routing/lecture_gate.cell")], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     netlist = tmp_path / "annotated" / "LECTURE.cdl"
     assert readback(netlist, "LECTURE", ["a", "b", "c", "d", "y"], tmp_path / "run") == 8
 
 
+def extract(config, cell, netlist):
+    r = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert netlist.is_file()
+    return netlist
+
+
 @pytest.fixture(scope="module")
 def extracted():
-    r = subprocess.run(["signoff", "extract", "signoff/kocgen.toml", "C2_1"], cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert EXTRACTED.is_file()
-    return EXTRACTED
+    return extract("signoff/kocgen.toml", "C2_1", EXTRACTED)
 
 
 def test_junctions_against_the_extraction(extracted):
     assert junctions.main([str(ANNOTATED), str(extracted), "C2_1"]) == 0
+
+
+@pytest.fixture(scope="module")
+def a21oi_extracted():
+    assert A21OI_ANNOTATED.is_file(), "run `make routing` first"
+    return extract("signoff/routing.toml", "A21OI", A21OI_EXTRACTED)
+
+
+def test_a21oi_junctions_against_the_extraction(a21oi_extracted):
+    assert junctions.main([str(A21OI_ANNOTATED), str(a21oi_extracted), "A21OI"]) == 0
+
+
+def test_a21oi_delay_against_the_extraction(a21oi_extracted, tmp_path):
+    deck = ROOT / "benches" / "a21oi_delay.sp"
+    assert delay.main([str(A21OI_ANNOTATED), str(a21oi_extracted), "--deck", str(deck), "--run", str(tmp_path)]) == 0
 
 
 def edited(src, dst, device, change):
@@ -161,6 +183,7 @@ def test_delay_refuses_missing_and_garbled(tmp_path):
     with pytest.raises(delay.BenchError):
         delay.parse("td_rise = -1e-11\ntd_fall = 1e-10\n", "case")
     assert delay.main([str(tmp_path / "none.spice"), str(ANNOTATED), "--run", str(tmp_path / "r")]) == 2
+    assert delay.main([str(ANNOTATED), str(ANNOTATED), "--deck", str(tmp_path / "none.sp"), "--run", str(tmp_path / "d")]) == 2
     broken = tmp_path / "broken.spice"
     broken.write_text(".subckt C2_1 A B Y VDD VSS\n.ends C2_1\n")  # Y never switches
     assert delay.main([str(broken), str(ANNOTATED), "--run", str(tmp_path / "r2")]) == 2

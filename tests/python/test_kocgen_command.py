@@ -57,13 +57,14 @@ def test_garbled_cell_file_clears_its_outputs(built, tmp_path):
 
 def test_cell_that_fails_to_route_keeps_no_placement(built, tmp_path):
     out = fresh_copy(built, tmp_path)
-    case = ROOT / "tests" / "cases" / "three_gates.cell"
+    case = tmp_path / "starved.cell"
+    case.write_text(C2_1.read_text().replace('cell  = "C2_1"', 'cell  = "STARVED"').replace("rlimit = 16000000", "rlimit = 1000"))
     assert kocgen(out, "--place-only", case).returncode == 0
-    assert (out / "kocgen" / "THREE" / "place.txt").is_file()
+    assert (out / "kocgen" / "STARVED" / "place.txt").is_file()
     r = kocgen(out, case)
     assert r.returncode == 1
-    assert "does not draw" in r.stderr
-    assert outputs(out, "THREE") == []
+    assert "z3 stopped at its route rlimit 1000" in r.stderr
+    assert outputs(out, "STARVED") == []
     assert len(outputs(out, "C2_1")) == 4
 
 

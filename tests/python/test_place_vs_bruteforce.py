@@ -24,7 +24,8 @@ BRUTEFORCE = ROOT / "build" / "cmake" / "tools" / "bruteforce" / "bruteforce"
 TEMPLATE = ROOT / "template" / "sg13g2.tmpl"
 MAX_COLUMNS = 8
 
-CELLS = sorted(ROOT.glob("cells/*/*.cell")) + sorted((ROOT / "tests" / "cases").glob("*.cell"))
+CELLS = (sorted(ROOT.glob("cells/*/*.cell")) + sorted((ROOT / "tests" / "cases").glob("*.cell"))
+         + sorted((ROOT / "tests" / "cases" / "routing").glob("*.cell")))
 
 
 def figures(text):

@@ -7,7 +7,7 @@
 
 #include "annotate/annotate.hpp"
 #include "place/z3place.hpp"
-#include "route/route.hpp"
+#include "flow/flow.hpp"
 
 using namespace kocgen;
 using kocgen::test::slurp;
@@ -24,7 +24,7 @@ struct Lecture {
 
 Lecture lecture() {
     Lecture l;
-    l.cell = kocgen::test::cell_of("tests/cases/lecture_gate.cell");
+    l.cell = kocgen::test::cell_of("tests/cases/routing/lecture_gate.cell");
     for (auto& d : l.cell.devices)
         if (!d.pmos && d.gate == "B") std::swap(d.drain, d.source);
     PlaceOptions o;
@@ -61,9 +61,10 @@ TEST(Annotate, ModelSizesByHand) {
     const auto& d = dev(a, "MN_Y.D");
     EXPECT_NEAR(d.as, 0.34e-6 * 0.74e-6, 1e-20);
     EXPECT_NEAR(d.ps, 2 * (0.34e-6 + 0.74e-6), 1e-14);
-    // Its drain n2 is the uncontacted region, 0.18 um, half of it: 0.0666 um2, 0.92 um.
-    EXPECT_NEAR(d.ad, 0.5 * 0.18e-6 * 0.74e-6, 1e-20);
-    EXPECT_NEAR(d.pd, 0.18e-6 + 0.74e-6, 1e-14);
+    // Its drain n2 is uncontacted, but the PMOS row is contacted at that boundary, so it is drawn
+    // as long as the boundary's gap, 0.38 um; half of it: 0.1406 um2, 1.12 um.
+    EXPECT_NEAR(d.ad, 0.5 * 0.38e-6 * 0.74e-6, 1e-20);
+    EXPECT_NEAR(d.pd, 0.38e-6 + 0.74e-6, 1e-14);
     // B: source Y, the contacted region of 0.38 um, half: 0.1406 um2.
     EXPECT_NEAR(dev(a, "MN_Y.B").as, 0.5 * 0.38e-6 * 0.74e-6, 1e-20);
 }
@@ -87,7 +88,7 @@ TEST(Annotate, PerNetSumEqualsTheDrawnDiffusion) {
     double annotated = 0, drawn = 0;
     for (auto& d : a.devices) annotated += d.as + d.ad;
     for (auto* row : {&pc.drawn.geom.n, &pc.drawn.geom.p})
-        for (auto& r : *row) drawn += r.area * 1e-18;
+        for (auto& r : *row) drawn += (r.area + r.right_area) * 1e-18;
     EXPECT_NEAR(annotated, drawn, 1e-21);
 }
 
@@ -115,6 +116,25 @@ TEST(Annotate, MissingPlacementFails) {
     partial.preg.pop_back();
     RowGeom g = model_geometry(partial, tmpl());
     EXPECT_THROW(annotate(l.cell, partial, g), AnnotateError);  // a device is not placed
+}
+
+// An uncontacted region facing a contacted one in the other row is as long as the boundary's
+// gap, the wider of the two rows' (the poly runs straight through both).
+TEST(Annotate, RegionTakesTheBoundarysGap) {
+    Cell c = kocgen::test::cell_of("tests/cases/routing/a21oi.cell");
+    PlaceOptions o;
+    o.rlimit = c.rlimit;
+    Placement p = place_z3(c, tmpl(), o);
+    RowGeom g = model_geometry(p, tmpl());
+    const WidthModel model(tmpl());
+    int facing = 0;
+    for (size_t k = 1; k + 1 < p.nreg.size(); ++k) {
+        bool n_open = !p.nreg[k].contacted && !p.nreg[k].brk, p_open = !p.preg[k].contacted && !p.preg[k].brk;
+        if (n_open == p_open) continue;
+        ++facing;
+        EXPECT_EQ((n_open ? g.n : g.p)[k].len, model.contacted) << k;
+    }
+    EXPECT_GT(facing, 0);
 }
 
 TEST(Annotate, SpiceNames) {

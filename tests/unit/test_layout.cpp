@@ -1,13 +1,15 @@
-// The drawn C2_1 (placed and routed by z3), its LEF, and cases that must fail.
+// The drawn C2_1, its LEF, a cell with breaks, and cases that must fail
 #include <gtest/gtest.h>
 
 #include "testutil.hpp"
 
+#include <algorithm>
 #include <set>
 
 #include "lef/lef.hpp"
 #include "netlist/cellfile.hpp"
-#include "route/route.hpp"
+#include "flow/flow.hpp"
+#include "place/z3place.hpp"
 
 using namespace kocgen;
 using kocgen::test::slurp;
@@ -49,10 +51,14 @@ TEST(Layout, C2_1SizeAndPins) {
     EXPECT_EQ(b.drawn.width % t.site, 0);
     ASSERT_EQ(b.drawn.pins.size(), 3u);
     for (auto& pin : b.drawn.pins) {
-        EXPECT_GE(access_points(pin.rect, t), 2) << pin.net;
-        // Pins sit between the rails, clear of them by M1.b.
-        EXPECT_GE(pin.rect.y0, t.rail_width / 2 + t.m1_b) << pin.net;
-        EXPECT_LE(pin.rect.y1, t.height - t.rail_width / 2 - t.m1_b) << pin.net;
+        std::vector<Rect> metal;
+        for (auto& s : b.drawn.layout.shapes)
+            if (s.layer == t.metal1 && s.net == pin.net) metal.push_back(s.rect);
+        EXPECT_EQ(offsets_without_via(metal, b.drawn.width, t), 0) << pin.net;
+        EXPECT_GE(pin.rect.width(), pin_length(t)) << pin.net;
+        // Pins sit between the rails, clear of them by M1.e
+        EXPECT_GE(pin.rect.y0, t.rail_width / 2 + t.m1_e) << pin.net;
+        EXPECT_LE(pin.rect.y1, t.height - t.rail_width / 2 - t.m1_e) << pin.net;
         EXPECT_GE(pin.rect.x0, t.m1_b / 2) << pin.net;
         EXPECT_LE(pin.rect.x1, b.drawn.width - t.m1_b / 2) << pin.net;
     }
@@ -69,19 +75,6 @@ TEST(Layout, EveryShapeOnTheGrid) {
     }
 }
 
-TEST(Layout, AccessPointsCountsOnlyWholeVias) {
-    const Template& t = tmpl();
-    // A pin on y = 1.44 um just long enough for x = 0.42 and 0.84 um with the endcaps.
-    Rect r{420 - 95 - 50, 1440 - 105, 840 + 95 + 50, 1440 + 105};
-    EXPECT_EQ(access_points(r, t), 2);
-    Rect shorter = r;
-    shorter.x1 -= 5;  // one grid step short of the second via's endcap
-    EXPECT_EQ(access_points(shorter, t), 1);
-    Rect lower = r;
-    lower.y0 += 5;  // the via's side enclosure (V1.c) is lost
-    EXPECT_EQ(access_points(lower, t), 0);
-}
-
 TEST(Layout, LefCoversEveryMetal1Shape) {
     const Template& t = tmpl();
     Built b = build(slurp("cells/C2_1/C2_1.cell"));
@@ -94,21 +87,47 @@ TEST(Layout, LefCoversEveryMetal1Shape) {
     EXPECT_NE(lef.find("SHAPE ABUTMENT"), std::string::npos);
 }
 
-// tests/cases/three_gates.cell has diffusion breaks: this release's router refuses to
-// draw it, by name.
-TEST(Layout, BreakIsRefusedByTheRouter) {
+// tests/cases/three_gates.cell has a break in each row: two Activ ends at least Act.b apart,
+// each with a contact.
+TEST(Layout, BreakIsDrawnAsTwoContactedEnds) {
+    const Template& t = tmpl();
     Cell c = kocgen::test::cell_of("tests/cases/three_gates.cell");
-    try {
-        place_and_route(c, tmpl());
-        FAIL() << "a break was drawn";
-    } catch (const RouteError& e) {
-        EXPECT_NE(std::string(e.what()).find("THREE: the least placement has 2 diffusion breaks, which this release's "
-                                             "router does not draw"),
-                  std::string::npos) << e.what();
+    PlacedCell pc = place_and_route(c, t);
+    ASSERT_EQ(pc.placement.breaks, 2);
+    std::vector<Rect> gates, contacts;
+    for (auto& s : pc.drawn.layout.shapes) {
+        if (s.layer == t.gatpoly && s.rect.height() > t.height / 2) gates.push_back(s.rect);
+        if (s.layer == t.cont) contacts.push_back(s.rect);
     }
+    std::sort(gates.begin(), gates.end(), [](const Rect& a, const Rect& b) { return a.x0 < b.x0; });
+    ASSERT_EQ(gates.size(), pc.placement.cols.size());
+    int ends = 0;
+    for (bool pmos : {false, true}) {
+        const auto& regions = pmos ? pc.placement.preg : pc.placement.nreg;
+        for (size_t k = 0; k < regions.size(); ++k) {
+            if (!regions[k].brk) continue;
+            ++ends;
+            const RegionGeom& g = (pmos ? pc.drawn.geom.p : pc.drawn.geom.n)[k];
+            int64_t left = gates[k - 1].x1, right = gates[k].x0;
+            EXPECT_GE(g.len, t.cnt_f + t.cnt_a + t.cnt_c);
+            EXPECT_GE(g.right_len, t.cnt_f + t.cnt_a + t.cnt_c);
+            EXPECT_GE(right - left - g.len - g.right_len, t.act_b);
+            // A contact in each end, in this row
+            int in_left = 0, in_right = 0;
+            for (auto& r : contacts) {
+                if ((r.y0 > t.nwell_y0) != pmos || r.y0 < 0 || r.y1 > t.height) continue;
+                in_left += r.x0 >= left && r.x1 <= left + g.len;
+                in_right += r.x0 >= right - g.right_len && r.x1 <= right;
+            }
+            EXPECT_GE(in_left, 1);
+            EXPECT_GE(in_right, 1);
+        }
+    }
+    EXPECT_EQ(ends, 2);
 }
 
-// A placement that stops at its rlimit is named as the cause, with the cell and the count.
+// A placement stopped at its rlimit is routed all the same; where that fails, the error names
+// the placement's rlimit, its use and the cell.
 TEST(Layout, PlacementRlimitIsNamed) {
     Cell c = kocgen::test::cell_of("tests/cases/refused/placement_rlimit.cell");
     try {
@@ -116,29 +135,36 @@ TEST(Layout, PlacementRlimitIsNamed) {
         FAIL() << "the case routed";
     } catch (const RouteError& e) {
         std::string m = e.what();
-        EXPECT_NE(m.find("placement_rlimit.cell: AOI432: the placement stopped at its rlimit 5000000 ([place] rlimit"),
-                  std::string::npos) << m;
+        EXPECT_NE(m.find("AOI432"), std::string::npos) << m;
+        EXPECT_NE(m.find("the placement stopped at its rlimit 5000000 ([place] rlimit"), std::string::npos) << m;
         EXPECT_NE(m.find("not proved least"), std::string::npos) << m;
-        EXPECT_EQ(m.back() == ':', false) << m;
     }
 }
 
-// The widest NMOS that the band tracks leave beside C2_1's 1.12 um PMOS is 0.74 um. The base
-// cell here is drawn at 0.5 um, so the case at the limit is a cell of its own.
-TEST(Layout, WidthPastTheFingerLimitFails) {
-    std::string base = slurp("cells/C2_1/C2_1.cell");
-    for (size_t k = base.find("wn = 0.74"); k != std::string::npos; k = base.find("wn = 0.74")) base.replace(k, 9, "wn = 0.5");
-    std::string at = base, past = base;
-    at.replace(at.find("wn = 0.5"), 8, "wn = 0.74");
-    Built b = build(at);
-    int64_t widest = 0;
-    for (auto& d : b.cell.devices) widest = std::max(widest, d.pmos ? int64_t{0} : d.w);
-    EXPECT_EQ(widest, 740);
-    past.replace(past.find("wn = 0.5"), 8, "wn = 0.745");
+// The widest NMOS the row holds (0.96 um) beside the widest PMOS (1.24 um) still leaves a
+// gate-contact track in the band.
+TEST(Layout, TallestFingersLeaveAGateRow) {
+    std::string text = slurp("cells/C2_1/C2_1.cell");
+    for (size_t k = text.find("wn = 0.74"); k != std::string::npos; k = text.find("wn = 0.74")) text.replace(k, 9, "wn = 0.96");
+    for (size_t k = text.find("wp = 1.12"); k != std::string::npos; k = text.find("wp = 1.12")) text.replace(k, 9, "wp = 1.24");
+    Cell c = parse_cell(text, "tall.cell", tmpl());
+    PlaceOptions o;
+    o.rlimit = c.rlimit;
+    Placement p = place_z3(c, tmpl(), o);
+    RowDrawing rows = draw_rows(c, p, tmpl());
+    EXPECT_EQ(rows.nmos_zone_top, nmos_activ_ceiling(tmpl()));
+    EXPECT_EQ(rows.pmos_zone_bottom, pmos_activ_floor(tmpl()));
+    EXPECT_EQ(rows.band.size(), 1u);
+
+    // Past the cell file's bound (by hand here): the rows refuse it
+    Device* wide = nullptr;
+    for (auto& d : c.devices)
+        if (!d.pmos) wide = &d;
+    wide->w = 1000;
     try {
-        build(past);
-        FAIL() << "a 0.745 um NMOS was drawn";
-    } catch (const RouteError& e) {
-        EXPECT_NE(std::string(e.what()).find("single-finger limit"), std::string::npos) << e.what();
+        draw_rows(c, place_z3(c, tmpl(), o), tmpl());
+        FAIL() << "a 1.0 um NMOS was drawn";
+    } catch (const DrawError& e) {
+        EXPECT_NE(std::string(e.what()).find("over its ceiling"), std::string::npos) << e.what();
     }
 }

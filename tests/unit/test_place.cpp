@@ -30,7 +30,7 @@ Placement place(const Cell& c, uint64_t rlimit) {
 }  // namespace
 
 TEST(Graph, LectureGateRowsAreEulerPaths) {
-    Cell c = cell_of("tests/cases/lecture_gate.cell");
+    Cell c = cell_of("tests/cases/routing/lecture_gate.cell");
     RowGraph n = row_graph(c.devices, false), p = row_graph(c.devices, true);
     // NMOS: A, B parallel Y-n1, C n1-n2, D n2-VSS: odd nets n2? no: Y 2, n1 3, n2 2, VSS 1.
     EXPECT_EQ(n.devices, 4);
@@ -59,12 +59,12 @@ TEST(Graph, BreaksFromOddNetsAndComponents) {
 }
 
 TEST(Graph, DualityHoldsForDerivedStages) {
-    EXPECT_NO_THROW(check_duality(cell_of("tests/cases/lecture_gate.cell")));
+    EXPECT_NO_THROW(check_duality(cell_of("tests/cases/routing/lecture_gate.cell")));
     EXPECT_NO_THROW(check_duality(cell_of("cells/C2_1/C2_1.cell")));
 }
 
 TEST(Graph, DualityFailsWhenThePullUpIsNotTheDual) {
-    Cell c = cell_of("tests/cases/lecture_gate.cell");
+    Cell c = cell_of("tests/cases/routing/lecture_gate.cell");
     // Move PMOS C from Y-VDD to p1-VDD: with only C low, neither network conducts.
     for (auto& d : c.devices)
         if (d.pmos && d.gate == "C") d.drain = "p1";
@@ -113,7 +113,7 @@ TEST(Place, C2_1IsMinimalWithNoBreak) {
 }
 
 TEST(Place, LectureGateIsAnEulerOrder) {
-    Cell c = cell_of("tests/cases/lecture_gate.cell");
+    Cell c = cell_of("tests/cases/routing/lecture_gate.cell");
     Placement p = place(c, 2000000);
     EXPECT_TRUE(p.minimal);
     EXPECT_EQ(p.breaks, 0);
@@ -123,7 +123,7 @@ TEST(Place, LectureGateIsAnEulerOrder) {
 }
 
 TEST(Place, ExcludedOrderIsNotOfferedAgain) {
-    Cell c = cell_of("tests/cases/lecture_gate.cell");
+    Cell c = cell_of("tests/cases/routing/lecture_gate.cell");
     PlaceOptions o;
     o.rlimit = 2000000;
     Placement first = place_z3(c, tmpl(), o);

@@ -1,20 +1,12 @@
 #!/usr/bin/env python3
-"""C2_1's delay from A on two netlists: the annotated pre-layout one against the extracted.
+"""A cell's delay from one input on two netlists: the annotated pre-layout one against the extracted.
 
-    delay.py ANNOTATED EXTRACTED [--tol 0.20] [--run build/benches/c2_1_delay]
-
-Runs benches/c2_1_delay.sp (each input from a kit sg13g2_inv_1, Y loaded by one) once on each
-netlist, in a run folder of its own, one ngspice thread each. Prints td_rise and td_fall of
-both as `name = value`, and the worst relative deviation; exits 1 above the tolerance, 2 when
-a run fails or a figure is missing.
+    delay.py ANNOTATED EXTRACTED [--deck benches/c2_1_delay.sp] [--tol 0.20] [--run DIR]
 
 The tolerance, 20%: the two netlists model the wiring differently. The extracted one carries
-the wiring capacitance (2.26 fF in C2_1, the sum of its Cw lines after `signoff extract
-signoff/kocgen.toml C2_1`, 2026-12-20) with the kit's pre_layout=0;
-the pre-layout one has no wiring and keeps the kit's pre_layout=1, whose larger gate overlap
-stands in for it. The junctions themselves agree (junctions.py). 20% still fails a factor of
-2 either way. Run on C2_1 as routed by z3 (2026-12-20): rise 85.2 ps annotated against
-80.8 ps extracted, fall 113.7 against 107.8 ps: 5.5% at worst.
+the wiring capacitance with the kit's pre_layout=0; the pre-layout one has no wiring and keeps
+the kit's pre_layout=1, whose larger gate overlap stands in for it. The junctions themselves
+agree (junctions.py). 20% still fails a factor of 2 either way.
 """
 import argparse
 import os
@@ -33,7 +25,7 @@ class BenchError(Exception):
     pass
 
 
-def run(netlist, folder):
+def run(netlist, folder, deck=DECK):
     """Run the deck on `netlist` in `folder`; return {figure: seconds}."""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -47,7 +39,7 @@ def run(netlist, folder):
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
     shutil.copy(netlist, folder / "netlist.spice")
-    shutil.copy(DECK, folder / "deck.sp")
+    shutil.copy(deck, folder / "deck.sp")
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
     (folder / "run.log").write_text(r.stdout + r.stderr)
@@ -85,12 +77,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("annotated")
     ap.add_argument("extracted")
+    ap.add_argument("--deck", default=str(DECK))
     ap.add_argument("--tol", type=float, default=0.20)
     ap.add_argument("--run", default=str(ROOT / "build" / "benches" / "c2_1_delay"))
     a = ap.parse_args(argv)
     try:
-        an = run(a.annotated, Path(a.run) / "annotated")
-        ex = run(a.extracted, Path(a.run) / "extracted")
+        if not Path(a.deck).is_file():
+            raise BenchError(f"{a.deck}: no such deck")
+        an = run(a.annotated, Path(a.run) / "annotated", a.deck)
+        ex = run(a.extracted, Path(a.run) / "extracted", a.deck)
         dev, fig = worst(an, ex)
     except BenchError as e:
         print(f"error: {e}", file=sys.stderr)
