@@ -17,6 +17,8 @@ The runs named in the table:
   SIGNOFF OPEN: drc, lvs, pex, lef, original, abutment, logic, lock and rebuilt passed on
   C2_1; routed, liberty, arcs and spec are open, each on signoff/pending.
 - **kocgen-C2_1**: ``make library``, then build/kocgen/C2_1/route.txt, 2026-12-20.
+- **routing-set**: ``signoff run signoff/routing.toml --only drc,lvs`` and the table of
+  "Routing: z3 on tracks by zone", 2026-12-20.
 - **ctest**: ``make unit`` (GoogleTest through ctest). **pytest**: ``make pytest``.
 
 .. list-table::
@@ -89,12 +91,12 @@ The runs named in the table:
      - Not built yet (todo:bench:mutex_skew).
    * - **B1.** z3 routing as an optimisation never proves its optimum.
      - serious
-     - A feasibility model, then up to 4 steps for fewer Metal1 edges, each under the
-       cell's route rlimit (a count). The report says whether the last step proved its
-       bound.
-     - kocgen-C2_1: five widths were refused (order keeper x.A x.B Y.x at 6, 7, 8 and 9
-       sites, then Y.x keeper x.A x.B at 6 sites) before 7 sites routed. The largest step
-       used 684,053 of 3,500,000, and the last step was still sat ("not proved").
+     - A feasibility model, then up to 4 steps for fewer Metal1 edges, each allowed a quarter
+       of what the first route spent (a count). The report says whether the last step proved
+       its bound.
+     - kocgen-C2_1: both orders of 6 sites were proved unroutable before the first routed in
+       7 sites. The feasibility step used 2,724,654 counts, and the first improvement step
+       stopped at its share ("not proved").
    * - **B2.** Placement time grows about 4.5 times a column.
      - serious
      - No third objective, mirror symmetry broken, the graph bound asserted, an rlimit a
@@ -120,10 +122,9 @@ The runs named in the table:
    * - **Also seen.** Metal1 track 1 (0.42 um) breaks M1.b beside the rail, and the pin
        grid is the platform's, not the technology LEF's.
      - minor
-     - The router's tracks are the platform's Metal1 y grid that keeps M1.e from the rails
-       (0.96 to 2.88 um). Pins are Via1-ready runs between two Metal2 tracks.
-     - ctest Layout.C2_1SizeAndPins, Layout.AccessPointsCountsOnlyWholeVias. kocgen-C2_1:
-       pins A, B and Y have 2 access points each in the cell's own frame.
+     - Tracks come by zone and keep M1.e from the rails (R2). Pins take a Via1 on the
+       platform's Metal2 tracks (R3).
+     - As R2 and R3.
    * - **Second review, case 1.** MUTEX2_1: a hand-over from a grant loaded with 300 fF to
        one with 5 fF keeps both grants high.
      - serious
@@ -143,29 +144,36 @@ The runs named in the table:
    * - **R1.** Annotated junctions are not the drawn ones where the rows differ (an ``aa``
        region beside a contacted one is drawn 0.38 um, sized 0.18 um).
      - serious
-     - A region's length is its boundary's drawn gap. build/annotated is already written
-       from the drawn regions after routing; the comparison on a cell whose rows differ is
-       not built.
-     - Comparison on a21oi not built yet (todo:review:R1). C2_1's rows match, so its
-       comparison cannot show the case.
+     - A region's length is its boundary's gap, the wider of the two rows'. The annotated
+       CDL is written again from the drawn regions after routing.
+     - ctest Annotate.RegionTakesTheBoundarysGap, Annotate.ModelSizesByHand; pytest
+       test_annotation on A21OI, whose rows differ: junctions 0.00% from signoff extract's,
+       delay from A1 within 1.0% ("Annotation: b / a / s and AS, AD, PS, PD").
    * - **R2.** A uniform Metal1 row grid can miss the gate-contact band between the rows.
      - serious
-     - Rows by zone from the drawn Activ edges and the rules.
-     - Not built yet (todo:review:R2). The router still uses the platform's 0.48 um grid.
+     - Tracks by zone from the drawn Activ edges and the rule values: over each row at
+       0.365 um, in the band at 0.48 um, beside the rails where there is room.
+     - ctest Draw.EveryZoneHasATrack (every cell file of the project), Draw.C2_1Tracks,
+       Layout.TallestFingersLeaveAGateRow: the tallest NMOS finger the row holds, 0.96 um,
+       leaves a gate-contact track beside a 1.24 um PMOS.
    * - **R3.** Pin access is counted in the cell's own frame, but the platform's tracks
-       start at the die origin (7 x offsets, and y offsets a row).
+       start at the die origin (several x offsets, mirrored too).
      - serious
-     - Each pin must hold a legal Via1 at every offset in both orientations.
-     - Not built yet (todo:review:R3).
+     - A pin is a run of the port's wire 0.21 um tall and at least 0.705 um long, which holds
+       a Via1 on a Metal2 track at every 5 nm offset, both ways round. The Via1's y is free
+       along the vertical Metal2 track.
+     - ctest Route.PinOffsets (a run one step short misses an offset); pytest
+       test_pin_access, written apart from kocgen's count, on every pin of C2_1 and the
+       routing set. The routed block is not built yet (todo:step:block).
    * - **R4.** Three routing-set gates (o22ai, a211oi, o211ai) have no kit twin to bound
        their width.
      - moderate
-     - For these the drawn width may exceed the placement by at most one site.
-     - The routing set is not built yet (todo:review:R4).
+     - For these the bar is the placement plus one site.
+     - routing-set: every case routes at its bar or under it, and passes drc and lvs.
    * - **R5.** The CI budget had no line for the routing set.
      - moderate
-     - A 4-minute line on 2 cores; past it, the set is judged as one array cell.
-     - Not measured yet (todo:review:R5).
+     - A 4-minute line on 2 cores.
+     - routing-set: generation 54.7 s and drc and lvs 23.7 s on 2 cores, 78.4 s in all.
    * - **T1.** A state node named ``n1`` built with exit 0, and devices.cdl held
        ``MN_n1.A n1 A n1 VSS``, a device whose drain is its source.
      - serious
@@ -216,14 +224,14 @@ The runs named in the table:
    * - **T7.** A placement stopped at its rlimit was blamed on diffusion breaks ("no route
        for any placement without a diffusion break (0 tried; ...):" and nothing more).
      - moderate
-     - The error names the placement's rlimit, its use, the breaks found and the least the
-       rows' graphs allow. A placement proved least with breaks says so instead.
-     - ctest Layout.PlacementRlimitIsNamed (tests/cases/refused/placement_rlimit.cell, rlimit
-       5,000,000: "stopped at its rlimit 5000000 ... with 16 diffusion breaks, not proved
-       least"), Layout.BreakIsRefusedByTheRouter.
+     - Breaks are drawn now, so such a placement is routed. Where that fails, the error names
+       the placement's rlimit, its use, the breaks found and the least the rows' graphs allow.
+     - ctest Layout.PlacementRlimitIsNamed (tests/cases/refused/placement_rlimit.cell,
+       rlimit 5,000,000: "the placement stopped at its rlimit 5000000 ... not proved least").
    * - **T8.** tests/unit/test_layout.cpp replaced ``wn = 0.74`` with itself, so the half
        that should draw at the limit rebuilt the base cell.
      - minor
-     - The base cell is drawn at wn = 0.5 um, and the case at the limit raises one stage to
-       0.74 um, the widest NMOS beside C2_1's 1.12 um PMOS.
-     - ctest Layout.WidthPastTheFingerLimitFails: 0.74 um draws, 0.745 um is refused.
+     - The limit moved to the cell file, which refuses a width past the row's single finger
+       (0.96 um NMOS). The case at the limit is drawn as rows of its own, wider than C2_1's.
+     - ctest CellFile.SizesAtAndPastTheirBounds (0.96 um loads, 0.965 um fails),
+       Layout.TallestFingersLeaveAGateRow (the rows at 0.96 and 1.24 um).

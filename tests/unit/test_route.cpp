@@ -179,3 +179,21 @@ TEST(Route, PinOffsets) {
     left.x1 = right.x0 = 1300;
     EXPECT_EQ(offsets_without_via({left, right}, width, t), 0);
 }
+
+// The jog case: A drives two neighbouring columns, and one pad serves both through a poly jog
+// on a band track between their gates.
+TEST(Route, PolyJogJoinsTwoColumnsOfOneInput) {
+    const Template& t = tmpl();
+    Cell c = kocgen::test::cell_of("tests/cases/routing/jog.cell");
+    PlacedCell pc = place_and_route(c, t);
+    ASSERT_NE(pc.drawn.report.find("poly_jog "), std::string::npos) << pc.drawn.report;
+    std::vector<Rect> lines, jogs;
+    for (auto& s : pc.drawn.layout.shapes)
+        if (s.layer == t.gatpoly && s.net == "A") (s.rect.height() > t.height / 2 ? lines : jogs).push_back(s.rect);
+    ASSERT_EQ(lines.size(), 2u);
+    bool joined = false;
+    for (auto& j : jogs)
+        joined |= j.height() < 2 * (t.cnt_a / 2 + t.cnt_d) && j.x0 <= std::min(lines[0].x1, lines[1].x1) &&
+                  j.x1 >= std::max(lines[0].x0, lines[1].x0);
+    EXPECT_TRUE(joined);
+}

@@ -18,7 +18,8 @@ EDA tools on PATH), after the apt packages below:
    (build/gds/NAME.gds, build/lef/NAME.lef, build/annotated/NAME.cdl with AS, AD, PS, PD,
    build/kocgen/NAME/place.txt and route.txt).
 2. `make check` runs the tests: the unit tests (ctest and GoogleTest), the Python tests
-   (pytest, with KLayout's Python) and then `signoff run signoff/kocgen.toml`, whole.
+   (pytest, with KLayout's Python), `signoff run signoff/kocgen.toml`, whole, and then the
+   routing set's `signoff run signoff/routing.toml --only drc,lvs`.
 
 `.ci/run` installs every dependency and calls `make check`, then prints signoff/pending.
 
@@ -31,7 +32,8 @@ planted faults. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, with its reason.
 
 signoff/kocgen.limits.toml is an equal copy of the locked specification; signoff/kocgen.toml
-is the implementation's part and includes it.
+is the implementation's part and includes it. signoff/routing.toml judges the routing set, the
+compound gates of tests/cases/routing that try the router, by drc and lvs alone.
 
 ## Dependencies
 
@@ -55,19 +57,21 @@ A missing tool makes `.ci/run` fail with its name.
 
 | path | holds |
 |---|---|
-| src/ | the generator, one folder a stage; main.cpp is the command `kocgen` |
+| src/ | the generator, one folder a stage (draw/ draws a placement, route/ routes it in z3, flow/ runs the retries and writes a cell's outputs); main.cpp is the command `kocgen` |
 | cells/NAME/ | NAME.cell (what the cell is), NAME.cdl (hand-written schematic, the LVS reference), NAME.v (hand-written Verilog) |
 | template/ | extract.py (KLayout Python, reads the kit) and its output sg13g2.tmpl, generated |
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
 | signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
 | tools/bruteforce/ | the brute-force placement enumerator, written apart from src/place/ |
-| tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote; cases/refused/ holds cell files that kocgen must refuse), faults/ (planted-bug patches) |
+| tools/compare/, tools/routing/ | the annotation's comparisons with extraction; the routing table |
+| tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote: routing/ the routing set, refused/ cell files that kocgen must refuse, bruteforce/ the enumerator's timing netlists), faults/ (planted-bug patches) |
 | benches/ | the project's ngspice benches and studies |
 | doc/ | the review table (design_review.rst), the cell file, cell descriptions, how each stage works, studies |
 
 ## Commands
 
     kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
+    make routing      # draw the routing set into build/routing
     make template     # write template/sg13g2.tmpl again from the kit
     make pending      # print the open items
 
@@ -80,9 +84,10 @@ takes each cell name once. The cell file's names and size bounds are in doc/cell
 C2_1 (two-input C-element, weak keeper) from its cell file to DRC, LVS, extraction, LEF,
 originality and abutment. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
-Routing is z3's too, on a grid of Metal1 tracks and the contact and gate columns, with
-the gap widths chosen by z3. signoff/pending lists every cell, fault, bench and step not
-built yet.
+Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
+with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of twelve
+compound gates routes at its bar (the kit's width, or the placement plus one site) or under it and passes DRC and LVS ("Routing: z3 on
+tracks by zone"). signoff/pending lists every cell, fault, bench and step not built yet.
 
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl --evaluate build/kocgen/C2_1/place.txt

@@ -20,34 +20,38 @@ it was compared. Figures name the run that made them.
 
 | region | length along the row | to each device |
 |---|---|---|
-| b | Cnt.c + Cont + Cnt.f = 0.34 um (the kit model's z1) | all of it |
-| aa | Gat.b = 0.18 um | half |
-| as | Cnt.f + Cont + Cnt.f = 0.38 um (the kit model's z2) | half |
+| b | Cnt.c + Cont + Cnt.f = 0.34 um (the kit model's z1); each end of a break alike | all of it |
+| aa | the boundary's gap, the wider of the two rows': Gat.b = 0.18 um, or 0.38 um where the other row is contacted there (routing review, R1) | half |
+| as | the boundary's gap, at least Cnt.f + Cont + Cnt.f = 0.38 um (the kit model's z2) | half |
 
-Height is the taller neighbour's width. Area is length times height; perimeter is the whole
+Height is the region's drawn height: the taller neighbour's width, or a contact's need where
+that is taller. A region beside a narrower gate steps down to that gate's width Gat.d before
+it, and its area counts the step. Area is length times height; perimeter is the whole
 rectangle's, gate edges included, as the kit's model and Magic count it. These are the
-placement's model sizes, used by `kocgen --place-only`.
+placement's model sizes, used by `kocgen --place-only` (ctest Annotate.ModelSizesByHand and
+Annotate.RegionTakesTheBoundarysGap).
 
-Where the cell is drawn (`make library`), the annotation takes each region's drawn length
-and height instead: the router may widen a gap beyond the model (C2_1's A-B region is
-0.265 um drawn, not 0.18 um, to keep Gat.b between a gate contact's poly pad and the next
-gate; z3 widened three more gaps by 140, 270 and 70 nm to route), and a region beside a
-narrower gate steps down to that gate's width for Gat.d. No value is ever 0: the kit's
-sg13_lv_nmos and sg13_lv_pmos recompute all four from w and ng when AS is 0 (design
-review, O2).
+Where the cell is drawn (`make library`), the annotation is written again from each region's
+drawn length and height, after z3 has widened the gaps ("Routing: z3 on tracks by zone"). No
+value is ever 0: the kit's sg13_lv_nmos and sg13_lv_pmos recompute all four from w and ng
+when AS is 0 (design review, O2).
 
 ## Comparisons (pytest tests/python/test_annotation.py, run by `make check`)
 
-| figure | against | tolerance and why | C2_1, 2026-12-20 |
-|---|---|---|---|
-| per-net junction area and perimeter, NMOS and PMOS apart | `signoff extract signoff/kocgen.toml C2_1` (Magic) | 2%: both measure the same drawn Activ and split shared regions alike; 2% covers Magic's five printed digits and is under one 5 nm grid step on the shortest region | worst 0.00% |
-| delay from A to Y, rise and fall, inputs from sg13g2_inv_1, Y into sg13g2_inv_1 | the same bench on the extracted netlist | 20%: the extracted netlist has 2.26 fF of wiring and pre_layout=0, the annotated one no wiring and the kit's pre_layout=1 | rise 85.2 / 80.8 ps, fall 113.7 / 107.8 ps: 5.5% |
+Both run on C2_1, whose rows match, and on A21OI of the routing set, whose rows differ at a
+boundary.
 
-The wiring figure is the sum of the Cw lines of build/extracted/C2_1.spice, after
-`signoff extract signoff/kocgen.toml C2_1`, by
-`awk '/^Cw/ {s += $4} END {print s}' build/extracted/C2_1.spice` (2026-12-20). The delays are
-printed by `tools/compare/delay.py build/annotated/C2_1.cdl build/extracted/C2_1.spice` on
-the same day.
+| figure | against | tolerance and why | C2_1, 2026-12-20 | A21OI, 2026-12-20 |
+|---|---|---|---|---|
+| per-net junction area and perimeter, NMOS and PMOS apart | `signoff extract` of the same cell (Magic) | 2%: both measure the same drawn Activ and split shared regions alike; 2% covers Magic's five printed digits and is under one 5 nm grid step on the shortest region | worst 0.00% | worst 0.00% |
+| delay from one input to Y, rise and fall, inputs from sg13g2_inv_1, Y into sg13g2_inv_1 | the same bench on the extracted netlist | 20%: the extracted netlist has the wiring (3.45 fF in C2_1, 2.01 fF in A21OI) and pre_layout=0, the annotated one no wiring and the kit's pre_layout=1 | from A: rise 83.4 / 91.9 ps, fall 111.1 / 122.4 ps: 9.3% | from A1: rise 50.7 / 50.7 ps, fall 43.2 / 42.8 ps: 1.0% |
+
+The wiring figures are the sums of the Cw lines of build/extracted/CELL.spice after `signoff
+extract signoff/kocgen.toml C2_1` and `signoff extract signoff/routing.toml A21OI`, by
+`awk '/^Cw/ {s += $4} END {print s}'` (2026-12-20). The delays are printed by
+`tools/compare/delay.py build/annotated/C2_1.cdl build/extracted/C2_1.spice` and
+`tools/compare/delay.py build/routing/annotated/A21OI.cdl build/extracted/A21OI.spice --deck
+benches/a21oi_delay.sp`, the same day.
 
 Both comparisons fail on a swapped source and drain of one device, on a factor of 2, on a
 value just past the tolerance, and on a missing or garbled netlist (same test file).

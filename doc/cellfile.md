@@ -35,7 +35,6 @@ which reads them from the kit:
 The NMOS row runs from 0.48 um (pSD.j from the VSS tap's pSD) to 1.44 um (NW.d from NWell),
 and the PMOS row from 2.06 um (NW.c inside NWell) to 3.30 um (pSD.i inside pSD). The kit's
 device range (10 um for both widths) is looser than the rows, so the rows bound the width.
-A cell file past any bound is refused before anything is placed or drawn. Note that the
-router's band tracks take part of the rows, so a width under these bounds can still be
-refused by the router as over its single-finger limit (with a 1.12 um PMOS, C2_1's rows
-hold an NMOS of 0.74 um at most).
+A cell file past any bound is refused before anything is placed or drawn. Up to these bounds
+the rows still leave a gate-contact track in the band, whatever the other row holds
+("Routing: z3 on tracks by zone").

@@ -34,9 +34,10 @@ and how the result is checked. Figures name the run that made them.
    reached with a placement is "not proved minimal: W sites found, lower bound L"; with none,
    an error naming the cell.
 
-The width model is the placer's objective, not the drawn width: the router widens gaps
-where its wiring needs room ("Routing: z3 on the cell's grid"). C2_1: 6 sites placed, 7
-drawn.
+The rows are drawn at exactly these gaps before z3 widens any ("Routing: z3 on tracks by
+zone"; ctest Draw.WidthModelEqualsTheDrawing on every cell file of the project). The router
+widens gaps where its wiring needs room, so the drawn width can exceed the placement's. C2_1:
+6 sites placed, 7 drawn.
 
 ## Runs
 
@@ -51,6 +52,7 @@ devices.cdl` (one core), on 2026-12-20:
 | three_gates | 5 | 2 (2) | 7 | 554,585 / 2,800,000 | 0.22 s | 122,880 / 96 | 0.00 s |
 | merge_bait | 6 | 2 (2) | 8 | 1,111,911 / 5,600,000 | 0.53 s | 2,949,120 / 150 | 0.00 s |
 
+The routing set's cases (tests/cases/routing) are compared the same way in the same test.
 In every row z3's breaks and sites equal the enumerator's least, and the enumerator's
 evaluation of z3's report is legal (tests/python/test_place_vs_bruteforce.py). The times
 include process start; the z3 times are far under the review's figures for these column

@@ -1,56 +1,123 @@
-# Routing: z3 on the cell's grid
+# Routing: z3 on tracks by zone
 
-How kocgen wires a placed cell (kocgen: architecture, Section 8). Figures name the run that
-made them.
+kocgen wires a placed cell the way the kit's own cells are wired ("kocgen: architecture",
+Section 8). The rows are drawn first (src/draw), z3 then chooses the contacts, gate contacts,
+poly jogs, Metal1 and pins on a grid (src/route), and src/flow runs the retries around both,
+fills the contacts and checks the result. signoff's DRC, LVS and abutment judge what comes out.
 
-## What is drawn before z3
+## The drawn rows
 
-1. Activ of both rows from the placement; each contacted region has its contacts and a
-   Metal1 strap over them (a VDD or VSS strap runs on to its rail).
-2. A vertical GatPoly line at each column, through both rows.
-3. The gaps are the rules' least: the placement's width model, plus, where a region is
-   uncontacted, room for one gate contact's poly pad beside the next gate (0.265 um in
-   place of Gat.b's 0.18 um).
+1. The NMOS row sits on its floor (0.48 um, pSD.j from the VSS tap's pSD) and the PMOS row
+   hangs from its ceiling (3.30 um, pSD.i inside pSD). A region is as tall as its taller
+   neighbour, and a contacted region at least as tall as a contact with Cnt.c round it.
+2. Every gap is the placer's width model before any widening: a row end 0.45 um, a shared
+   uncontacted region 0.18 um (Gat.b), a shared contacted region 0.38 um, a break 0.89 um. The
+   ctest Draw.WidthModelEqualsTheDrawing holds the two equal on every cell file of the project.
+3. Beside a gate whose device is narrower than the region, the region steps down to that
+   width Gat.d before the gate. A contact above the narrow width then needs its gap widened,
+   and the drawing tells z3 by how much.
+4. A diffusion break is drawn as two Activ ends, each with its own contact, at least Act.b
+   apart.
 
-## The grid and the model
+## Tracks by zone
 
-| part | what |
+You can read the tracks of every cell in its route.txt. They come from the drawn Activ
+edges and the template's rule values:
+
+| zone | tracks |
 |---|---|
-| x | every contact column and every gate column; they move with the gaps |
-| y | the platform's Metal1 tracks (make_tracks.tcl, 0.48 um) that keep M1.e from the 0.44 um rails: 0.96, 1.44, 1.92, 2.40 and 2.88 um; the two between the rows (1.44 and 1.92) are the band tracks |
-| gate contacts | one a gate, on one of the band tracks; its poly pad keeps Gat.b from every other gate and pad |
-| pins | a run on a band track from one Metal2 track (0.42 um) to the next, wide enough for a Via1 with its enclosures, joined to its net through a point it overlaps |
-| widening | an integer a gap (10 nm steps), so that the rightmost edge keeps inside the cell's width |
-| spacing | any two Metal1 shapes of different nets (points, straps, gate-contact Metal1, pins) keep M1.b, Euclidean at corners, as linear constraints on the widening |
-| connection | every terminal of a net (its straps, its gate contacts, its pin) is reached from its first terminal along its own edges, with a distance that falls along the path |
+| NMOS, PMOS | from the rail side of each row, one contact with Cnt.c in from the Activ edge, at 0.365 um (a contacted wire's 0.34 um, widened so that a pin on one track keeps M1.b from a wire on the next) |
+| band | between the rows, where a gate contact keeps Cnt.e and its pad Gat.d from both rows, at 0.48 um (a pad, Gat.b and the next pad) |
+| rail | 0.52 um from a rail's centre (M1.e beside the 0.44 um rail), added only where the diffusion leaves room |
 
-z3 answers the feasibility question at the placed width. Unsat grows the width one site,
-up to 3 sites (kWidthRetries); where no width of that column order routes in Metal1 alone,
-the order and its mirror are excluded and the cell is placed again, up to 4 placements
-(kPlaceRetries); a placement with a diffusion break is refused by name, since this release
-draws no break. After the first route, up to 4 steps each ask for fewer Metal1 grid edges
-under the same rlimit. The model fixes the contacts (one a gate, and those of the regions)
-and has no vias, so there is nothing to improve in them: the steps improve wire instead,
-and the report says whether the last step proved its bound or stopped.
+C2_1 has tracks at 0.63 and 0.995 um over the NMOS row, 1.44 and 1.92 um in the band, and
+2.42, 2.785 and 3.15 um over the PMOS row (ctest Draw.C2_1Tracks). The tallest NMOS finger
+that the row holds, 0.96 um, still leaves one gate-contact track beside the tallest PMOS
+finger, 1.24 um: the NMOS top at 1.44 um and the PMOS bottom at 2.06 um leave 0.62 um, of
+which a gate contact needs 0.44 um (ctest Layout.TallestFingersLeaveAGateRow).
 
-After z3, the cell is drawn again at the widened gaps and every shape is checked once more
-against M1.b, Gat.b, Cnt.b and M1.d; a fault there stops the cell rather than reaching the
-layout. signoff's DRC, LVS and abutment then judge it.
+## The model
 
-## Runs
+| part | what z3 chooses |
+|---|---|
+| x | every contact site and gate column; they move with the gaps z3 widens, in 10 nm steps, within the width |
+| contacts | one contact a contacted region (or break end), on any track inside its Activ, with a Metal1 endcap along x or y; a VDD or VSS contact takes a strap to its rail |
+| gate contacts | a pad on a band track, centred on its gate or beside it (flush with one edge), with a Metal1 endcap along x or y |
+| poly jogs | a poly strip on a band track between two neighbouring columns of one gate net, so that one pad serves both |
+| Metal1 | points and edges of the grid, one net a point |
+| pins | a run of the port's own wire on one track, 0.21 um tall and at least 0.705 um long |
+| spacing | Metal1 of different nets keeps M1.b, pads and jogs keep Gat.b from other columns' poly, Euclidean at corners |
+| connection | every used point of a net is reached from its first terminal along its own edges, with a depth that falls along the path |
 
-C2_1, `taskset -c 0,1 build/cmake/kocgen cells/C2_1/C2_1.cell` (2 cores), 2026-12-20:
+Each net keeps to the grid columns of its terminals and three more on either side. In a
+development run on 2026-12-20 (the set and C2_1 drawn side by side on 8 cores), that bound cut
+the summed time from 357 s to 79 s. With one column, four cases came out wider than their bar,
+and with two, nor4 did.
 
-| order tried | widths | result |
-|---|---|---|
-| keeper x.A x.B Y.x (z3's first) | 6, 7, 8, 9 sites | unsat each: Y must cross the x net's column from the N row to the P row |
-| Y.x keeper x.A x.B | 6 sites | unsat: Y.x's and x.A's gate contacts need room beside the Y and x straps |
-| Y.x keeper x.A x.B | 7 sites | sat: gaps widened 140, 0, 270, 0 and 70 nm; 15 Metal1 grid edges after 4 improvement steps (19, 18, 17, 16, 15), the last still sat: not proved least |
+A pin takes a Via1 at every offset of the platform's Metal2 tracks. The tracks start at the
+die origin and a site (0.48 um) is no multiple of their pitch (0.42 um), so a placed cell sees
+several x offsets, and a mirrored one sees them reflected. A run 0.705 um long holds a Via1
+(0.19 um with its 0.05 um endcaps) at a track on every 5 nm offset, both ways round. Metal2
+runs vertically, so the Via1's y is free along its track and the rows' shift of the Metal1 y
+tracks does not bind it. The pytest test_pin_access checks every pin of every drawn cell at
+every offset, apart from kocgen's own count.
 
-Whole run 2.2 s (re-run after the repairs of the cell file and the outputs, same command and day). Largest step 684,053 rlimit counts; the cell keeps 3,500,000 a step
-(cells/C2_1/C2_1.cell). signoff: drc, lvs, pex, lef, original and abutment pass on this
-layout (`signoff run signoff/kocgen.toml`, same day).
+## Retries, rlimits and what follows z3
 
-The lecture gate does not route in Metal1 alone in either of its Euler orders up to 3 more
-sites (ctest Route.UnroutableWithinTheRetryCountFails): five pins and an NMOS net that
-recurs leave no planar wiring on five tracks. It is a placement case, not a library cell.
+Where z3 proves a width unroutable, the next placement of equal breaks and sites is tried,
+the failed orders and their mirrors excluded, up to 4 orders a width. Then the width grows one
+site, up to 3 sites. route.txt says how many orders and widths were tried, and each refusal.
+After the first route, up to 4 steps ask for fewer Metal1 grid edges. Each step may spend a
+quarter of what the first route spent, so the answer repeats. An rlimit hit with no route is
+an error that names the cell.
+
+After z3, each contacted region is filled with as many contacts as fit inside its own Activ
+and under its own net's Metal1, at the contact pitch. Two shapes of one net closer than M1.b
+are bridged. The drawing is then checked once more against M1.b, Gat.b, Cnt.b and M1.d, and
+every pin against every track offset. A fault there stops the cell before it reaches the
+layout.
+
+## The routing set
+
+tests/cases/routing/ holds compound gates that try the router. They are test cases, never
+library cells. signoff/routing.toml judges them by drc and lvs alone, against the netlist that
+kocgen derives from each cell file. `make check` runs it after the library's run. The bar is
+the kit's width for the same function, and the placement plus one site where the kit has no
+such cell (routing review, R4).
+
+Run on 2026-12-20 with `python3 tools/routing/table.py` (each case by
+`taskset -c 0,1 build/cmake/kocgen`, one after another). The placement's rlimit is that of the
+placement that routed.
+
+| case | kit cell, sites | bar, sites | placed sites, breaks | drawn sites | orders, widths tried | rlimit used: place, route (largest step) | time on 2 cores |
+|---|---|---|---|---|---|---|---|
+| a211oi | none | 7 | 6, 0 | 6 | 1, 1 | 41,092, 6,068,369 | 4.0 s |
+| a21oi | sg13g2_a21oi_1, 5 | 5 | 5, 0 | 5 | 1, 1 | 14,859, 3,675,045 | 2.3 s |
+| a221oi | sg13g2_a221oi_1, 8 | 8 | 8, 1 | 8 | 2, 1 | 42,844, 6,602,180 | 7.7 s |
+| a22oi | sg13g2_a22oi_1, 6 | 6 | 6, 0 | 6 | 2, 1 | 25,530, 7,370,487 | 8.3 s |
+| jog | none | 7 | 6, 0 | 6 | 2, 1 | 25,530, 6,310,555 | 5.3 s |
+| lecture_gate | none | 7 | 6, 0 | 6 | 1, 1 | 50,433, 5,762,050 | 2.8 s |
+| nand3 | sg13g2_nand3_1, 5 | 5 | 5, 0 | 5 | 1, 1 | 12,219, 3,106,408 | 1.2 s |
+| nand4 | sg13g2_nand4_1, 6 | 6 | 6, 0 | 6 | 1, 1 | 38,186, 5,883,902 | 3.1 s |
+| nor3 | sg13g2_nor3_1, 5 | 5 | 5, 0 | 5 | 1, 1 | 14,677, 3,571,652 | 1.8 s |
+| nor4 | sg13g2_nor4_1, 6 | 6 | 6, 0 | 6 | 1, 1 | 42,227, 6,919,715 | 4.8 s |
+| o21ai | sg13g2_o21ai_1, 5 | 5 | 5, 0 | 5 | 1, 1 | 13,945, 3,365,672 | 1.9 s |
+| o22ai | none | 7 | 6, 0 | 6 | 3, 1 | 21,336, 7,885,965 | 10.6 s |
+
+Every case routes at its bar or under it, and passes signoff's drc and lvs
+(`signoff run signoff/routing.toml --only drc,lvs`, same day). The jog case is an a22oi with
+one input on both pairs, and its route joins the two columns of A with a poly jog.
+
+The budget, measured the same day on 2 cores from an empty build/routing:
+`taskset -c 0,1 make routing JOBS=2` took 54.7 s and
+`taskset -c 0,1 signoff run signoff/routing.toml --only drc,lvs` 23.7 s, 78.4 s in all against
+the 4 minutes of the routing review's line (R5).
+
+## C2_1
+
+`taskset -c 0,1 build/cmake/kocgen cells/C2_1/C2_1.cell`, 2026-12-20, 3.6 s: both orders of
+6 sites were proved unroutable (keeper x.A x.B Y.x and Y.x keeper x.A x.B), and the first
+routed in 7 sites (3.36 um), as before. The feasibility step used 2,724,654 rlimit counts; the
+first improvement step stopped at its share, so the 39 Metal1 grid edges are not proved least.
+drc, lvs, pex, lef, original and abutment pass on this layout (`signoff run
+signoff/kocgen.toml`, same day), and views/lef/C2_1.lef was written again.
