@@ -148,6 +148,20 @@ std::vector<Shape> fill_contacts(const RowDrawing& rows, const Routed& routed, c
     return out;
 }
 
+void check_pins(const Cell& cell, const Template& t, const Layout& layout, const std::vector<Pin>& pins, int64_t width) {
+    for (auto& port : cell.ports) {
+        auto it = std::find_if(pins.begin(), pins.end(), [&](const Pin& pin) { return pin.net == port; });
+        if (it == pins.end()) throw RouteError(cell.file + ": " + cell.name + ": port " + port + " has no pin");
+        std::vector<Rect> metal;
+        for (auto& s : layout.shapes)
+            if (s.layer == t.metal1 && s.net == port) metal.push_back(s.rect);
+        int missing = offsets_without_via(metal, width, t);
+        if (missing)
+            throw RouteError(cell.file + ": " + cell.name + ": pin " + port + " takes no Via1 at " + std::to_string(missing) +
+                             " track offsets");
+    }
+}
+
 DrawnCell draw_cell(const Cell& cell, const Placement& p, const Template& t, int extra_sites) {
     RowDrawing rows;
     try {
@@ -179,21 +193,13 @@ DrawnCell draw_cell(const Cell& cell, const Placement& p, const Template& t, int
     check_rules(cell, t, layout.shapes, routed.width);
 
     // Pins: each port's run takes a Via1 at every track offset, both ways round
+    check_pins(cell, t, layout, out.pins, out.width);
     std::ostringstream pins;
-    for (auto& port : cell.ports) {
-        auto it = std::find_if(out.pins.begin(), out.pins.end(), [&](const Pin& pin) { return pin.net == port; });
-        if (it == out.pins.end()) throw RouteError(cell.file + ": " + cell.name + ": port " + port + " has no pin");
-        std::vector<Rect> metal;
-        for (auto& s : layout.shapes)
-            if (s.layer == t.metal1 && s.net == port) metal.push_back(s.rect);
-        int missing = offsets_without_via(metal, out.width, t);
-        if (missing)
-            throw RouteError(cell.file + ": " + cell.name + ": pin " + port + " takes no Via1 at " +
-                             std::to_string(missing) + " track offsets");
-        layout.shapes.push_back({t.metal1_pin, it->rect, port});
-        layout.labels.push_back({t.metal1_text, (it->rect.x0 + it->rect.x1) / 2, (it->rect.y0 + it->rect.y1) / 2, port});
-        pins << "pin " << port << " = " << um(it->rect.x0) << " " << um(it->rect.y0) << " " << um(it->rect.x1) << " "
-             << um(it->rect.y1) << ", Via1 at every track offset\n";
+    for (auto& pin : out.pins) {
+        layout.shapes.push_back({t.metal1_pin, pin.rect, pin.net});
+        layout.labels.push_back({t.metal1_text, (pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2, pin.net});
+        pins << "pin " << pin.net << " = " << um(pin.rect.x0) << " " << um(pin.rect.y0) << " " << um(pin.rect.x1) << " "
+             << um(pin.rect.y1) << ", Via1 at every track offset\n";
     }
     const int64_t rail = t.rail_width / 2;
     layout.shapes.push_back({t.metal1_pin, {0, -rail, out.width, rail}, "VSS"});

@@ -49,6 +49,9 @@ DrawnCell draw_cell(const Cell& cell, const Placement& p, const Template& t, int
 // names the cell, the bounds and every refusal.
 PlacedCell place_and_route(const Cell& cell, const Template& t, const RetryLimits& limits = RetryLimits{});
 
+// Refuses a port with no pin, or whose Metal1 misses a Via1 at some offset of the Metal2 tracks.
+void check_pins(const Cell& cell, const Template& t, const Layout& layout, const std::vector<Pin>& pins, int64_t width);
+
 // Fills each placed contact's site with as many contacts as fit inside its own Activ and
 // under Metal1 of its own net, at the contact pitch from the placed one.
 std::vector<Shape> fill_contacts(const RowDrawing& rows, const Routed& routed, const std::vector<Shape>& activ,

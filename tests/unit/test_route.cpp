@@ -197,3 +197,23 @@ TEST(Route, PolyJogJoinsTwoColumnsOfOneInput) {
                   j.x1 >= std::max(lines[0].x0, lines[1].x0);
     EXPECT_TRUE(joined);
 }
+
+// A pin cut one grid step short misses a Via1 at some offset, and the cell is refused.
+TEST(Route, PinShortOfAnOffsetFails) {
+    const Template& t = tmpl();
+    Cell c = c2_1();
+    PlacedCell pc = place_and_route(c, t);
+    EXPECT_NO_THROW(check_pins(c, t, pc.drawn.layout, pc.drawn.pins, pc.drawn.width));
+    Layout cut = pc.drawn.layout;
+    for (auto& s : cut.shapes)
+        if (s.layer == t.metal1 && s.net == "A") s.net = "elsewhere";
+    Pin& a = pc.drawn.pins[0].net == "A" ? pc.drawn.pins[0] : pc.drawn.pins[1].net == "A" ? pc.drawn.pins[1] : pc.drawn.pins[2];
+    Rect run = a.rect;
+    run.x1 = run.x0 + pin_length(t) - t.grid;
+    cut.shapes.push_back({t.metal1, run, "A"});
+    std::string e = error_of([&] { check_pins(c, t, cut, pc.drawn.pins, pc.drawn.width); });
+    EXPECT_NE(e.find("pin A takes no Via1 at 2 track offsets"), std::string::npos) << e;
+    std::vector<Pin> none;
+    e = error_of([&] { check_pins(c, t, pc.drawn.layout, none, pc.drawn.width); });
+    EXPECT_NE(e.find("port A has no pin"), std::string::npos) << e;
+}
