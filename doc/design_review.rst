@@ -15,7 +15,7 @@ The runs named in the table:
 
 - **signoff-tree**: ``signoff run signoff/kocgen.toml`` on this tree, 2026-12-20. Verdict
   SIGNOFF OPEN: drc, lvs, pex, lef, original, abutment, logic, lock and rebuilt passed on
-  C2_1; routed, liberty, arcs and spec are open, each on signoff/pending.
+  C2_1, C2R_1 and ACP2_1; routed, liberty, arcs and spec are open, each on signoff/pending.
 - **kocgen-C2_1**: ``make library``, then build/kocgen/C2_1/route.txt, 2026-12-20.
 - **routing-set**: ``signoff run signoff/routing.toml --only drc,lvs`` and the table of
   "Routing: z3 on tracks by zone", 2026-12-20.
@@ -51,16 +51,17 @@ The runs named in the table:
      - Not built yet (todo:cell:MUTEX2_1, todo:step:characterise).
    * - **O4.** C2R_1 with a reset PMOS in the pull-up of x computes the set function.
      - serious
-     - The plan no longer prescribes the structure. "The cells: function and rules" names
-       a NOR output stage with an explicit pull-up of x.
-     - Not built yet (todo:cell:C2R_1); signoff's logic check will judge it.
+     - An inverter makes Rb = !R; an NMOS gated by Rb cuts the pull-down of x and a PMOS
+       gated by Rb pulls x high ("The cells: function and rules", C2R_1).
+     - signoff-tree: logic passed on C2R_1 at both corners, with drc, lvs, pex, lef,
+       original and abutment.
    * - **O5.** Listing all ten cells from the start makes PASS unreachable (routed and
        abutment need every listed cell).
      - serious
-     - ``[library] cells`` lists built cells only (C2_1). Every unbuilt cell stands in
-       signoff/pending.
-     - signoff-tree: abutment passed on C2_1 with itself and the kit's cells; routed is
-       open only for the missing block.
+     - ``[library] cells`` lists built cells only (C2_1, C2R_1, ACP2_1). Every unbuilt cell
+       stands in signoff/pending.
+     - signoff-tree: abutment passed on every pair and flip of the built cells and the kit's;
+       routed is open only for the missing block.
    * - **L1.** The keeper is near stall on its NMOS side and stalls at fs.
      - serious
      - The bench will grow each side of the keeper in turn and print the smaller margin;

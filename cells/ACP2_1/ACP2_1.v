@@ -1,0 +1,33 @@
+// ACP2_1: asymmetric C-element, A common and B plus (kocgen). Hand-written behavioural model.
+// Y rises when A and B are both 1 and falls when A is 0, whatever B is: Y+ = A.(B + Y).
+// The specify delays are placeholders (zero) until characterisation fills them from the
+// Liberty tables; signoff/pending lists that.
+`timescale 1ns / 1ps
+
+`celldefine
+module ACP2_1 (A, B, Y);
+  input A, B;
+  output Y;
+
+  ACP2_1_state u_state (Y, A, B);
+
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+primitive ACP2_1_state (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+  //  A  B : Y : Y+
+      0  ? : ? : 0 ;
+      1  1 : ? : 1 ;
+      1  0 : ? : - ;
+      x  0 : 0 : 0 ;
+      1  x : 1 : 1 ;
+  endtable
+endprimitive

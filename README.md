@@ -63,7 +63,7 @@ A missing tool makes `.ci/run` fail with its name.
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
 | signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
 | tools/bruteforce/ | the brute-force placement enumerator, written apart from src/place/ |
-| tools/compare/, tools/routing/ | the annotation's comparisons with extraction; the routing table |
+| tools/compare/, tools/routing/, tools/area/ | the annotation's comparisons with extraction; the routing table; area against a kit build |
 | tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote: routing/ the routing set, refused/ cell files that kocgen must refuse, bruteforce/ the enumerator's timing netlists), faults/ (planted-bug patches) |
 | benches/ | the project's ngspice benches and studies |
 | doc/ | the review table (design_review.rst), the cell file, cell descriptions, how each stage works, studies |
@@ -81,8 +81,9 @@ takes each cell name once. The cell file's names and size bounds are in doc/cell
 
 ## What is built
 
-C2_1 (two-input C-element, weak keeper) from its cell file to DRC, LVS, extraction, LEF,
-originality and abutment. Placement is z3's (fewest breaks, then fewest sites; proved
+C2_1 (two-input C-element, weak keeper), C2R_1 (the same with reset) and ACP2_1 (asymmetric
+C-element) from their cell files to DRC, LVS, extraction, LEF, originality, abutment and the
+logic check at both corners. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
 with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of twelve

@@ -6,15 +6,64 @@ change that builds it; until then it stands in signoff/pending.
 
 | cell | function | state node and keeper | built |
 |---|---|---|---|
-| C2_1 | Y = AB + Y(A+B) | mirror stage x, output inverter, weak keeper Y -> x (l = 0.50 um) | yes: DRC, LVS, pex, LEF, original, abutment |
-| C2R_1 | as C2_1; R high forces Y low | Y low needs x high, which a PMOS gated by R cannot give (design review, O4): e.g. a NOR output stage `Y = !(x \| R)` with an explicit pull-up of x | no |
-| ACP2_1 | A common, B plus: Y rises on A and B, falls on A alone | explicit pull-up of x | no |
+| C2_1 | Y = AB + Y(A+B) | mirror stage x, output inverter, weak keeper Y -> x (l = 0.50 um) | yes: DRC, LVS, pex, LEF, original, abutment, logic |
+| C2R_1 | Y = !R (AB + Y(A+B)) | x cut from its pull-down and pulled high by Rb = !R (below) | yes: DRC, LVS, pex, LEF, original, abutment, logic |
+| ACP2_1 | Y = A (B + Y): A common, B plus | explicit pull-up of x by A alone (below) | yes: DRC, LVS, pex, LEF, original, abutment, logic |
 | MUTEX2_1 | R1, R2 -> G1, G2; at most one grant | cross-coupled NAND2 and a grant stage that waits for the other grant's pin (rule M1 below) | no |
 | C2_2, C2_4 | C2 at 2x, 4x drive | fingered output stage | no |
 | C3_1 | three-input C-element | mirror stage of three | no |
 | C2S_1 | as C2_1; S high forces Y high | set device | no |
 | HSLC_1 | four-phase latch controller | C-elements and inverters in one cell | no |
 | CINV2_1 | C-element with inverted output | state node inside the cell (rule C1 below) | no |
+
+## C2R_1
+
+| A | B | R | Y after |
+|---|---|---|---|
+| any | any | 1 | 0 |
+| 0 | 0 | 0 | 0 |
+| 1 | 1 | 0 | 1 |
+| 0 | 1 | 0 | Y (held) |
+| 1 | 0 | 0 | Y (held) |
+
+Y low needs the state node x high, and a PMOS gated by R conducts only while R is low
+(design review, O4). An inverter therefore makes Rb = !R. The state stage is C2_1's mirror
+stage with an NMOS gated by Rb at the foot of its pull-down and a PMOS gated by Rb across its
+pull-up. While R is high, the pull-down is cut and x is pulled high at full strength, so the
+state is 0 whatever A and B do, and the keeper agrees with it. After R falls, Y stays low
+until A and B are both high. A NOR output stage `Y = !(x | R)` would pull Y low one gate
+sooner, but it does not set the state on its own, and its two series PMOS weaken Y's rise.
+The output stays a plain inverter, and R reaches Y through Rb, x and the inverter.
+
+## ACP2_1
+
+| A | B | Y after |
+|---|---|---|
+| 0 | any | 0 |
+| 1 | 1 | 1 |
+| 1 | 0 | Y (held) |
+
+The state node x is pulled low by A and B and pulled high by A alone, so B matters only for
+the rising edge. This release places full columns, each with one NMOS and one PMOS of one
+gate, so B needs a PMOS too. A therefore takes a second column: the pull-down is A, B and A
+in series, and the pull-up is A in series with A and B in parallel. Both conduct exactly as
+the plain asymmetric stage does. The extra column costs a site, and a half column (an NMOS
+with no PMOS partner) would save it.
+
+## Area against the kit
+
+Each cell against the smallest build of the same function that was found from
+sg13g2_stdcell cells, by `python3 tools/area/kit.py views/lef/CELL.lef KIT_CELLS`, on
+2026-12-20. kocgen's cells are the layouts of that day (`make library`).
+
+| cell | kit build | kit area | kocgen area | ratio |
+|---|---|---|---|---|
+| C2_1 | nand2_1 (A, B), o21ai_1 (A, B, Y), nand2_1 of the two | 23.59 um2 | 12.70 um2 | 0.538 |
+| C2R_1 | nand2_1 (A, B), o21ai_1 (A, B, Y), a21oi_1 of the two and R | 25.40 um2 | 18.14 um2 | 0.714 |
+| ACP2_1 | o21ai_1 (B, Y, A), inv_1 | 14.52 um2 | 14.52 um2 | 1.000 |
+
+For ACP2_1, nor2_1 with nor2b_1 (16.33 um2) and or2_1 with and2_1 (18.14 um2) were larger.
+Its ratio of 1.000 is the cost of the second A column above.
 
 ## Rules from the second review
 
