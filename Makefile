@@ -16,7 +16,7 @@ export PDK_ROOT FLOW_HOME
 BUILD  := build
 CMAKE_BUILD := $(BUILD)/cmake
 VENV   := $(BUILD)/venv
-CELLS  := C2_1 C2R_1 ACP2_1
+CELLS  := C2_1 C2R_1 ACP2_1 MUTEX2_1
 JOBS   ?= $(shell nproc)
 
 KOCGEN := $(CMAKE_BUILD)/kocgen
@@ -60,7 +60,7 @@ signoff: library
 	signoff run signoff/kocgen.toml
 
 signoff-routing: routing
-	signoff run signoff/routing.toml --only drc,lvs
+	signoff run signoff/routing.toml --only drc,lvs,faults
 
 check: library
 	$(MAKE) routing

@@ -15,7 +15,8 @@ The runs named in the table:
 
 - **signoff-tree**: ``signoff run signoff/kocgen.toml`` on this tree, 2026-12-20. Verdict
   SIGNOFF OPEN: drc, lvs, pex, lef, original, abutment, logic, lock and rebuilt passed on
-  C2_1, C2R_1 and ACP2_1; routed, liberty, arcs and spec are open, each on signoff/pending.
+  C2_1, C2R_1, ACP2_1 and MUTEX2_1, with MUTEX2_1's grant rows; routed, liberty, arcs, the
+  keeper rows and one fault are open, each on signoff/pending.
 - **kocgen-C2_1**: ``make library``, then build/kocgen/C2_1/route.txt, 2026-12-20.
 - **routing-set**: ``signoff run signoff/routing.toml --only drc,lvs`` and the table of
   "Routing: z3 on tracks by zone", 2026-12-20.
@@ -48,7 +49,9 @@ The runs named in the table:
    * - **O3.** MUTEX2_1's Liberty has no hand-over arcs.
      - serious
      - Four arcs are planned, with ``vectors`` that never raise both requests in one step.
-     - Not built yet (todo:cell:MUTEX2_1, todo:step:characterise).
+       The logic check runs such vectors now.
+     - MUTEX2_1 is built and passes logic at both corners (signoff-tree); its Liberty is not
+       built yet (todo:step:characterise).
    * - **O4.** C2R_1 with a reset PMOS in the pull-up of x computes the set function.
      - serious
      - An inverter makes Rb = !R; an NMOS gated by Rb cuts the pull-down of x and a PMOS
@@ -58,7 +61,7 @@ The runs named in the table:
    * - **O5.** Listing all ten cells from the start makes PASS unreachable (routed and
        abutment need every listed cell).
      - serious
-     - ``[library] cells`` lists built cells only (C2_1, C2R_1, ACP2_1). Every unbuilt cell
+     - ``[library] cells`` lists built cells only (the four central cells). Every unbuilt cell
        stands in signoff/pending.
      - signoff-tree: abutment passed on every pair and flip of the built cells and the kit's;
        routed is open only for the missing block.
@@ -75,11 +78,12 @@ The runs named in the table:
    * - **L3.** The dropped-constraint fault changes nothing on C2_1, whose rows are Euler
        paths.
      - serious
-     - The patch is planted where the rows need breaks. A merged region keeps its left
-       device's net, so the short is drawn and LVS sees it.
-     - pytest test_place_fault: the patched placer put tests/cases/merge_bait.cell in 7
-       sites against the legal 8, and the enumerator's evaluation said ``legal = no``. The
-       [[fault]] entry on MUTEX2_1 is not built yet (todo:fault:dropped_share_constraint).
+     - The patch is planted on MUTEX2_1 and on merge_bait, as [[fault]] entries on LVS.
+     - Listed misses (signoff/pending): on both cells the patched placer shares diffusions of
+       different nets, but the router refuses the placement ("net n2 has one terminal only"
+       on MUTEX2_1), so no layout reaches LVS. The entry dropped_share_constraint_refused
+       shows that refusal. pytest test_place_fault: the patched placer put merge_bait in 7
+       sites against the legal 8, and the enumerator's evaluation said ``legal = no``.
    * - **L4.** Unbuilt cells block routed.
      - serious
      - As O5.
@@ -87,9 +91,11 @@ The runs named in the table:
    * - **L5.** At zero skew a symmetric mutex netlist can hang metastable, and +0 and -0 are
        one run.
      - serious
-     - Skews of +-100, 10, 1, 0.1, 0.01, 0.001 ps and 0 from kit inverters, with mismatch
+     - Skews of +-100, 10, 1, 0.1, 0.01, 0.001 ps and 0 from kit inverters, 20 mismatch
        samples at 0; each run must end with exactly one grant.
-     - Not built yet (todo:bench:mutex_skew).
+     - signoff-tree: both_high_frac 0.2885 at the typical corner and 0.1897 at the slow one
+       (at most 0.5); at zero skew, 0.0206 at worst over 20 samples, each ending with one
+       grant.
    * - **B1.** z3 routing as an optimisation never proves its optimum.
      - serious
      - A feasibility model, then up to 4 steps for fewer Metal1 edges, each allowed a quarter
@@ -131,9 +137,10 @@ The runs named in the table:
      - serious
      - Rule M1 in "The cells: function and rules": each grant is a NOR of its own NAND
        output and the other grant's pin.
-     - Run mutex_handover (study "Second review: two cases on unbuilt cells", tt): the
-       plain Seitz mutex had both grants above VDD/2 for 512.9 ps; the NOR form 0 ps. The
-       cell is not built yet (todo:cell:MUTEX2_1, todo:case:mutex_handover_overlap).
+     - Run mutex_handover (study "Second review: two cases on unbuilt cells", tt): the plain
+       Seitz mutex had both grants above VDD/2 for 512.9 ps; the NOR form 0 ps. On the drawn
+       MUTEX2_1 (signoff-tree), the larger min(G1, G2) of the two hand-overs was 0.2885 of
+       VDD.
    * - **Second review, case 2.** CINV2_1: a state node on the output pin is flipped for
        good by crosstalk.
      - serious
@@ -174,7 +181,7 @@ The runs named in the table:
    * - **R5.** The CI budget had no line for the routing set.
      - moderate
      - A 4-minute line on 2 cores.
-     - routing-set: generation 54.7 s and drc and lvs 23.7 s on 2 cores, 78.4 s in all.
+     - routing-set: generation 47.2 s and drc and lvs 20.1 s on 2 cores, 67.3 s in all.
    * - **T1.** A state node named ``n1`` built with exit 0, and devices.cdl held
        ``MN_n1.A n1 A n1 VSS``, a device whose drain is its source.
      - serious

@@ -88,7 +88,7 @@ void check_duality(const Cell& cell) {
                 return it != inputs.end() && ((v >> (it - inputs.begin())) & 1u) != 0;
             };
             bool down = conducts(n, s.out, "VSS", [&](const Device& d) { return high(d.gate); });
-            bool up = conducts(p, s.out, "VDD", [&](const Device& d) { return !high(d.gate); });
+            bool up = conducts(p, s.out, s.pun_source, [&](const Device& d) { return !high(d.gate); });
             // A mirror pull-up conducts at the inverted vector exactly where the pull-down conducts.
             bool up_inverted = conducts(p, s.out, "VDD", [&](const Device& d) { return high(d.gate); });
             if ((!mirror && down != up) || (mirror && down == up_inverted)) continue;

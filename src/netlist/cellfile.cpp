@@ -186,9 +186,10 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     auto* stages = root.get("stage");
     if (!stages || !stages->is_array_of_tables()) c.fail(&root, "the cell has no [[stage]]");
     std::map<std::string, int> stage_of;  // out net -> stage index
+    std::vector<std::pair<std::string, const toml::node*>> source_lines;  // pun_source names, to check once all stages are read
     for (auto& sn : *stages->as_array()) {
         const auto& st = *sn.as_table();
-        only_keys(c, st, {"out", "pdn", "pun", "wn", "wp", "l", "feedback"}, "[[stage]]");
+        only_keys(c, st, {"out", "pdn", "pun", "pun_source", "wn", "wp", "l", "feedback"}, "[[stage]]");
         Stage s;
         s.line = static_cast<int>(st.source().begin.line);
         s.out = need_str(c, st, "out", "[[stage]]");
@@ -213,6 +214,10 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         s.wp = size_nm(c, need(c, st, "wp", "[[stage]]"), "wp", pb.w_least, pb.w_most);
         s.l = st.get("l") ? size_nm(c, *st.get("l"), "l", l_least, l_most) : l_least.nm;
         if (auto* fb = st.get("feedback")) s.feedback = str_list(c, *fb, "feedback");
+        if (st.get("pun_source")) {
+            s.pun_source = need_str(c, st, "pun_source", "[[stage]]");
+            source_lines.push_back({s.pun_source, st.get("pun_source")});
+        }
         stage_of[s.out] = static_cast<int>(cell.stages.size());
         cell.stages.push_back(s);
     }
@@ -261,6 +266,18 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         std::sort(b.begin(), b.end());
         if (s.pun_mode == "explicit" && a != b)
             c.fail(s.line, "stage " + s.out + ": pull-up and pull-down read different inputs");
+    }
+    // A pull-up sourced from a net other than VDD takes it from another stage's output
+    for (size_t i = 0; i < cell.stages.size(); ++i) {
+        const auto& s = cell.stages[i];
+        if (s.pun_source == "VDD") continue;
+        const toml::node* at = nullptr;
+        for (auto& [name, node] : source_lines)
+            if (name == s.pun_source) at = node;
+        if (s.pun_source == s.out || !stage_of.count(s.pun_source))
+            c.fail(at, "stage " + s.out + ": pun_source " + s.pun_source + " is not another stage's output");
+        if (s.pun_mode == "mirror")
+            c.fail(at, "stage " + s.out + ": a mirror pull-up takes VDD as its source");
     }
     for (auto& p : cell.ports) {
         if (stage_of.count(p))

@@ -22,6 +22,7 @@ struct Stage {
     ExprPtr pun;           // the pull-up as drawn (derived for dual and mirror)
     int64_t wn = 0, wp = 0, l = 0;  // nm
     std::vector<std::string> feedback;  // inputs taken from later stages on purpose
+    std::string pun_source = "VDD";     // the pull-up's far end: VDD, or a stage's output
     int line = 0;
 };
 

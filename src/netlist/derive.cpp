@@ -62,7 +62,7 @@ std::vector<Device> derive_devices(const Cell& cell) {
         std::map<std::string, int> saved = b.count;
         for (auto& [k, v] : b.count)
             if (k.rfind(s.out + ".", 0) == 0) v = 0;
-        b.network(s.pun, s.out, "VDD", true, s);
+        b.network(s.pun, s.out, s.pun_source, true, s);
         for (auto& [k, v] : saved) b.count[k] = std::max(b.count[k], v);
     }
     if (cell.keeper.present) {

@@ -1,5 +1,5 @@
 """The dropped-constraint fault (design review, L3): a copy of the project with
-tests/faults/dropped_share_constraint.patch applied places tests/cases/merge_bait.cell
+tests/faults/dropped_share_constraint.patch applied places tests/cases/routing/merge_bait.cell
 (four odd-degree nets a row) one site narrower than its legal least, by merging two nets
 into one region; the brute-force enumerator's evaluation of that report finds the merge.
 The same case placed by the product passes the evaluation.
@@ -14,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 PATCH = ROOT / "tests" / "faults" / "dropped_share_constraint.patch"
-CASE = ROOT / "tests" / "cases" / "merge_bait.cell"
+CASE = ROOT / "tests" / "cases" / "routing" / "merge_bait.cell"
 BRUTEFORCE = ROOT / "build" / "cmake" / "tools" / "bruteforce" / "bruteforce"
 KOCGEN = ROOT / "build" / "cmake" / "kocgen"
 VENV_PY = ROOT / "build" / "venv" / "bin" / "python"

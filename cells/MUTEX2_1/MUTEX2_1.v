@@ -1,0 +1,38 @@
+// MUTEX2_1: two-way mutual exclusion element (kocgen). Hand-written behavioural model.
+// A grant rises while its request is 1 and the other grant is 0, and falls with its request.
+// Requests that rise together are resolved by metastability, which this model cannot name:
+// both grants would rise here, so the logic check never raises both requests in one step.
+// The specify delays are placeholders (zero) until characterisation fills them from the
+// Liberty tables; signoff/pending lists that.
+`timescale 1ns / 1ps
+
+`celldefine
+module MUTEX2_1 (R1, R2, G1, G2);
+  input R1, R2;
+  output G1, G2;
+
+  MUTEX2_1_grant u_grant1 (G1, R1, G2);
+  MUTEX2_1_grant u_grant2 (G2, R2, G1);
+
+  specify
+    (R1 => G1) = (0.0, 0.0);
+    (R2 => G2) = (0.0, 0.0);
+    (R1 => G2) = (0.0, 0.0);
+    (R2 => G1) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+primitive MUTEX2_1_grant (G, R, OTHER);
+  output G;
+  reg G;
+  input R, OTHER;
+  table
+  //  R  OTHER : G : G+
+      0  ?     : ? : 0 ;
+      1  0     : ? : 1 ;
+      1  1     : ? : - ;
+      x  1     : 0 : 0 ;
+      1  x     : 1 : 1 ;
+  endtable
+endprimitive

@@ -19,7 +19,7 @@ EDA tools on PATH), after the apt packages below:
    build/kocgen/NAME/place.txt and route.txt).
 2. `make check` runs the tests: the unit tests (ctest and GoogleTest), the Python tests
    (pytest, with KLayout's Python), `signoff run signoff/kocgen.toml`, whole, and then the
-   routing set's `signoff run signoff/routing.toml --only drc,lvs`.
+   routing set's `signoff run signoff/routing.toml --only drc,lvs,faults`.
 
 `.ci/run` installs every dependency and calls `make check`, then prints signoff/pending.
 
@@ -81,12 +81,13 @@ takes each cell name once. The cell file's names and size bounds are in doc/cell
 
 ## What is built
 
-C2_1 (two-input C-element, weak keeper), C2R_1 (the same with reset) and ACP2_1 (asymmetric
-C-element) from their cell files to DRC, LVS, extraction, LEF, originality, abutment and the
-logic check at both corners. Placement is z3's (fewest breaks, then fewest sites; proved
+The four central cells, C2_1 (two-input C-element, weak keeper), C2R_1 (the same with reset),
+ACP2_1 (asymmetric C-element) and MUTEX2_1 (mutex with NOR-gated grants), from their cell files
+to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both corners, and
+MUTEX2_1's grant bench. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
-with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of twelve
+with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of thirteen
 compound gates routes at its bar (the kit's width, or the placement plus one site) or under it and passes DRC and LVS ("Routing: z3 on
 tracks by zone"). signoff/pending lists every cell, fault, bench and step not built yet.
 

@@ -21,6 +21,12 @@ cell file is refused, with its file and line, when:
 After derivation, any device whose drain and source are one net is refused by name, and
 every `dual` and `mirror` pull-up is checked against its pull-down for every input vector.
 
+## Pull-ups sourced from a net
+
+A stage's pull-up runs from VDD unless its `pun_source` names another stage's output. The
+mutex's grants take it: G1's pull-up runs from o2, so G1 can rise only while o2 is high. A
+mirror pull-up always runs from VDD.
+
 ## Sizes
 
 Each width and length is in um, on the 0.005 um grid. The bounds come from the template,

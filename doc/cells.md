@@ -9,7 +9,7 @@ change that builds it; until then it stands in signoff/pending.
 | C2_1 | Y = AB + Y(A+B) | mirror stage x, output inverter, weak keeper Y -> x (l = 0.50 um) | yes: DRC, LVS, pex, LEF, original, abutment, logic |
 | C2R_1 | Y = !R (AB + Y(A+B)) | x cut from its pull-down and pulled high by Rb = !R (below) | yes: DRC, LVS, pex, LEF, original, abutment, logic |
 | ACP2_1 | Y = A (B + Y): A common, B plus | explicit pull-up of x by A alone (below) | yes: DRC, LVS, pex, LEF, original, abutment, logic |
-| MUTEX2_1 | R1, R2 -> G1, G2; at most one grant | cross-coupled NAND2 and a grant stage that waits for the other grant's pin (rule M1 below) | no |
+| MUTEX2_1 | R1, R2 -> G1, G2; at most one grant | cross-coupled NAND2 and NOR-gated grants (below, and rule M1) | yes: DRC, LVS, pex, LEF, original, abutment, logic, the grant bench |
 | C2_2, C2_4 | C2 at 2x, 4x drive | fingered output stage | no |
 | C3_1 | three-input C-element | mirror stage of three | no |
 | C2S_1 | as C2_1; S high forces Y high | set device | no |
@@ -49,6 +49,39 @@ gate, so B needs a PMOS too. A therefore takes a second column: the pull-down is
 in series, and the pull-up is A in series with A and B in parallel. Both conduct exactly as
 the plain asymmetric stage does. The extra column costs a site, and a half column (an NMOS
 with no PMOS partner) would save it.
+
+## MUTEX2_1
+
+| R1 | R2 | G1, G2 after |
+|---|---|---|
+| 0 | 0 | 0, 0 |
+| 1 | 0 | 1, 0 |
+| 0 | 1 | 0, 1 |
+| 1 | 1 | held: the grant of the earlier request; one of the two after simultaneous requests |
+
+The cross-coupled NAND2s o1 = !(R1 o2) and o2 = !(R2 o1) resolve the requests. Each grant
+is a NOR of its own NAND output and the other grant's pin, and its pull-up runs from the other
+NAND's output rather than from VDD (the cell file's `pun_source`). G1 therefore rises only
+once o1 is low, o2 is high and G2 is low: the filter of the Seitz mutex, gated by the other
+grant as rule M1 asks. The NOR's two pull-downs make the old grant fall before the new one
+can rise. 16 devices in 8 columns, one diffusion break.
+
+The logic check runs a sequence of vectors in which both requests never rise in one step
+(signoff/kocgen.toml says why). The grant bench (benches/mutex_grants.sp) drives both requests
+from kit inverters at skews of +-100, 10, 1, 0.1, 0.01 and 0.001 ps and at 0, and runs both
+hand-overs with 300 fF on the old grant and 5 fF on the new one. benches/mutex_grants.py
+prints the largest min(G1, G2) over each run as a share of VDD and fails a run that ends
+with no grant held or both. A second deck repeats zero skew over 20 mismatch samples.
+
+| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
+|---|---|---|---|
+| both_high_frac, all skews and hand-overs | 0.2885 (hand-over a) | 0.1897 | at most 0.5 |
+| both_high_frac at zero skew, worst of 20 mismatch samples | 0.0206 (sample 12) | | at most 0.5 |
+
+Run: `signoff run signoff/kocgen.toml`, 2026-12-20 (spec/table.md). In that run's hand-over a
+at the typical corner, ngspice's own `.meas` of the same peak read 0.34615 V, 0.2885 of VDD,
+as the post script printed (pytest test_mutex_bench checks the two agree). The skews of 0.01
+and 0.001 ps gave the same peak as zero skew, 0.0186 of VDD, in that run.
 
 ## Area against the kit
 
