@@ -295,3 +295,22 @@ TEST(CellFile, KitRangeBoundsTheWidth) {
                   std::string::npos) << e.what();
     }
 }
+
+// A pull-up sourced from another stage's output: the mutex's grant takes it from o2.
+TEST(CellFile, PullUpSourcedFromANet) {
+    Cell c = kocgen::test::cell_of("cells/MUTEX2_1/MUTEX2_1.cell");
+    const Device* source = find(c, "MP_G1.o1");
+    ASSERT_TRUE(source);
+    EXPECT_EQ(source->source, "o2");
+    EXPECT_EQ(source->bulk, "VDD");
+    EXPECT_NO_THROW(check_duality(c));
+
+    std::string text = kBase;
+    text.replace(text.find("pun = \"dual\""), 12, "pun = \"dual\"\npun_source = \"z\"");
+    std::string e = error_of(text);
+    EXPECT_NE(e.find("case.cell:13: stage Y: pun_source z is not another stage's output"), std::string::npos) << e;
+    text = kBase;
+    text.replace(text.find("pun = \"mirror\""), 14, "pun = \"mirror\"\npun_source = \"Y\"");
+    e = error_of(text);
+    EXPECT_NE(e.find("a mirror pull-up takes VDD as its source"), std::string::npos) << e;
+}
