@@ -33,10 +33,9 @@ The runs named in the table:
    * - **O1.** The example keeper (wn = wp = 0.30 um, l = 0.13 um) stalls the state node
        at a keeper NMOS of about 0.35 um: margin about 1.2 against 2.0.
      - serious
-     - C2_1 draws the plan's long-channel keeper (wn = wp = 0.15 um, l = 0.50 um). It is
-       not yet sized from a stall bench.
-     - Keeper stall bench not built yet (todo:bench:keeper_stall); the row
-       keeper_margin_C2_1 is open.
+     - The central C-elements draw a long-channel keeper (wn = wp = 0.15 um, l = 0.50 um).
+     - signoff-tree, keeper benches: margins 3.65 (typical) and 4.20 (slow) for C2_1, C2R_1
+       and ACP2_1 ("The keeper stall bench").
    * - **O2.** An annotated AS of 0 is thrown away by the kit's model, which recomputes all
        four values from w and ng.
      - serious
@@ -65,16 +64,19 @@ The runs named in the table:
        stands in signoff/pending.
      - signoff-tree: abutment passed on every pair and flip of the built cells and the kit's;
        routed is open only for the missing block.
-   * - **L1.** The keeper is near stall on its NMOS side and stalls at fs.
+   * - **L1.** The keeper is near stall on its NMOS side, and stalls at fs.
      - serious
-     - The bench will grow each side of the keeper in turn and print the smaller margin;
-       sf and fs run as a study.
-     - Not built yet (todo:bench:keeper_stall, todo:bench:keeper_skewed).
+     - The bench grows each side of the keeper in turn and prints the smaller margin; sf and
+       fs run as a study.
+     - The NMOS side is the weaker one in every run; at fs the margin is 3.12 (study, "The
+       keeper stall bench").
    * - **L2.** A keeper of equal strength still switches inside the logic check's step.
      - serious
-     - Two fault entries: equal strength against the keeper margin row, and a keeper 1.5
-       times the stall width against logic.
-     - Not planted yet (todo:fault:keeper_equal_strength, todo:fault:keeper_past_stall).
+     - Two fault entries: equal strength against logic and against the keeper margin row, and
+       a keeper 1.5 times the stall width against logic.
+     - Equal strength: logic passes (Y rises in 158 ps at tt, 299 ps at ss; a listed miss),
+       the margin row catches it (1.15). Past stall: the patched C2_1 does not route with one
+       band track (a listed miss on signoff/pending).
    * - **L3.** The dropped-constraint fault changes nothing on C2_1, whose rows are Euler
        paths.
      - serious
@@ -124,8 +126,9 @@ The runs named in the table:
        core each, 2026-12-20).
    * - **B5.** A keeper sweep in 0.1 um steps cannot show a case just past 2.0.
      - serious
-     - Bisection to 1%, about 10 runs a side.
-     - Not built yet (todo:bench:keeper_stall).
+     - Bisection to 1%, 12 or 13 runs a side.
+     - pytest test_keeper_bench: a stall at 1.99 times the drawn width fails the row and one
+       at 2.03 times passes; the bisection lands within 1% of a known stall width.
    * - **Also seen.** Metal1 track 1 (0.42 um) breaks M1.b beside the rail, and the pin
        grid is the platform's, not the technology LEF's.
      - minor

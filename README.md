@@ -83,8 +83,8 @@ takes each cell name once. The cell file's names and size bounds are in doc/cell
 
 The four central cells, C2_1 (two-input C-element, weak keeper), C2R_1 (the same with reset),
 ACP2_1 (asymmetric C-element) and MUTEX2_1 (mutex with NOR-gated grants), from their cell files
-to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both corners, and
-MUTEX2_1's grant bench. Placement is z3's (fewest breaks, then fewest sites; proved
+to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both corners, with
+MUTEX2_1's grant bench and the keeper stall bench of the three C-elements. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
 with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of thirteen
