@@ -30,8 +30,15 @@ generator: $(VENV)/.done
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release -Wno-dev
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 
+# Each cell is drawn once a change of its cell file, the template or kocgen asks for it.
 cells: generator
-	$(KOCGEN) --template template/sg13g2.tmpl --out $(BUILD) $(foreach c,$(CELLS),cells/$(c)/$(c).cell)
+	$(MAKE) -j $(JOBS) $(foreach c,$(CELLS),$(BUILD)/done/$(c))
+
+.SECONDEXPANSION:
+$(BUILD)/done/%: cells/$$*/$$*.cell $(KOCGEN) template/sg13g2.tmpl
+	@mkdir -p $(@D)
+	$(KOCGEN) --template template/sg13g2.tmpl --out $(BUILD) $<
+	@touch $@
 
 # A case that does not route leaves no layout; signoff's drc and lvs then judge it missing.
 routing: generator
