@@ -156,7 +156,7 @@ TEST(Layout, TallestFingersLeaveAGateRow) {
     EXPECT_EQ(rows.pmos_zone_bottom, pmos_activ_floor(tmpl()));
     EXPECT_EQ(rows.band.size(), 1u);
 
-    // Past the cell file's bound (by hand here): the rows refuse it
+    // Past the cell file's bound, set on the device directly: the rows refuse it
     Device* wide = nullptr;
     for (auto& d : c.devices)
         if (!d.pmos) wide = &d;
