@@ -75,8 +75,8 @@ The runs named in the table:
      - Two fault entries: equal strength against logic and against the keeper margin row, and
        a keeper 1.5 times the stall width against logic.
      - Equal strength: logic passes (Y rises in 158 ps at tt, 299 ps at ss; a listed miss),
-       the margin row catches it (1.15). Past stall: the patched C2_1 does not route with one
-       band track (a listed miss on signoff/pending).
+       the margin row catches it (1.15). Past stall: caught by logic (Y stays high after A
+       and B fall).
    * - **L3.** The dropped-constraint fault changes nothing on C2_1, whose rows are Euler
        paths.
      - serious

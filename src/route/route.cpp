@@ -369,10 +369,13 @@ private:
         int64_t h = t.cnt_a / 2, e = t.m1_c1;
         return vertical ? Rect{x - h, y - h - e, x + h, y + h + e} : Rect{x - h - e, y - h, x + h + e, y + h};
     }
-    Rect strap_rect(int s, int track) const {
+    // A strap from the rail to its contact, with its endcap along y past the contact; where the
+    // endcap goes along x instead, the strap stops at the contact's edge and leaves the next
+    // track free.
+    Rect strap_rect(int s, int track, bool vertical) const {
         const ContactSite& site = rows.sites[s];
-        int64_t x = site.x.base, y = track_y(track), h = t.cnt_a / 2;
-        return site.net == "VSS" ? Rect{x, 0, x + t.cnt_a, y + h + t.m1_c1} : Rect{x, y - h - t.m1_c1, x + t.cnt_a, t.height};
+        int64_t x = site.x.base, y = track_y(track), h = t.cnt_a / 2, end = vertical ? t.m1_c1 : 0;
+        return site.net == "VSS" ? Rect{x, 0, x + t.cnt_a, y + h + end} : Rect{x, y - h - end, x + t.cnt_a, t.height};
     }
     Rect pin_rect(const PinChoice& p) const {
         int64_t y = track_y(p.track), h = t.m1_a / 2, half = t.v1_a / 2 + t.v1_c;
@@ -401,8 +404,15 @@ private:
             for (size_t c = 0; c < site.choices.size(); ++c) {
                 int track = site.choices[c].track;
                 if (rail(site.net)) {
-                    metal.push_back({strap_rect(static_cast<int>(s), track), site.x.coef, site.x.coef,
-                                     site.net == "VSS" ? kVss : kVdd, -1, contact[s][c]});
+                    // With one band track, every crossing between the rows needs the tracks beside
+                    // the straps, so their endcaps go along x; with two, along y.
+                    int owner = site.net == "VSS" ? kVss : kVdd;
+                    bool vertical = rows.band.size() > 1;
+                    metal.push_back({strap_rect(static_cast<int>(s), track, vertical), site.x.coef, site.x.coef, owner, -1,
+                                     contact[s][c]});
+                    if (!vertical)
+                        metal.push_back({cap_rect(site.x.base + t.cnt_a / 2, track_y(track), false), site.x.coef,
+                                         site.x.coef, owner, -1, contact[s][c]});
                     continue;
                 }
                 int64_t x = site.x.base + t.cnt_a / 2;
@@ -652,7 +662,11 @@ private:
                 sites << "contact " << (site.pmos ? "pmos" : "nmos") << " region " << site.region
                       << (site.piece ? "b" : "") << " " << site.net << " = " << um(track_y(track)) << " um\n";
                 if (rail(site.net)) {
-                    out.shapes.push_back({t.metal1, moved(strap_rect(static_cast<int>(s), track), site.x.coef), site.net});
+                    bool vertical = rows.band.size() > 1;
+                    out.shapes.push_back({t.metal1, moved(strap_rect(static_cast<int>(s), track, vertical), site.x.coef), site.net});
+                    if (!vertical)
+                        out.shapes.push_back({t.metal1, moved(cap_rect(site.x.base + t.cnt_a / 2, track_y(track), false),
+                                                              site.x.coef), site.net});
                 } else {
                     int64_t x = site.x.base + t.cnt_a / 2;
                     out.shapes.push_back({t.metal1, moved(cap_rect(x, track_y(track), on(cap_vertical[s])), site.x.coef),

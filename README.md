@@ -87,7 +87,7 @@ to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both 
 MUTEX2_1's grant bench and the keeper stall bench of the three C-elements. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
-with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of thirteen
+with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of fourteen
 compound gates routes at its bar (the kit's width, or the placement plus one site) or under it and passes DRC and LVS ("Routing: z3 on
 tracks by zone"). signoff/pending lists every cell, fault, bench and step not built yet.
 

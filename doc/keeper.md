@@ -64,11 +64,14 @@ keeper (0.30 um at 0.13 um) was already stalled (design review, L1).
 | fault | patch | result |
 |---|---|---|
 | keeper_equal_strength | keeper PMOS 0.74 um, as wide as each pull-down NMOS, both keeper devices at 0.13 um | logic passes: Y still rises, in 158 ps at tt and 299 ps at ss on the patched schematic with ideal inputs, against 76 and 115 ps with the drawn keeper (a listed miss); keeper_equal_strength_margin is caught by the margin row, 1.15 at ss |
-| keeper_past_stall | keeper NMOS 0.945 um, 1.5 times the 0.63 um stall width at ss | not drawn: the router finds no route for C2_1 with one band track (a listed miss, below) |
+| keeper_past_stall | keeper NMOS 0.945 um, 1.5 times the 0.63 um stall width at ss | caught by logic: after A and B fall, Y stays at 1.2 V where the model says 0 |
 
 The switching times were read from a plain ngspice run of each schematic, A and B rising
 together at 1 ns, by `.meas` of A's 50% crossing to Y's.
 
-The router gives C2_1 a single band track once the NMOS row reaches above about 1.26 um,
-which a 0.945 um keeper NMOS does, and it then proves no route up to 3 more sites. Until the
-router routes with one band track, the past-stall fault stands on signoff/pending.
+The 0.945 um keeper NMOS raises C2_1's NMOS row to 1.425 um, which leaves a single band
+track. The router first proved no route there up to 3 more sites: each rail strap's endcap
+along y blocked the next track over its contact, and with every gate contact on the one band
+track, the output could no longer cross to the keeper's gate. With one band track, the straps
+now take their endcaps along x ("Routing: z3 on tracks by zone"), and the patched cell routes in
+7 sites.

@@ -41,7 +41,7 @@ which a gate contact needs 0.44 um (ctest Layout.TallestFingersLeaveAGateRow).
 | part | what z3 chooses |
 |---|---|
 | x | every contact site and gate column; they move with the gaps z3 widens, in 10 nm steps, within the width |
-| contacts | one contact a contacted region (or break end), on any track inside its Activ, with a Metal1 endcap along x or y; a VDD or VSS contact takes a strap to its rail |
+| contacts | one contact a contacted region (or break end), on any track inside its Activ, with a Metal1 endcap along x or y; a VDD or VSS contact takes a strap to its rail, whose endcap goes along y, or along x where the band has a single track (it then leaves the next track free for crossings between the rows) |
 | gate contacts | a pad on a band track, centred on its gate or beside it (flush with one edge), with a Metal1 endcap along x or y |
 | poly jogs | a poly strip on a band track between two neighbouring columns of one gate net, so that one pad serves both |
 | Metal1 | points and edges of the grid, one net a point |
@@ -109,7 +109,10 @@ placement that routed.
 Every case routes at its bar or under it, and passes signoff's drc and lvs
 (`signoff run signoff/routing.toml --only drc,lvs`, same day). The jog case is an a22oi with
 one input on both pairs, and its route joins the two columns of A with a poly jog. merge_bait,
-which needs two breaks, is in the set for the planted fault.
+which needs two breaks, is in the set for the planted fault. oneband is C2_1 with a 0.96 um
+NMOS in its state stage, which leaves one band track: it routed in 7 sites (its bar) in
+2.9 s on one core, `build/cmake/kocgen --out build/routing tests/cases/routing/oneband.cell`,
+same day, after the table above was made, and passes drc and lvs.
 
 The budget, measured the same day on 2 cores from an empty build/routing, with merge_bait:
 `taskset -c 0,1 make routing JOBS=2` took 47.2 s and
