@@ -1,6 +1,9 @@
 # kocgen: asynchronous cells for IHP SG13G2.
 #
 #   make library   build the generator and every configured cell (GDS, LEF, reports)
+#   make lib       characterise the cells at both corners (build/lib/kocgen_CORNER.lib)
+#   make specify   fill the Verilog models' specify delays from the Liberty
+#   make datasheets write cells/NAME/NAME.md from the Liberty and the last signoff run
 #   make check     the unit tests, then `signoff run signoff/kocgen.toml`, whole, and the routing
 #                  set's drc and lvs
 #   make routing   draw the routing set (tests/cases/routing), one kocgen a job
@@ -17,12 +20,16 @@ BUILD  := build
 CMAKE_BUILD := $(BUILD)/cmake
 VENV   := $(BUILD)/venv
 CELLS  := C2_1 C2R_1 ACP2_1 MUTEX2_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 JOBS   ?= $(shell nproc)
 
 KOCGEN := $(CMAKE_BUILD)/kocgen
 ROUTING := $(patsubst tests/cases/routing/%.cell,$(BUILD)/routing/done/%,$(wildcard tests/cases/routing/*.cell))
 
-.PHONY: library generator cells routing check unit pytest signoff signoff-routing template venv pending clean
+LIBS := $(foreach k,$(CORNERS),$(BUILD)/lib/kocgen_$(k).lib)
+
+.PHONY: library generator cells routing check unit pytest signoff signoff-routing template venv pending clean \
+	lib specify datasheets datasheets-check
 
 library: generator cells
 
@@ -34,11 +41,42 @@ generator: $(VENV)/.done
 cells: generator
 	$(MAKE) -j $(JOBS) $(foreach c,$(CELLS),$(BUILD)/done/$(c))
 
+# Stamps, extractions and records are kept: make would delete them as intermediate files
+.SECONDARY:
+
 .SECONDEXPANSION:
 $(BUILD)/done/%: cells/$$*/$$*.cell $(KOCGEN) template/sg13g2.tmpl
 	@mkdir -p $(@D)
 	$(KOCGEN) --template template/sg13g2.tmpl --out $(BUILD) $<
 	@touch $@
+
+# Characterisation runs on signoff's extraction of each cell, one ngspice a job
+lib: cells
+	$(MAKE) -j $(JOBS) $(LIBS)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/done/%
+	signoff extract signoff/kocgen.toml $* -j 1 --out $(BUILD)/signoff/kocgen.extract.$* > /dev/null
+
+CHARACTERISER := $(addprefix char/,characterise.py cells.py spice.py ramp.py arcs.py constraint.py leakage.py kitlib.py)
+
+$(BUILD)/char/%.json: $(BUILD)/extracted/$$(notdir $$*).spice $(CHARACTERISER)
+	@mkdir -p $(@D)
+	python3 -m char.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) > $(BUILD)/char/$(subst /,.,$*).txt
+
+$(BUILD)/lib/kocgen_%.lib: $$(foreach c,$$(CELLS),$(BUILD)/char/%/$$(c).json) char/liberty.py
+	python3 -m char.liberty $* $(CELLS)
+
+specify: lib
+	python3 -m char.specify $(CELLS)
+
+# Datasheets read the last `signoff run` (build/signoff/kocgen/spec/values.csv)
+datasheets:
+	$(foreach c,$(CELLS),python3 tools/datasheet/datasheet.py $(c) &&) true
+
+datasheets-check:
+	@mkdir -p $(BUILD)/datasheets
+	$(foreach c,$(CELLS),python3 tools/datasheet/datasheet.py $(c) --out $(BUILD)/datasheets/$(c).md && \
+		diff -u cells/$(c)/$(c).md $(BUILD)/datasheets/$(c).md &&) true
 
 # A case that does not route leaves no layout; signoff's drc and lvs then judge it missing.
 routing: generator
@@ -60,10 +98,10 @@ venv: $(VENV)/.done
 unit: generator
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-pytest: venv library routing
+pytest: venv library routing lib
 	$(VENV)/bin/python -m pytest -v -p no:cacheprovider tests/python
 
-signoff: library
+signoff: library lib
 	signoff run signoff/kocgen.toml
 
 signoff-routing: routing
@@ -71,9 +109,11 @@ signoff-routing: routing
 
 check: library
 	$(MAKE) routing
+	$(MAKE) lib
 	$(MAKE) unit
 	$(MAKE) pytest
 	$(MAKE) signoff
+	$(MAKE) datasheets-check
 	$(MAKE) signoff-routing
 
 template:

@@ -1,7 +1,7 @@
 // ACP2_1: asymmetric C-element, A common and B plus (kocgen). Hand-written behavioural model.
 // Y rises when A and B are both 1 and falls when A is 0, whatever B is: Y+ = A.(B + Y).
-// The specify delays are placeholders (zero) until characterisation fills them from the
-// Liberty tables; signoff/pending lists that.
+// The specify delays are written by `make specify` (char/specify.py) from the typical Liberty,
+// each the table value at input slew 0.0966 ns and load 0.0234 pF, the slowest over its states.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -12,8 +12,8 @@ module ACP2_1 (A, B, Y);
   ACP2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.0, 0.0);
-    (B => Y) = (0.0, 0.0);
+    (A => Y) = (0.2052, 0.2116);
+    (B => Y) = (0.1892, 0.1892);
   endspecify
 endmodule
 `endcelldefine

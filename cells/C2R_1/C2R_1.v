@@ -1,7 +1,8 @@
 // C2R_1: two-input Muller C-element with reset (kocgen). Hand-written behavioural model.
 // While R is 0, Y rises when A and B are both 1, falls when both are 0, and holds otherwise.
-// R at 1 forces Y to 0. The specify delays are placeholders (zero) until characterisation
-// fills them from the Liberty tables; signoff/pending lists that.
+// R at 1 forces Y to 0.
+// The specify delays are written by `make specify` (char/specify.py) from the typical Liberty,
+// each the table value at input slew 0.0966 ns and load 0.0234 pF, the slowest over its states.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -12,9 +13,9 @@ module C2R_1 (A, B, R, Y);
   C2R_1_state u_state (Y, A, B, R);
 
   specify
-    (A => Y) = (0.0, 0.0);
-    (B => Y) = (0.0, 0.0);
-    (R => Y) = (0.0, 0.0);
+    (A => Y) = (0.2112, 0.2212);
+    (B => Y) = (0.2097, 0.2179);
+    (R => Y) = (0.2441, 0.1881);
   endspecify
 endmodule
 `endcelldefine

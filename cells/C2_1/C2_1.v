@@ -1,7 +1,7 @@
 // C2_1: two-input Muller C-element (kocgen). Hand-written behavioural model.
 // Y rises when A and B are both 1, falls when both are 0, and holds otherwise.
-// The specify delays are placeholders (zero) until characterisation fills them from the
-// Liberty tables; signoff/pending lists that.
+// The specify delays are written by `make specify` (char/specify.py) from the typical Liberty,
+// each the table value at input slew 0.0966 ns and load 0.0234 pF, the slowest over its states.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -12,8 +12,8 @@ module C2_1 (A, B, Y);
   C2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.0, 0.0);
-    (B => Y) = (0.0, 0.0);
+    (A => Y) = (0.1828, 0.2160);
+    (B => Y) = (0.1742, 0.2084);
   endspecify
 endmodule
 `endcelldefine

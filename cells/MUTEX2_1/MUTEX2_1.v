@@ -2,8 +2,8 @@
 // A grant rises while its request is 1 and the other grant is 0, and falls with its request.
 // Requests that rise together are resolved by metastability, which this model cannot name:
 // both grants would rise here, so the logic check never raises both requests in one step.
-// The specify delays are placeholders (zero) until characterisation fills them from the
-// Liberty tables; signoff/pending lists that.
+// The specify delays are written by `make specify` (char/specify.py) from the typical Liberty,
+// each the table value at input slew 0.0966 ns and load 0.0234 pF, the slowest over its states.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -15,10 +15,10 @@ module MUTEX2_1 (R1, R2, G1, G2);
   MUTEX2_1_grant u_grant2 (G2, R2, G1);
 
   specify
-    (R1 => G1) = (0.0, 0.0);
-    (R2 => G2) = (0.0, 0.0);
-    (R1 => G2) = (0.0, 0.0);
-    (R2 => G1) = (0.0, 0.0);
+    (R1 => G1) = (0.3411, 0.1815);
+    (R2 => G2) = (0.3339, 0.1730);
+    (R1 => G2) = (0.4613, 0.4613);
+    (R2 => G1) = (0.4563, 0.4563);
   endspecify
 endmodule
 `endcelldefine

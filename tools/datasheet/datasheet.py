@@ -1,0 +1,496 @@
+#!/usr/bin/env python3
+"""One-page datasheet of a kocgen cell."""
+import argparse
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools" / "area"))
+from char import libread  # noqa: E402
+from kit import size  # noqa: E402
+
+CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
+SLEW = 0.0966   # ns, a point of the kit's 7x7 delay grid
+LOAD = 0.0234   # pF, likewise
+
+CELLS = {
+    "C2_1": {
+        "about": "C2_1 is a two-input Muller C-element, whose output Y follows A and B when they agree "
+                 "and holds its value while they differ.",
+        "kit": ["nand2_1", "o21ai_1", "nand2_1"],
+        "figures": ["keeper_margin_C2_1"],
+    },
+    "C2R_1": {
+        "about": "C2R_1 is a two-input Muller C-element with an active-high reset R that forces Y low.",
+        "kit": ["nand2_1", "o21ai_1", "a21oi_1"],
+        "figures": ["keeper_margin_C2R_1"],
+    },
+    "ACP2_1": {
+        "about": "ACP2_1 is an asymmetric C-element whose output Y rises when A and B are both high "
+                 "and falls when A falls, whatever B is.",
+        "kit": ["o21ai_1", "inv_1"],
+        "figures": ["keeper_margin_ACP2_1"],
+    },
+    "MUTEX2_1": {
+        "about": "MUTEX2_1 is a two-way mutual-exclusion element that passes request R1 to grant G1 "
+                 "and R2 to G2, with at most one grant high at a time.",
+        "kit": None,
+        "figures": ["mutex_grants_MUTEX2_1", "mutex_zero_skew_MUTEX2_1"],
+    },
+}
+
+FIGURES = {
+    "keeper_margin": "Keeper margin, the stall width of the keeper over its drawn width, on the smaller side",
+    "mutex_grants": "Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero",
+    "mutex_zero_skew": "Both grants high (both_high_frac) at zero skew, the worst of the mismatch samples",
+}
+
+# Rows whose limit is a least value; the worst sample of the others is their greatest
+LEAST = {"keeper_margin"}
+
+LIB_RUN = "`make lib` (char/characterise.py, ngspice on the extracted netlist)"
+FROM_LIB = f"From {LIB_RUN}."
+FROM_SIGNOFF = "From `signoff run signoff/kocgen.toml` (spec/values.csv)."
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def cell_text(text):
+    return str(text).replace("|", "\\|")
+
+
+def figure(value):
+    return f"{value:.4g}"
+
+
+def ns(value):
+    return f"{value:.4f}"
+
+
+def condition(when):
+    """A when expression as a set of literals, so that "A & !B" and "!B*A" agree."""
+    return frozenset(p for p in re.split(r"[&*\s]+", when or "") if p)
+
+
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cell_text(c) for c in row) + " |" for row in rows]
+    return lines
+
+
+# Liberty
+
+def read_corner(path, name):
+    library = libread.read(path)
+    units = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
+    for attr, want in units.items():
+        if library["attrs"].get(attr, "").replace(" ", "").lower() != want.lower():
+            raise DatasheetError(f"{path}: {attr} is {library['attrs'].get(attr)!r}, not {want}")
+    load_unit = [a.strip().lower() for a in library["complex"].get("capacitive_load_unit", [])]
+    if load_unit not in (["1", "pf"], ["1.0", "pf"]):
+        raise DatasheetError(f"{path}: capacitive_load_unit is {load_unit}, not (1, pf)")
+    return libread.find(library, "cell", name)
+
+
+def number(group, attr):
+    try:
+        return float(group["attrs"][attr])
+    except ValueError:
+        raise DatasheetError(f"{group['file']}:{group['line']}: {attr} is not a number") from None
+
+
+def pins(cell, direction=None):
+    found = libread.children(cell, "pin")
+    return [p for p in found if direction is None or p["attrs"].get("direction") == direction]
+
+
+def variables(group):
+    template = group.get("template")
+    if template is None:
+        return "input_net_transition", "total_output_net_capacitance"
+    return template["attrs"].get("variable_1", ""), template["attrs"].get("variable_2", "")
+
+
+def position(axis, want, group):
+    for n, x in enumerate(axis):
+        if abs(x - want) <= 1e-6 * max(1.0, abs(want)):
+            return n
+    raise DatasheetError(f"{group['file']}:{group['line']}: {group['kind']} has no index point at {want}")
+
+
+def at_point(group):
+    """A table's value at the chosen input slew and output load, or at the slew alone for a
+    table of one index. The point must be on the grid."""
+    first, second, values = libread.table(group)
+    names = variables(group)
+    wants = []
+    for name in names[:1 if second is None else 2]:
+        if "capacitance" in name:
+            wants.append(LOAD)
+        elif "transition" in name:
+            wants.append(SLEW)
+        else:
+            raise DatasheetError(f"{group['file']}:{group['line']}: {group['kind']} is indexed by "
+                                 f"{name!r}, neither a slew nor a load")
+    if second is None:
+        return values[0][position(first, wants[0], group)]
+    return values[position(first, wants[0], group)][position(second, wants[1], group)]
+
+
+def edge_of_input(sense, edge):
+    if sense == "positive_unate":
+        return edge
+    if sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    return ""
+
+
+def arcs(cell):
+    """Delay arcs of every output: a key, the groups that give delay and slew, and the timing group."""
+    found = {}
+    for pin in pins(cell, "output"):
+        for timing in libread.children(pin, "timing"):
+            attrs = timing["attrs"]
+            for edge in ("rise", "fall"):
+                delay = [g for g in timing["groups"] if g["kind"] == f"cell_{edge}"]
+                if not delay:
+                    continue
+                slew = [g for g in timing["groups"] if g["kind"] == f"{edge}_transition"]
+                if not slew:
+                    raise DatasheetError(f"{timing['file']}:{timing['line']}: cell_{edge} without "
+                                         f"{edge}_transition")
+                key = (pin["args"][0], attrs.get("related_pin", ""), condition(attrs.get("when")),
+                       attrs.get("timing_type", "combinational"), edge)
+                found[key] = {"delay": delay[0], "slew": slew[0], "timing": timing, "pin": pin}
+    if not found:
+        raise DatasheetError(f"{cell['file']}:{cell['line']}: cell {cell['args'][0]} has no delay arcs")
+    return found
+
+
+def arc_energy(arc, edge):
+    """The output's internal power group of the arc, by related pin and condition."""
+    pin, timing = arc["pin"], arc["timing"]
+    related, when = timing["attrs"].get("related_pin"), condition(timing["attrs"].get("when"))
+    groups = [g for g in libread.children(pin, "internal_power") if g["attrs"].get("related_pin") == related]
+    matched = [g for g in groups if condition(g["attrs"].get("when")) == when]
+    if not matched:
+        matched = [g for g in groups if "when" not in g["attrs"]]
+    where = f"{timing['file']}:{timing['line']}: {pin['args'][0]} {edge} from {related}"
+    if len(matched) != 1:
+        raise DatasheetError(f"{where}: {len(matched)} internal_power groups match the arc, not one")
+    tables = [g for g in matched[0]["groups"] if g["kind"] == f"{edge}_power"]
+    if not tables:
+        raise DatasheetError(f"{where}: internal_power has no {edge}_power")
+    return at_point(tables[0])
+
+
+def same_keys(name, typ, slow, what):
+    if set(typ) != set(slow):
+        missing = sorted(str(k) for k in set(typ) ^ set(slow))
+        raise DatasheetError(f"{name}: the corners differ in {what}: {', '.join(missing)}")
+
+
+# Sections
+
+def function_section(cells, name):
+    """The statetable in the cell's pins: inputs, outputs before where they matter, outputs after."""
+    # Check that both corners agree
+    group, slow = (libread.find(cells[c], "statetable") for c in CORNERS)
+    if group["args"] != slow["args"] or group["attrs"].get("table") != slow["attrs"].get("table"):
+        raise DatasheetError(f"{name}: the corners' statetables differ")
+    where = f"{group['file']}:{group['line']}"
+    if len(group["args"]) != 2 or "table" not in group["attrs"]:
+        raise DatasheetError(f"{where}: statetable needs inputs, nodes and a table")
+    inputs, nodes = group["args"][0].split(), group["args"][1].split()
+    outputs = {p["attrs"].get("function", "").strip(): p["args"][0] for p in pins(cells["typ"], "output")}
+    shown_nodes = [outputs.get(n, n) for n in nodes]
+
+    # Split the rows into inputs, nodes before and nodes after
+    rows = []
+    for text in group["attrs"]["table"].split(","):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or [len(p) for p in parts] != [len(inputs), len(nodes), len(nodes)]:
+            raise DatasheetError(f"{where}: statetable row {text.strip()!r} does not match its pins")
+        rows.append(parts)
+    with_state = any(s != "-" for _, state, _ in rows for s in state)
+
+    # Name the levels in the pins' terms
+    levels = {"H": "1", "L": "0", "-": "any", "R": "rise", "F": "fall"}
+    out = []
+    for given, state, after in rows:
+        row = []
+        for symbol in given + (state if with_state else []):
+            if symbol not in levels:
+                raise DatasheetError(f"{where}: statetable symbol {symbol!r} is not read")
+            row.append(levels[symbol])
+        for symbol, node in zip(after, shown_nodes):
+            held = {"H": "1", "L": "0", "N": f"{node} (held)", "X": "unknown"}
+            if symbol not in held:
+                raise DatasheetError(f"{where}: statetable symbol {symbol!r} is not read")
+            row.append(held[symbol])
+        out.append(row)
+
+    header = inputs + [f"{n} before" for n in shown_nodes if with_state] + [f"{n} after" for n in shown_nodes]
+    source = f"From the statetable of the Liberty, made by {LIB_RUN}."
+    return ["## Function", ""] + markdown(header, out) + ["", source, ""]
+
+
+def pin_section(cells, name):
+    typ, slow = ({p["args"][0]: p for p in pins(cells[c])} for c in CORNERS)
+    same_keys(name, typ, slow, "pins")
+
+    def caps(pin):
+        attrs = pin["attrs"]
+        if "rise_capacitance" in attrs or "fall_capacitance" in attrs:
+            if not ("rise_capacitance" in attrs and "fall_capacitance" in attrs):
+                raise DatasheetError(f"{pin['file']}:{pin['line']}: pin {pin['args'][0]} gives one of "
+                                     f"rise_capacitance and fall_capacitance")
+            return [figure(number(pin, "rise_capacitance")), figure(number(pin, "fall_capacitance"))]
+        if "capacitance" in attrs:
+            return [figure(number(pin, "capacitance"))] * 2
+        if attrs.get("direction") == "input":
+            raise DatasheetError(f"{pin['file']}:{pin['line']}: input pin {pin['args'][0]} has no capacitance")
+        return ["n/a", "n/a"]
+
+    rows = []
+    for pin_name, pin in typ.items():
+        if pin["attrs"].get("direction") != slow[pin_name]["attrs"].get("direction"):
+            raise DatasheetError(f"{name}: pin {pin_name} has a different direction at each corner")
+        rows.append([pin_name, pin["attrs"].get("direction", "")] + caps(pin) + caps(slow[pin_name]))
+    header = ["pin", "direction", "rise, typ (pF)", "fall, typ (pF)", "rise, slow (pF)", "fall, slow (pF)"]
+    return ["## Pins", ""] + markdown(header, rows) + ["", FROM_LIB, ""]
+
+
+def timing_section(cells, name):
+    typ, slow = arcs(cells["typ"]), arcs(cells["slow"])
+    same_keys(name, typ, slow, "delay arcs")
+    delays, energies = [], []
+    for key, arc in typ.items():
+        output, related, _, kind, edge = key
+        timing = arc["timing"]["attrs"]
+        when = timing.get("when", "any")
+        if kind != "combinational":
+            when = f"{when} ({kind})"
+        source = f"{related} {edge_of_input(timing.get('timing_sense'), edge)}".strip()
+        target = f"{output} {edge}"
+        other = slow[key]
+        delays.append([source, target, when, ns(at_point(arc["delay"])), ns(at_point(arc["slew"])),
+                       ns(at_point(other["delay"])), ns(at_point(other["slew"]))])
+        energies.append([source, target, when, figure(arc_energy(arc, edge)), figure(arc_energy(other, edge))])
+
+    lines = ["## Timing", "",
+             f"Every figure of this section is taken at an input slew of {SLEW} ns and an output load of "
+             f"{LOAD} pF, a point of the kit's 7x7 grid, without interpolation. The typical corner is "
+             f"{CORNERS['typ']} and the slow corner {CORNERS['slow']}.", ""]
+    header = ["input", "output", "when", "delay, typ (ns)", "slew, typ (ns)", "delay, slow (ns)",
+              "slew, slow (ns)"]
+    lines += markdown(header, delays) + ["", FROM_LIB, ""]
+    lines += ["### Energy", "", "The internal energy of each arc, at the same point.", ""]
+    lines += markdown(["input", "output", "when", "typ (pJ)", "slow (pJ)"], energies) + ["", FROM_LIB, ""]
+    lines += input_energy(cells, name) + constraints(cells, name)
+    return lines
+
+
+def input_energy(cells, name):
+    """Energy of an input edge alone, at the chosen input slew."""
+    def energies(cell):
+        found = {}
+        for pin in pins(cell, "input"):
+            for group in libread.children(pin, "internal_power"):
+                key = (pin["args"][0], condition(group["attrs"].get("when")))
+                tables = {t["kind"]: at_point(t) for t in group["groups"]
+                          if t["kind"] in ("rise_power", "fall_power")}
+                found[key] = (group["attrs"].get("when", "any"), tables)
+        return found
+
+    typ, slow = energies(cells["typ"]), energies(cells["slow"])
+    same_keys(name, typ, slow, "input pin energies")
+    if not typ:
+        return ["The Liberty gives no internal energy of the input pins.", ""]
+    rows = []
+    for key, (when, tables) in typ.items():
+        row = [key[0], when]
+        for corner in (tables, slow[key][1]):
+            row += [figure(corner[k]) if k in corner else "n/a" for k in ("rise_power", "fall_power")]
+        rows.append(row)
+    header = ["pin", "when", "rise, typ (pJ)", "fall, typ (pJ)", "rise, slow (pJ)", "fall, slow (pJ)"]
+    return (["The energy of an input edge alone, at the same input slew:", ""] + markdown(header, rows)
+            + ["", FROM_LIB, ""])
+
+
+def constraints(cells, name):
+    """Recovery, removal and other checks of input pins, at the smallest slew of both pins."""
+    def found(cell):
+        out = {}
+        for pin in pins(cell, "input"):
+            for timing in libread.children(pin, "timing"):
+                for group in timing["groups"]:
+                    if group["kind"] not in ("rise_constraint", "fall_constraint"):
+                        continue
+                    first, second, values = libread.table(group)
+                    attrs = timing["attrs"]
+                    key = (pin["args"][0], attrs.get("related_pin", ""), attrs.get("timing_type", ""),
+                           group["kind"], condition(attrs.get("when")))
+                    slews = [first[0] if first else None, second[0] if second else None]
+                    out[key] = (attrs.get("when", "any"), values[0][0], slews)
+        return out
+
+    typ, slow = found(cells["typ"]), found(cells["slow"])
+    same_keys(name, typ, slow, "constraints")
+    if not typ:
+        return []
+    rows, points = [], set()
+    for key, (when, value, slews) in typ.items():
+        pin, related, kind, table, _ = key
+        edge = table.split("_")[0]
+        rows.append([f"{pin} {edge}", related, kind, when, ns(value), ns(slow[key][1])])
+        points.add(tuple(slews))
+        points.add(tuple(slow[key][2]))
+    point = " and ".join(f"{s} ns" for s in sorted({s for p in points for s in p if s is not None}))
+    return (["### Constraints", "", f"Each constraint is taken at the smallest slew of its table on both pins "
+             f"({point}).", ""]
+            + markdown(["pin", "related pin", "type", "when", "typ (ns)", "slow (ns)"], rows) + ["", FROM_LIB, ""])
+
+
+def leakage_section(cells, name):
+    def states(cell):
+        out = {}
+        for group in libread.children(cell, "leakage_power"):
+            if "value" not in group["attrs"]:
+                raise DatasheetError(f"{group['file']}:{group['line']}: leakage_power without a value")
+            when = group["attrs"].get("when", "any")
+            out[condition(when)] = (when, number(group, "value"))
+        return out
+
+    totals = []
+    for cell in cells.values():
+        if "cell_leakage_power" not in cell["attrs"]:
+            raise DatasheetError(f"{cell['file']}:{cell['line']}: cell {name} has no cell_leakage_power")
+        totals.append(number(cell, "cell_leakage_power"))
+    typ, slow = states(cells["typ"]), states(cells["slow"])
+    same_keys(name, typ, slow, "leakage states")
+    rows = [["cell (cell_leakage_power)", figure(totals[0]), figure(totals[1])]]
+    rows += [[when, figure(value), figure(slow[key][1])] for key, (when, value) in typ.items()]
+    return ["## Leakage", ""] + markdown(["state", "typ (pW)", "slow (pW)"], rows) + ["", FROM_LIB, ""]
+
+
+def signoff_section(path, name):
+    try:
+        with open(path, newline="") as f:
+            reader = csv.DictReader(f)
+            rows = list(reader)
+            columns = reader.fieldnames or []
+    except OSError as e:
+        raise DatasheetError(f"{path}: cannot read ({e.strerror})") from e
+    wanted = ["row", "where", "value", "unit", "netlist"]
+    if [c for c in wanted if c not in columns]:
+        raise DatasheetError(f"{path}: the columns are {columns}, not {wanted}")
+
+    out = []
+    for row_name in CELLS[name]["figures"]:
+        found = [r for r in rows if r["row"] == row_name]
+        if not found:
+            raise DatasheetError(f"{path}: no row {row_name}")
+        kind = row_name.removesuffix(f"_{name}")
+        about = FIGURES[kind]
+
+        # Gather mismatch samples into their corner's worst
+        corners = {}
+        for r in found:
+            corner, _, sample = r["where"].partition(" sample ")
+            try:
+                value = float(r["value"])
+            except ValueError as e:
+                raise DatasheetError(f"{path}: {row_name} at {r['where']}: {r['value']!r} is no number") from e
+            corners.setdefault(corner, []).append((value, r))
+        for corner, entries in corners.items():
+            value, r = (min if kind in LEAST else max)(entries, key=lambda e: e[0])
+            where = corner if len(entries) == 1 else f"{corner}, worst of {len(entries)} samples"
+            out.append([about, where, r["value"] + ("x" if r["unit"] == "x" else f" {r['unit']}"), r["netlist"]])
+    title = "## Keeper margin" if CELLS[name]["figures"][0].startswith("keeper") else "## Mutual exclusion"
+    return [title, ""] + markdown(["figure", "corner", "value", "netlist"], out) + ["", FROM_SIGNOFF, ""]
+
+
+def area_section(lef, name):
+    ours = size(Path(lef).read_text(), name, lef)
+    rows = [[name, "", f"{ours:.4f}"]]
+    build = CELLS[name]["kit"]
+    kit_lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
+    kit_lef = kit_lef / "sg13g2_stdcell.lef"
+    lines = ["## Area", ""]
+    if build is None:
+        lines += markdown(["layout", "kit cells", "area (um2)"], rows)
+        lines += ["", f"The kit has no build of the same function as {name}, so no ratio is given.", ""]
+    else:
+        text = kit_lef.read_text()
+        kit_area = sum(size(text, f"sg13g2_{c}", kit_lef) for c in build)
+        rows.append(["kit build", " + ".join(build), f"{kit_area:.4f}"])
+        lines += markdown(["layout", "kit cells", "area (um2)"], rows)
+        lines += ["", f"{name} takes {ours / kit_area:.3f} of the area of the kit build.", ""]
+    return lines + [f"From {shown(lef)} and the kit's LEF.", ""]
+
+
+def datasheet(name, lib_dir, values, lef):
+    # Read both corners
+    cells, sources = {}, []
+    for corner, full in CORNERS.items():
+        path = Path(lib_dir) / f"kocgen_{full}.lib"
+        print(f"datasheet: {name}: reading {shown(path)}", flush=True)
+        cells[corner] = read_corner(path, name)
+        sources.append(shown(path))
+    sources += [shown(values), shown(lef)]
+
+    # Write the sections in page order
+    lines = [f"Generated by tools/datasheet/datasheet.py from {', '.join(sources[:-1])} and {sources[-1]}; "
+             f"do not edit.", "", f"# {name}", "", CELLS[name]["about"], ""]
+    lines += function_section(cells, name)
+    lines += pin_section(cells, name)
+    lines += timing_section(cells, name)
+    lines += leakage_section(cells, name)
+    print(f"datasheet: {name}: reading {shown(values)}", flush=True)
+    lines += signoff_section(values, name)
+    print(f"datasheet: {name}: reading {shown(lef)} and the kit's LEF", flush=True)
+    lines += area_section(lef, name)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell", choices=sorted(CELLS))
+    ap.add_argument("--lib-dir", default=ROOT / "build" / "lib", help="default build/lib")
+    ap.add_argument("--values", default=ROOT / "build" / "signoff" / "kocgen" / "spec" / "values.csv",
+                    help="default build/signoff/kocgen/spec/values.csv")
+    ap.add_argument("--lef", help="default views/lef/CELL.lef")
+    ap.add_argument("--out", help="default cells/CELL/CELL.md")
+    a = ap.parse_args(argv)
+    lef = Path(a.lef or ROOT / "views" / "lef" / f"{a.cell}.lef")
+    out = Path(a.out or ROOT / "cells" / a.cell / f"{a.cell}.md")
+
+    # Build the whole page before writing it, to avoid leaving half a page after a failure
+    try:
+        page = datasheet(a.cell, a.lib_dir, a.values, lef)
+    except (libread.LibertyError, DatasheetError) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    except OSError as e:
+        print(f"datasheet: {e.filename}: cannot read ({e.strerror})", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(page)
+    print(f"datasheet: {a.cell}: wrote {shown(out)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

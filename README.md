@@ -58,9 +58,12 @@ A missing tool makes `.ci/run` fail with its name.
 | path | holds |
 |---|---|
 | src/ | the generator, one folder a stage (draw/ draws a placement, route/ routes it in z3, flow/ runs the retries and writes a cell's outputs); main.cpp is the command `kocgen` |
-| cells/NAME/ | NAME.cell (what the cell is), NAME.cdl (hand-written schematic, the LVS reference), NAME.v (hand-written Verilog) |
+| cells/NAME/ | NAME.cell (what the cell is), NAME.cdl (hand-written schematic, the LVS reference), NAME.v (hand-written Verilog, its specify delays filled by `make specify`), NAME.md (the datasheet, generated) |
 | template/ | extract.py (KLayout Python, reads the kit) and its output sg13g2.tmpl, generated |
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
+| views/lib/ | committed Liberty of each corner, written by `make lib`; signoff's `rebuilt` holds them within 1% of the rebuilt ones |
+| char/ | characterisation: ngspice decks on the extracted netlists, the Liberty writer and the specify filler ("Characterisation") |
+| tools/datasheet/ | the datasheet writer; its output is cells/NAME/NAME.md |
 | signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
 | tools/bruteforce/ | the brute-force placement enumerator, written apart from src/place/ |
 | tools/compare/, tools/routing/, tools/area/ | the annotation's comparisons with extraction; the routing table; area against a kit build |
@@ -72,6 +75,9 @@ A missing tool makes `.ci/run` fail with its name.
 
     kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
     make routing      # draw the routing set into build/routing
+    make lib          # characterise every cell at both corners into build/lib (about 10 min on 8 cores)
+    make specify      # fill the Verilog models' specify delays from the typical Liberty
+    make datasheets   # write cells/NAME/NAME.md from the Liberty and the last signoff run
     make template     # write template/sg13g2.tmpl again from the kit
     make pending      # print the open items
 
@@ -84,7 +90,8 @@ takes each cell name once. The cell file's names and size bounds are in doc/cell
 The four central cells, C2_1 (two-input C-element, weak keeper), C2R_1 (the same with reset),
 ACP2_1 (asymmetric C-element) and MUTEX2_1 (mutex with NOR-gated grants), from their cell files
 to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both corners, with
-MUTEX2_1's grant bench and the keeper stall bench of the three C-elements. Placement is z3's (fewest breaks, then fewest sites; proved
+MUTEX2_1's grant bench and the keeper stall bench of the three C-elements, and Liberty at
+typ_1p20V_25C and slow_1p08V_125C from ngspice runs on the extracted netlists. Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
 with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of fourteen
