@@ -15,7 +15,9 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 def main():
     out = ROOT / "build" / "studies" / "keeper_skewed"
     for cell in ("C2_1", "C2R_1", "ACP2_1"):
-        r = subprocess.run(["signoff", "extract", "signoff/kocgen.toml", cell], cwd=ROOT, capture_output=True, text=True)
+        extracted = out / "extracted"
+        r = subprocess.run(["signoff", "extract", "signoff/kocgen.toml", cell, "--to", str(extracted),
+                            "--out", str(out / "extract")], cwd=ROOT, capture_output=True, text=True)
         if r.returncode != 0:
             sys.exit(f"keeper_skewed: signoff extract {cell} failed:\n{r.stdout}{r.stderr}")
         for corner in ("sf", "fs"):
@@ -25,7 +27,7 @@ def main():
             header.write_text(f"* {corner}, 1.20 V, 25 C\n.lib {MODELS}/cornerMOSlv.lib mos_{corner}\n.temp 25\n"
                               ".param vdd=1.2\n")
             os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.2",
-                              SIGNOFF_NETLIST=str(ROOT / "build" / "extracted" / f"{cell}.spice"))
+                              SIGNOFF_NETLIST=str(extracted / f"{cell}.spice"))
             print(f"== {cell} {corner}", flush=True)
             if keeper_stall.main([cell]) != 0:
                 sys.exit(f"keeper_skewed: {cell} at {corner} failed")

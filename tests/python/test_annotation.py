@@ -27,9 +27,7 @@ from netlist import NetlistError, devices  # noqa: E402
 
 KOCGEN = ROOT / "build" / "cmake" / "kocgen"
 ANNOTATED = ROOT / "build" / "annotated" / "C2_1.cdl"
-EXTRACTED = ROOT / "build" / "extracted" / "C2_1.spice"
 A21OI_ANNOTATED = ROOT / "build" / "routing" / "annotated" / "A21OI.cdl"
-A21OI_EXTRACTED = ROOT / "build" / "extracted" / "A21OI.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
@@ -72,16 +70,20 @@ def test_readback_lecture_gate(tmp_path):
     assert readback(netlist, "LECTURE", ["a", "b", "c", "d", "y"], tmp_path / "run") == 8
 
 
-def extract(config, cell, netlist):
-    r = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+def extract(config, cell, folder):
+    # Extract into a folder of the test's own: signoff empties its --to folder, and
+    # build/extracted holds the netlists that characterisation ran on
+    r = subprocess.run(["signoff", "extract", config, cell, "--to", str(folder), "--out", str(folder / "logs")],
+                       cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
+    netlist = folder / f"{cell}.spice"
     assert netlist.is_file()
     return netlist
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    return extract("signoff/kocgen.toml", "C2_1", EXTRACTED)
+def extracted(tmp_path_factory):
+    return extract("signoff/kocgen.toml", "C2_1", tmp_path_factory.mktemp("extracted"))
 
 
 def test_junctions_against_the_extraction(extracted):
@@ -89,9 +91,9 @@ def test_junctions_against_the_extraction(extracted):
 
 
 @pytest.fixture(scope="module")
-def a21oi_extracted():
+def a21oi_extracted(tmp_path_factory):
     assert A21OI_ANNOTATED.is_file(), "run `make routing` first"
-    return extract("signoff/routing.toml", "A21OI", A21OI_EXTRACTED)
+    return extract("signoff/routing.toml", "A21OI", tmp_path_factory.mktemp("extracted"))
 
 
 def test_a21oi_junctions_against_the_extraction(a21oi_extracted):

@@ -104,7 +104,8 @@ def tuned_ramp(corner, cell, pin, i, load, when, output):
     data = json.loads((ROOT / "build" / "char" / corner / f"{cell}.json").read_text())
     for r in data["records"][pin][i]:
         if r["load"] == load and r["when"] == when and any(a["output"] == output for a in r["arcs"]):
-            return r["ramp"], data["ramps"][pin][0]["driver"] if i == 0 else "sg13g2_inv_1", data["loads"]
+            driver = next(x["driver"] for x in data["ramps"][pin] if x["slew"] == data["slews"][i])
+            return r["ramp"], driver, data["loads"]
     pytest.fail(f"{cell}: no record of {pin} at slew {i}")
 
 

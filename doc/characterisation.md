@@ -20,8 +20,9 @@ slow_1p08V_125C (ss, 1.08 V, 125 C).
 ## Drivers and grid
 
 Every input is driven by a kit inverter from an ideal ramp, never by an ideal source. The
-inverter is sg13g2_inv_1, or sg13g2_inv_4 where sg13g2_inv_1's fastest edge is not well under
-the index slew (in practice only the first index value, 18.6 ps). The table's input slew is the
+inverter is sg13g2_inv_1, or the weakest of sg13g2_inv_4 and sg13g2_inv_8 whose fastest edge at
+the pin is under 70% of the index slew. Only the first index value, 18.6 ps, needs a stronger one:
+sg13g2_inv_4 on every pin, sg13g2_inv_8 on ACP2_1's A at the slow corner. The table's input slew is the
 slew measured at the cell's pin, between the kit's 20% and 80% thresholds.
 
 The ramp into the driver that gives each index slew at a pin is searched once per pin and
@@ -147,8 +148,9 @@ on the build's own records (`make pytest`, 2026-12-20):
 
 ## Run time
 
-One `make lib` on 8 cores took about 26 minutes (2026-12-20), C2R_1 at the typical corner being
-the longest job. The jobs' times, from build/char/CORNER.CELL.txt:
+C2R_1 at the typical corner is the longest job, about 26 minutes, so `make lib` takes about that
+long wherever there are more cores than jobs. On 2 cores it took 2,765 s (doc/budget.md). The
+jobs' times in the working tree on 8 cores (2026-12-20), from build/char/CORNER.CELL.txt:
 
 | cell | typical | slow |
 |---|---|---|
