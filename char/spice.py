@@ -26,10 +26,10 @@ def max_step(edge):
 
 
 def tran(end, step):
-    """The .tran line, its stop rounded up to a whole 0.1 ns: ngspice gave up with "timestep too
-    small" at a stop time written to six digits."""
+    """The .tran line, its stop rounded up to the next whole 0.1 ns past the last measurement."""
     stop = (math.floor(end / 1e-10 + 1e-6) + 1) * 1e-10
     return f".tran 1p {stop:.6g} 0 {step:.4g}"
+
 
 TRAN = re.compile(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.M)
 RETRIES = 2

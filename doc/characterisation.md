@@ -142,9 +142,9 @@ on the build's own records (`make pytest`, 2026-12-20):
 
 | figure | compared with | result |
 |---|---|---|
-| internal energy | the supply energy of C2_1's A -> Y rise grows from 1 fF to 300 fF by the load's C * VDD^2 | 436.1 fJ against 430.6 fJ by hand |
+| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 by hand; the test allows 5% | 436.1 fJ against 430.6 fJ. The internal energy itself, what is left, was compared only by signoff's arcs check (within 1.35) |
 | leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 163.14 pW both |
-| specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | equal to 0.1 ps |
+| specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | within 0.05 ps, the models' rounding to four decimals of a ns |
 
 ## Run time
 
