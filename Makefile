@@ -3,6 +3,7 @@
 #   make library   build the generator and every configured cell (GDS, LEF, reports)
 #   make lib       characterise the cells at both corners (build/lib/kocgen_CORNER.lib)
 #   make specify   fill the Verilog models' specify delays from the Liberty
+#   make kit-driver the delays with a kit inverter in the loop (char/kit_driver.csv)
 #   make datasheets write cells/NAME/NAME.md from the Liberty and the last signoff run
 #   make check     the unit tests, then `signoff run signoff/kocgen.toml`, whole, and the routing
 #                  set's drc and lvs
@@ -29,7 +30,7 @@ ROUTING := $(patsubst tests/cases/routing/%.cell,$(BUILD)/routing/done/%,$(wildc
 LIBS := $(foreach k,$(CORNERS),$(BUILD)/lib/kocgen_$(k).lib)
 
 .PHONY: library generator cells routing check unit pytest signoff signoff-routing template venv pending clean \
-	lib specify datasheets datasheets-check
+	lib specify kit-driver datasheets datasheets-check
 
 library: generator cells
 
@@ -57,7 +58,8 @@ lib: cells
 $(BUILD)/extracted/%.spice: $(BUILD)/done/%
 	signoff extract signoff/kocgen.toml $* -j 1 --out $(BUILD)/signoff/kocgen.extract.$* > /dev/null
 
-CHARACTERISER := $(addprefix char/,characterise.py cells.py spice.py ramp.py arcs.py constraint.py leakage.py kitlib.py)
+CHARACTERISER := $(addprefix char/,characterise.py cells.py spice.py ramp.py arcs.py constraint.py leakage.py kitlib.py edge.py) \
+	signoff/kocgen.toml
 
 $(BUILD)/char/%.json: $(BUILD)/extracted/$$(notdir $$*).spice $(CHARACTERISER)
 	@mkdir -p $(@D)
@@ -68,6 +70,18 @@ $(BUILD)/lib/kocgen_%.lib: $$(foreach c,$$(CELLS),$(BUILD)/char/%/$$(c).json) ch
 
 specify: lib
 	python3 -m char.specify $(CELLS)
+
+# The kit-inverter study behind the datasheets' "Driving from a kit inverter": one job a cell and
+# corner, merged into the committed char/kit_driver.csv
+KIT_DRIVER := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/kit_driver/$(k)/$(c).json))
+
+kit-driver: lib
+	$(MAKE) -j $(JOBS) $(KIT_DRIVER)
+	python3 -m char.kit_driver --merge $(KIT_DRIVER)
+
+$(BUILD)/kit_driver/%.json: $(BUILD)/lib/kocgen_$$(patsubst %/,%,$$(dir $$*)).lib char/kit_driver.py char/ramp.py char/arcs.py
+	@mkdir -p $(@D)
+	python3 -m char.kit_driver --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) > $(BUILD)/kit_driver/$(subst /,.,$*).txt
 
 # Datasheets read the last `signoff run` (build/signoff/kocgen/spec/values.csv)
 datasheets:

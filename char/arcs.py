@@ -3,8 +3,8 @@
 from pathlib import Path
 
 from . import cells as cellmodel
+from . import edge as declared
 from . import spice
-from . import ramp as driver_ramps
 from .ramp import instance, level
 
 SIDE_EDGE = 10e-12
@@ -21,8 +21,22 @@ def settle(cell, load):
     return SETTLE + cell.settle_per_farad * load
 
 
-def timeline(cell, pin, sequence, ramps, load):
-    """Start and end of every step, and the output levels that the statetable gives after it."""
+def edge_drive(slew, waveform, thresholds):
+    """The pin driven from an ideal source of the declared edge, stretched to the slew."""
+    return {"slew": slew, "waveform": waveform, "thresholds": thresholds}
+
+
+def ramp_of(drive, value):
+    """Duration of the driven pin's rising (1) or falling (0) edge."""
+    edge = "rise" if value else "fall"
+    if "waveform" in drive:
+        return declared.length(drive["waveform"], drive["slew"], edge, drive["thresholds"])
+    return drive[edge]
+
+
+def timeline(cell, pin, sequence, drive, load, stretch=1.0):
+    """Start and end of every step, and the output levels that the statetable gives after it.
+    stretch lengthens each step's settling time."""
     start, steps = sequence
     vector = dict(start)
     outs, state = cellmodel.outputs_after(cell, [vector])
@@ -30,62 +44,87 @@ def timeline(cell, pin, sequence, ramps, load):
         raise ArcError(f"{cell.name}: the start {vector} leaves an output unknown")
     t = LEAD
     rows = []
-    tuned = ramps.get("steps") or [None] * len(steps)
-    for n, step in enumerate(steps):
+    for step in steps:
+        before_vector = vector
         vector = dict(vector)
         vector[step.pin] = step.value
         before = outs
         outs, state = cellmodel.outputs_after(cell, [vector], state)
         if None in outs.values():
             raise ArcError(f"{cell.name}: step {step} leaves an output unknown")
-        if step.pin == pin:
-            ramp = tuned[n] or ramps["rise" if step.value else "fall"]
-        else:
-            ramp = SIDE_EDGE
-        end = t + ramp + settle(cell, load)
+        ramp = ramp_of(drive, step.value) if step.pin == pin else SIDE_EDGE
+
+        # Wait for the load only where an output moves; inner nodes settle within SETTLE
+        end = t + ramp + stretch * (settle(cell, load) if outs != before else SETTLE)
         rows.append({"step": step, "start": t, "ramp": ramp, "end": end, "before": before, "after": outs,
-                     "vector": dict(vector)})
+                     "vector": dict(vector), "previous": before_vector})
         t = end
     return dict(start), rows
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" if isinstance(v, float) else f"{t:.9g} {v}"
+                             for t, v in points) + ")"
 
 
-def deck(cell, pin, sequence, netlist_path, ports, corner, ramps, loads):
-    """One copy of driver, cell and load for each load, all on the timeline of the largest."""
-    start, rows = timeline(cell, pin, sequence, ramps, max(loads))
-    lines = [f"{cell.name} pin {pin}, slew {ramps['slew'] * 1e12:.1f} ps (kocgen char)", spice.header(corner),
+def pin_source(pin, start, rows, drive, vdd):
+    """The driven pin's source: the declared edge on the pin itself, or a kit inverter's input,
+    which moves the other way."""
+    if "waveform" in drive:
+        points = [(0.0, vdd * start[pin])]
+        for row in rows:
+            if row["step"].pin == pin:
+                edge = "rise" if row["step"].value else "fall"
+                points += declared.volts(drive["waveform"], drive["slew"], row["start"], edge,
+                                         drive["thresholds"], vdd)
+        return f"vin in 0 {pwl(points)}"
+    points = [(0.0, level(1 - start[pin]))]
+    for row in rows:
+        if row["step"].pin == pin:
+            value = row["step"].value
+            points += [(row["start"], level(value)), (row["start"] + row["ramp"], level(1 - value))]
+    return f"vin in 0 {pwl(points)}"
+
+
+def deck(cell, pin, sequence, netlist_path, ports, corner, drive, loads, vdd, stretch=1.0):
+    """One copy of cell and load for each load, all on the timeline of the largest."""
+    start, rows = timeline(cell, pin, sequence, drive, max(loads), stretch)
+    lines = [f"{cell.name} pin {pin}, slew {drive['slew'] * 1e12:.1f} ps (kocgen char)", spice.header(corner),
              f".include {netlist_path}", "vdrv vdrv 0 {vdd}"]
 
-    # Side inputs, ideal; the driven pin through the kit inverter, whose input moves the other way
-    levels = {p: [(0.0, start[p])] for p in cell.inputs}
+    # Side inputs with ideal edges
+    levels = {p: [(0.0, start[p])] for p in cell.inputs if p != pin}
     for row in rows:
         p, value, t = row["step"].pin, row["step"].value, row["start"]
-        levels[p] += [(t, 1 - value), (t + row["ramp"], value)]
-    for p in cell.inputs:
-        points = [(t, level(1 - v if p == pin else v)) for t, v in levels[p]]
-        lines.append(f"v{p.lower()} {('in' if p == pin else p.lower())} 0 {pwl(points)}")
+        if p != pin:
+            levels[p] += [(t, 1 - value), (t + row["ramp"], value)]
+    for p, points in levels.items():
+        lines.append(f"v{p.lower()} {p.lower()} 0 {pwl([(t, level(v)) for t, v in points])}")
+    lines.append(pin_source(pin, start, rows, drive, vdd))
 
     names = []
     for j, load in enumerate(loads):
         nets = {p: p.lower() for p in cell.inputs}
         nets.update({o: f"{o.lower()}_{j}" for o in cell.outputs})
         nets.update({pin: f"p{j}", "VDD": f"vc{j}", "VSS": "0"})
-        lines += [f"vc{j} vc{j} 0 {{vdd}}", f"xdrv{j} d{j} in vdrv 0 {ramps['driver']}", f"vs{j} d{j} p{j} 0",
-                  instance(f"c{j}", cell.name, ports, nets)]
+        lines.append(f"vc{j} vc{j} 0 {{vdd}}")
+        if "waveform" in drive:
+            lines.append(f"vs{j} in p{j} 0")
+        else:
+            lines += [f"xdrv{j} d{j} in vdrv 0 {drive['driver']}", f"vs{j} d{j} p{j} 0"]
+        lines.append(instance(f"c{j}", cell.name, ports, nets))
         lines += [f"cl{o.lower()}_{j} {o.lower()}_{j} 0 {load:.6g}" for o in cell.outputs]
 
         for s, row in enumerate(rows):
             step, t0, t1 = row["step"], row["start"], row["end"]
             tag = f"{s}_{j}"
             lines.append(f".meas tran q{tag} integ i(vc{j}) from={t0:.6g} to={t1:.6g}")
-            lines.append(f".meas tran i{tag} find i(vc{j}) at={t1:.6g}")
-            names += [f"q{tag}", f"i{tag}"]
+            names.append(f"q{tag}")
             for o in cell.outputs:
+                lines.append(f".meas tran u{o.lower()}{tag} find v({o.lower()}_{j}) at={t0:.6g}")
                 lines.append(f".meas tran v{o.lower()}{tag} find v({o.lower()}_{j}) at={t1:.6g}")
-                names.append(f"v{o.lower()}{tag}")
+                lines.append(f".meas tran w{o.lower()}{tag} max v({o.lower()}_{j}) from={t0:.6g} to={t1:.6g}")
+                names += [f"u{o.lower()}{tag}", f"v{o.lower()}{tag}", f"w{o.lower()}{tag}"]
             if step.pin != pin:
                 continue
             edge = "rise" if step.value else "fall"
@@ -102,41 +141,25 @@ def deck(cell, pin, sequence, netlist_path, ports, corner, ramps, loads):
                 lines.append(f".meas tran t{tag}_{a} trig v({o}) val={{{lo}*vdd}} {arc.edge}=1 td={t0:.6g} "
                              f"targ v({o}) val={{{hi}*vdd}} {arc.edge}=1 td={t0:.6g}")
                 names += [f"d{tag}_{a}", f"t{tag}_{a}"]
-    lines += [spice.tran(rows[-1]["end"], spice.max_step(ramps["slew"] * 2)), ".end"]
+    lines += [spice.tran(rows[-1]["end"], spice.max_step(drive["slew"] * 2)), ".end"]
     return "\n".join(lines) + "\n", rows, names
 
 
-def tune(folder, cell, pin, sequence, netlist_path, ports, corner, found, load):
-    """The driver ramp of each step of the driven pin that gives the index slew at the pin in that
-    step's own state. The pin's ramp from its quiet state is the start: where the step moves the
-    cell's inner nodes, their charge through the pin's gates slows its edge by up to a quarter."""
-    steps = sequence[1]
-    target = found["slew"]
-    current = [(found["rise"] if st.value else found["fall"]) if st.pin == pin else None for st in steps]
-    seen = {n: [] for n, st in enumerate(steps) if st.pin == pin}
-    for round_ in range(driver_ramps.ROUNDS):
-        text, _, names = deck(cell, pin, sequence, netlist_path, ports, corner, dict(found, steps=current), [load])
-        v = spice.run(Path(folder) / f"tune{round_}", text, names)
-        open_ = False
-        for n in seen:
-            got = v[f"s{n}_0"]
-            seen[n].append((current[n], got))
-            if abs(got - target) <= driver_ramps.tolerance(target):
-                continue
-            open_ = True
-            if len(seen[n]) == 1:
-                current[n] = current[n] * target / got
-            else:
-                current[n] = driver_ramps.interpolate(seen[n], target)
-        if not open_:
-            return current
-    raise ArcError(f"{folder}: the steps of {pin} miss the slew of {target * 1e12:.1f} ps after "
-                   f"{driver_ramps.ROUNDS} rounds")
+def rise(row, output, start, end, top):
+    """How far the supply charged an output's load within a step. An output that ends high rose
+    from its start to its end. One that falls may first finish the rise of the step before, which
+    ended its window a little short of the rail, so it rose from its start to its highest point."""
+    if row["after"][output]:
+        return max(0.0, end - start)
+    if row["before"][output]:
+        return max(0.0, top - start)
+    return 0.0
 
 
-def run(folder, cell, pin, sequence, netlist_path, ports, corner, ramps, loads, vdd):
-    """Measurements of one sequence of a driven pin at one slew, a record for each step and load."""
-    text, rows, names = deck(cell, pin, sequence, netlist_path, ports, corner, ramps, loads)
+def run(folder, cell, pin, sequence, netlist_path, ports, corner, drive, loads, vdd, quiet, stretch=1.0):
+    """Measurements of one sequence of a driven pin at one slew, a record for each step and load.
+    quiet(vector) gives the leakage power (W) of the settled state that an input vector holds."""
+    text, rows, names = deck(cell, pin, sequence, netlist_path, ports, corner, drive, loads, vdd, stretch)
     v = spice.run(folder, text, names)
     records = []
     for s, row in enumerate(rows):
@@ -150,13 +173,19 @@ def run(folder, cell, pin, sequence, netlist_path, ports, corner, ramps, loads, 
                                    f"({step.pin}={step.value}), load {load * 1e15:.1f} fF")
             if step.pin != pin:
                 continue
+
+            # Internal energy: supply less the quiet state's leakage and the load's charge. The
+            # current at the window's end is no leakage while an output still moves.
             window = row["end"] - row["start"]
             supply = -vdd * v[f"q{tag}"]
-            leak = -vdd * v[f"i{tag}"] * window
-            charged = sum(load * vdd * vdd for o in cell.outputs if row["after"][o] > row["before"][o])
+            leak = quiet(row["previous"]) * window
+            swings = {o: (v[f"u{o.lower()}{tag}"], v[f"v{o.lower()}{tag}"], v[f"w{o.lower()}{tag}"])
+                      for o in cell.outputs}
+            charged = sum(load * vdd * rise(row, o, *swings[o]) for o in cell.outputs)
             record = {"step": s, "load": load, "edge": "rise" if step.value else "fall", "ramp": row["ramp"],
                       "pin_slew": v[f"s{tag}"], "pin_charge": v[f"c{tag}"], "supply": supply,
-                      "energy": supply - leak - charged, "hidden": step.hidden,
+                      "energy": supply - leak - charged, "leakage": leak, "window": window,
+                      "outputs": {o: list(swing) for o, swing in swings.items()}, "hidden": step.hidden,
                       "when": {p: row["vector"][p] for p in cell.inputs if p != pin}, "arcs": []}
             for a, arc in enumerate(step.arcs):
                 record["arcs"].append({"output": arc.output, "edge": arc.edge, "when": arc.when,

@@ -6,66 +6,91 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, constraint, kitlib, leakage, ramp, spice
+from . import arcs, constraint, edge, kitlib, leakage, ramp, spice
 from .cells import CELLS
 
 ROOT = spice.ROOT
-TUNING_LOAD = 3          # the driver ramps of a step are tuned at the middle load (64.8 fF)
+
+
+def safer(first, second):
+    """Each recovery or removal value the larger of two searches: the later release or the longer hold."""
+    return [[max(a, b) for a, b in zip(row_a, row_b, strict=True)] for row_a, row_b in zip(first, second, strict=True)]
+
+
+def constraints(work, cell, netlist, ports, corner, vdd, slews, waveform, thresholds):
+    """Recovery and removal of every constrained pin, each value the safer of a search on the
+    declared edges and one with kit inverters on both pins."""
+    out = []
+    for constrained in sorted({c[0] for c in cell.constraints}):
+        checks = [c for c in cell.constraints if c[0] == constrained]
+        driven = {}
+        for pin in sorted({constrained} | {related for _, related, _ in checks}):
+            start, _ = cell.experiments[pin][-1]
+            side = {p: v for p, v in start.items() if p != pin}
+            print(f"{cell.name} {corner}: kit inverter ramps of {pin}", flush=True)
+            driven[pin] = ramp.search(work / f"ramp_{pin}", cell.name, pin, side, netlist, ports, corner, slews,
+                                      edges=("fall",))
+        ideal = [arcs.edge_drive(s, waveform, thresholds) for s in slews]
+
+        searches = []
+        for _, related, held in checks:
+            side = {p: 0 for p in cell.inputs if p not in (constrained, related)}
+            side[held] = 1
+            searches.append(constraint.Search(f"{constrained} against {related}, declared edge", related, side,
+                                              ideal, ideal))
+            searches.append(constraint.Search(f"{constrained} against {related}, kit inverters", related, side,
+                                              driven[constrained], driven[related]))
+        print(f"{cell.name} {corner}: recovery and removal of {constrained}", flush=True)
+        constraint.run(work / f"constraint_{constrained}", cell, constrained, searches, netlist, ports, corner, vdd)
+
+        for n, (_, related, held) in enumerate(checks):
+            on_edge, on_kit = searches[2 * n].tables(), searches[2 * n + 1].tables()
+            out.append({"pin": constrained, "related": related, "when": held,
+                        "recovery": safer(on_edge[0], on_kit[0]), "removal": safer(on_edge[1], on_kit[1]),
+                        "declared": {"recovery": on_edge[0], "removal": on_edge[1]},
+                        "kit": {"recovery": on_kit[0], "removal": on_kit[1],
+                                "ramps": {constrained: driven[constrained], related: driven[related]}},
+                        "rounds": [searches[2 * n].runs, searches[2 * n + 1].runs],
+                        "copies": [[[search.copies[(i, k)] for k in range(len(slews))] for i in range(len(slews))]
+                                   for search in searches[2 * n:2 * n + 2]]})
+    return out
 
 
 def characterise(cell_name, corner, out, netlist):
     cell = CELLS[cell_name]
     vdd = spice.corners()[corner]["vdd"]
     kit = kitlib.read(corner)
+    waveform = edge.shape()
     slews = [s * 1e-9 for s in kit["delay"]["index_1"]]
     loads = [c * 1e-12 for c in kit["delay"]["index_2"]]
-    text = Path(netlist).read_text()
-    ports = ramp.subckt_ports(text, cell.name)
+    ports = ramp.subckt_ports(Path(netlist).read_text(), cell.name)
     netlist = Path(netlist).resolve()
     work = Path(out).parent / f"{cell.name}.run"
 
     result = {"cell": cell.name, "corner": corner, "vdd": vdd, "temp": spice.corners()[corner]["temp"],
-              "thresholds": kit["thresholds"], "slews": slews, "loads": loads,
-              "constraint_slews": [s * 1e-9 for s in kit["constraint"]["index_1"]],
-              "ramps": {}, "records": {}}
+              "thresholds": kit["thresholds"], "slews": slews, "loads": loads, "waveform": waveform,
+              "constraint_slews": [s * 1e-9 for s in kit["constraint"]["index_1"]], "records": {}}
 
-    # Driver ramps, once a pin; pins with a constraint also take the constraint grid's slews
-    checked = {p for c in cell.constraints for p in c[:2]}
-    for pin in cell.inputs:
-        start, _ = cell.experiments[pin][-1]
-        side = {p: v for p, v in start.items() if p != pin}
-        targets = sorted(set(slews) | (set(result["constraint_slews"]) if pin in checked else set()))
-        print(f"{cell.name} {corner}: ramps of {pin}", flush=True)
-        result["ramps"][pin] = ramp.search(work / f"ramp_{pin}", cell.name, pin, side, netlist, ports, corner, targets)
-
-    def ramps_at(pin, values):
-        return [next(r for r in result["ramps"][pin] if r["slew"] == v) for v in values]
+    # Leakage first: each step's energy takes off the quiet leakage of the state before it
+    print(f"{cell.name} {corner}: leakage", flush=True)
+    result["leakage"] = leakage.run(work / "leakage", cell, netlist, ports, corner, vdd)
+    quiet = leakage.quiet(result["leakage"])
 
     # Arcs, one run a sequence and slew; a sequence with no arc needs no load but the least
     for pin in cell.inputs:
         result["records"][pin] = []
-        for i, found in enumerate(ramps_at(pin, slews)):
-            print(f"{cell.name} {corner}: {pin} at {found['slew'] * 1e12:.1f} ps", flush=True)
+        for i, slew in enumerate(slews):
+            print(f"{cell.name} {corner}: {pin} at {slew * 1e12:.1f} ps", flush=True)
+            drive = arcs.edge_drive(slew, waveform, kit["thresholds"])
             records = []
             for n, sequence in enumerate(cell.experiments[pin]):
                 some = any(step.arcs for step in sequence[1])
-                tuned = arcs.tune(work / f"tune_{pin}_{i}_{n}", cell, pin, sequence, netlist, ports, corner,
-                                  found, loads[TUNING_LOAD] if some else loads[0])
                 records += arcs.run(work / f"arcs_{pin}_{i}_{n}", cell, pin, sequence, netlist, ports, corner,
-                                    dict(found, steps=tuned), loads if some else loads[:1], vdd)
+                                    drive, loads if some else loads[:1], vdd, quiet)
             result["records"][pin].append(records)
 
-    # Recovery and removal
-    result["constraints"] = []
-    for constrained, related, held in cell.constraints:
-        print(f"{cell.name} {corner}: {constrained} against {related}", flush=True)
-        found = constraint.search(work / f"constraint_{constrained}_{related}", cell, constrained, related,
-                                  {held: 1}, netlist, ports, corner, ramps_at(constrained, result["constraint_slews"]),
-                                  ramps_at(related, result["constraint_slews"]), vdd)
-        result["constraints"].append({"pin": constrained, "related": related, "when": held, **found})
-
-    print(f"{cell.name} {corner}: leakage", flush=True)
-    result["leakage"] = leakage.run(work / "leakage", cell, netlist, ports, corner, vdd)
+    result["constraints"] = constraints(work, cell, netlist, ports, corner, vdd, result["constraint_slews"],
+                                        waveform, kit["thresholds"])
     Path(out).write_text(json.dumps(result, indent=1) + "\n")
 
 
@@ -83,7 +108,7 @@ def main(argv=None):
     try:
         characterise(a.cell, a.corner, out, netlist)
     except (spice.SpiceError, ramp.RampError, arcs.ArcError, kitlib.KitError, leakage.LeakageError,
-            constraint.ConstraintError, OSError, ValueError) as e:
+            constraint.ConstraintError, edge.EdgeError, OSError, ValueError) as e:
         print(f"characterise: {a.cell} {a.corner}: {e}", file=sys.stderr)
         return 1
     print(f"{a.cell} {a.corner}: done in {time.monotonic() - began:.1f} s", flush=True)

@@ -2,12 +2,18 @@
 
 from pathlib import Path
 
+from . import edge as declared
 from . import spice
-from .ramp import instance, level
+from .ramp import instance
 
 LEAD = 0.2e-9
-SETTLE = 3e-9
-SPAN = 1.5e-9          # the flip lies within 1.5 ns of both pins' 50% points meeting
+SETTLE = 3e-9          # the output settles this long after the later pin has fallen
+TAIL = 3               # a pin has fallen three slews past its 50% point
+SLOW_RAMP = 1e-9       # a kit inverter's input ramp this slow or slower is quasi-static in its first
+QUIET = 0.25           # quarter, where the inverter's output sits within 0.03% of the rail
+WIDTH = 25e-12         # half-width of a bracket about a seed from one or two neighbours
+NARROW = 8e-12         # the same about a seed from three, which lie on a plane within 6 ps
+WIDENINGS = 8          # a bracket that misses the flip doubles its width at most this often
 RESOLUTION = 2e-12     # the bisection stops once the two offsets are 2 ps apart
 
 
@@ -15,52 +21,83 @@ class ConstraintError(Exception):
     pass
 
 
-def deck(cell, constrained, related, side, netlist_path, ports, corner, copies):
-    """copies: (driver ramp of the constrained pin, of the related pin, start of the related
-    ramp after the constrained one's), each ramp a {driver, fall} of the ramp search. Both pins
-    fall from 1 while the other inputs hold `side`. Prints m<k>, the related pin's 50% time less
-    the constrained pin's, and y<k>, the output at the end."""
-    lines = [f"{cell.name} {constrained} against {related} (kocgen char)", spice.header(corner),
-             f".include {netlist_path}", "vdrv vdrv 0 {vdd}", "vcell vcell 0 {vdd}"]
-    for p, value in side.items():
-        lines.append(f"v{p.lower()} {p.lower()} 0 {level(value)}")
+def middle(stimulus):
+    """Time from the start of a pin's falling stimulus to the pin's 50% point: the declared edge's
+    own, or the kit inverter's as its ramp search measured it in a quiet state."""
+    if "waveform" in stimulus:
+        return declared.middle(stimulus["waveform"], stimulus["slew"], "fall", stimulus["thresholds"])
+    return stimulus["fall_middle"]
+
+
+def source(name, node, stimulus, start, vdd):
+    """Lines that make a pin fall from vdd at start: the declared edge on the pin, or a kit
+    inverter whose input rises over the ramp. Also the time by which the pin has fallen, three
+    slews past its 50% point (99.3% of the declared edge)."""
+    done = start + middle(stimulus) + TAIL * stimulus["slew"]
+    if "waveform" in stimulus:
+        points = [(0.0, vdd)] + declared.volts(stimulus["waveform"], stimulus["slew"], start, "fall",
+                                               stimulus["thresholds"], vdd)
+        return [f"v{name} {node} 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"], done
+    ramp = stimulus["fall"]
+    if start < 0:
+        ramp_in = f"pwl(0 {vdd * -start / ramp:.6g} {start + ramp:.9g} {{vdd}})"
+    else:
+        ramp_in = f"pwl(0 0 {start:.9g} 0 {start + ramp:.9g} {{vdd}})"
+    return [f"vi{name} i{name} 0 {ramp_in}", f"xd{name} {node} i{name} vdrv 0 {stimulus['driver']}"], done
+
+
+def quiet_time(stimulus):
+    """How far into a stimulus nothing moves but a kit inverter's input: the first quarter of a
+    slow ramp, which a run can start part-way up from an operating point."""
+    if "waveform" in stimulus or stimulus["fall"] < SLOW_RAMP:
+        return 0.0
+    return QUIET * stimulus["fall"]
+
+
+def deck(cell, constrained, copies, netlist_path, ports, corner, vdd):
+    """copies: (related pin, side inputs held, stimulus of the constrained pin, of the related pin,
+    start of the related pin's edge after the constrained one's). Both pins fall from 1. Prints
+    m<k>, the related pin's 50% time less the constrained pin's, and y<k>, the output at the end."""
+    lines = [f"{cell.name} {constrained} recovery and removal (kocgen char)", spice.header(corner),
+             f".include {netlist_path}", "vdrv vdrv 0 {vdd}", "vcell vcell 0 {vdd}", "vhigh high 0 {vdd}"]
     names, end, finest = [], 0.0, spice.MAX_STEP
     output = cell.outputs[0].lower()
-    for k, (ramp_c, ramp_r, offset) in enumerate(copies):
+    for k, (related, side, stimulus_c, stimulus_r, offset) in enumerate(copies):
         start_c = LEAD + max(0.0, -offset)
         start_r = start_c + offset
-        nets = {p: p.lower() for p in side}
+
+        # Start the run where the earlier pin's stimulus first moves anything but an input ramp
+        skipped = min(start_c + quiet_time(stimulus_c), start_r + quiet_time(stimulus_r)) - LEAD
+        start_c, start_r = start_c - skipped, start_r - skipped
+        nets = {p: ("high" if value else "0") for p, value in side.items()}
         nets.update({constrained: f"c{k}", related: f"r{k}", "VDD": "vcell", "VSS": "0"})
         nets.update({o: f"{o.lower()}_{k}" for o in cell.outputs})
-        lines += [f"vic{k} ic{k} 0 pwl(0 0 {start_c:.6g} 0 {start_c + ramp_c['fall']:.6g} {{vdd}})",
-                  f"vir{k} ir{k} 0 pwl(0 0 {start_r:.6g} 0 {start_r + ramp_r['fall']:.6g} {{vdd}})",
-                  f"xdc{k} c{k} ic{k} vdrv 0 {ramp_c['driver']}",
-                  f"xdr{k} r{k} ir{k} vdrv 0 {ramp_r['driver']}",
-                  instance(f"x{k}", cell.name, ports, nets)]
-        stop = max(start_c + ramp_c["fall"], start_r + ramp_r["fall"]) + SETTLE
+        lines_c, stop_c = source(f"c{k}", f"c{k}", stimulus_c, start_c, vdd)
+        lines_r, stop_r = source(f"r{k}", f"r{k}", stimulus_r, start_r, vdd)
+        lines += lines_c + lines_r + [instance(f"x{k}", cell.name, ports, nets)]
+        stop = max(stop_c, stop_r) + SETTLE
         end = max(end, stop)
-        finest = min(finest, spice.max_step(max(ramp_c["slew"], ramp_r["slew"])))
+        finest = min(finest, spice.max_step(max(stimulus_c["slew"], stimulus_r["slew"])))
         lines += [f".meas tran m{k} trig v(c{k}) val={{0.5*vdd}} fall=1 targ v(r{k}) val={{0.5*vdd}} fall=1",
-                  f".meas tran y{k} find v({output}_{k}) at={stop:.6g}"]
+                  f".meas tran y{k} find v({output}_{k}) at={stop:.9g}"]
         names += [f"m{k}", f"y{k}"]
     lines += [spice.tran(end, finest), ".end"]
     return "\n".join(lines) + "\n", names
 
 
-def measure(folder, cell, constrained, related, side, netlist_path, ports, corner, copies, vdd):
+def measure(folder, cell, constrained, copies, netlist_path, ports, corner, vdd):
     """(offset of the 50% points, captured) for each copy: captured when the output ends high,
     that is, the released reset let the related pin's fall keep the state. Copies run in groups
-    of the same slower slew, because a run lasts as long as its slowest copy."""
+    of the same slower slew and stimulus, because a run lasts as long as its slowest copy."""
     groups = {}
     for k, copy in enumerate(copies):
-        groups.setdefault(max(copy[0]["slew"], copy[1]["slew"]), []).append(k)
+        groups.setdefault((max(copy[2]["slew"], copy[3]["slew"]), "waveform" in copy[2]), []).append(k)
     out = [None] * len(copies)
-    for g, members in enumerate(sorted(groups.items())):
-        text, names = deck(cell, constrained, related, side, netlist_path, ports, corner,
-                           [copies[k] for k in members[1]])
+    for g, (_, members) in enumerate(sorted(groups.items())):
+        text, names = deck(cell, constrained, [copies[k] for k in members], netlist_path, ports, corner, vdd)
         where = Path(folder) / f"group{g}"
         v = spice.run(where, text, names)
-        for n, k in enumerate(members[1]):
+        for n, k in enumerate(members):
             y = v[f"y{n}"]
             if 0.1 * vdd < y < 0.9 * vdd:
                 raise ConstraintError(f"{where}: copy {n} ends with the output at {y:.3f} V, between the rails")
@@ -68,43 +105,135 @@ def measure(folder, cell, constrained, related, side, netlist_path, ports, corne
     return out
 
 
-def search(folder, cell, constrained, related, side, netlist_path, ports, corner, ramps_c, ramps_r, vdd):
-    """Recovery and removal (s) for every pair of index slews: the flip between a reset released
-    in time (the output ends high) and one still held (it stays low), bisected on the offset of
-    the related pin's fall. Returns grids indexed [constrained slew][related slew]."""
-    folder = Path(folder)
-    points = [(i, k) for i in range(len(ramps_c)) for k in range(len(ramps_r))]
+class Search:
+    """Bisection of the flip between a reset still held (the output stays low) and one released in
+    time (it ends high) over the 50% offset of the two pins' falls, for every pair of index slews.
+    Each grid point is seeded by the flips of its finished neighbours, with a narrow bracket that
+    is checked at both ends and widened where it misses."""
 
-    # Offsets that make the 50% points meet
-    first = measure(folder / "meet", cell, constrained, related, side, netlist_path, ports, corner,
-                    [(ramps_c[i], ramps_r[k], 0.0) for i, k in points], vdd)
-    meet = [-m for m, _ in first]
-    low = [o - SPAN for o in meet]
-    high = [o + SPAN for o in meet]
-    ends = measure(folder / "ends", cell, constrained, related, side, netlist_path, ports, corner,
-                   [(ramps_c[i], ramps_r[k], o) for (i, k), pair in zip(points, zip(low, high)) for o in pair], vdd)
-    low_m = [ends[2 * n][0] for n in range(len(points))]
-    high_m = [ends[2 * n + 1][0] for n in range(len(points))]
-    for n, (i, k) in enumerate(points):
-        if ends[2 * n][1] or not ends[2 * n + 1][1]:
-            raise ConstraintError(f"{constrained} against {related} at slews {i}, {k}: the output does not flip "
-                                  f"within {SPAN * 1e9:.1f} ns of the 50% points meeting")
+    def __init__(self, name, related, side, stimuli_c, stimuli_r):
+        self.name, self.related, self.side = name, related, side
+        self.stimuli_c, self.stimuli_r = stimuli_c, stimuli_r
+        self.points = [(i, k) for i in range(len(stimuli_c)) for k in range(len(stimuli_r))]
+        self.zero = {(i, k): middle(r) - middle(c) for i, c in enumerate(stimuli_c)
+                     for k, r in enumerate(stimuli_r)}     # 50% offset at a start offset of 0
+        self.flips = {}             # point -> (held offset, captured offset), measured
+        self.aims = {}              # point -> the offset aimed at, midway in its final bracket
+        self.copies = {}            # point -> copies run
+        self.open = {}
+        self.runs = 0
 
-    round_ = 0
-    while max(h - l for l, h in zip(low, high)) > RESOLUTION:
-        middle = [(l + h) / 2 for l, h in zip(low, high)]
-        got = measure(folder / f"round{round_}", cell, constrained, related, side, netlist_path, ports, corner,
-                      [(ramps_c[i], ramps_r[k], o) for (i, k), o in zip(points, middle)], vdd)
-        for n, (m, captured) in enumerate(got):
-            if captured:
-                high[n], high_m[n] = middle[n], m
+    def copy(self, point, end, target):
+        i, k = point
+        offset = target - self.zero[point]
+        return (self.related, self.side, self.stimuli_c[i], self.stimuli_r[k], offset)
+
+    def flip(self, point):
+        """A finished point's flip in the offsets aimed at, which seed its neighbours: a kit
+        inverter's 50% point moves with the cell's state, so the measured offset differs from the
+        aimed one by a few ps that vary slowly over the grid."""
+        return self.aims.get(point)
+
+    def seed(self, point):
+        """A first guess at a point's flip and the half-width of its bracket. Inside the grid the
+        flips lie near a plane in the two slews' indices. Along an edge of the grid they grow about
+        linearly with the root of the slew (C2R_1: 256 to 260 ps a root nanosecond along the related
+        pin at the typical corner), so the last step is carried on in that measure."""
+        i, k = point
+        a, b, c = self.flip((i - 1, k)), self.flip((i, k - 1)), self.flip((i - 1, k - 1))
+        if None not in (a, b, c):
+            return a + b - c, NARROW
+        roots_c = [s["slew"] ** 0.5 for s in self.stimuli_c]
+        roots_r = [s["slew"] ** 0.5 for s in self.stimuli_r]
+        for near, far, roots, n in (((i - 1, k), (i - 2, k), roots_c, i), ((i, k - 1), (i, k - 2), roots_r, k)):
+            if self.flip(near) is not None and self.flip(far) is not None:
+                rate = (self.flip(near) - self.flip(far)) / (roots[n - 1] - roots[n - 2])
+                return self.flip(near) + rate * (roots[n] - roots[n - 1]), WIDTH
+        known = [self.flip(q) for q in ((i - 1, k), (i, k - 1)) if self.flip(q) is not None]
+        return (known[0] if known else 0.0), WIDTH
+
+    def wanted(self):
+        """Copies of the next round as (point, end, target), end being low, high or middle. A point
+        opens once the points before it in both slews are finished."""
+        for p in self.points:
+            i, k = p
+            before = [q for q in ((i - 1, k), (i, k - 1)) if min(q) >= 0]
+            if p not in self.flips and p not in self.open and all(q in self.flips for q in before):
+                seed, width = self.seed(p)
+                self.open[p] = {"low": seed - width, "high": seed + width, "width": width,
+                                "low_m": None, "high_m": None, "widened": 0}
+        wanted = []
+        for p, state in self.open.items():
+            if state["low_m"] is None:
+                wanted.append((p, "low", state["low"]))
+            if state["high_m"] is None:
+                wanted.append((p, "high", state["high"]))
+            if state["low_m"] is not None and state["high_m"] is not None:
+                wanted.append((p, "middle", (state["low"] + state["high"]) / 2))
+        return wanted
+
+    def take(self, results):
+        """results: (point, end, target, measured offset, captured) of the round's copies."""
+        self.runs += 1
+        for p, end, target, m, captured in results:
+            state = self.open[p]
+            self.copies[p] = self.copies.get(p, 0) + 1
+            if end == "middle" or (end == "low" and not captured) or (end == "high" and captured):
+                side = "high" if captured else "low"
+
+                # Keep a nearer end found this round: a low end that missed has become the high one
+                if state[f"{side}_m"] is None or (target < state["high"] if captured else target > state["low"]):
+                    state[side], state[f"{side}_m"] = target, m
+                continue
+
+            # The bracket missed the flip: keep the end as the other side and move out
+            if state["widened"] >= WIDENINGS:
+                raise ConstraintError(f"{self.name} at slews {p}: no flip within "
+                                      f"{state['width'] * 1e12:.0f} ps of {target * 1e12:.0f} ps")
+            state["widened"] += 1
+            state["width"] *= 2
+            if end == "low":
+                state["high"], state["high_m"] = target, m
+                state["low"], state["low_m"] = target - state["width"], None
             else:
-                low[n], low_m[n] = middle[n], m
-        round_ += 1
+                state["low"], state["low_m"] = target, m
+                state["high"], state["high_m"] = target + state["width"], None
+        for p, state in list(self.open.items()):
+            if state["low_m"] is not None and state["high_m"] is not None and \
+                    state["high"] - state["low"] <= RESOLUTION:
+                self.flips[p] = (state["low_m"], state["high_m"])
+                self.aims[p] = (state["low"] + state["high"]) / 2
+                del self.open[p]
 
-    recovery = [[0.0] * len(ramps_r) for _ in ramps_c]
-    removal = [[0.0] * len(ramps_r) for _ in ramps_c]
-    for n, (i, k) in enumerate(points):
-        recovery[i][k] = high_m[n]
-        removal[i][k] = -low_m[n]
-    return {"recovery": recovery, "removal": removal, "rounds": round_}
+    def done(self):
+        return not self.open and all(p in self.flips for p in self.points)
+
+    def tables(self):
+        """Recovery (the offset of the nearest captured run) and removal (the negated offset of the
+        nearest held run), indexed [constrained slew][related slew]."""
+        recovery = [[self.flips[(i, k)][1] for k in range(len(self.stimuli_r))] for i in range(len(self.stimuli_c))]
+        removal = [[-self.flips[(i, k)][0] for k in range(len(self.stimuli_r))] for i in range(len(self.stimuli_c))]
+        return recovery, removal
+
+
+def run(folder, cell, constrained, searches, netlist_path, ports, corner, vdd, rounds=400):
+    """Run searches side by side, every round's copies in one measurement."""
+    folder = Path(folder)
+    for round_ in range(rounds):
+        asked = []
+        for search in searches:
+            if not search.done():
+                asked += [(search, item) for item in search.wanted()]
+        if not asked:
+            return searches
+        copies = [search.copy(p, end, target) for search, (p, end, target) in asked]
+        got = measure(folder / f"round{round_}", cell, constrained, copies, netlist_path, ports, corner, vdd)
+        for search in searches:
+            mine = [(p, end, target, m, captured) for (s, (p, end, target)), (m, captured) in zip(asked, got)
+                    if s is search]
+            if mine:
+                search.take(mine)
+    if all(search.done() for search in searches):
+        return searches
+    raise ConstraintError(f"{constrained}: the searches did not end within {rounds} rounds")
+

@@ -56,3 +56,26 @@ def run(folder, cell, netlist_path, ports, corner, vdd):
             k += 1
         out.append({"when": when, "power": sum(values) / len(values), "paths": values})
     return out
+
+
+def holds(when, vector):
+    """Whether an input vector meets a condition of literals joined by &."""
+    for literal in when.split("&"):
+        name = literal.strip()
+        negated = name.startswith("!")
+        name = name.lstrip("!").strip()
+        if name not in vector:
+            raise LeakageError(f"the condition {when!r} names {name!r}, which is no input of {vector}")
+        if bool(vector[name]) == negated:
+            return False
+    return True
+
+
+def quiet(results):
+    """Leakage power (W) of the state that an input vector holds, from run()'s results."""
+    def power(vector):
+        found = [r["power"] for r in results if holds(r["when"], vector)]
+        if len(found) != 1:
+            raise LeakageError(f"{len(found)} leakage states meet the inputs {vector}, not one")
+        return found[0]
+    return power

@@ -141,7 +141,9 @@ def cell_text(data, lef_dir):
     arcs = tables(data)
     for output in cell.outputs:
         node = cell.functions[output]
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{node}";',
+        # Name the node in state_function rather than function, because Yosys stops on an
+        # internal node in a function
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      state_function : "{node}";',
                   f'      internal_node : "{node}";', f"      max_capacitance : {fmt(max(data['loads']) / PF)};"]
         for (pin, out, when), entry in sorted(arcs.items()):
             if out != output:

@@ -5,7 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import ramp, spice
+from . import kitlib, ramp, spice
+from .cells import CELLS
 
 SHARES = [0.001, 0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99, 0.999]
 
@@ -47,18 +48,19 @@ def main(argv=None):
     ap.add_argument("--edge", choices=["rise", "fall"], default="rise",
                     help="the pin's edge; a falling one is given as the rise it mirrors")
     a = ap.parse_args(argv)
-    records = spice.ROOT / "build" / "char" / a.corner / f"{a.cell}.json"
     netlist = spice.ROOT / "build" / "extracted" / f"{a.cell}.spice"
+    folder = spice.ROOT / "build" / "char" / "waveform"
     try:
-        data = json.loads(records.read_text())
-        found = data["ramps"][a.pin][a.slew]
+        slew = kitlib.read(a.corner)["delay"]["index_1"][a.slew] * 1e-9
         ports = ramp.subckt_ports(netlist.read_text(), a.cell)
-        side = {p: 0 for p in data["records"] if p != a.pin}
-        folder = spice.ROOT / "build" / "char" / "waveform"
-        v = spice.run(folder, deck(a.cell, a.pin, side, netlist, ports, a.corner, found, a.edge),
+        side = {p: 0 for p in CELLS[a.cell].inputs if p != a.pin}
+
+        # Find the ramp into the inverter that gives the slew at the pin, then record its edge
+        found = ramp.search(folder / "ramp", a.cell, a.pin, side, netlist, ports, a.corner, [slew])[0]
+        v = spice.run(folder / "edge", deck(a.cell, a.pin, side, netlist, ports, a.corner, found, a.edge),
                       [f"w{n}" for n in range(len(SHARES))])
         points = shape([v[f"w{n}"] for n in range(len(SHARES))])
-    except (OSError, KeyError, IndexError, ValueError, json.JSONDecodeError, spice.SpiceError, ramp.RampError) as e:
+    except (OSError, KeyError, IndexError, ValueError, kitlib.KitError, spice.SpiceError, ramp.RampError) as e:
         print(f"waveform: {e}", file=sys.stderr)
         return 1
     print(f"# {'rising' if a.edge == 'rise' else 'falling'} edge of {found['driver']} at {a.cell} pin {a.pin}, {a.corner}, "

@@ -12,8 +12,8 @@ module ACP2_1 (A, B, Y);
   ACP2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.2052, 0.2116);
-    (B => Y) = (0.1892, 0.1892);
+    (A => Y) = (0.2042, 0.2193);
+    (B => Y) = (0.1890, 0.1890);
   endspecify
 endmodule
 `endcelldefine

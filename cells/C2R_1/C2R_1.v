@@ -13,9 +13,9 @@ module C2R_1 (A, B, R, Y);
   C2R_1_state u_state (Y, A, B, R);
 
   specify
-    (A => Y) = (0.2112, 0.2212);
-    (B => Y) = (0.2097, 0.2179);
-    (R => Y) = (0.2441, 0.1881);
+    (A => Y) = (0.2112, 0.2276);
+    (B => Y) = (0.2093, 0.2208);
+    (R => Y) = (0.2422, 0.1849);
   endspecify
 endmodule
 `endcelldefine

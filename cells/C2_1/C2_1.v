@@ -12,8 +12,8 @@ module C2_1 (A, B, Y);
   C2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.1828, 0.2160);
-    (B => Y) = (0.1742, 0.2084);
+    (A => Y) = (0.1792, 0.2203);
+    (B => Y) = (0.1729, 0.2113);
   endspecify
 endmodule
 `endcelldefine

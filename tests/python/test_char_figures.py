@@ -1,5 +1,6 @@
 # Characterisation figures against hand calculations and second simulations
 
+import csv
 import json
 import re
 import sys
@@ -42,9 +43,14 @@ def test_supply_energy_grows_by_the_load_cv2(records):
 
 
 def test_internal_energy_is_supply_less_the_load(records):
+    # The load takes C * VDD * (V_end - V_start) of a rising output, the quiet state its leakage
     vdd = records["vdd"]
     for r in rising_output(records, "A", 0):
-        assert r["energy"] < r["supply"] - 0.9 * r["load"] * vdd * vdd
+        start, end, _ = r["outputs"]["Y"]
+        assert 0.98 * vdd < end <= vdd and abs(start) < 0.02 * vdd
+        load = r["load"] * vdd * (end - start)
+        assert r["energy"] == pytest.approx(r["supply"] - r["leakage"] - load, rel=1e-9, abs=0)
+        assert 0 < r["leakage"] < 1e-3 * r["energy"]
         assert r["energy"] > 0
 
 
@@ -88,8 +94,18 @@ def test_specify_delays_are_the_table_point(cell):
         assert fall == pytest.approx(want_fall, abs=5e-5)
 
 
-# Points that signoff re-simulates from an ideal source: here the kit inverter drives the pin, as
-# in characterisation, in a deck of the test's own
+# The kit-inverter study: a point of char/kit_driver.csv in a deck of the test's own, and the
+# study's table value against the Liberty
+
+def study_row(cell, corner, pin, output, when, slew_ns, load_pf):
+    path = ROOT / "char" / "kit_driver.csv"
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        if (row["cell"], row["corner"], row["pin"], row["output"], row["when"]) == (cell, corner, pin, output, when) \
+                and float(row["slew_ns"]) == slew_ns and float(row["load_pf"]) == load_pf:
+            return row
+    pytest.fail(f"{path}: no row for {cell} {pin} -> {output} when {when} at {slew_ns} ns, {load_pf} pF")
+
 
 def table_value(corner, cell, output, related, when, kind, i, j):
     lib = libread.read(ROOT / "build" / "lib" / f"kocgen_{corner}.lib")
@@ -98,15 +114,6 @@ def table_value(corner, cell, output, related, when, kind, i, j):
         if timing["attrs"].get("related_pin") == related and timing["attrs"].get("when", "") == when:
             return libread.table(libread.find(timing, kind))[2][i][j] * 1e-9
     pytest.fail(f"{cell}: no {kind} of {related} -> {output} when {when}")
-
-
-def tuned_ramp(corner, cell, pin, i, load, when, output):
-    data = json.loads((ROOT / "build" / "char" / corner / f"{cell}.json").read_text())
-    for r in data["records"][pin][i]:
-        if r["load"] == load and r["when"] == when and any(a["output"] == output for a in r["arcs"]):
-            driver = next(x["driver"] for x in data["ramps"][pin] if x["slew"] == data["slews"][i])
-            return r["ramp"], driver, data["loads"]
-    pytest.fail(f"{cell}: no record of {pin} at slew {i}")
 
 
 def driven_delay(tmp_path, corner, cell, nets, sources, driver, ramp_in, edge, output, out_edge, load):
@@ -126,55 +133,68 @@ def driven_delay(tmp_path, corner, cell, nets, sources, driver, ramp_in, edge, o
 
 def test_c2r_1_reset_release_with_the_kit_driver(tmp_path):
     i, j = 5, 2
-    ramp_in, driver, loads = tuned_ramp(CORNER, "C2R_1", "R", i, 39e-15, {"A": 1, "B": 1}, "Y")
+    row = study_row("C2R_1", CORNER, "R", "Y", "A & B", 1.263, 0.039)
     got = driven_delay(tmp_path, CORNER, "C2R_1", {"A": "a", "B": "b", "R": "p", "Y": "y", "VDD": "vc", "VSS": "0"},
-                       ["va a 0 {vdd}", "vb b 0 {vdd}"], driver, ramp_in, "fall", "Y", "rise", loads[j])
+                       ["va a 0 {vdd}", "vb b 0 {vdd}"], row["driver"], float(row["ramp_ns"]) * 1e-9, "fall", "Y",
+                       "rise", 39e-15)
     table = table_value(CORNER, "C2R_1", "Y", "R", "A & B", "cell_rise", i, j)
-    print(f"C2R_1 R -> Y rise at 1263 ps, 39 fF: driven {got * 1e12:.1f} ps, table {table * 1e12:.1f} ps")
-    assert got == pytest.approx(table, rel=0.05, abs=0)
+    print(f"C2R_1 R -> Y rise at 1263 ps, 39 fF: own deck {got * 1e12:.1f} ps, study {row['driven_ns']} ns, "
+          f"table {table * 1e12:.1f} ps, study's table {row['table_ns']} ns")
+    assert got == pytest.approx(float(row["driven_ns"]) * 1e-9, rel=0.02, abs=0)
+    assert table == pytest.approx(float(row["table_ns"]) * 1e-9, rel=0.01, abs=0)
 
 
 def test_mutex2_1_hand_over_with_the_kit_driver(tmp_path):
     i, j = 4, 1
-    ramp_in, driver, loads = tuned_ramp(CORNER, "MUTEX2_1", "R1", i, 23.4e-15, {"R2": 1}, "G1")
+    row = study_row("MUTEX2_1", CORNER, "R1", "G1", "R2", 0.6408, 0.0234)
     got = driven_delay(tmp_path, CORNER, "MUTEX2_1",
                        {"R1": "p", "R2": "r2", "G1": "g1", "G2": "g2", "VDD": "vc", "VSS": "0"},
-                       ["vr2 r2 0 pwl(0 0 1n 0 1.01n {vdd})", f"cg2 g2 0 {loads[j]:.6g}"],
-                       driver, ramp_in, "fall", "G1", "fall", loads[j])
+                       ["vr2 r2 0 pwl(0 0 1n 0 1.01n {vdd})", "cg2 g2 0 23.4f"],
+                       row["driver"], float(row["ramp_ns"]) * 1e-9, "fall", "G1", "fall", 23.4e-15)
     table = table_value(CORNER, "MUTEX2_1", "G1", "R1", "R2", "cell_fall", i, j)
-    print(f"MUTEX2_1 R1 -> G1 fall when R2 at 640.8 ps, 23.4 fF: driven {got * 1e12:.1f} ps, "
-          f"table {table * 1e12:.1f} ps")
-    assert got == pytest.approx(table, rel=0.05, abs=0)
+    print(f"MUTEX2_1 R1 -> G1 fall when R2 at 640.8 ps, 23.4 fF: own deck {got * 1e12:.1f} ps, "
+          f"study {row['driven_ns']} ns, table {table * 1e12:.1f} ps, study's table {row['table_ns']} ns")
+    assert got == pytest.approx(float(row["driven_ns"]) * 1e-9, rel=0.02, abs=0)
+    assert table == pytest.approx(float(row["table_ns"]) * 1e-9, rel=0.01, abs=0)
 
+
+# Recovery and removal hold with either stimulus: R held until A falls `removal` before it keeps Y
+# low, R released `recovery` before A falls lets Y rise, and 30% short of the recovery Y stays low
 
 @pytest.mark.parametrize("i, k", [(0, 2), (2, 1)])
-def test_c2r_1_removal_with_the_kit_drivers(tmp_path, i, k):
-    # R held past A's fall keeps Y low at the removal with 5% to spare, and lets it rise once R
-    # comes 30% of the removal earlier
-    from char import constraint
+@pytest.mark.parametrize("stimulus", ["declared", "kit"])
+def test_c2r_1_constraints_hold_with_both_stimuli(tmp_path, i, k, stimulus):
+    from char import arcs, constraint, edge
     data = json.loads((ROOT / "build" / "char" / CORNER / "C2R_1.json").read_text())
     check = next(c for c in data["constraints"] if c["related"] == "A")
-    removal = check["removal"][i][k]
+    recovery, removal = check["recovery"][i][k], check["removal"][i][k]
     netlist = ROOT / "build" / "extracted" / "C2R_1.spice"
     ports = ramp.subckt_ports(netlist.read_text(), "C2R_1")
     slews = data["constraint_slews"]
-    ramp_r = next(r for r in data["ramps"]["R"] if r["slew"] == slews[i])
-    ramp_a = next(r for r in data["ramps"]["A"] if r["slew"] == slews[k])
-    args = (cells.CELLS["C2R_1"], "R", "A", {"B": 1}, netlist, ports, CORNER)
-    targets = [-(removal + 0.05 * abs(removal)), -(removal - 0.3 * abs(removal))]
+    if stimulus == "kit":
+        ramp_r, ramp_a = check["kit"]["ramps"]["R"][i], check["kit"]["ramps"]["A"][k]
+    else:
+        waveform = edge.shape()
+        ramp_r = arcs.edge_drive(slews[i], waveform, data["thresholds"])
+        ramp_a = arcs.edge_drive(slews[k], waveform, data["thresholds"])
+    targets = {"held": -removal - 1e-12, "released": recovery + 1e-12, "short": 0.7 * recovery}
 
-    # Move the related driver towards each target; the pins' edges bend with the cell's state, so
-    # the offset is not the distance, and every run is judged by the distance it measured
-    offsets, runs = list(targets), []
+    # Move the related edge towards each target: a kit inverter's edge bends with the cell's
+    # state, so the start offset is not the 50% offset, and each run is judged by what it measured
+    offsets = {name: target - (constraint.middle(ramp_a) - constraint.middle(ramp_r)) for name, target in targets.items()}
+    seen = {name: [] for name in targets}
     for round_ in range(4):
-        got = constraint.measure(tmp_path / f"round{round_}", *args,
-                                 [(ramp_r, ramp_a, o) for o in offsets], data["vdd"])
-        runs += got
-        offsets = [o + t - m for o, t, (m, _) in zip(offsets, targets, got)]
-    held = [m for m, captured in runs if m <= targets[0]]
-    disturbed = [m for m, captured in runs if m >= targets[1]]
-    print(f"removal {removal * 1e12:.1f} ps at slews R {slews[i] * 1e12:.1f}, A {slews[k] * 1e12:.1f} ps: "
-          + ", ".join(f"{m * 1e12:.1f} ps {'captured' if c else 'held'}" for m, c in runs))
-    assert held and disturbed
-    assert all(not c for m, c in runs if m <= targets[0])
-    assert all(c for m, c in runs if m >= targets[1])
+        copies = [("A", {"B": 1}, ramp_r, ramp_a, offsets[name]) for name in targets]
+        got = constraint.measure(tmp_path / f"round{round_}", cells.CELLS["C2R_1"], "R", copies, netlist, ports,
+                                 CORNER, data["vdd"])
+        for name, (m, captured) in zip(targets, got):
+            seen[name].append((m, captured))
+            offsets[name] += targets[name] - m
+    print(f"{stimulus}, slews R {slews[i] * 1e12:.1f} ps, A {slews[k] * 1e12:.1f} ps: recovery "
+          f"{recovery * 1e12:.1f} ps, removal {removal * 1e12:.1f} ps; "
+          + "; ".join(f"{name} " + ", ".join(f"{m * 1e12:.1f} ps {'captured' if c else 'held'}" for m, c in runs)
+                      for name, runs in seen.items()))
+    assert all(not c for m, c in seen["held"] if m <= -removal)
+    assert all(c for m, c in seen["released"] if m >= recovery)
+    assert all(not c for m, c in seen["short"] if m <= 0.7 * recovery + 1e-12)
+    assert any(m <= -removal for m, _ in seen["held"]) and any(m >= recovery for m, _ in seen["released"])

@@ -1,6 +1,7 @@
 """Leakage of each state from an operating point"""
 import sys
 from dataclasses import replace
+from itertools import product
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from char import leakage  # noqa: E402
-from char.cells import C2_1, MUTEX2_1  # noqa: E402
+from char.cells import C2_1, CELLS, MUTEX2_1  # noqa: E402
 
 VDD = 1.2
 PORTS = ["A", "B", "Y", "VDD", "VSS"]
@@ -79,3 +80,50 @@ def test_a_path_that_leaves_an_output_unknown_fails():
     cell = replace(MUTEX2_1, leakage=[("R1 & R2", [["11"]])])
     with pytest.raises(leakage.LeakageError, match="leaves an output unknown"):
         leakage.deck(cell, "cell.spice", ["R1", "R2", "G1", "G2", "VDD", "VSS"], "typ_1p20V_25C")
+
+
+# State of an input vector
+
+@pytest.mark.parametrize("when, vector, held", [
+    ("!A & !B", {"A": 0, "B": 0}, True),
+    ("!A & !B", {"A": 1, "B": 0}, False),
+    ("!A & !B", {"A": 0, "B": 1}, False),
+    ("A & B & !R", {"A": 1, "B": 1, "R": 0}, True),
+    ("A & B & !R", {"A": 1, "B": 1, "R": 1}, False),
+    ("A & B & !R", {"A": 1, "B": 0, "R": 0}, False),
+    ("R", {"A": 0, "B": 0, "R": 1}, True),
+    ("R", {"A": 1, "B": 1, "R": 0}, False),
+])
+def test_a_condition_holds_for_the_vectors_that_meet_it(when, vector, held):
+    assert leakage.holds(when, vector) is held
+
+
+def test_a_condition_on_a_pin_outside_the_vector_fails():
+    with pytest.raises(leakage.LeakageError, match="names 'R'"):
+        leakage.holds("A & !R", {"A": 1, "B": 0})
+
+
+def test_quiet_picks_the_one_state_that_matches(monkeypatch):
+    # Run's states: !A & !B 24 pW, A & B 72 pW, A & !B 24 pW, !A & B 50.4 pW
+    simulator(monkeypatch)
+    quiet = leakage.quiet(states())
+    assert quiet({"A": 1, "B": 1}) == near(72e-12)
+    assert quiet({"A": 0, "B": 1}) == near(50.4e-12)
+    assert quiet({"A": 0, "B": 0}) == near(24e-12)
+
+
+@pytest.mark.parametrize("results, count", [
+    ([{"when": "A & B & !R", "power": 1e-12}, {"when": "!A & !B & !R", "power": 2e-12}], 0),
+    ([{"when": "R", "power": 1e-12}, {"when": "A & R", "power": 2e-12}], 2),
+])
+def test_quiet_fails_unless_exactly_one_state_matches(results, count):
+    with pytest.raises(leakage.LeakageError, match=f"{count} leakage states meet"):
+        leakage.quiet(results)({"A": 1, "B": 1, "R": 1})
+
+
+@pytest.mark.parametrize("cell", list(CELLS.values()), ids=list(CELLS))
+def test_every_input_vector_of_a_cell_holds_one_state(cell):
+    # Arc energies take the quiet leakage of every vector that a step starts from
+    quiet = leakage.quiet([{"when": when, "power": n} for n, (when, _) in enumerate(cell.leakage)])
+    for bits in product([0, 1], repeat=len(cell.inputs)):
+        quiet(dict(zip(cell.inputs, bits)))

@@ -228,8 +228,13 @@ def test_the_written_library_reads_back(tmp_path):
     assert len(rise) == 2
     assert float(pin["attrs"]["rise_capacitance"]) == near(sum(rise) / 2 / 1e-12, rel=1e-5)
 
-    # Delays in ns at every point, by the arc's own side state
+    # The output names its node in state_function and internal_node, and has no function
     y = libread.find(cell, "pin", "Y")
+    assert (y["attrs"]["state_function"], y["attrs"]["internal_node"]) == ("IQ", "IQ")
+    assert "function" not in y["attrs"]
+    assert libread.find(cell, "statetable")["args"] == ["A B", "IQ"]
+
+    # Delays in ns at every point, by the arc's own side state
     for timing in libread.children(y, "timing"):
         related, when = timing["attrs"]["related_pin"], timing["attrs"]["when"]
         edge = "fall" if when.startswith("!") else "rise"

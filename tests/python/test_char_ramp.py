@@ -22,6 +22,9 @@ def power_law(floor, exponent=0.5):
     return lambda r: floor * (r / 1e-11) ** exponent
 
 
+# The pin's 50% fall comes this share of the input ramp after the ramp starts
+MIDDLE = 0.45
+
 # Kit inverters at the pin: the weak one's floor is 30 ps, the strong ones' 10 ps
 LAWS = {WEAK: (power_law(30 * PS), power_law(24 * PS)), STRONG: (power_law(10 * PS), power_law(8 * PS)),
         STRONGEST: (power_law(10 * PS), power_law(8 * PS))}
@@ -40,18 +43,18 @@ class Pin:
         out = []
         for driver, rise, fall in copies:
             rise_law, fall_law = self.laws[driver]
-            slews = [rise_law(rise), fall_law(fall)]
+            slews = [None if rise is None else rise_law(rise), fall_law(fall)]
             if self.skew and name != "sweep":
-                slews = [s * self.skew(int(name.removeprefix("round")), s, edge)
+                slews = [None if s is None else s * self.skew(int(name.removeprefix("round")), s, edge)
                          for s, edge in zip(slews, ("rise", "fall"))]
-            out.append(tuple(slews))
+            out.append((*slews, MIDDLE * fall))
         return out
 
 
-def search(monkeypatch, pin, targets):
+def search(monkeypatch, pin, targets, edges=("rise", "fall")):
     monkeypatch.setattr(ramp, "measure", pin)
     return ramp.search("/nonexistent", "C2_1", "A", {"B": 0}, "C2_1.spice", ["A", "B", "Y", "VDD", "VSS"],
-                       "typ_1p20V_25C", targets)
+                       "typ_1p20V_25C", targets, edges)
 
 
 # Interpolation
@@ -207,3 +210,60 @@ def test_pulse_times():
     line, end = ramp.pulse("in0", "in0", 0.1e-9, 20e-12, 1e-9, 30e-12)
     assert end == near(0.1e-9 + 20e-12 + 1e-9 + 30e-12)
     assert line == "vin0 in0 0 pwl(0 {vdd} 1e-10 {vdd} 1.2e-10 0 1.12e-09 0 1.15e-09 {vdd})"
+
+
+def test_the_fall_middle_is_the_accepted_run_own(monkeypatch):
+    found = search(monkeypatch, Pin(), [96.6 * PS, 1263 * PS])
+    for got in found:
+        assert got["fall_middle"] == near(MIDDLE * got["fall"])
+
+
+def test_measure_takes_the_middle_from_the_fall_ramp_start(monkeypatch):
+    # The fall ramp starts after the start, the rise ramp and the settling time
+    def run(folder, deck, names):
+        assert names == ["r0", "f0", "h0"]
+        assert ".meas tran h0 when v(p0)={0.5*vdd} fall=1" in deck
+        assert "vin0 in0 0 pwl(0 {vdd} 1e-10 {vdd} 4e-10 0 1.4e-09 0 1.6e-09 {vdd})\n" in deck
+        return {"r0": 50 * PS, "f0": 40 * PS, "h0": 2e-9}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    got = ramp.measure("/nonexistent", "C2_1", "A", {"B": 0}, "C2_1.spice", ["A", "B", "Y", "VDD", "VSS"],
+                       "typ_1p20V_25C", [(WEAK, 300 * PS, 200 * PS)])
+    assert got == [(50 * PS, 40 * PS, near(2e-9 - (ramp.START + 300 * PS + ramp.SETTLE)))]
+
+
+# A search of the fall alone
+
+class FallOnly(Pin):
+    """The same stand-in, failing on any copy that asks for a rise."""
+
+    def __call__(self, folder, cell, pin, side, netlist_path, ports, corner, copies):
+        assert all(rise is None for _, rise, _ in copies)
+        return super().__call__(folder, cell, pin, side, netlist_path, ports, corner, copies)
+
+
+def test_a_fall_alone_runs_no_rise(monkeypatch):
+    found = search(monkeypatch, FallOnly(), [96.6 * PS, 1263 * PS], edges=("fall",))
+    for target, got in zip([96.6 * PS, 1263 * PS], found):
+        assert got["rise"] is None and got["rise_slew"] is None
+        assert abs(got["fall_slew"] - target) <= ramp.tolerance(target)
+        assert got["fall_middle"] == near(MIDDLE * got["fall"])
+
+
+def test_a_fall_alone_ignores_the_rise_floor(monkeypatch):
+    # The weak inverter rises no faster than 60 ps but falls in 20 ps: 40 ps needs the strong one
+    # for both edges, the weak one for the fall alone
+    laws = dict(LAWS, **{WEAK: (power_law(60 * PS), power_law(20 * PS))})
+    assert search(monkeypatch, Pin(laws), [40 * PS])[0]["driver"] == STRONG
+    assert search(monkeypatch, FallOnly(laws), [40 * PS], edges=("fall",))[0]["driver"] == WEAK
+
+
+def test_a_fall_alone_deck_ramps_the_input_up_once(monkeypatch):
+    def run(folder, deck, names):
+        assert names == ["f0", "h0"]
+        assert "vin0 in0 0 pwl(0 0 1e-10 0 4e-10 {vdd})\n" in deck
+        assert ".meas tran r0" not in deck
+        return {"f0": 40 * PS, "h0": 0.3e-9}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    got = ramp.measure("/nonexistent", "C2_1", "A", {"B": 0}, "C2_1.spice", ["A", "B", "Y", "VDD", "VSS"],
+                       "typ_1p20V_25C", [(WEAK, None, 300 * PS)])
+    assert got == [(None, 40 * PS, near(0.3e-9 - ramp.START))]
