@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This is the project's one review table. It holds every finding of "kocgen: design review of
-the plan" (the first round O1 to B5, and the routing round R1 to R5), the two cases of the
-second review, and the cases found when kocgen was tried with hostile cell files and
+the plan" (the first round O1 to B5, the routing round R1 to R5, and the third round K1 to
+K5), the two cases of the second review, and the cases found when kocgen was tried with hostile cell files and
 templates (T1 to T8). Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it with what it showed. A part that is not built
 yet says so, and its part stands in signoff/pending under the key named.
@@ -20,6 +20,11 @@ The runs named in the table:
 - **kocgen-C2_1**: ``make library``, then build/kocgen/C2_1/route.txt, 2026-12-20.
 - **routing-set**: ``signoff run signoff/routing.toml --only drc,lvs`` and the table of
   "Routing: z3 on tracks by zone", 2026-12-20.
+- **char-declared**: ``make lib`` with every input on the declared edge, then ``signoff run
+  signoff/kocgen.toml`` on this tree, 2026-12-20. Verdict SIGNOFF OPEN: arcs 155 of 155,
+  liberty 52 of 52, logic 21 of 21, rebuilt 6 of 6; routed and two faults are open, each on
+  signoff/pending.
+- **budget-lib**: ``taskset -c 0,1 make lib`` in a clean clone on a quiet machine (doc/budget.md).
 - **ctest**: ``make unit`` (GoogleTest through ctest). **pytest**: ``make pytest``.
 
 .. list-table::
@@ -246,3 +251,48 @@ The runs named in the table:
        (0.96 um NMOS). The case at the limit is drawn as rows of its own, wider than C2_1's.
      - ctest CellFile.SizesAtAndPastTheirBounds (0.96 um loads, 0.965 um fails),
        Layout.TallestFingersLeaveAGateRow (the rows at 0.96 and 1.24 um).
+   * - **K1.** Declared-edge constraints can be unsafe where a kit cell drives the pin: at
+       the typical corner, R at 18.6 ps and A at 1263 ps, C2R_1 with kit inverters holds Y
+       low with A falling 379 ps after R and lets it rise at 429 ps, while the declared edge
+       already lets it rise at 364 ps.
+     - serious
+     - Delays stay on the declared edge, and every datasheet states each pin whose delay a
+       kit inverter in the loop moves by more than 5% (char/kit_driver.csv). Each recovery
+       and removal value is the safer of a declared-edge bisection and a kit-inverter one.
+     - char-declared: at the typical corner, R at 18.6 ps and A at 1263 ps, the declared
+       edge flips at 364.8 ps and the kit inverters at 398.2 ps; the table holds 398.2 ps
+       recovery and -363.2 ps removal. pytest
+       test_char_figures::test_c2r_1_constraints_hold_with_both_stimuli (two grid points,
+       both stimuli: held at the removal, released at the recovery, held 30% short of it);
+       signoff's arcs check on the declared edge.
+   * - **K2.** The characterisation line could not hold: C2R_1's recovery and removal
+       searches alone took 12 to 13 minutes of one core per corner, and the budget lines
+       added up to 58 minutes against a measured 93.
+     - moderate
+     - Searches seeded from finished neighbouring grid points with narrow brackets checked at
+       both ends, no calibration run, runs stopped once both pins have fallen; a line of
+       their own in doc/budget.md, set from a timed 2-core run.
+     - budget-lib: «K2RUN».
+   * - **K3.** An rlimit stop that refuses one order can outrun CI: MUTEX2_1 commits 1.01e9
+       a step, and 4 orders at 4 widths is 16 stops, about 8 hours, before "no route".
+     - serious
+     - open: one committed rlimit for a cell's whole retry loop, a share for each try, is the
+       work of the issue "Bad input and a new user's path".
+     - open.
+   * - **K4.** Quiet leakage alone leaves large-load energies wrong by 2x: at slow, 18.6 ps,
+       300 fF, C2_1's A -> Y rise was -29.2 fJ, 4.9 fJ with quiet leakage and C * VDD^2, and
+       10.4 fJ with the output's true swing.
+     - serious
+     - Internal energy takes off the quiet leakage of the state before the step and
+       C * VDD * (V_end - V_start) of each rising output, both voltages measured.
+     - char-declared: no output-arc energy of either Liberty is negative. pytest
+       test_char_tables::test_largest_load_energies_against_settled_runs (140 points of the
+       slow 300 fF column within 3.54% of runs settled to 0.1%) and
+       test_no_output_arc_energy_is_negative (a copy with one negative value fails).
+   * - **K5.** A lone device's column breaks the width model: ACP2_1's B alone in the NMOS
+       row needs a break of 0.89 um gate to gate across its empty PMOS slot, against 0.49 um
+       for two column gaps.
+     - serious
+     - open: unpaired columns are the work of the issue "The central cells against the kit's
+       builds". Today the placer gives B a full column, so no layout has an empty slot.
+     - open.

@@ -1,6 +1,9 @@
 """The datasheet (tools/datasheet/datasheet.py) on the test Liberty files and figures: the page
-holds the chosen grid point's figures, and a missing figure, a missing cell or a garbled
-Liberty stops it with no page written."""
+holds the chosen grid point's figures, the cell's size, pins, views and power-up state, and the
+kit-driver study; a missing figure, a missing cell, a garbled Liberty, LEF or study stops it with
+no page written."""
+import importlib.util
+import os
 import re
 import shutil
 import subprocess
@@ -16,14 +19,23 @@ from char import libread  # noqa: E402
 SCRIPT = ROOT / "tools" / "datasheet" / "datasheet.py"
 LIBS = ROOT / "tests" / "cases" / "liberty"
 VALUES = ROOT / "tests" / "cases" / "datasheet" / "values.csv"
+KIT_DRIVER = ROOT / "tests" / "cases" / "datasheet" / "kit_driver.csv"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
 TYP = "kocgen_typ_1p20V_25C.lib"
 SLOW = "kocgen_slow_1p08V_125C.lib"
+HEADER = "cell,corner,pin,pin_edge,output,output_edge,when,slew_ns,load_pf,table_ns,driven_ns,difference_pct,driver"
 
 
-def run(tmp_path, cell, lib_dir=LIBS, values=VALUES):
+def run(tmp_path, cell, lib_dir=LIBS, values=VALUES, kit_driver=KIT_DRIVER, lef=None, pdk_root=None):
     out = tmp_path / f"{cell}.md"
-    r = subprocess.run([sys.executable, str(SCRIPT), cell, "--lib-dir", str(lib_dir), "--values", str(values),
-                        "--out", str(out)], capture_output=True, text=True)
+    command = [sys.executable, str(SCRIPT), cell, "--lib-dir", str(lib_dir), "--values", str(values),
+               "--kit-driver", str(kit_driver), "--out", str(out)]
+    if lef is not None:
+        command += ["--lef", str(lef)]
+    env = dict(os.environ)
+    if pdk_root is not None:
+        env["PDK_ROOT"] = str(pdk_root)
+    r = subprocess.run(command, capture_output=True, text=True, env=env)
     return r, out
 
 
@@ -185,3 +197,336 @@ def test_a_figure_that_is_no_number_fails(tmp_path):
     r, out = run(tmp_path, "C2_1", values=values)
     assert r.returncode != 0 and "is no number" in r.stderr
     assert not out.exists()
+
+
+# Cell size, views, pins and power-up
+
+def lef_copy(tmp_path, cell, change):
+    lef = tmp_path / f"{cell}.lef"
+    text = (ROOT / "views" / "lef" / f"{cell}.lef").read_text()
+    changed = change(text)
+    assert changed != text
+    lef.write_text(changed)
+    return lef
+
+
+def without_pin(text, pin):
+    start, end = text.index(f"  PIN {pin}\n"), text.index(f"  END {pin}\n") + len(f"  END {pin}\n")
+    return text[:start] + text[end:]
+
+
+def test_cell_views_and_pins(tmp_path):
+    r, out = run(tmp_path, "C2R_1")
+    assert r.returncode == 0, r.stderr
+    page = out.read_text()
+
+    # The size and views come after the function, before the pins
+    headings = [line for line in page.splitlines() if line.startswith("## ")]
+    assert headings[:5] == ["## Function", "## Cell", "## Views", "## Pins", "## Timing"]
+    cell = section(page, "## Cell")
+    assert "| width | 10 sites, 4.8 um |" in cell and "| height | 3.78 um, 1 row |" in cell
+    assert "| site | CoreSite, 0.48 x 3.78 um |" in cell
+    assert "From views/lef/C2R_1.lef and the site in the kit's LEF." in cell
+    views = section(page, "## Views")
+    for view, path in [("LEF abstract", "views/lef/C2R_1.lef"),
+                       ("Liberty, typ_1p20V_25C", "views/lib/kocgen_typ_1p20V_25C.lib"),
+                       ("Liberty, slow_1p08V_125C", "views/lib/kocgen_slow_1p08V_125C.lib"),
+                       ("Verilog model", "cells/C2R_1/C2R_1.v"),
+                       ("schematic (CDL), the LVS reference", "cells/C2R_1/C2R_1.cdl")]:
+        assert f"| {view} | {path} |" in views
+    assert "| GDS | build/gds/C2R_1.gds, from `make library`; never committed |" in views
+
+    # Pins: the Liberty's capacitance, the LEF's layer, and the supply pins
+    pins = section(page, "## Pins")
+    caps = []
+    for name in (TYP, SLOW):
+        pin = libread.find(libread.find(libread.read(LIBS / name), "cell", "C2R_1"), "pin", "R")
+        caps += [float(pin["attrs"]["rise_capacitance"]), float(pin["attrs"]["fall_capacitance"])]
+    assert row(pins, "R", "input", "Metal1") == pytest.approx(caps, rel=1e-3)
+    assert "| Y | output | Metal1 | n/a | n/a | n/a | n/a |" in pins
+    assert "| VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |" in pins
+    assert "| VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |" in pins
+    assert "and views/lef/C2R_1.lef for the layers and the supply pins." in pins
+
+
+@pytest.mark.parametrize("cell,sentence", [
+    ("C2_1", "Drive A and B to agree, both low for example, before relying on Y"),
+    ("C2R_1", "Assert R, which forces Y low."),
+    ("MUTEX2_1", "Hold R1 and R2 low: both grants then go low."),
+])
+def test_power_up(tmp_path, cell, sentence):
+    r, out = run(tmp_path, cell)
+    assert r.returncode == 0, r.stderr
+    text = section(out.read_text(), "### Power-up")
+    assert "statetable takes the held state as 0" in text and "UDP starts at x" in text
+    assert sentence in text
+
+
+def test_every_cell_has_its_power_up_sentences():
+    spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, cell in module.CELLS.items():
+        assert cell["power_up"].strip().endswith("."), name
+
+
+@pytest.mark.parametrize("cell", ["C2_1", "C2R_1", "MUTEX2_1"])
+def test_negative_energy_note_under_the_input_energies(tmp_path, cell):
+    r, out = run(tmp_path, cell)
+    assert r.returncode == 0, r.stderr
+    lines = section(out.read_text(), "### Energy").splitlines()
+    table = lines.index("| pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |")
+    end = next(n for n in range(table, len(lines)) if not lines[n].startswith("|"))
+    assert lines[end + 1].startswith("From `make lib`")
+    assert lines[end + 3].startswith("An input pin's own energy can be negative: on a rising input edge")
+
+
+def test_width_not_a_whole_number_of_sites_fails(tmp_path):
+    lef = lef_copy(tmp_path, "C2R_1", lambda t: t.replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.81 BY 3.78 ;"))
+    r, out = run(tmp_path, "C2R_1", lef=lef)
+    assert r.returncode != 0 and "the width is 4.81 um, 10.02 sites of 0.48 um, not a whole number" in r.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda t: without_pin(t, "VDD"), "has no pin of USE POWER"),
+    (lambda t: without_pin(t, "VSS"), "has no pin of USE GROUND"),
+    (lambda t: t.replace("  SIZE 4.8 BY 3.78 ;\n", ""), "has no SIZE"),
+    (lambda t: t.replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.8 3.78 ;"), "not 'w BY h'"),
+    (lambda t: t.replace("  SITE CoreSite ;\n", ""), "has no SITE"),
+    (lambda t: t.replace("SITE CoreSite ;", "SITE WideSite ;"), "SITE WideSite is in neither of the kit's"),
+    (lambda t: t.replace("  PIN R\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n",
+                         "  PIN R\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n", 1),
+     "PIN R has no PORT with a LAYER"),
+    (lambda t: t.replace("  PIN R\n    DIRECTION INPUT ;", "  PIN R\n    DIRECTION OUTPUT ;", 1),
+     "PIN R has DIRECTION OUTPUT, the Liberty input"),
+    (lambda t: without_pin(t, "R"), "the LEF's signal pins ['A', 'B', 'Y'] are not the Liberty's"),
+    (lambda t: t.replace("END C2R_1", "END C2R_2"), "MACRO C2R_1 ends in END C2R_2"),
+    (lambda t: t.replace("MACRO C2R_1", "MACRO C2R_2"), "no MACRO C2R_1"),
+])
+def test_garbled_lef_fails(tmp_path, change, message):
+    lef = lef_copy(tmp_path, "C2R_1", change)
+    r, out = run(tmp_path, "C2R_1", lef=lef)
+    assert r.returncode != 0 and str(lef) in r.stderr and message in r.stderr
+    assert not out.exists()
+
+
+def test_missing_lef_fails(tmp_path):
+    r, out = run(tmp_path, "C2R_1", lef=tmp_path / "none.lef")
+    assert r.returncode != 0 and "cannot read" in r.stderr
+    assert not out.exists()
+
+
+def kit_copy(tmp_path, change=None):
+    lef_dir = tmp_path / "pdk" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
+    lef_dir.mkdir(parents=True)
+    for name in ("sg13g2_tech.lef", "sg13g2_stdcell.lef"):
+        text = (KIT_LEF / name).read_text()
+        (lef_dir / name).write_text(change(text) if change else text)
+    return tmp_path / "pdk"
+
+
+def test_kit_copy_reads(tmp_path):
+    r, _ = run(tmp_path, "C2R_1", pdk_root=kit_copy(tmp_path))
+    assert r.returncode == 0, r.stderr
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda t: re.sub(r"^SITE\s+CoreSite\s*$", "SITE  OtherSite", t, flags=re.M),
+     "SITE CoreSite is in neither of the kit's"),
+    (lambda t: re.sub(r"(SITE\s+CoreSite\s.*?)SIZE\s+0.48 BY 3.78 ;", r"\1SIZE 0.48 ;", t, flags=re.S),
+     "SITE CoreSite has no SIZE w BY h"),
+])
+def test_kit_lef_without_the_site_fails(tmp_path, change, message):
+    r, out = run(tmp_path, "C2R_1", pdk_root=kit_copy(tmp_path, change))
+    assert r.returncode != 0 and message in r.stderr
+    assert not out.exists()
+
+
+def test_no_kit_lef_fails(tmp_path):
+    r, out = run(tmp_path, "C2R_1", pdk_root=tmp_path)
+    assert r.returncode != 0 and "cannot read the kit's LEF" in r.stderr
+    assert not out.exists()
+
+
+# The ends of the timing tables
+
+def test_table_ends_per_corner(tmp_path):
+    # The test Liberty's slow corner has a 5x6 grid that ends earlier than the typical 7x7
+    r, out = run(tmp_path, "C2_1")
+    assert r.returncode == 0, r.stderr
+    assert ("The delay and slew tables end at an input slew of 2.5074 ns and an output load of 0.3 pF at "
+            "typ_1p20V_25C, and at 0.3294 ns and 0.0648 pF at slow_1p08V_125C; past them the cell is not "
+            "characterised.") in section(out.read_text(), "## Timing")
+
+
+def test_table_ends_of_the_committed_views(tmp_path):
+    r, out = run(tmp_path, "C2R_1", lib_dir=ROOT / "views" / "lib")
+    assert r.returncode == 0, r.stderr
+    assert ("The delay and slew tables end at an input slew of 2.5074 ns and an output load of 0.3 pF at "
+            "both corners;") in out.read_text()
+
+
+@pytest.mark.parametrize("index", [
+    '          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.25");\n',
+    '          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.0");\n',
+])
+def test_table_ends_that_differ_within_a_corner_fail(tmp_path, index):
+    lib_dir = copy_libs(tmp_path)
+    typ = lib_dir / TYP
+    text = typ.read_text()
+    start = text.index("cell (C2_1)")
+    at = text.index("cell_rise (delay_7x7) {\n", start) + len("cell_rise (delay_7x7) {\n")
+    typ.write_text(text[:at] + index + text[at:])
+    r, out = run(tmp_path, "C2_1", lib_dir=lib_dir)
+    assert r.returncode != 0 and "the timing tables of typ_1p20V_25C end at different points" in r.stderr
+    assert not out.exists()
+
+
+# The kit-driver study
+
+def study(tmp_path, rows):
+    path = tmp_path / "kit_driver.csv"
+    path.write_text("# a test study\n" + HEADER + "\n" + "".join(r + "\n" for r in rows))
+    return path
+
+
+def point(pin, difference, corner="typ_1p20V_25C", slew="0.0966", load="0.0234", when="", edge="rise"):
+    """A C2R_1 row whose driven delay is a table delay of 1 ns moved by the difference."""
+    driven = f"{1 + float(difference) / 100:.4f}"
+    return f"C2R_1,{corner},{pin},{edge},Y,rise,{when},{slew},{load},1.0000,{driven},{difference},sg13g2_inv_1"
+
+
+def kit_section(page):
+    return section(page, "## Driving from a kit inverter")
+
+
+def test_kit_driver_section(tmp_path):
+    r, out = run(tmp_path, "C2R_1")
+    assert r.returncode == 0, r.stderr
+    page = out.read_text()
+    headings = [line for line in page.splitlines() if line.startswith("## ")]
+    assert headings.index("## Driving from a kit inverter") == headings.index("## Leakage") - 1
+    text = kit_section(page)
+    assert "ideal source of one declared edge shape" in text
+    assert ("from sg13g2_inv_1 at input slews of 0.0966 and 1.263 ns and loads of 0.0234 and 0.039 pF, "
+            "at typ_1p20V_25C and slow_1p08V_125C") in text
+    assert ("| R fall | Y rise | A & B | 1.263 | 0.039 | typ_1p20V_25C | 0.4068 | 0.4630 | +13.8% |"
+            in text)
+    assert len([line for line in text.splitlines() if line.startswith("| ")]) == 2
+    assert "The other pins, A and B, stay within 5% at the points studied." in text
+    assert "From `python3 -m char.kit_driver` (tests/cases/datasheet/kit_driver.csv)." in text
+
+
+def test_kit_driver_every_pin_within(tmp_path):
+    r, out = run(tmp_path, "C2_1")
+    assert r.returncode == 0, r.stderr
+    text = kit_section(out.read_text())
+    assert "Every input pin stays within 5% at the points studied." in text
+    assert "| input |" not in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kit_driver_worst_of_unequal_differences(tmp_path, order):
+    rs = [point("R", "7.0", corner="slow_1p08V_125C", slew="1.263"), point("R", "12.0", load="0.039")]
+    rows = [point("A", "1.0"), point("B", "-1.0")] + (rs if order == 0 else rs[::-1])
+    r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
+    assert r.returncode == 0, r.stderr
+    text = kit_section(out.read_text())
+    assert "| R rise | Y rise | any | 0.0966 | 0.039 | typ_1p20V_25C | 1.0000 | 1.1200 | +12.0% |" in text
+    assert "+7.0%" not in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kit_driver_negative_larger_than_positive(tmp_path, order):
+    rs = [point("R", "8.0", when="A & B"), point("R", "-11.0", corner="slow_1p08V_125C", edge="fall")]
+    rows = [point("A", "1.0"), point("B", "2.0")] + (rs if order == 0 else rs[::-1])
+    r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
+    assert r.returncode == 0, r.stderr
+    text = kit_section(out.read_text())
+    assert "| R fall | Y rise | any | 0.0966 | 0.0234 | slow_1p08V_125C | 1.0000 | 0.8900 | -11.0% |" in text
+    assert "+8.0%" not in text
+
+
+def test_kit_driver_limit(tmp_path):
+    rows = [point("A", "5.01"), point("B", "4.99"), point("R", "-4.99"), point("R", "5.00")]
+    r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
+    assert r.returncode == 0, r.stderr
+    text = kit_section(out.read_text())
+    assert "| A rise | Y rise | any | 0.0966 | 0.0234 | typ_1p20V_25C | 1.0000 | 1.0501 | +5.01% |" in text
+    assert len([line for line in text.splitlines() if line.startswith("| ")]) == 2
+    assert "The other pins, B and R, stay within 5% at the points studied." in text
+
+
+def test_kit_driver_missing_file_fails(tmp_path):
+    r, out = run(tmp_path, "C2R_1", kit_driver=tmp_path / "none.csv")
+    assert r.returncode != 0 and "none.csv: cannot read" in r.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("column", ["difference_pct", "when", "driver", "table_ns"])
+def test_kit_driver_missing_column_fails(tmp_path, column):
+    lines = KIT_DRIVER.read_text().splitlines()
+    names = HEADER.split(",")
+    n = names.index(column)
+    kept = [line if line.startswith("#") else ",".join(f for i, f in enumerate(line.split(",")) if i != n)
+            for line in lines]
+    path = tmp_path / "kit_driver.csv"
+    path.write_text("\n".join(kept) + "\n")
+    r, out = run(tmp_path, "C2R_1", kit_driver=path)
+    assert r.returncode != 0 and f"no column {column}" in r.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("0.4068,0.4630,13.8", "0.4068,0.46.30,13.8", "driven_ns '0.46.30' is no number"),
+    ("0.4068,0.4630,13.8", "0.4068,0.4630,13.8x", "difference_pct '13.8x' is no number"),
+    ("A & B,1.263,0.039", "A & B,nan,0.039", "slew_ns 'nan' is no number"),
+    ("A & B,1.263,0.039", "A & B,1.263,", "load_pf '' is no number"),
+    ("0.4068,0.4630,13.8", "0.4068,0.4630,31.8", "difference_pct 31.8 is not 100 * (driven_ns - table_ns)"),
+    ("0.4068,0.4630,13.8", "0.0000,0.4630,13.8", "table_ns 0.0000 is not positive"),
+    ("C2R_1,typ_1p20V_25C,R,fall", "C2R_1,typ_1p20V_25C,R,falling", "pin_edge 'falling' is neither"),
+    ("C2R_1,typ_1p20V_25C,R,fall", "C2R_1,fast_1p32V_m40C,R,fall", "corner fast_1p32V_m40C is not one of"),
+    ("C2R_1,typ_1p20V_25C,R,fall", "C2R_1,typ_1p20V_25C,Y,fall", "Y is not an input pin of C2R_1"),
+    ("13.8,sg13g2_inv_1", "13.8,sg13g2_inv_1,extra", "14 fields for 13 columns"),
+])
+def test_kit_driver_garbled_row_fails(tmp_path, old, new, message):
+    text = KIT_DRIVER.read_text()
+    assert old in text
+    path = tmp_path / "kit_driver.csv"
+    path.write_text(text.replace(old, new, 1))
+    r, out = run(tmp_path, "C2R_1", kit_driver=path)
+    assert r.returncode != 0 and message in r.stderr
+    assert re.search(rf"{re.escape(str(path))}:\d+: ", r.stderr)
+    assert not out.exists()
+
+
+def test_kit_driver_cell_without_rows_fails(tmp_path):
+    path = tmp_path / "kit_driver.csv"
+    path.write_text("".join(line for line in KIT_DRIVER.read_text().splitlines(True)
+                            if not line.startswith("C2R_1,")))
+    r, out = run(tmp_path, "C2R_1", kit_driver=path)
+    assert r.returncode != 0 and "no row for C2R_1" in r.stderr
+    assert not out.exists()
+
+
+def test_kit_driver_pin_without_rows_fails(tmp_path):
+    r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, [point("A", "1.0"), point("B", "1.0")]))
+    assert r.returncode != 0 and "no row for C2R_1's input R" in r.stderr
+    assert not out.exists()
+
+
+def test_outputs_named_by_state_function(tmp_path):
+    # The Liberty now names an output's node in state_function and internal_node, without function
+    lib_dir = copy_libs(tmp_path)
+    for name in (TYP, SLOW):
+        path = lib_dir / name
+        text = path.read_text()
+        assert 'function : "G1Q";' in text
+        text = re.sub(r'(\n\s*)function : "(\w+)";', r'\1state_function : "\2";', text)
+        assert not re.search(r"^\s*function :", text, re.M)
+        path.write_text(text)
+    r, out = run(tmp_path, "MUTEX2_1", lib_dir=lib_dir)
+    assert r.returncode == 0, r.stderr
+    function = section(out.read_text(), "## Function")
+    assert "| R1 | R2 | G1 before | G2 before | G1 after | G2 after |" in function

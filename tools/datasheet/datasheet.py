@@ -23,23 +23,28 @@ CELLS = {
                  "and holds its value while they differ.",
         "kit": ["nand2_1", "o21ai_1", "nand2_1"],
         "figures": ["keeper_margin_C2_1"],
+        "power_up": "Drive A and B to agree, both low for example, before relying on Y: Y then takes their level.",
     },
     "C2R_1": {
         "about": "C2R_1 is a two-input Muller C-element with an active-high reset R that forces Y low.",
         "kit": ["nand2_1", "o21ai_1", "a21oi_1"],
         "figures": ["keeper_margin_C2R_1"],
+        "power_up": "Assert R, which forces Y low. Y stays low after R falls until A and B are both high.",
     },
     "ACP2_1": {
         "about": "ACP2_1 is an asymmetric C-element whose output Y rises when A and B are both high "
                  "and falls when A falls, whatever B is.",
         "kit": ["o21ai_1", "inv_1"],
         "figures": ["keeper_margin_ACP2_1"],
+        "power_up": "Drive A and B to agree, both low for example, before relying on Y. A low alone already "
+                    "sets Y low.",
     },
     "MUTEX2_1": {
         "about": "MUTEX2_1 is a two-way mutual-exclusion element that passes request R1 to grant G1 "
                  "and R2 to G2, with at most one grant high at a time.",
         "kit": None,
         "figures": ["mutex_grants_MUTEX2_1", "mutex_zero_skew_MUTEX2_1"],
+        "power_up": "Hold R1 and R2 low: both grants then go low.",
     },
 }
 
@@ -51,6 +56,20 @@ FIGURES = {
 
 # Rows whose limit is a least value; the worst sample of the others is their greatest
 LEAST = {"keeper_margin"}
+
+KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef"
+KIT_LEFS = ["sg13g2_tech.lef", "sg13g2_stdcell.lef"]
+
+# The columns of char/kit_driver.csv, and those of them that hold numbers
+KIT_DRIVER_COLUMNS = ["cell", "corner", "pin", "pin_edge", "output", "output_edge", "when", "slew_ns", "load_pf",
+                      "table_ns", "driven_ns", "difference_pct", "driver"]
+KIT_DRIVER_NUMBERS = ["slew_ns", "load_pf", "table_ns", "driven_ns", "difference_pct"]
+KIT_DRIVER_LIMIT = 5.0   # %, a pin past it is shown with its largest difference
+
+NEGATIVE_ENERGY = ("An input pin's own energy can be negative: on a rising input edge the pin's gate-to-drain "
+                   "coupling and the charge of inner nodes flow back into the supply, so the energy drawn from "
+                   "VDD over that window is less than the leakage estimate that is subtracted from it. The "
+                   "Liberty gives each figure as it was measured.")
 
 LIB_RUN = "`make lib` (char/characterise.py, ngspice on the extracted netlist)"
 FROM_LIB = f"From {LIB_RUN}."
@@ -87,6 +106,159 @@ def markdown(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(cell_text(c) for c in row) + " |" for row in rows]
     return lines
+
+
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def kit_lef_dir():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
+
+
+# LEF
+
+def lef_tokens(text):
+    """(word, line) of every word and ';' of a LEF text, comments dropped."""
+    tokens = []
+    for n, line in enumerate(text.splitlines(), 1):
+        tokens += [(word, n) for word in re.findall(r";|[^\s;]+", line.split("#", 1)[0])]
+    return tokens
+
+
+def lef_statement(tokens, i, path):
+    """The words of one statement up to its ';', and the index past it."""
+    words = []
+    while i < len(tokens):
+        word, line = tokens[i]
+        if word == ";":
+            return words, i + 1
+        if word == "END" and not words:
+            raise DatasheetError(f"{path}:{line}: END where a statement was expected")
+        words.append(word)
+        i += 1
+    raise DatasheetError(f"{path}:{tokens[-1][1]}: statement {' '.join(words[:3])} never ends in ';'")
+
+
+def lef_port(tokens, i, path, layers):
+    """The layers of a PORT, from the word after PORT; returns the index past its END."""
+    while i < len(tokens):
+        if tokens[i][0] == "END":
+            return i + 1
+        words, i = lef_statement(tokens, i, path)
+        if words[0] == "LAYER":
+            if len(words) < 2:
+                raise DatasheetError(f"{path}:{tokens[i - 1][1]}: LAYER without a name")
+            layers.append(words[1])
+    raise DatasheetError(f"{path}: a PORT is never closed")
+
+
+def lef_pin(tokens, i, path, name):
+    """A PIN block from the word after its name; returns the pin and the index past END name."""
+    pin = {"direction": None, "use": "SIGNAL", "layers": [], "line": tokens[i - 1][1]}
+    while i < len(tokens):
+        word, line = tokens[i]
+        if word == "END":
+            if i + 1 < len(tokens) and tokens[i + 1][0] == name:
+                return pin, i + 2
+            raise DatasheetError(f"{path}:{line}: PIN {name} ends in END "
+                                 f"{tokens[i + 1][0] if i + 1 < len(tokens) else ''}")
+        if word == "PORT":
+            i = lef_port(tokens, i + 1, path, pin["layers"])
+            continue
+        words, i = lef_statement(tokens, i, path)
+        if words[0] in ("DIRECTION", "USE") and len(words) >= 2:
+            pin[words[0].lower()] = words[1].upper()
+    raise DatasheetError(f"{path}: PIN {name} is never closed")
+
+
+def read_lef(path, name):
+    """Size, site and pins of a cell's MACRO in its LEF."""
+    tokens = lef_tokens(Path(path).read_text())
+    starts = [n for n in range(len(tokens) - 1) if tokens[n][0] == "MACRO" and tokens[n + 1][0] == name]
+    if not starts:
+        raise DatasheetError(f"{path}: no MACRO {name}")
+    macro = {"size": None, "site": None, "pins": {}, "file": str(path)}
+    i = starts[0] + 2
+    while i < len(tokens):
+        word, line = tokens[i]
+        if word == "END":
+            if i + 1 < len(tokens) and tokens[i + 1][0] == name:
+                break
+            raise DatasheetError(f"{path}:{line}: MACRO {name} ends in END "
+                                 f"{tokens[i + 1][0] if i + 1 < len(tokens) else ''}")
+        if word == "PIN" and i + 1 < len(tokens):
+            pin_name = tokens[i + 1][0]
+            macro["pins"][pin_name], i = lef_pin(tokens, i + 2, path, pin_name)
+            continue
+        if word == "OBS":
+            i += 1
+            while i < len(tokens) and tokens[i][0] != "END":
+                _, i = lef_statement(tokens, i, path)
+            i += 1
+            continue
+        words, i = lef_statement(tokens, i, path)
+        if words[0] == "SIZE":
+            try:
+                if len(words) != 4 or words[2] != "BY":
+                    raise ValueError
+                macro["size"] = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise DatasheetError(f"{path}:{line}: SIZE is {' '.join(words[1:])!r}, not 'w BY h'") from None
+        elif words[0] == "SITE" and len(words) >= 2:
+            macro["site"] = words[1]
+    else:
+        raise DatasheetError(f"{path}: MACRO {name} is never closed")
+
+    # Check what the page needs
+    for what in ("size", "site"):
+        if macro[what] is None:
+            raise DatasheetError(f"{path}: MACRO {name} has no {what.upper()}")
+    for pin_name, pin in macro["pins"].items():
+        if not pin["layers"]:
+            raise DatasheetError(f"{path}:{pin['line']}: PIN {pin_name} has no PORT with a LAYER")
+    for use in ("POWER", "GROUND"):
+        if not [p for p in macro["pins"].values() if p["use"] == use]:
+            raise DatasheetError(f"{path}: MACRO {name} has no pin of USE {use}")
+    return macro
+
+
+def kit_site(name, user):
+    """Width and height of a site in the kit's LEF, for the cell LEF that names it. Where both of the
+    kit's files define the site they must agree."""
+    found, read = {}, []
+    for file in KIT_LEFS:
+        path = kit_lef_dir() / file
+        if not path.exists():
+            continue
+        read.append(path)
+        text = re.sub(r"#[^\n]*", "", path.read_text())
+        m = re.search(rf"^\s*SITE\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\b", text, re.S | re.M)
+        if not m:
+            continue
+        size = re.search(r"\bSIZE\s+(\S+)\s+BY\s+(\S+)\s*;", m.group(1))
+        try:
+            found[path] = (float(size.group(1)), float(size.group(2)))
+        except (AttributeError, ValueError):
+            raise DatasheetError(f"{path}: SITE {name} has no SIZE w BY h") from None
+    if not read:
+        raise DatasheetError(f"{kit_lef_dir()}: cannot read the kit's LEF ({' or '.join(KIT_LEFS)})")
+    if not found:
+        raise DatasheetError(f"{user}: SITE {name} is in neither of the kit's "
+                             f"{' and '.join(str(p) for p in read)}")
+    if len(set(found.values())) > 1:
+        raise DatasheetError(f"{name}: the kit's LEF files give the site different sizes: {found}")
+    return next(iter(found.values()))
+
+
+def whole(length, unit, what, units):
+    """A length as a whole number of units (sites, rows), or a failure."""
+    count = round(length / unit)
+    if count < 1 or abs(length - count * unit) > 1e-6:
+        raise DatasheetError(f"{what} is {length:g} um, {length / unit:.4g} {units} of {unit:g} um, "
+                             f"not a whole number")
+    return count
 
 
 # Liberty
@@ -213,7 +385,12 @@ def function_section(cells, name):
     if len(group["args"]) != 2 or "table" not in group["attrs"]:
         raise DatasheetError(f"{where}: statetable needs inputs, nodes and a table")
     inputs, nodes = group["args"][0].split(), group["args"][1].split()
-    outputs = {p["attrs"].get("function", "").strip(): p["args"][0] for p in pins(cells["typ"], "output")}
+    # An output names its node in internal_node and state_function, or in function in older files
+    outputs = {}
+    for pin in pins(cells["typ"], "output"):
+        for attr in ("internal_node", "state_function", "function"):
+            if pin["attrs"].get(attr, "").strip():
+                outputs.setdefault(pin["attrs"][attr].strip(), pin["args"][0])
     shown_nodes = [outputs.get(n, n) for n in nodes]
 
     # Split the rows into inputs, nodes before and nodes after
@@ -246,9 +423,50 @@ def function_section(cells, name):
     return ["## Function", ""] + markdown(header, out) + ["", source, ""]
 
 
-def pin_section(cells, name):
+def power_up_section(cells, name):
+    outputs = [p["args"][0] for p in pins(cells["typ"], "output")]
+    held = f"{listed(outputs)} {'is' if len(outputs) == 1 else 'are'}"
+    return ["### Power-up", "",
+            f"The Liberty's statetable takes the held state as 0 at power-up, while the Verilog model's UDP "
+            f"starts at x, so {held} not known until the inputs set {'it' if len(outputs) == 1 else 'them'}. "
+            f"{CELLS[name]['power_up']}", ""]
+
+
+def cell_section(macro, name):
+    width, height = macro["size"]
+    site_width, site_height = kit_site(macro["site"], macro["file"])
+    where = f"{macro['file']}: MACRO {name}"
+    sites = whole(width, site_width, f"{where}: the width", "sites")
+    rows = whole(height, site_height, f"{where}: the height", "rows")
+    table = [["width", f"{sites} sites, {width:g} um"],
+             ["height", f"{height:g} um, {rows} row{'s' if rows > 1 else ''}"],
+             ["site", f"{macro['site']}, {site_width:g} x {site_height:g} um"]]
+    return (["## Cell", ""] + markdown(["size", "value"], table)
+            + ["", f"From {shown(macro['file'])} and the site in the kit's LEF.", ""])
+
+
+def views_section(name):
+    committed = [("LEF abstract", ROOT / "views" / "lef" / f"{name}.lef")]
+    committed += [(f"Liberty, {full}", ROOT / "views" / "lib" / f"kocgen_{full}.lib") for full in CORNERS.values()]
+    committed += [("Verilog model", ROOT / "cells" / name / f"{name}.v"),
+                  ("schematic (CDL), the LVS reference", ROOT / "cells" / name / f"{name}.cdl")]
+    missing = [shown(path) for _, path in committed if not path.exists()]
+    if missing:
+        raise DatasheetError(f"{name}: the views {', '.join(missing)} are not in the tree")
+    rows = [[view, shown(path)] for view, path in committed]
+    rows.append(["GDS", f"build/gds/{name}.gds, from `make library`; never committed"])
+    return (["## Views", ""] + markdown(["view", "file"], rows)
+            + ["", "From the repository's tree; the GDS from `make library`.", ""])
+
+
+def pin_section(cells, name, macro):
     typ, slow = ({p["args"][0]: p for p in pins(cells[c])} for c in CORNERS)
     same_keys(name, typ, slow, "pins")
+    lef_pins = macro["pins"]
+    supplies = {n: p for n, p in lef_pins.items() if p["use"] in ("POWER", "GROUND")}
+    signals = sorted(set(lef_pins) - set(supplies))
+    if signals != sorted(typ):
+        raise DatasheetError(f"{macro['file']}: the LEF's signal pins {signals} are not the Liberty's {sorted(typ)}")
 
     def caps(pin):
         attrs = pin["attrs"]
@@ -265,11 +483,51 @@ def pin_section(cells, name):
 
     rows = []
     for pin_name, pin in typ.items():
-        if pin["attrs"].get("direction") != slow[pin_name]["attrs"].get("direction"):
+        direction = pin["attrs"].get("direction", "")
+        if direction != slow[pin_name]["attrs"].get("direction"):
             raise DatasheetError(f"{name}: pin {pin_name} has a different direction at each corner")
-        rows.append([pin_name, pin["attrs"].get("direction", "")] + caps(pin) + caps(slow[pin_name]))
-    header = ["pin", "direction", "rise, typ (pF)", "fall, typ (pF)", "rise, slow (pF)", "fall, slow (pF)"]
-    return ["## Pins", ""] + markdown(header, rows) + ["", FROM_LIB, ""]
+        lef_pin = lef_pins[pin_name]
+        if (lef_pin["direction"] or "").lower() != direction.lower():
+            raise DatasheetError(f"{macro['file']}:{lef_pin['line']}: PIN {pin_name} has DIRECTION "
+                                 f"{lef_pin['direction']}, the Liberty {direction}")
+        layers = ", ".join(dict.fromkeys(lef_pin["layers"]))
+        rows.append([pin_name, direction, layers] + caps(pin) + caps(slow[pin_name]))
+    for pin_name, pin in supplies.items():
+        rows.append([pin_name, f"supply ({pin['use'].lower()})", ", ".join(dict.fromkeys(pin["layers"]))]
+                    + ["n/a"] * 4)
+    header = ["pin", "direction", "layer", "rise, typ (pF)", "fall, typ (pF)", "rise, slow (pF)",
+              "fall, slow (pF)"]
+    source = f"From {LIB_RUN}, and {shown(macro['file'])} for the layers and the supply pins."
+    return ["## Pins", ""] + markdown(header, rows) + ["", source, ""]
+
+
+def table_ends(found, corner):
+    """The largest input slew and output load of a corner's delay and slew tables, which must agree."""
+    ends = {}
+    for arc in found.values():
+        for group in (arc["delay"], arc["slew"]):
+            first, second, _ = libread.table(group)
+            names = variables(group)
+            where = f"{group['file']}:{group['line']}: {group['kind']}"
+            if second is None or "transition" not in names[0] or "capacitance" not in names[1]:
+                raise DatasheetError(f"{where} is indexed by {names}, not an input slew and an output load")
+            ends.setdefault((first[-1], second[-1]), where)
+    if len(ends) > 1:
+        points = "; ".join(f"{s:g} ns and {c:g} pF at {w}" for (s, c), w in ends.items())
+        raise DatasheetError(f"the timing tables of {corner} end at different points: {points}")
+    return next(iter(ends))
+
+
+def range_line(typ, slow):
+    ends = {corner: table_ends(found, CORNERS[corner]) for corner, found in (("typ", typ), ("slow", slow))}
+    if ends["typ"] == ends["slow"]:
+        slew, load = ends["typ"]
+        return (f"The delay and slew tables end at an input slew of {slew:g} ns and an output load of {load:g} pF "
+                f"at both corners; past them the cell is not characterised.")
+    (ts, tl), (ss, sl) = ends["typ"], ends["slow"]
+    return (f"The delay and slew tables end at an input slew of {ts:g} ns and an output load of {tl:g} pF at "
+            f"{CORNERS['typ']}, and at {ss:g} ns and {sl:g} pF at {CORNERS['slow']}; past them the cell is "
+            f"not characterised.")
 
 
 def timing_section(cells, name):
@@ -292,7 +550,7 @@ def timing_section(cells, name):
     lines = ["## Timing", "",
              f"Every figure of this section is taken at an input slew of {SLEW} ns and an output load of "
              f"{LOAD} pF, a point of the kit's 7x7 grid, without interpolation. The typical corner is "
-             f"{CORNERS['typ']} and the slow corner {CORNERS['slow']}.", ""]
+             f"{CORNERS['typ']} and the slow corner {CORNERS['slow']}.", "", range_line(typ, slow), ""]
     header = ["input", "output", "when", "delay, typ (ns)", "slew, typ (ns)", "delay, slow (ns)",
               "slew, slow (ns)"]
     lines += markdown(header, delays) + ["", FROM_LIB, ""]
@@ -326,7 +584,7 @@ def input_energy(cells, name):
         rows.append(row)
     header = ["pin", "when", "rise, typ (pJ)", "fall, typ (pJ)", "rise, slow (pJ)", "fall, slow (pJ)"]
     return (["The energy of an input edge alone, at the same input slew:", ""] + markdown(header, rows)
-            + ["", FROM_LIB, ""])
+            + ["", FROM_LIB, "", NEGATIVE_ENERGY, ""])
 
 
 def constraints(cells, name):
@@ -361,6 +619,129 @@ def constraints(cells, name):
     return (["### Constraints", "", f"Each constraint is taken at the smallest slew of its table on both pins "
              f"({point}).", ""]
             + markdown(["pin", "related pin", "type", "when", "typ (ns)", "slow (ns)"], rows) + ["", FROM_LIB, ""])
+
+
+def half_unit(text):
+    """Half a unit of the last digit a number is written with."""
+    mantissa, _, exponent = text.strip().lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 0.5 * 10.0 ** (int(exponent or 0) - decimals)
+
+
+def signed(text):
+    """A number as written, with its sign."""
+    text = text.strip().lstrip("+")
+    return text if text.startswith("-") or float(text) == 0 else "+" + text
+
+
+def read_kit_driver(path):
+    """The rows of the kit-driver study, with their numbers read and checked."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise DatasheetError(f"{path}: cannot read ({getattr(e, 'strerror', None) or e})") from e
+    lines = [(n, line) for n, line in enumerate(text.splitlines(), 1) if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise DatasheetError(f"{path}: no header")
+    header = [c.strip() for c in next(csv.reader([lines[0][1]]))]
+    missing = [c for c in KIT_DRIVER_COLUMNS if c not in header]
+    if missing:
+        raise DatasheetError(f"{path}:{lines[0][0]}: no column {', '.join(missing)}")
+
+    rows = []
+    for n, line in lines[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}:{n}: {len(fields)} fields for {len(header)} columns")
+        row = dict(zip(header, (f.strip() for f in fields)))
+        row["line"] = n
+        for column in KIT_DRIVER_NUMBERS:
+            try:
+                value = float(row[column])
+            except ValueError:
+                value = float("nan")
+            if value != value or value in (float("inf"), float("-inf")):
+                raise DatasheetError(f"{path}:{n}: {column} {row[column]!r} is no number")
+            row[column + "_value"] = value
+        for column in KIT_DRIVER_NUMBERS[:4]:
+            if row[column + "_value"] <= 0:
+                raise DatasheetError(f"{path}:{n}: {column} {row[column]} is not positive")
+        for column in ("pin_edge", "output_edge"):
+            if row[column] not in ("rise", "fall"):
+                raise DatasheetError(f"{path}:{n}: {column} {row[column]!r} is neither rise nor fall")
+        for column in ("cell", "corner", "pin", "output", "driver"):
+            if not row[column]:
+                raise DatasheetError(f"{path}:{n}: {column} is empty")
+
+        # The difference must be the one of the two delays, to their written digits
+        table, driven, stated = (row[c + "_value"] for c in ("table_ns", "driven_ns", "difference_pct"))
+        computed = 100 * (driven - table) / table
+        slack = half_unit(row["difference_pct"]) + 100 * (half_unit(row["driven_ns"]) / table
+                                                          + driven * half_unit(row["table_ns"]) / table ** 2)
+        if abs(stated - computed) > slack * 1.01 + 1e-9:
+            raise DatasheetError(f"{path}:{n}: difference_pct {row['difference_pct']} is not "
+                                 f"100 * (driven_ns - table_ns) / table_ns = {computed:.3f}")
+        rows.append(row)
+    return rows
+
+
+def kit_driver_section(cells, name, path):
+    rows = [r for r in read_kit_driver(path) if r["cell"] == name]
+    if not rows:
+        raise DatasheetError(f"{path}: no row for {name}")
+    inputs = [p["args"][0] for p in pins(cells["typ"], "input")]
+    outputs = [p["args"][0] for p in pins(cells["typ"], "output")]
+    for r in rows:
+        where = f"{path}:{r['line']}"
+        if r["corner"] not in CORNERS.values():
+            raise DatasheetError(f"{where}: corner {r['corner']} is not one of {', '.join(CORNERS.values())}")
+        if r["pin"] not in inputs:
+            raise DatasheetError(f"{where}: {r['pin']} is not an input pin of {name}")
+        if r["output"] not in outputs:
+            raise DatasheetError(f"{where}: {r['output']} is not an output pin of {name}")
+    unstudied = [p for p in inputs if not [r for r in rows if r["pin"] == p]]
+    if unstudied:
+        raise DatasheetError(f"{path}: no row for {name}'s input {', '.join(unstudied)}")
+
+    # The worst row of each pin past the limit; the first of equals in the file's order
+    worst, within = [], []
+    for pin in inputs:
+        row = max((r for r in rows if r["pin"] == pin), key=lambda r: abs(r["difference_pct_value"]))
+        if abs(row["difference_pct_value"]) > KIT_DRIVER_LIMIT:
+            worst.append(row)
+        else:
+            within.append(pin)
+
+    def values(column, one, many, unit):
+        found = sorted({r[column + "_value"] for r in rows})
+        return f"{one if len(found) == 1 else many} {listed([figure(v) for v in found])} {unit}"
+
+    drivers = list(dict.fromkeys(r["driver"] for r in rows))
+    corners = [c for c in CORNERS.values() if [r for r in rows if r["corner"] == c]]
+    lines = ["## Driving from a kit inverter", "",
+             "The Liberty's tables are characterised with every input driven from an ideal source of one "
+             "declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with "
+             f"the pin. A study drove each input of {name} from {listed(drivers)} at "
+             f"{values('slew_ns', 'an input slew of', 'input slews of', 'ns')} and "
+             f"{values('load_pf', 'a load of', 'loads of', 'pF')}, at {listed(corners)}, and compared the delay "
+             f"with the table's.", ""]
+    if worst:
+        header = ["input", "output", "when", "slew (ns)", "load (pF)", "corner", "table (ns)", "driven (ns)",
+                  "difference"] + (["driver"] if len(drivers) > 1 else [])
+        table = [[f"{r['pin']} {r['pin_edge']}", f"{r['output']} {r['output_edge']}", r["when"] or "any",
+                  figure(r["slew_ns_value"]), figure(r["load_pf_value"]), r["corner"], ns(r["table_ns_value"]),
+                  ns(r["driven_ns_value"]), signed(r["difference_pct"]) + "%"]
+                 + ([r["driver"]] if len(drivers) > 1 else []) for r in worst]
+        pins_past = "The pin" if len(worst) == 1 else "Each pin"
+        lines += [f"{pins_past} whose delay moves by more than {KIT_DRIVER_LIMIT:g}%, at its largest difference:",
+                  ""] + markdown(header, table) + [""]
+    else:
+        lines += [f"Every input pin stays within {KIT_DRIVER_LIMIT:g}% at the points studied.", ""]
+    lines += [f"From `python3 -m char.kit_driver` ({shown(path)}).", ""]
+    if worst and within:
+        lines += [f"The other pin{'s' if len(within) > 1 else ''}, {listed(within)}, "
+                  f"stay{'s' if len(within) == 1 else ''} within {KIT_DRIVER_LIMIT:g}% at the points studied.", ""]
+    return lines
 
 
 def leakage_section(cells, name):
@@ -441,22 +822,28 @@ def area_section(lef, name):
     return lines + [f"From {shown(lef)} and the kit's LEF.", ""]
 
 
-def datasheet(name, lib_dir, values, lef):
-    # Read both corners
+def datasheet(name, lib_dir, values, lef, kit_driver):
+    # Read both corners and the LEF
     cells, sources = {}, []
     for corner, full in CORNERS.items():
         path = Path(lib_dir) / f"kocgen_{full}.lib"
         print(f"datasheet: {name}: reading {shown(path)}", flush=True)
         cells[corner] = read_corner(path, name)
         sources.append(shown(path))
-    sources += [shown(values), shown(lef)]
+    sources += [shown(values), shown(lef), shown(kit_driver)]
+    macro = read_lef(lef, name)
 
     # Write the sections in page order
     lines = [f"Generated by tools/datasheet/datasheet.py from {', '.join(sources[:-1])} and {sources[-1]}; "
              f"do not edit.", "", f"# {name}", "", CELLS[name]["about"], ""]
     lines += function_section(cells, name)
-    lines += pin_section(cells, name)
+    lines += power_up_section(cells, name)
+    lines += cell_section(macro, name)
+    lines += views_section(name)
+    lines += pin_section(cells, name, macro)
     lines += timing_section(cells, name)
+    print(f"datasheet: {name}: reading {shown(kit_driver)}", flush=True)
+    lines += kit_driver_section(cells, name, kit_driver)
     lines += leakage_section(cells, name)
     print(f"datasheet: {name}: reading {shown(values)}", flush=True)
     lines += signoff_section(values, name)
@@ -472,6 +859,8 @@ def main(argv=None):
     ap.add_argument("--values", default=ROOT / "build" / "signoff" / "kocgen" / "spec" / "values.csv",
                     help="default build/signoff/kocgen/spec/values.csv")
     ap.add_argument("--lef", help="default views/lef/CELL.lef")
+    ap.add_argument("--kit-driver", default=ROOT / "char" / "kit_driver.csv",
+                    help="the kit-driver study, default char/kit_driver.csv")
     ap.add_argument("--out", help="default cells/CELL/CELL.md")
     a = ap.parse_args(argv)
     lef = Path(a.lef or ROOT / "views" / "lef" / f"{a.cell}.lef")
@@ -479,7 +868,7 @@ def main(argv=None):
 
     # Build the whole page before writing it, to avoid leaving half a page after a failure
     try:
-        page = datasheet(a.cell, a.lib_dir, a.values, lef)
+        page = datasheet(a.cell, a.lib_dir, a.values, lef, Path(a.kit_driver))
     except (libread.LibertyError, DatasheetError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1

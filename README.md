@@ -62,7 +62,7 @@ A missing tool makes `.ci/run` fail with its name.
 | template/ | extract.py (KLayout Python, reads the kit) and its output sg13g2.tmpl, generated |
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
 | views/lib/ | committed Liberty of each corner, written by `make lib`; signoff's `rebuilt` holds them within 1% of the rebuilt ones |
-| char/ | characterisation: ngspice decks on the extracted netlists, the Liberty writer and the specify filler ("Characterisation") |
+| char/ | characterisation: ngspice decks on the extracted netlists, the Liberty writer, the specify filler and the kit-inverter study with its committed output kit_driver.csv ("Characterisation") |
 | tools/datasheet/ | the datasheet writer; its output is cells/NAME/NAME.md |
 | signoff/ | kocgen.toml, kocgen.limits.toml (locked copy), pending |
 | tools/bruteforce/ | the brute-force placement enumerator, written apart from src/place/ |
@@ -77,6 +77,7 @@ A missing tool makes `.ci/run` fail with its name.
     make routing      # draw the routing set into build/routing
     make lib          # characterise every cell at both corners into build/lib (about 10 min on 8 cores)
     make specify      # fill the Verilog models' specify delays from the typical Liberty
+    make kit-driver   # delays with sg13g2_inv_1 in the loop, against the tables (char/kit_driver.csv)
     make datasheets   # write cells/NAME/NAME.md from the Liberty and the last signoff run
     make template     # write template/sg13g2.tmpl again from the kit
     make pending      # print the open items
@@ -91,7 +92,9 @@ The four central cells, C2_1 (two-input C-element, weak keeper), C2R_1 (the same
 ACP2_1 (asymmetric C-element) and MUTEX2_1 (mutex with NOR-gated grants), from their cell files
 to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both corners, with
 MUTEX2_1's grant bench and the keeper stall bench of the three C-elements, and Liberty at
-typ_1p20V_25C and slow_1p08V_125C from ngspice runs on the extracted netlists. Placement is z3's (fewest breaks, then fewest sites; proved
+typ_1p20V_25C and slow_1p08V_125C from ngspice runs on the extracted netlists, every input on
+the declared edge of `[models] waveform`. The Liberty passes signoff's liberty and arcs checks
+and reads in OpenSTA and in Yosys as a library (`read_liberty -lib`). Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
 with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of fourteen

@@ -8,7 +8,7 @@ corner:
 
 | output | holds |
 |---|---|
-| build/char/CORNER/NAME.json | the driver ramps and every measured record of one cell at one corner |
+| build/char/CORNER/NAME.json | every measured record of one cell at one corner, and both constraint searches |
 | build/char/CORNER/NAME.run/ | one folder for each ngspice run, with its deck and log |
 | build/lib/kocgen_CORNER.lib | the Liberty of the corner |
 | views/lib/kocgen_CORNER.lib | the committed copy, which signoff's `rebuilt` check compares with the built one |
@@ -17,48 +17,35 @@ Each ngspice run uses one thread and its own folder, so `make -j` shares the cor
 cell and corner jobs. The corners are the locked ones, typ_1p20V_25C (tt, 1.20 V, 25 C) and
 slow_1p08V_125C (ss, 1.08 V, 125 C).
 
-## Drivers and grid
+## Input edge and grid
 
-Every input is driven by a kit inverter from an ideal ramp, never by an ideal source. The
-inverter is sg13g2_inv_1, or the weakest of sg13g2_inv_4 and sg13g2_inv_8 whose fastest edge at
-the pin is under 70% of the index slew. Only the first index value, 18.6 ps, needs a stronger one:
-sg13g2_inv_4 on every pin, sg13g2_inv_8 on ACP2_1's A at the slow corner. The table's input slew is the
-slew measured at the cell's pin, between the kit's 20% and 80% thresholds.
+Every table point drives the input pin from an ideal PWL source of one declared edge, the
+`[models] waveform` of signoff/kocgen.toml. The shape is the rising output of sg13g2_inv_1,
+driven by an ideal ramp, at C2_1's pin A at the typical corner. char/edge.py stretches it so
+that its span between the library's 20% and 80% slew thresholds equals the index slew, and
+mirrors it for a falling edge. This is the edge that signoff's arcs check simulates again, and
+the edge that OpenSTA's delay calculation assumes at a pin. No kit inverter runs in the loop,
+and no ramp is searched or tuned. The pin's Miller charge shows in its capacitance, never as a
+bent stimulus.
 
-The ramp into the driver that gives each index slew at a pin is searched once per pin and
-corner (char/ramp.py), with the other inputs in a state where the pin moves no inner node. A
-sweep of ramps gives the first estimate; then each open target is refined by log-log
-interpolation between the nearest observations on either side, until the pin's slew lies within
-0.5% or 0.5 ps of the index value.
-
-That ramp is only the start for the arcs. Where a step moves the cell's inner nodes, their
-charge through the pin's gates slows the pin's own edge: in C2_1 at the typical corner, A's rise
-with B high came out 14% slower at the pin than the index (110 ps for 96.6 ps) and up to 28%
-at 329 ps. So each driven step's ramp is tuned again in its own sequence (char/arcs.py, `tune`),
-at the middle load (64.8 fF), to the same 0.5% or 0.5 ps. The load moves the pin's slew by
-less than 1% at most grid points and by 2.3% at worst (1263 ps, falling, 1 fF against 300 fF).
-Every record keeps the ramp that it used and the slew that it saw at the pin.
+The edge has long tails. From 0 to 1% of the swing it takes 1.71 slews, and from 99% to 100%
+another 1.89, so the whole edge lasts 8.92 slews (22.4 ns at the largest index slew). Each
+driven step waits for the whole edge.
 
 The grid is the kit's 7 x 7 delay template (input slew 0.0186 to 2.5074 ns, load 0.001 to
 0.3 pF) with 50% delay thresholds. Recovery and removal use the kit's 4 x 4 constraint grid
 (0.0186 to 2.5074 ns on both pins). The transient step is at most 10 ps, and finer on fast
-edges (an eighth of the edge) because `.meas` interpolates between time points.
+edges (an eighth of the edge) because `.meas` interpolates between time points. The seven loads
+of a slew share one ngspice run, as seven copies of the cell on one source.
 
-The normalised shape of the drivers' edge is given to signoff as `[models] waveform`, so that
-its re-simulation of a table point uses the same edge. It is the rising edge at C2_1's pin A at
-the fifth index slew (640.8 ps), from `python3 -m char.waveform C2_1 A typ_1p20V_25C --slew 4`.
-No single shape fits every slew, because the edge's tails grow with it: from 80% to 99% of the
-swing takes 0.7 slew units at 174 ps and 2.6 at 2507 ps, while the part between 20% and 80% keeps
-nearly the same shape. A cell whose first stage is a series stack (ACP2_1's pull-up, both gated
-by A) feels the tails. Signoff's re-simulation of C2_1 and ACP2_1 at both corners was run with
-the shapes of the third, fourth, fifth and seventh index slews (2026-12-20). With the fifth,
-every sampled point met its 5% or 2 ps, while each of the others missed one point, by 5.4% to
-9.4%.
+To record the edge again, run `python3 -m char.waveform C2_1 A typ_1p20V_25C --slew 4`. It
+searches the inverter's input ramp that gives the fifth index slew (640.8 ps) at the pin and
+prints the normalised shape. A new shape changes every table, so you must characterise again.
 
 ## Arcs
 
 Each cell's measurements are sequences of input steps in char/cells.py. A step moves one input;
-the driven pin moves through its driver, the other inputs through ideal 10 ps edges. Before and
+the driven pin moves on the declared edge, the other inputs on ideal 10 ps edges. Before and
 after every step the statetable of the cell gives the expected outputs, and a run whose output
 ends a step more than 2% of the supply from its rail stops the characterisation. A step that
 moves an output is an arc, with the side state written as its `when`:
@@ -82,10 +69,21 @@ The skew bench (mutex_MUTEX2_1) covers simultaneous requests.
 ## Energy, capacitance and leakage
 
 The internal energy of a step is the energy drawn from the cell's own supply over the step's
-window, less the leakage of the end state over that window, less C * VDD^2 of every load that the
-step charges. Input pin capacitance is the charge that the driver delivers into the pin over one
-edge, divided by the supply, at the second index slew and the least load. The Liberty gives the
-mean of each edge and its range over the pin's steps.
+window, less two terms:
+
+- the quiet leakage of the state before the step, times the window. It comes from the
+  leakage runs below, which `make lib` does first.
+- the energy that the supply delivers into the load of each output that rises in the step,
+  C * VDD * (V_end - V_start), with both voltages measured at the window's ends.
+
+The current at the window's end is never taken as leakage. At the largest load an output can
+still be moving there, and the earlier Liberty, which did take it, held 39 negative energies in
+the 300 fF column at the slow corner (C2_1 A -> Y rise at 18.6 ps was -29.2 fJ). The true swing
+matters as well, because an output at 300 fF ends its window at 98 to 99.9% of the rail.
+
+Input pin capacitance is the charge that the source delivers into the pin over one edge,
+divided by the supply, at the second index slew and the least load. The Liberty gives the mean
+of each edge and its range over the pin's steps.
 
 Leakage is taken at operating points, one copy of the cell for every state path, with the
 inputs held at the path's last vector and the outputs set to the levels that the path leaves
@@ -94,70 +92,123 @@ the two NMOS floats and charges through subthreshold current, and its supply cur
 by 30% between 40 ns and 60 ns. The Liberty gives every state's leakage (the mean over the paths
 that reach it) and the cell's mean.
 
+The input pins' own energy, from steps in which no output moves, may be negative. On a rising
+input the gate-to-drain coupling of the pin's devices returns charge to the supply.
+
 ## Recovery and removal
 
 C2R_1's reset R is checked against A falling while B is high, and against B falling while A is
-high. With R released in time, A and B set Y high before A falls, and Y stays high; with R still
-held when A falls, Y stays low. char/constraint.py bisects the offset between the two pins'
-50% points at which the outcome flips, to 2 ps, for each of the 16 grid points. Recovery is the
-offset at the nearest released run (R's fall first), removal the negated offset at the nearest
-held run. Both tables are `timing_type` recovery_falling and removal_falling with
+high. With R released in time, A and B set Y high before A falls, and Y stays high. With R still
+held when A falls, Y stays low. char/constraint.py bisects the offset between the two pins' 50%
+points at which the outcome flips, to 2 ps, for each of the 16 grid points.
+
+Each point is searched twice, once with both pins on the declared edge and once with both
+driven by kit inverters (sg13g2_inv_4 at 18.6 ps, sg13g2_inv_1 elsewhere, each input ramp
+searched to give the index slew at the pin in a quiet state). The kit inverter's edge sags where
+the pin feeds an inner gate that switches with it, so the two flips part by up to 205 ps (slow corner, R against B, both pins at 2507 ps).
+Each table value is the safer of the two: recovery the later release, removal the longer hold.
+At the typical corner, R at 18.6 ps and A at 1263 ps, the declared edge flips at 364.8 ps and the
+kit inverters at 398.2 ps, so the table's recovery is 398.2 ps and its removal -363.2 ps.
+
+A search starts at a point once the points before it in both slews are finished. Its bracket is
+seeded from them: from a plane through three neighbours inside the grid, with a bracket of
++-8 ps, and along the grid's edges by carrying on the last step in the root of the slew, with
++-25 ps. Both ends are checked, and an end that misses the flip moves out by twice the width.
+
+Recovery is the offset at the nearest released run (R's fall first), removal the negated offset
+at the nearest held run. Both tables are `timing_type` recovery_falling and removal_falling with
 `fall_constraint` on pin R, with `when` the other input high.
 
 ## The state-holding model
 
-Every cell holds its state in a Liberty `statetable`, and each output's `function` is its
-internal node (IQ, or G1Q and G2Q for MUTEX2_1). OpenSTA reads it without a complaint and
-signoff's liberty check accepts it. The other form, a latch whose enable is A == B, draws
-OpenSTA's warning 1121 (no latch enable for A -> Y) and describes the C-element only through an
-enable that the cell does not have. Plain Yosys `read_liberty` cannot resolve the internal node of a
-statetable; signoff's Yosys step reads the files as a library, and that passes.
+Every cell holds its state in a Liberty `statetable`. Each output names its internal node (IQ,
+or G1Q and G2Q for MUTEX2_1) in `state_function` and `internal_node`, and carries no `function`:
+
+```
+    pin (Y) {
+      direction : output;
+      state_function : "IQ";
+      internal_node : "IQ";
+```
+
+OpenSTA reads both files without a warning and times each output's arcs from its `timing`
+groups, with their `when` states. Yosys cannot resolve an internal node in a `function`, so the
+earlier form, `function : "IQ"`, stopped `read_liberty` and ORFS synthesis with "Can't resolve
+wire name IQ in C2_1". Yosys does not model `state_function` either, so you must read the files
+as a library (`read_liberty -lib`), which gives a black box of each cell. ORFS synthesis does
+that first, and its second read skips the cells because it passes `-ignore_miss_func`. A plain
+`read_liberty` without `-lib` still stops, now with "Missing function on output Y of cell C2_1".
+tests/python/test_liberty_readers.py runs these Yosys reads and OpenSTA on both committed files.
+
+The other form, a latch whose enable is A == B, draws OpenSTA's warning 1121 (no latch enable
+for A -> Y) and describes the C-element only through an enable that the cell does not have.
 
 MUTEX2_1's statetable gives X X for two requests that were both low and rise together. That is
 the metastable case, which the cell resolves but no table can predict.
 
-## Where signoff's re-simulation differs
+## Driving from a kit inverter
 
-signoff's arcs check re-simulates one point of each table from an ideal source with the shape
-of `[models] waveform`. Where a pin feeds an inner gate that switches with it, the inner gate's
-Miller charge bends the kit inverter's edge at the pin, between 50% and 60% of the swing on
-C2R_1's R. The table holds the driven edge, so the two simulations part there:
+A kit inverter in the loop can change a delay where an inner gate switches with the pin: the
+inner gate's Miller charge bends the inverter's edge. `make kit-driver` (char/kit_driver.py)
+drives every input of every cell from sg13g2_inv_1 at the six index slews that it reaches
+(96.6 ps to 2507 ps, its input ramp searched for each slew in a quiet state), at all seven
+loads and both corners, and compares each delay with the table's. The result is committed as
+char/kit_driver.csv, and each datasheet states every pin whose delay moves by more than 5%.
 
-| point (typical unless named) | table, kit inverter | own deck, kit inverter | signoff, ideal edge |
-|---|---|---|---|
-| C2R_1 R -> Y rise when A & B, 1263 ps, 39 fF | 463.0 ps | 463.0 ps | 406.8 ps |
-| the same, the bent edge copied into an ideal source | | 446.4 ps | |
-| MUTEX2_1 R1 -> G1 fall when R2, 640.8 ps, 23.4 fF | 341.5 ps | 340.3 ps | 312.4 ps |
-| C2R_1 removal of R against A, R 18.6 ps, A 1263 ps | -415.8 ps | held at 379 ps, released at 429 ps | released at 395 ps |
+The largest difference of each pin, from the run of 2026-12-20 (`make kit-driver`, 14 min on
+8 cores):
 
-The own decks are in tests/python/test_char_figures.py, run by `make pytest` (2026-12-20). These
-items stand in signoff/pending as `tool:` rows. Every other sampled point of the four cells at
-both corners met its 5% or 2 ps in `signoff run signoff/kocgen.toml --only liberty,arcs,logic`
-(147 of 155 arcs items, 2026-12-20).
+| pin | arc | slew, load, corner | table | sg13g2_inv_1 | difference |
+|---|---|---|---|---|---|
+| C2_1 A | A rise -> Y rise when B | 640.8 ps, 1 fF, slow | 308.5 ps | 366.8 ps | +18.9% |
+| C2_1 B | B rise -> Y rise when A | 2507 ps, 39 fF, typical | 486.8 ps | 510.8 ps | +4.9% |
+| C2R_1 A | A rise -> Y rise when B & !R | 1263 ps, 1 fF, slow | 475.0 ps | 531.4 ps | +11.9% |
+| C2R_1 B | B fall -> Y fall when !A & !R | 2507 ps, 23.4 fF, slow | 961.5 ps | 1031.3 ps | +7.3% |
+| C2R_1 R | R rise -> Y fall | 2507 ps, 1 fF, typical | 353.5 ps | 472.1 ps | +33.5% |
+| ACP2_1 A | A rise -> Y rise when B | 2507 ps, 23.4 fF, typical | 726.2 ps | 787.1 ps | +8.4% |
+| ACP2_1 B | B rise -> Y rise when A | 174 ps, 1 fF, typical | 137.7 ps | 141.6 ps | +2.8% |
+| MUTEX2_1 R1 | R1 rise -> G1 rise when !R2 | 2507 ps, 1 fF, typical | 497.9 ps | 601.8 ps | +20.9% |
+| MUTEX2_1 R2 | R2 rise -> G2 rise when !R1 | 2507 ps, 1 fF, typical | 483.2 ps | 576.6 ps | +19.3% |
+
+Of the 1,848 points, 352 are faster with the kit inverter, by 4.79% at most. The difference is largest at a small load and a slow
+input, where the cell's delay is short against the time that the sagging edge spends near
+mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table gives 406.8 ps and the kit
+inverter 463.0 ps. If your design drives such a pin from a weak gate with a slow edge, time it
+with the datasheet's figure, or drive the pin from a stronger gate.
+
+## Between grid points
+
+Timing tools interpolate the tables bilinearly. tests/python/test_char_tables.py simulates one
+arc of each cell at both corners at the midpoint of every grid cell, in slew and in load (36
+points an arc), and compares delay and slew with the interpolated table, against the
+specification's 5% or 2 ps. The run of 2026-12-20 (`make pytest`)
+found every midpoint within it:
+
+| arc | typical, largest difference | slow, largest difference |
+|---|---|---|
+| C2_1 A -> Y rise when B | 4.21% (delay at 1885 ps, 12.2 fF) | 4.24% (slew at 952 ps, 12.2 fF) |
+| C2R_1 A -> Y rise when B & !R | 4.14% (delay at 1885 ps, 12.2 fF) | 3.59% (delay at 1885 ps, 12.2 fF) |
+| ACP2_1 A -> Y rise when B | 2.62% (slew at 952 ps, 12.2 fF) | 2.64% (slew at 952 ps, 12.2 fF) |
+| MUTEX2_1 R1 -> G1 rise when !R2 | 2.75% (slew at 1885 ps, 12.2 fF) | 2.52% (slew at 1885 ps, 12.2 fF) |
+
+So no point was added to the kit's grid. The largest differences sit in the widest cells of the
+grid, between 1263 and 2507 ps and between 1 and 23.4 fF.
 
 ## Checks of the figures
 
-The same test file compares each kind of figure that is not a delay with a second calculation,
-on the build's own records (`make pytest`, 2026-12-20):
+signoff's arcs check simulates one point of each delay and slew table again on the declared
+edge, and the cell's work at each recovery and removal. The project's own tests cover what it
+does not (`make pytest`, 2026-12-20):
 
 | figure | compared with | result |
 |---|---|---|
-| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 by hand; the test allows 5% | 436.1 fJ against 430.6 fJ. The internal energy itself, what is left, was compared only by signoff's arcs check (within 1.35) |
+| internal energy at the largest load | every output-arc energy of the slow Liberty's 300 fF column (140 points) against runs whose settling is three times as long, so that each output ends within 0.1% of its rail (test_char_tables); the test allows 5% or 0.2 fJ | largest difference 3.54% (ACP2_1 A -> Y fall when B, 18.6 ps). No output-arc energy of either Liberty is negative, and a copy with one value negated fails the check |
+| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 by hand; the test allows 5% | 436.16 fJ against 430.56 fJ |
 | leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 163.14 pW both |
 | specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | within 0.05 ps, the models' rounding to four decimals of a ns |
+| kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 463.0 ps against the study's 463.0 ps (table 406.8 ps, +13.8%), and 336.2 ps against 337.3 ps (table 313.4 ps, +7.6%) |
+| recovery and removal | C2R_1 at two grid points with both stimuli: Y held with A falling at the removal, released at the recovery, held 30% short of it | held and released as the table says, with both stimuli, at R 18.6 ps with A 1263 ps and at R 1263 ps with A 516.4 ps |
 
 ## Run time
 
-C2R_1 at the typical corner is the longest job, about 26 minutes, so `make lib` takes about that
-long wherever there are more cores than jobs. On 2 cores it took 2,765 s (doc/budget.md). The
-jobs' times in the working tree on 8 cores (2026-12-20), from build/char/CORNER.CELL.txt:
-
-| cell | typical | slow |
-|---|---|---|
-| C2_1 | 274 s | 262 s |
-| C2R_1 | 1557 s | 1337 s |
-| ACP2_1 | 421 s | 374 s |
-| MUTEX2_1 | 892 s | 815 s |
-
-Recovery and removal take most of C2R_1's time: each of its two pin pairs bisects 16 grid points
-over 11 rounds.
+«RUNTIME»
