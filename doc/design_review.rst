@@ -272,7 +272,9 @@ The runs named in the table:
      - Searches seeded from finished neighbouring grid points with narrow brackets checked at
        both ends, no calibration run, runs stopped once both pins have fallen; a line of
        their own in doc/budget.md, set from a timed 2-core run.
-     - budget-lib: «K2RUN».
+     - budget-lib: the searches took 686 s of one core for both corners (343 s on 2
+       cores, under their 6-minute line); the arcs 1,417 s (709 s on 2 cores) against their
+       8 minutes, so todo:budget:characterise stays open.
    * - **K3.** An rlimit stop that refuses one order can outrun CI: MUTEX2_1 commits 1.01e9
        a step, and 4 orders at 4 widths is 16 stops, about 8 hours, before "no route".
      - serious

@@ -1,4 +1,4 @@
-# Liberty tables against fresh runs: energies at the largest load, delays between grid points
+# Liberty tables against fresh runs
 
 import json
 import os

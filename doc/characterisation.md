@@ -73,10 +73,14 @@ window, less two terms:
 
 - the quiet leakage of the state before the step, times the window. It comes from the
   leakage runs below, which `make lib` does first.
-- the energy that the supply delivers into the load of each output that rises in the step,
-  C * VDD * (V_end - V_start), with both voltages measured at the window's ends.
+- the energy that the supply delivers into each output's load, C * VDD times how far the
+  output rose: from the window's start to its end where the output ends high, and from the
+  start to its highest point where it falls. An output that falls right after it rose first
+  finishes the earlier rise, which ended its window a little short of the rail.
 
-The current at the window's end is never taken as leakage. At the largest load an output can
+A step's window is its input edge and then 1 ns, and where an output moves, a further
+12 ps for every fF of the largest load (40 ps for MUTEX2_1, whose grants rise through two
+PMOS from a NAND output). The current at the window's end is never taken as leakage. At the largest load an output can
 still be moving there, and the earlier Liberty, which did take it, held 39 negative energies in
 the 300 fF column at the slow corner (C2_1 A -> Y rise at 18.6 ps was -29.2 fJ). The true swing
 matters as well, because an output at 300 fF ends its window at 98 to 99.9% of the rail.
@@ -105,8 +109,8 @@ points at which the outcome flips, to 2 ps, for each of the 16 grid points.
 Each point is searched twice, once with both pins on the declared edge and once with both
 driven by kit inverters (sg13g2_inv_4 at 18.6 ps, sg13g2_inv_1 elsewhere, each input ramp
 searched to give the index slew at the pin in a quiet state). The kit inverter's edge sags where
-the pin feeds an inner gate that switches with it, so the two flips part by up to 205 ps (slow corner, R against B, both pins at 2507 ps).
-Each table value is the safer of the two: recovery the later release, removal the longer hold.
+the pin feeds an inner gate that switches with it, so the two flips part by up to 205 ps
+(slow corner, R against B, both pins at 2507 ps). Each table value is the safer of the two: recovery the later release, removal the longer hold.
 At the typical corner, R at 18.6 ps and A at 1263 ps, the declared edge flips at 364.8 ps and the
 kit inverters at 398.2 ps, so the table's recovery is 398.2 ps and its removal -363.2 ps.
 
@@ -114,6 +118,10 @@ A search starts at a point once the points before it in both slews are finished.
 seeded from them: from a plane through three neighbours inside the grid, with a bracket of
 +-8 ps, and along the grid's edges by carrying on the last step in the root of the slew, with
 +-25 ps. Both ends are checked, and an end that misses the flip moves out by twice the width.
+A run stops 3 ns after the later pin has fallen (three slews past its 50% point). Where a kit
+inverter's input ramp is 1 ns or slower, the run starts a quarter of the way up it, from an
+operating point: over that quarter the inverter's output stays within 0.03% of the rail, so
+nothing but the input moves.
 
 Recovery is the offset at the nearest released run (R's fall first), removal the negated offset
 at the nearest held run. Both tables are `timing_type` recovery_falling and removal_falling with
@@ -170,9 +178,9 @@ The largest difference of each pin, from the run of 2026-12-20 (`make kit-driver
 | MUTEX2_1 R1 | R1 rise -> G1 rise when !R2 | 2507 ps, 1 fF, typical | 497.9 ps | 601.8 ps | +20.9% |
 | MUTEX2_1 R2 | R2 rise -> G2 rise when !R1 | 2507 ps, 1 fF, typical | 483.2 ps | 576.6 ps | +19.3% |
 
-Of the 1,848 points, 352 are faster with the kit inverter, by 4.79% at most. The difference is largest at a small load and a slow
-input, where the cell's delay is short against the time that the sagging edge spends near
-mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table gives 406.8 ps and the kit
+Of the 1,848 points, 352 are faster with the kit inverter, by 4.79% at most. The difference
+is largest at a small load and a slow input, where the cell's delay is short against the time
+that the sagging edge spends near mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table gives 406.8 ps and the kit
 inverter 463.0 ps. If your design drives such a pin from a weak gate with a slow edge, time it
 with the datasheet's figure, or drive the pin from a stronger gate.
 
@@ -181,8 +189,8 @@ with the datasheet's figure, or drive the pin from a stronger gate.
 Timing tools interpolate the tables bilinearly. tests/python/test_char_tables.py simulates one
 arc of each cell at both corners at the midpoint of every grid cell, in slew and in load (36
 points an arc), and compares delay and slew with the interpolated table, against the
-specification's 5% or 2 ps. The run of 2026-12-20 (`make pytest`)
-found every midpoint within it:
+specification's 5% or 2 ps. The run of 2026-12-20 (`make pytest`) found every midpoint
+within it:
 
 | arc | typical, largest difference | slow, largest difference |
 |---|---|---|
@@ -211,4 +219,19 @@ does not (`make pytest`, 2026-12-20):
 
 ## Run time
 
-«RUNTIME»
+`taskset -c 0,1 make lib` in a clean clone, after `make library`, on an otherwise idle machine
+(2026-12-20) took 1,103 s on 2 cores, and the Liberty it wrote equals the committed one byte for
+byte. The jobs' times, from build/char/CORNER.CELL.txt:
+
+| cell | typical | slow |
+|---|---|---|
+| C2_1 | 69 s | 54 s |
+| C2R_1 | 572 s, of which 369 s recovery and removal | 525 s, of which 317 s recovery and removal |
+| ACP2_1 | 94 s | 80 s |
+| MUTEX2_1 | 372 s | 339 s |
+
+The arcs take 1,417 s of one core in all, the recovery and removal searches 686 s. MUTEX2_1 is
+the longest arcs job because its grants settle slowly at 300 fF (a 3 to 4.7 ns slew), and every
+step of its sequence waits for the largest load. Each recovery and removal search runs 104 to 111
+copies for its 16 points, against 208 in the earlier search, which bisected every point from a
+3 ns bracket of its own. doc/budget.md holds the lines that these times are measured against.
