@@ -23,7 +23,7 @@ class ConstraintError(Exception):
 
 def middle(stimulus):
     """Time from the start of a pin's falling stimulus to the pin's 50% point: the declared edge's
-    own, or the kit inverter's as its ramp search measured it in a quiet state."""
+    own, or the kit inverter's as its ramp search measured it, with the other inputs held."""
     if "waveform" in stimulus:
         return declared.middle(stimulus["waveform"], stimulus["slew"], "fall", stimulus["thresholds"])
     return stimulus["fall_middle"]

@@ -32,7 +32,8 @@ def table_point(lib, cell, output, related, when, edge, i, j):
 
 def study(cell_name, corner, lib_path, netlist, work):
     """Rows of one cell at one corner: every arc at SLEWS and every load, driven from DRIVER
-    through the ramp that gives the index slew at the pin in a quiet state."""
+    through the ramp that gives the index slew at the pin with the other inputs held as
+    at the start of the pin's arc sequence."""
     cell = CELLS[cell_name]
     vdd = spice.corners()[corner]["vdd"]
     kit = kitlib.read(corner)

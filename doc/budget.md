@@ -1,30 +1,53 @@
 # The CI budget on 2 cores
 
 The plan holds CI to 60 minutes on 2 cores, in parts ("kocgen: architecture", Section 14).
-`taskset -c 0,1 make check` was run once in a fresh clone of 7f54ad9 with an empty HOME on
-2026-12-20 and took 5,584 s (93 minutes), over the 60. The apt install of .ci/run is not in the
-figure. The machine was not quiet: a clean-clone `.ci/run`, pinned to cores 2 to 7, ran beside
-it for its first 46 minutes. Each part's time is read from the timestamps of make's own lines.
+Each line below is the plan's, and each figure comes from a timed run on an otherwise idle
+machine on 2026-12-20:
 
-| part | make target | budget on 2 cores | measured |
+- **ci-2core**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of d2c15bf.
+  It passed (exit 0) in 4,093 s, 68.2 minutes, over the 60. The figure includes the apt step
+  of .ci/run, with every package already installed. Each part's time is read from the
+  modification times of what it writes (build/done, build/routing/done, build/lib,
+  build/signoff) and from pytest's own total.
+- **lib-2core**: `taskset -c 0,1 make lib` in a clean clone of 5b32304 after `make library`.
+  It took 1,103 s, and the Liberty it wrote equals the committed one byte for byte.
+
+| part | make target | budget on 2 cores | measured (ci-2core) |
 |---|---|---|---|
-| install and build (venv, generator, tests) | generator | 5 min | 77 s |
-| generation, all cells (z3) | cells | 5 min | 430 s, over |
-| routing set: generation | routing | 4 min with its drc and lvs | 73 s |
-| characterisation, typical and slow | lib | 20 min | 2,765 s, over |
-| unit tests | unit | | 43 s |
-| Python tests, with the brute force | pytest | 1 min for the brute force | 125 s in all |
-| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,597 s, over, and 260 s before it (below) |
+| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s |
+| generation, all cells (z3) | cells | 5 min | 336 s, over |
+| routing set: generation | routing | 4 min with its drc and lvs | 49 s |
+| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) |
+| recovery and removal searches (C2R_1) | lib | 6 min | (below) |
+| unit tests | unit | | 67 s |
+| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all |
+| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over |
 | datasheets against the committed ones | datasheets-check | | 2 s |
-| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 212 s, of which drc and lvs 38 s |
+| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s |
 | ORFS block | | 8 min | not built |
 
-Characterisation is the largest part. Its eight cell and corner jobs share the two cores, and
-C2R_1's recovery and removal bisection (two pin pairs, 16 grid points, 11 rounds each) makes
-C2R_1 the longest job at each corner ("Characterisation", run time). MUTEX2_1's route takes
-most of the generation line, about 6 minutes of one core.
+## Characterisation
 
-In the signoff run, logic took 936 s and abutment 473 s on 2 cores, against 141 s and 22 s on the
-6 cores of the clean-clone run. Before the signoff run started, make characterised C2_1 again
-(260 s): the Python tests had extracted into build/extracted, which `signoff extract` empties,
-so C2_1's netlist looked new. The tests now extract into folders of their own.
+In lib-2core the eight cell and corner jobs took, in one core's seconds:
+
+| cell | typical | slow |
+|---|---|---|
+| C2_1 | 69 | 54 |
+| C2R_1 | 572, of which 369 recovery and removal | 525, of which 317 recovery and removal |
+| ACP2_1 | 94 | 80 |
+| MUTEX2_1 | 372 | 339 |
+
+The recovery and removal searches take 686 s of one core, 343 s on 2 cores, inside their
+6-minute line. The arcs take 1,417 s of one core, 709 s on 2 cores, against their 8 minutes.
+MUTEX2_1 is the largest part, because its grants settle slowly at 300 fF and every step of its
+sequences waits for that load. In ci-2core, `make lib` took 1,219 s, 116 s more than lib-2core,
+because make ran the jobs two at a time and C2R_1's slow corner started last.
+
+## Which part gives way
+
+The total is 8.2 minutes over. `signoff run` is the largest part over its line (11.8 minutes
+over): it reports 989 s for its logic check and 1,483 s for its arcs check, which overlap. That
+part is the sign-off command's own, so the project's lines give way around it. Characterisation
+comes next, 6.3 minutes over its 14, all in the arcs. Until a part fits its line it stands in
+signoff/pending (todo:budget:characterise, todo:budget:signoff, todo:budget:generation,
+todo:budget:check). The ORFS block is not built yet, and its 8 minutes are not in the 68.

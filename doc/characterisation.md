@@ -78,12 +78,13 @@ window, less two terms:
   start to its highest point where it falls. An output that falls right after it rose first
   finishes the earlier rise, which ended its window a little short of the rail.
 
-A step's window is its input edge and then 1 ns, and where an output moves, a further
-12 ps for every fF of the largest load (40 ps for MUTEX2_1, whose grants rise through two
-PMOS from a NAND output). The current at the window's end is never taken as leakage. At the largest load an output can
-still be moving there, and the earlier Liberty, which did take it, held 39 negative energies in
-the 300 fF column at the slow corner (C2_1 A -> Y rise at 18.6 ps was -29.2 fJ). The true swing
-matters as well, because an output at 300 fF ends its window at 98 to 99.9% of the rail.
+A step's window is its input edge and then 1 ns, and where an output moves, a further 12 ps for
+every fF of the largest load (40 ps for MUTEX2_1, whose grants rise through two PMOS from a NAND
+output). The current at the window's end is never taken as leakage. At the largest load an
+output can still be moving there, and the earlier Liberty, which did take it, held 39 negative
+energies in the 300 fF column at the slow corner (C2_1 A -> Y rise at 18.6 ps was -29.2 fJ). The
+true swing matters as well, because an output at 300 fF ends its window at 98 to 99.9% of the
+rail.
 
 Input pin capacitance is the charge that the source delivers into the pin over one edge,
 divided by the supply, at the second index slew and the least load. The Liberty gives the mean
@@ -108,11 +109,12 @@ points at which the outcome flips, to 2 ps, for each of the 16 grid points.
 
 Each point is searched twice, once with both pins on the declared edge and once with both
 driven by kit inverters (sg13g2_inv_4 at 18.6 ps, sg13g2_inv_1 elsewhere, each input ramp
-searched to give the index slew at the pin in a quiet state). The kit inverter's edge sags where
-the pin feeds an inner gate that switches with it, so the two flips part by up to 205 ps
-(slow corner, R against B, both pins at 2507 ps). Each table value is the safer of the two: recovery the later release, removal the longer hold.
-At the typical corner, R at 18.6 ps and A at 1263 ps, the declared edge flips at 364.8 ps and the
-kit inverters at 398.2 ps, so the table's recovery is 398.2 ps and its removal -363.2 ps.
+searched to give the index slew at the pin with the other inputs held). The kit inverter's
+edge sags where the pin feeds an inner gate that switches with it, so the two flips part by up
+to 205 ps (slow corner, R against B, both pins at 2507 ps). Each table value is the safer of
+the two: recovery the later release, removal the longer hold. At the typical corner, R at
+18.6 ps and A at 1263 ps, the declared edge flips at 364.8 ps and the kit inverters at
+398.2 ps, so the table's recovery is 398.2 ps and its removal -363.2 ps.
 
 A search starts at a point once the points before it in both slews are finished. Its bracket is
 seeded from them: from a plane through three neighbours inside the grid, with a bracket of
@@ -159,8 +161,9 @@ the metastable case, which the cell resolves but no table can predict.
 A kit inverter in the loop can change a delay where an inner gate switches with the pin: the
 inner gate's Miller charge bends the inverter's edge. `make kit-driver` (char/kit_driver.py)
 drives every input of every cell from sg13g2_inv_1 at the six index slews that it reaches
-(96.6 ps to 2507 ps, its input ramp searched for each slew in a quiet state), at all seven
-loads and both corners, and compares each delay with the table's. The result is committed as
+(96.6 ps to 2507 ps, its input ramp searched for each slew with the other inputs held as at
+the start of the pin's arc sequence), at all seven loads and both corners, and compares each
+delay with the table's. The result is committed as
 char/kit_driver.csv, and each datasheet states every pin whose delay moves by more than 5%.
 
 The largest difference of each pin, from the run of 2026-12-20 (`make kit-driver`, 14 min on
@@ -178,11 +181,11 @@ The largest difference of each pin, from the run of 2026-12-20 (`make kit-driver
 | MUTEX2_1 R1 | R1 rise -> G1 rise when !R2 | 2507 ps, 1 fF, typical | 497.9 ps | 601.8 ps | +20.9% |
 | MUTEX2_1 R2 | R2 rise -> G2 rise when !R1 | 2507 ps, 1 fF, typical | 483.2 ps | 576.6 ps | +19.3% |
 
-Of the 1,848 points, 352 are faster with the kit inverter, by 4.79% at most. The difference
-is largest at a small load and a slow input, where the cell's delay is short against the time
-that the sagging edge spends near mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table gives 406.8 ps and the kit
-inverter 463.0 ps. If your design drives such a pin from a weak gate with a slow edge, time it
-with the datasheet's figure, or drive the pin from a stronger gate.
+Of the 1,848 points, 352 are faster with the kit inverter, by 4.79% at most. The difference is
+largest at a small load and a slow input, where the cell's delay is short against the time that
+the sagging edge spends near mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table
+gives 406.8 ps and the kit inverter 463.0 ps. If your design drives such a pin from a weak gate
+with a slow edge, time it with the datasheet's figure, or drive the pin from a stronger gate.
 
 ## Between grid points
 
