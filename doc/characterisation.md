@@ -214,7 +214,7 @@ does not (`make pytest`, 2026-12-20):
 | figure | compared with | result |
 |---|---|---|
 | internal energy at the largest load | every output-arc energy of the slow Liberty's 300 fF column (140 points) against runs whose settling is three times as long, so that each output ends within 0.1% of its rail (test_char_tables); the test allows 5% or 0.2 fJ | largest difference 3.54% (ACP2_1 A -> Y fall when B, 18.6 ps). No output-arc energy of either Liberty is negative, and a copy with one value negated fails the check |
-| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 by hand; the test allows 5% | 436.16 fJ against 430.56 fJ |
+| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 from the formula; the test allows 5% | 436.16 fJ against 430.56 fJ |
 | leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 163.14 pW both |
 | specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | within 0.05 ps, the models' rounding to four decimals of a ns |
 | kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 463.0 ps against the study's 463.0 ps (table 406.8 ps, +13.8%), and 336.2 ps against 337.3 ps (table 313.4 ps, +7.6%) |
