@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from char import cells, leakage, libread, ramp, specify, spice  # noqa: E402
+from char import cells, kit_driver, libread, ramp, specify, spice  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 RECORDS = ROOT / "build" / "char" / CORNER / "C2_1.json"
@@ -107,13 +107,9 @@ def study_row(cell, corner, pin, output, when, slew_ns, load_pf):
     pytest.fail(f"{path}: no row for {cell} {pin} -> {output} when {when} at {slew_ns} ns, {load_pf} pF")
 
 
-def table_value(corner, cell, output, related, when, kind, i, j):
+def table_value(corner, cell, output, related, when, edge, i, j):
     lib = libread.read(ROOT / "build" / "lib" / f"kocgen_{corner}.lib")
-    pin = libread.find(libread.find(lib, "cell", cell), "pin", output)
-    for timing in libread.children(pin, "timing"):
-        if timing["attrs"].get("related_pin") == related and timing["attrs"].get("when", "") == when:
-            return libread.table(libread.find(timing, kind))[2][i][j] * 1e-9
-    pytest.fail(f"{cell}: no {kind} of {related} -> {output} when {when}")
+    return kit_driver.table_point(lib, cell, output, related, when, edge, i, j)
 
 
 def driven_delay(tmp_path, corner, cell, nets, sources, driver, ramp_in, edge, output, out_edge, load):
@@ -137,7 +133,7 @@ def test_c2r_1_reset_release_with_the_kit_driver(tmp_path):
     got = driven_delay(tmp_path, CORNER, "C2R_1", {"A": "a", "B": "b", "R": "p", "Y": "y", "VDD": "vc", "VSS": "0"},
                        ["va a 0 {vdd}", "vb b 0 {vdd}"], row["driver"], float(row["ramp_ns"]) * 1e-9, "fall", "Y",
                        "rise", 39e-15)
-    table = table_value(CORNER, "C2R_1", "Y", "R", "A & B", "cell_rise", i, j)
+    table = table_value(CORNER, "C2R_1", "Y", "R", "A & B", "rise", i, j)
     print(f"C2R_1 R -> Y rise at 1263 ps, 39 fF: own deck {got * 1e12:.1f} ps, study {row['driven_ns']} ns, "
           f"table {table * 1e12:.1f} ps, study's table {row['table_ns']} ns")
     assert got == pytest.approx(float(row["driven_ns"]) * 1e-9, rel=0.02, abs=0)
@@ -151,7 +147,7 @@ def test_mutex2_1_hand_over_with_the_kit_driver(tmp_path):
                        {"R1": "p", "R2": "r2", "G1": "g1", "G2": "g2", "VDD": "vc", "VSS": "0"},
                        ["vr2 r2 0 pwl(0 0 1n 0 1.01n {vdd})", "cg2 g2 0 23.4f"],
                        row["driver"], float(row["ramp_ns"]) * 1e-9, "fall", "G1", "fall", 23.4e-15)
-    table = table_value(CORNER, "MUTEX2_1", "G1", "R1", "R2", "cell_fall", i, j)
+    table = table_value(CORNER, "MUTEX2_1", "G1", "R1", "R2", "fall", i, j)
     print(f"MUTEX2_1 R1 -> G1 fall when R2 at 640.8 ps, 23.4 fF: own deck {got * 1e12:.1f} ps, "
           f"study {row['driven_ns']} ns, table {table * 1e12:.1f} ps, study's table {row['table_ns']} ns")
     assert got == pytest.approx(float(row["driven_ns"]) * 1e-9, rel=0.02, abs=0)

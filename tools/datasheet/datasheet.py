@@ -803,12 +803,12 @@ def signoff_section(path, name):
     return [title, ""] + markdown(["figure", "corner", "value", "netlist"], out) + ["", FROM_SIGNOFF, ""]
 
 
-def area_section(lef, name):
-    ours = size(Path(lef).read_text(), name, lef)
+def area_section(macro, name):
+    width, height = macro["size"]
+    ours = width * height
     rows = [[name, "", f"{ours:.4f}"]]
     build = CELLS[name]["kit"]
-    kit_lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
-    kit_lef = kit_lef / "sg13g2_stdcell.lef"
+    kit_lef = kit_lef_dir() / "sg13g2_stdcell.lef"
     lines = ["## Area", ""]
     if build is None:
         lines += markdown(["layout", "kit cells", "area (um2)"], rows)
@@ -819,7 +819,7 @@ def area_section(lef, name):
         rows.append(["kit build", " + ".join(build), f"{kit_area:.4f}"])
         lines += markdown(["layout", "kit cells", "area (um2)"], rows)
         lines += ["", f"{name} takes {ours / kit_area:.3f} of the area of the kit build.", ""]
-    return lines + [f"From {shown(lef)} and the kit's LEF.", ""]
+    return lines + [f"From {shown(macro['file'])} and the kit's LEF.", ""]
 
 
 def datasheet(name, lib_dir, values, lef, kit_driver):
@@ -847,8 +847,8 @@ def datasheet(name, lib_dir, values, lef, kit_driver):
     lines += leakage_section(cells, name)
     print(f"datasheet: {name}: reading {shown(values)}", flush=True)
     lines += signoff_section(values, name)
-    print(f"datasheet: {name}: reading {shown(lef)} and the kit's LEF", flush=True)
-    lines += area_section(lef, name)
+    print(f"datasheet: {name}: reading the kit's LEF", flush=True)
+    lines += area_section(macro, name)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
