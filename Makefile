@@ -5,8 +5,10 @@
 #   make specify   fill the Verilog models' specify delays from the Liberty
 #   make kit-driver the delays with a kit inverter in the loop (char/kit_driver.csv)
 #   make datasheets write cells/NAME/NAME.md from the Liberty and the last signoff run
-#   make check     the unit tests, then `signoff run signoff/kocgen.toml`, whole, and the routing
-#                  set's drc and lvs
+#   make block     place and route block/ with ORFS into build/block
+#   make block-check the block's gate-level simulation, timing and density (build/block, build/sim)
+#   make check     the unit tests, the block, then `signoff run signoff/kocgen.toml`, whole, and
+#                  the routing set's drc and lvs
 #   make routing   draw the routing set (tests/cases/routing), one kocgen a job
 #   make template  write template/sg13g2.tmpl again from the kit
 #
@@ -30,7 +32,7 @@ ROUTING := $(patsubst tests/cases/routing/%.cell,$(BUILD)/routing/done/%,$(wildc
 LIBS := $(foreach k,$(CORNERS),$(BUILD)/lib/kocgen_$(k).lib)
 
 .PHONY: library generator cells routing check unit pytest signoff signoff-routing template venv pending clean \
-	lib specify kit-driver datasheets datasheets-check
+	lib specify kit-driver datasheets datasheets-check block block-check
 
 library: generator cells
 
@@ -112,10 +114,30 @@ venv: $(VENV)/.done
 unit: generator
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-pytest: venv library routing lib
+pytest: venv library routing lib block
 	$(VENV)/bin/python -m pytest -v -p no:cacheprovider tests/python
 
-signoff: library lib
+# The block: ORFS on the stock platform, every stage once through its do- target, so that a
+# redrawn cell or a new Liberty redoes the whole flow and nothing else does
+BLOCK_DIR := $(BUILD)/block/results/ihp-sg13g2/arbiter_pipeline/base
+BLOCK_SOURCES := block/config.mk block/arbiter_pipeline.v block/arbiter_pipeline.sdc \
+	$(foreach c,$(CELLS),views/lef/$(c).lef $(BUILD)/done/$(c)) $(LIBS)
+ORFS := $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath block/config.mk)
+
+block: $(BLOCK_DIR)/6_final.gds
+
+$(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES)
+	rm -rf $(BUILD)/block
+	$(ORFS) do-yosys-canonicalize do-yosys do-1_synth do-floorplan do-place do-cts do-route do-finish do-gds \
+		> $(BUILD)/block.txt 2>&1 || { tail -40 $(BUILD)/block.txt; exit 1; }
+	@echo "block: $(BLOCK_DIR)/6_final.gds"
+
+block-check: block
+	python3 block/sim.py block
+	python3 block/timing.py
+	python3 block/density.py
+
+signoff: library lib block
 	signoff run signoff/kocgen.toml
 
 signoff-routing: routing
@@ -124,6 +146,7 @@ signoff-routing: routing
 check: library
 	$(MAKE) routing
 	$(MAKE) lib
+	$(MAKE) block
 	$(MAKE) unit
 	$(MAKE) pytest
 	$(MAKE) signoff

@@ -3,10 +3,11 @@ Design review table
 
 This is the project's one review table. It holds every finding of "kocgen: design review of
 the plan" (the first round O1 to B5, the routing round R1 to R5, and the third round K1 to
-K5), the two cases of the second review, and the cases found when kocgen was tried with hostile cell files and
-templates (T1 to T8). Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it with what it showed. A part that is not built
-yet says so, and its part stands in signoff/pending under the key named.
+K5, with its note on block timing), the two cases of the second review, the cases found when
+kocgen was tried with hostile cell files and templates (T1 to T8), and the block's own cases.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it with what it showed. A part that is not built yet says so, and its part
+stands in signoff/pending under the key named.
 
 Severity is serious where the case gives a wrong cell, a wrong figure or a check that
 cannot fail, moderate where it gives a confusing error or stale files, and minor otherwise.
@@ -25,6 +26,9 @@ The runs named in the table:
   liberty 52 of 52, logic 21 of 21, rebuilt 6 of 6; routed and two faults are open, each on
   signoff/pending.
 - **budget-lib**: ``taskset -c 0,1 make lib`` in a clean clone on a quiet machine (doc/budget.md).
+- **block-routed**, **block-sim**, **block-timing**: the block's ``signoff run
+  signoff/kocgen.toml --only routed``, ``python3 block/sim.py block`` and ``python3
+  block/timing.py`` on this tree, 2026-12-21 ("The block", Runs).
 - **ctest**: ``make unit`` (GoogleTest through ctest). **pytest**: ``make pytest``.
 
 .. list-table::
@@ -67,8 +71,8 @@ The runs named in the table:
      - serious
      - ``[library] cells`` lists built cells only (the four central cells). Every unbuilt cell
        stands in signoff/pending.
-     - signoff-tree: abutment passed on every pair and flip of the built cells and the kit's;
-       routed is open only for the missing block.
+     - signoff-tree: abutment passed on every pair and flip of the built cells and the kit's.
+       block-routed: routed passed on a block that uses all four cells.
    * - **L1.** The keeper is near stall on its NMOS side, and stalls at fs.
      - serious
      - The bench grows each side of the keeper in turn and prints the smaller margin; sf and
@@ -180,7 +184,8 @@ The runs named in the table:
        along the vertical Metal2 track.
      - ctest Route.PinOffsets (a run one step short misses an offset); pytest
        test_pin_access, written apart from kocgen's count, on every pin of C2_1 and the
-       routing set. The routed block is not built yet (todo:step:block).
+       routing set. block-routed: the detailed router reached every pin of the four cells
+       in the block and ended with 0 violations.
    * - **R4.** Three routing-set gates (o22ai, a211oi, o211ai) have no kit twin to bound
        their width.
      - moderate
@@ -298,3 +303,37 @@ The runs named in the table:
      - open: unpaired columns are the work of the issue "The central cells against the kit's
        builds". Today the placer gives B a full column, so no layout has an empty slot.
      - open.
+   * - **Block timing** (third round, also noted). A timing script with per-segment
+       constraints can read "No paths found", or a 0 ps arc, wherever OpenSTA cuts a
+       handshake loop inside a segment. OpenSTA chooses the cuts itself, before
+       ``set_disable_timing``.
+     - serious
+     - The block is timed on a view of its netlist in which every loop is opened at a named
+       pin (block/loops.txt, block/open_loops.py). block/timing.py fails on "No paths found",
+       on a kocgen arc at 0 ps or less, on a loop that OpenSTA still cut, and on any other
+       warning or unread line.
+     - block-timing: 10 segments at both corners, no loop cut by OpenSTA. pytest
+       test_block: test_opensta_cuts_closed_loops_where_it_likes (the closed netlist with its
+       acknowledge inputs disabled still gives "No paths found"),
+       test_a_loop_left_closed_fails, and a log with a 0.00 arc in the first or last place
+       fails.
+   * - **Block mutex model.** MUTEX2_1's Verilog model read each grant through the other's
+       delayed output port, so under ``iverilog -gspecify`` both grants rose whenever R2
+       followed R1 by less than a grant delay (a review testbench: 8 of 8 trials with R2 50
+       to 330 ps after R1).
+     - serious
+     - The model arbitrates on undelayed internal grants and only its ports carry the
+       specify delays. The other three models hold one state primitive that reads input
+       ports only.
+     - block-sim: 80 tokens in order and no two grants at once over 40 rounds, 22 of them
+       with requests 50 to 300 ps apart. ``python3 block/sim.py mutex``: 16 of 16 trials;
+       with tests/faults/mutex_delayed_arbitration.patch applied, both grants high in 16
+       (pytest test_block and the signoff fault mutex_delayed_arbitration).
+   * - **Block density.** The routed block with ORFS fill stays under the kit's density
+       minimum on Activ and Metal1 to Metal5.
+     - moderate
+     - Stated, never waived: "The block", Density, gives each layer and the fill that a
+       tape-out needs. signoff's routed check does not judge density.
+     - ``python3 block/density.py``: Activ 19.30%, Metal1 to Metal5 17.31% to 22.44%,
+       against 35% (todo:block:density on signoff/pending). pytest
+       test_the_density_deck_agrees_with_klayouts_own_area (Metal1 from a KLayout region).

@@ -11,8 +11,13 @@ module MUTEX2_1 (R1, R2, G1, G2);
   input R1, R2;
   output G1, G2;
 
-  MUTEX2_1_grant u_grant1 (G1, R1, G2);
-  MUTEX2_1_grant u_grant2 (G2, R2, G1);
+  wire grant1, grant2;
+
+  // Arbitrate on the undelayed grants, so that only the ports carry the specify delays
+  MUTEX2_1_grant u_grant1 (grant1, R1, grant2);
+  MUTEX2_1_grant u_grant2 (grant2, R2, grant1);
+  buf (G1, grant1);
+  buf (G2, grant2);
 
   specify
     (R1 => G1) = (0.3405, 0.1822);

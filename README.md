@@ -17,9 +17,10 @@ EDA tools on PATH), after the apt packages below:
 1. `make library` builds the generator and every configured cell into build/
    (build/gds/NAME.gds, build/lef/NAME.lef, build/annotated/NAME.cdl with AS, AD, PS, PD,
    build/kocgen/NAME/place.txt and route.txt).
-2. `make check` runs the tests: the unit tests (ctest and GoogleTest), the Python tests
-   (pytest, with KLayout's Python), `signoff run signoff/kocgen.toml`, whole, and then the
-   routing set's `signoff run signoff/routing.toml --only drc,lvs,faults`.
+2. `make check` runs the tests: it characterises the cells, places and routes the block
+   (`make block`), then runs the unit tests (ctest and GoogleTest), the Python tests (pytest,
+   with KLayout's Python), `signoff run signoff/kocgen.toml`, whole, and the routing set's
+   `signoff run signoff/routing.toml --only drc,lvs,faults`.
 
 `.ci/run` installs every dependency and calls `make check`, then prints signoff/pending.
 
@@ -43,12 +44,15 @@ compound gates of tests/cases/routing that try the router, by drc and lvs alone.
 | graphs | Boost.Graph (libboost-graph-dev) | apt |
 | cell and template files | toml++ (libtomlplusplus-dev) | apt |
 | unit tests | GoogleTest (libgtest-dev) through ctest | apt |
+| planted-bug patches in tests | patch | apt |
 | Python tests | pytest, pinned in requirements.txt | pip, into build/venv |
 | SMT solver | z3-solver, pinned in requirements.txt (C++ headers and library of the wheel) | pip, into build/venv |
 | layout reading | KLayout's Python module ($PYTHON_EXE) | machine |
 | simulation | ngspice with the kit's models | machine |
 | kit | IHP SG13G2 under $PDK_ROOT | machine |
 | place and route | OpenROAD flow scripts, ihp-sg13g2 platform, under $FLOW_HOME | machine |
+| static timing | OpenSTA (`sta`) | machine |
+| gate-level simulation | Icarus Verilog (`iverilog`, `vvp`) | machine |
 | sign-off | `signoff` | machine |
 
 A missing tool makes `.ci/run` fail with its name.
@@ -69,12 +73,15 @@ A missing tool makes `.ci/run` fail with its name.
 | tools/compare/, tools/routing/, tools/area/ | the annotation's comparisons with extraction; the routing table; area against a kit build |
 | tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote: routing/ the routing set, refused/ cell files that kocgen must refuse, bruteforce/ the enumerator's timing netlists), faults/ (planted-bug patches) |
 | benches/ | the project's ngspice benches and studies |
+| block/ | the ORFS block arbiter_pipeline (Verilog, config.mk, SDC), its loop opener, timing script, gate-level simulation runner and density reader ("The block") |
 | doc/ | the review table (design_review.rst), the cell file, cell descriptions, how each stage works, studies |
 
 ## Commands
 
     kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
     make routing      # draw the routing set into build/routing
+    make block        # place and route the block with ORFS into build/block (about 2 min on 2 cores)
+    make block-check  # the block's gate-level simulation, timing at both corners and density
     make lib          # characterise every cell at both corners into build/lib (about 10 min on 8 cores)
     make specify      # fill the Verilog models' specify delays from the typical Liberty
     make kit-driver   # delays with sg13g2_inv_1 in the loop, against the tables (char/kit_driver.csv)
@@ -94,7 +101,11 @@ to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both 
 MUTEX2_1's grant bench and the keeper stall bench of the three C-elements, and Liberty at
 typ_1p20V_25C and slow_1p08V_125C from ngspice runs on the extracted netlists, every input on
 the declared edge of `[models] waveform`. The Liberty passes signoff's liberty and arcs checks
-and reads in OpenSTA and in Yosys as a library (`read_liberty -lib`). Placement is z3's (fewest breaks, then fewest sites; proved
+and reads in OpenSTA and in Yosys as a library (`read_liberty -lib`). The block
+arbiter_pipeline uses all four cells with kit gates and latches, is placed and routed by ORFS
+and passes signoff's `routed` check. Its gate-level netlist runs every handshake in iverilog with
+the cells' specify delays, and it is timed at both corners on a netlist with its handshake
+loops opened ("The block"). Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
 with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of fourteen

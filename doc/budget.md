@@ -11,6 +11,9 @@ machine on 2026-12-20:
   build/signoff) and from pytest's own total.
 - **lib-2core**: `taskset -c 0,1 make lib` in a clean clone of 5b32304 after `make library`.
   It took 1,103 s, and the Liberty it wrote equals the committed one byte for byte.
+- **block-2core**: `taskset -c 0,1 make block` in the working tree on 2026-12-21, after `make
+  lib`, with only the block out of date. It took 36 s. The same tree's `taskset -c 0,1 signoff
+  run signoff/kocgen.toml --only routed` took 18 s (13 s on 8 cores).
 
 | part | make target | budget on 2 cores | measured (ci-2core) |
 |---|---|---|---|
@@ -24,7 +27,7 @@ machine on 2026-12-20:
 | `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over |
 | datasheets against the committed ones | datasheets-check | | 2 s |
 | the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s |
-| ORFS block | | 8 min | not built |
+| ORFS block | block | 8 min | not in ci-2core; 36 s in block-2core |
 
 ## Characterisation
 
@@ -50,4 +53,7 @@ over): it reports 989 s for its logic check and 1,483 s for its arcs check, whic
 part is the sign-off command's own, so the project's lines give way around it. Characterisation
 comes next, 6.3 minutes over its 14, all in the arcs. Until a part fits its line it stands in
 signoff/pending (todo:budget:characterise, todo:budget:signoff, todo:budget:generation,
-todo:budget:check). The ORFS block is not built yet, and its 8 minutes are not in the 68.
+todo:budget:check). The ORFS block was not built in ci-2core. It adds 36 s of its own, the
+routed check about 18 s inside `signoff run`, and the block's and the stage bench's tests
+(tests/python/test_block.py and test_stage_latency.py, 73 tests) 14 s to pytest under
+`taskset -c 0,1`, so about 70 s to the 68 minutes.
