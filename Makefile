@@ -22,7 +22,12 @@ export PDK_ROOT FLOW_HOME
 BUILD  := build
 CMAKE_BUILD := $(BUILD)/cmake
 VENV   := $(BUILD)/venv
-CELLS  := C2_1 C2R_1 ACP2_1 MUTEX2_1
+
+# The cells are `[library] cells` of the sign-off configuration, and nowhere else
+CELLS := $(shell python3 char/library.py signoff/kocgen.toml)
+ifeq ($(strip $(CELLS)),)
+$(error no [library] cells read from signoff/kocgen.toml)
+endif
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 JOBS   ?= $(shell nproc)
 
@@ -60,14 +65,14 @@ lib: cells
 $(BUILD)/extracted/%.spice: $(BUILD)/done/%
 	signoff extract signoff/kocgen.toml $* -j 1 --out $(BUILD)/signoff/kocgen.extract.$* > /dev/null
 
-CHARACTERISER := $(addprefix char/,characterise.py cells.py spice.py ramp.py arcs.py constraint.py leakage.py kitlib.py edge.py) \
-	signoff/kocgen.toml
+CHARACTERISER := $(addprefix char/,characterise.py cells.py library.py spice.py ramp.py arcs.py constraint.py \
+	leakage.py kitlib.py libread.py edge.py extracted.py) signoff/kocgen.toml
 
-$(BUILD)/char/%.json: $(BUILD)/extracted/$$(notdir $$*).spice $(CHARACTERISER)
+$(BUILD)/char/%.json: $(BUILD)/extracted/$$(notdir $$*).spice cells/$$(notdir $$*)/char.py $(CHARACTERISER)
 	@mkdir -p $(@D)
 	python3 -m char.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) > $(BUILD)/char/$(subst /,.,$*).txt
 
-$(BUILD)/lib/kocgen_%.lib: $$(foreach c,$$(CELLS),$(BUILD)/char/%/$$(c).json) char/liberty.py
+$(BUILD)/lib/kocgen_%.lib: $$(foreach c,$$(CELLS),$(BUILD)/char/%/$$(c).json) char/liberty.py char/lefread.py
 	python3 -m char.liberty $* $(CELLS)
 
 specify: lib
@@ -85,14 +90,12 @@ $(BUILD)/kit_driver/%.json: $(BUILD)/lib/kocgen_$$(patsubst %/,%,$$(dir $$*)).li
 	@mkdir -p $(@D)
 	python3 -m char.kit_driver --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) > $(BUILD)/kit_driver/$(subst /,.,$*).txt
 
-# Datasheets read the last `signoff run` (build/signoff/kocgen/spec/values.csv)
-datasheets:
-	$(foreach c,$(CELLS),python3 tools/datasheet/datasheet.py $(c) &&) true
-
-datasheets-check:
+# Datasheets read the last `signoff run` (build/signoff/kocgen/spec/values.csv). The check writes
+# each page into build/datasheets and compares it with the committed one.
+datasheets datasheets-check:
 	@mkdir -p $(BUILD)/datasheets
-	$(foreach c,$(CELLS),python3 tools/datasheet/datasheet.py $(c) --out $(BUILD)/datasheets/$(c).md && \
-		diff -u cells/$(c)/$(c).md $(BUILD)/datasheets/$(c).md &&) true
+	$(foreach c,$(CELLS),python3 tools/datasheet/datasheet.py $(c) $(if $(filter datasheets-check,$@),\
+		--out $(BUILD)/datasheets/$(c).md && diff -u cells/$(c)/$(c).md $(BUILD)/datasheets/$(c).md) &&) true
 
 # A case that does not route leaves no layout; signoff's drc and lvs then judge it missing.
 routing: generator
@@ -158,6 +161,10 @@ template:
 
 pending:
 	@cat signoff/pending
+
+# Print a variable, e.g. `make -s print-CELLS`
+print-%:
+	@echo '$($*)'
 
 clean:
 	rm -rf $(BUILD)

@@ -10,8 +10,12 @@ export WORK_HOME       = $(KOCGEN_ROOT)/build/block
 export VERILOG_FILES = $(KOCGEN_ROOT)/block/arbiter_pipeline.v
 export SDC_FILE      = $(KOCGEN_ROOT)/block/arbiter_pipeline.sdc
 
-# kocgen cells: abstracts, both corners and layouts
-KOCGEN_CELLS = C2_1 C2R_1 ACP2_1 MUTEX2_1
+# kocgen cells: `[library] cells` of the sign-off configuration, read here because ORFS includes
+# this file without the project's Makefile; then their abstracts, both corners and layouts
+KOCGEN_CELLS := $(shell python3 $(KOCGEN_ROOT)/char/library.py $(KOCGEN_ROOT)/signoff/kocgen.toml)
+ifeq ($(strip $(KOCGEN_CELLS)),)
+$(error no [library] cells read from $(KOCGEN_ROOT)/signoff/kocgen.toml)
+endif
 export ADDITIONAL_LEFS      = $(foreach c,$(KOCGEN_CELLS),$(KOCGEN_ROOT)/views/lef/$(c).lef)
 export ADDITIONAL_TYP_LIBS  = $(KOCGEN_ROOT)/build/lib/kocgen_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(KOCGEN_ROOT)/build/lib/kocgen_slow_1p08V_125C.lib

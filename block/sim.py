@@ -8,11 +8,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
 KIT_MODELS = PLATFORM / "verilog" / "sg13g2_stdcell.v"
 NETLIST = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "arbiter_pipeline" / "base" / "6_final.v"
 CASES = ROOT / "tests" / "cases" / "block"
-CELLS = ("C2_1", "C2R_1", "ACP2_1", "MUTEX2_1")
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 KIT_WARNINGS = ("Timing checks are not supported", "ifnone with an edge-sensitive path is not supported")
 
@@ -63,13 +63,24 @@ def results(text):
     return values
 
 
+def cell_models(folder):
+    """The Verilog model of every cell of [library] cells."""
+    # Read the list here rather than on import: the mutex run is also made in a copy that holds
+    # block/sim.py and its own sources alone
+    from char import library
+    try:
+        return [Path(folder) / c / f"{c}.v" for c in library.cells()]
+    except library.LibraryError as e:
+        raise SimError(str(e)) from None
+
+
 def block(netlist, folder, models=ROOT / "cells"):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SimError(f"{netlist}: no such file (make block)")
     mutex = mutex_instance(netlist)
     sources = [CASES / "arbiter_pipeline_tb.v", netlist, KIT_MODELS]
-    sources += [Path(models) / c / f"{c}.v" for c in CELLS]
+    sources += cell_models(models)
     return compile_and_run(sources, [f"MUTEX=dut.{mutex}"], folder, "arbiter_pipeline_tb")
 
 

@@ -11,13 +11,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "block"))
 import open_loops  # noqa: E402
+from char import library  # noqa: E402
 
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "arbiter_pipeline" / "base"
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
-KOCGEN_CELLS = ("C2_1", "C2R_1", "ACP2_1", "MUTEX2_1")
+KOCGEN_CELLS = tuple(library.cells())
 STAGE = "u_stage2"
 STAGE_NET = "stage2"
 AGREEMENT = 0.10
@@ -182,7 +184,7 @@ def run(results, kocgen_lib, out, spice=True, cuts=ROOT / "block" / "loops.txt")
         old.unlink()
     env = dict(os.environ, TIMING_NETLIST=str(out / "opened.v"), TIMING_LOOPS=str(out / "loops.txt"),
                TIMING_SPEF=str(Path(results) / "6_final.spef"), TIMING_OUT=str(out),
-               TIMING_SDC=str(ROOT / "block" / "arbiter_pipeline.sdc"))
+               TIMING_SDC=str(ROOT / "block" / "arbiter_pipeline.sdc"), TIMING_CELLS=" ".join(KOCGEN_CELLS))
     for corner in CORNERS:
         paths = libraries(corner, kocgen_lib)
         for p in paths:

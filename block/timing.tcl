@@ -53,7 +53,7 @@ foreach corner $corners {
 # Every arc of every kocgen cell
 foreach instance [get_cells *] {
   set cell [get_property $instance ref_name]
-  if {[lsearch -exact {C2_1 C2R_1 ACP2_1 MUTEX2_1} $cell] < 0} {
+  if {[lsearch -exact $::env(TIMING_CELLS) $cell] < 0} {
     continue
   }
   foreach input [get_pins -of_objects $instance -filter "direction == input"] {

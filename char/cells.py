@@ -1,6 +1,17 @@
 # Cells to characterise
 
+import importlib.util
+import traceback
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import library
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class CellError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -38,103 +49,6 @@ def arc(output, edge, when=""):
     return (Arc(output, edge, when),)
 
 
-# Muller C-element
-C2_1 = Cell(
-    name="C2_1", inputs=["A", "B"], outputs=["Y"],
-    statetable=("A B", "IQ", ["L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"]),
-    functions={"Y": "IQ"},
-    inner={"x": "Y"},
-    experiments={
-        "A": [({"A": 0, "B": 0}, [Step("A", 1, hidden=True), Step("A", 0, hidden=True)]),
-              ({"A": 0, "B": 0}, [Step("B", 1), Step("A", 1, arc("Y", "rise", "B")),
-                                  Step("B", 0), Step("A", 0, arc("Y", "fall", "!B"))])],
-        "B": [({"A": 0, "B": 0}, [Step("B", 1, hidden=True), Step("B", 0, hidden=True)]),
-              ({"A": 0, "B": 0}, [Step("A", 1), Step("B", 1, arc("Y", "rise", "A")),
-                                  Step("A", 0), Step("B", 0, arc("Y", "fall", "!A"))])],
-    },
-    leakage=[("!A & !B", [["00"]]), ("A & B", [["11"]]),
-             ("A & !B", [["00", "10"], ["11", "10"]]), ("!A & B", [["00", "01"], ["11", "01"]])],
-)
-
-# C-element with reset: R high forces Y low. Recovery and removal of R are taken against A
-# falling with B high. Released before A falls, R lets A and B set Y high and A's fall leaves
-# it there; still held, R keeps Y low. The same holds with A and B swapped.
-C2R_1 = Cell(
-    name="C2R_1", inputs=["A", "B", "R"], outputs=["Y"],
-    statetable=("A B R", "IQ", ["- - H : - : L", "L L L : - : L", "H H L : - : H",
-                                "L H L : - : N", "H L L : - : N"]),
-    functions={"Y": "IQ"},
-    inner={"x": "Y"},
-    experiments={
-        "A": [({"A": 0, "B": 0, "R": 0}, [Step("A", 1, hidden=True), Step("A", 0, hidden=True)]),
-              ({"A": 0, "B": 0, "R": 0}, [Step("B", 1), Step("A", 1, arc("Y", "rise", "B & !R")),
-                                          Step("B", 0), Step("A", 0, arc("Y", "fall", "!B & !R"))])],
-        "B": [({"A": 0, "B": 0, "R": 0}, [Step("B", 1, hidden=True), Step("B", 0, hidden=True)]),
-              ({"A": 0, "B": 0, "R": 0}, [Step("A", 1), Step("B", 1, arc("Y", "rise", "A & !R")),
-                                          Step("A", 0), Step("B", 0, arc("Y", "fall", "!A & !R"))])],
-        # Y falls on R from each state that holds Y high; the table takes the slowest
-        "R": [({"A": 0, "B": 0, "R": 1}, [Step("R", 0, hidden=True), Step("R", 1, hidden=True)]),
-              ({"A": 1, "B": 1, "R": 1}, [
-            Step("R", 0, arc("Y", "rise", "A & B")),
-            Step("R", 1, arc("Y", "fall")),
-            Step("R", 0, arc("Y", "rise", "A & B")), Step("A", 0), Step("R", 1, arc("Y", "fall")),
-            Step("A", 1), Step("R", 0, arc("Y", "rise", "A & B")), Step("B", 0),
-            Step("R", 1, arc("Y", "fall"))])],
-    },
-    leakage=[("!A & !B & !R", [["000"]]), ("A & B & !R", [["110"]]),
-             ("A & !B & !R", [["000", "100"], ["110", "100"]]),
-             ("!A & B & !R", [["000", "010"], ["110", "010"]]),
-             ("R", [["001"], ["101"], ["011"], ["111"]])],
-    constraints=[("R", "A", "B"), ("R", "B", "A")],
-)
-
-# Asymmetric C-element: A common, B plus
-ACP2_1 = Cell(
-    name="ACP2_1", inputs=["A", "B"], outputs=["Y"],
-    statetable=("A B", "IQ", ["L - : - : L", "H H : - : H", "H L : - : N"]),
-    functions={"Y": "IQ"},
-    inner={"x": "Y"},
-    experiments={
-        "A": [({"A": 0, "B": 0}, [Step("A", 1, hidden=True), Step("A", 0, hidden=True)]),
-              ({"A": 0, "B": 1}, [Step("A", 1, arc("Y", "rise", "B")), Step("A", 0, arc("Y", "fall", "B")),
-                                  Step("A", 1), Step("B", 0), Step("A", 0, arc("Y", "fall", "!B"))])],
-        "B": [({"A": 0, "B": 0}, [Step("B", 1, hidden=True), Step("B", 0, hidden=True)]),
-              ({"A": 1, "B": 1}, [Step("B", 0, hidden=True), Step("B", 1, hidden=True)]),
-              ({"A": 0, "B": 0}, [Step("A", 1), Step("B", 1, arc("Y", "rise", "A"))])],
-    },
-    leakage=[("!A & !B", [["00"]]), ("A & B", [["11"]]),
-             ("A & !B", [["00", "10"], ["11", "10"]]), ("!A & B", [["01"]])],
-)
-
-# Mutex: a grant follows its request while the other grant is low
-MUTEX2_1 = Cell(
-    name="MUTEX2_1", inputs=["R1", "R2"], outputs=["G1", "G2"],
-    statetable=("R1 R2", "G1Q G2Q", ["L L : - - : L L", "H L : - - : H L", "L H : - - : L H",
-                                     "H H : H L : H L", "H H : L H : L H", "H H : L L : X X"]),
-    functions={"G1": "G1Q", "G2": "G2Q"},
-    experiments={
-        "R1": [({"R1": 0, "R2": 1}, [Step("R1", 1, hidden=True), Step("R1", 0, hidden=True)]),
-               ({"R1": 0, "R2": 0}, [
-                   Step("R1", 1, arc("G1", "rise", "!R2")), Step("R1", 0, arc("G1", "fall", "!R2")),
-                   Step("R1", 1), Step("R2", 1),
-                   Step("R1", 0, (Arc("G1", "fall", "R2"), Arc("G2", "rise", "R2")))])],
-        "R2": [({"R1": 1, "R2": 0}, [Step("R2", 1, hidden=True), Step("R2", 0, hidden=True)]),
-               ({"R1": 0, "R2": 0}, [
-                   Step("R2", 1, arc("G2", "rise", "!R1")), Step("R2", 0, arc("G2", "fall", "!R1")),
-                   Step("R2", 1), Step("R1", 1),
-                   Step("R2", 0, (Arc("G2", "fall", "R1"), Arc("G1", "rise", "R1")))])],
-    },
-    leakage=[("!R1 & !R2", [["00"]]), ("R1 & !R2", [["10"]]), ("!R1 & R2", [["01"]]),
-             ("R1 & R2", [["10", "11"], ["01", "11"]])],
-    settle_per_farad=4e4,             # a grant rises through two PMOS fed from a NAND output
-    inner={"o1": "G1", "o2": "G2"},
-    reason=("Both requests never rise in one step: from two idle requests the winner is decided "
-            "by metastability, which no table can name. The skew bench covers it."),
-)
-
-CELLS = {c.name: c for c in (C2_1, C2R_1, ACP2_1, MUTEX2_1)}
-
-
 def next_state(cell, inputs, state):
     """The internal nodes after the inputs settle, by the cell's statetable; None for X."""
     names, nodes, rows = cell.statetable
@@ -163,3 +77,34 @@ def outputs_after(cell, vectors, state=None):
 
 def vector(cell, bits):
     return {p: int(b) for p, b in zip(cell.inputs, bits)}
+
+
+def load(name, root=ROOT):
+    """A cell's characterisation entry: the Cell named NAME in cells/NAME/char.py."""
+    path = Path(root) / "cells" / name / "char.py"
+    if not path.is_file():
+        raise CellError(f"{path}: no characterisation entry of {name}")
+    spec = importlib.util.spec_from_file_location(f"kocgen_cell_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except SyntaxError as e:
+        raise CellError(f"{path}:{e.lineno}: {e.msg}") from None
+    except Exception as e:
+        # Name the entry's own line, not the loader's
+        lines = [f.lineno for f in traceback.extract_tb(e.__traceback__) if Path(f.filename) == path]
+        raise CellError(f"{path}:{lines[-1] if lines else 1}: {type(e).__name__}: {e}") from None
+    cell = getattr(module, name, None)
+    if not isinstance(cell, Cell):
+        raise CellError(f"{path}: defines no {name} = Cell(...)")
+    if cell.name != name:
+        raise CellError(f"{path}: {name} is named {cell.name!r}")
+    return cell
+
+
+def load_all(config=library.CONFIG, root=ROOT):
+    """Every cell of [library] cells, in its order."""
+    return {name: load(name, root) for name in library.cells(config)}
+
+
+CELLS = load_all()

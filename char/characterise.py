@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, constraint, edge, kitlib, leakage, ramp, spice
+from . import arcs, constraint, edge, extracted, kitlib, leakage, ramp, spice
 from .cells import CELLS
 
 ROOT = spice.ROOT
@@ -58,16 +58,22 @@ def constraints(work, cell, netlist, ports, corner, vdd, slews, waveform, thresh
 
 def characterise(cell_name, corner, out, netlist):
     cell = CELLS[cell_name]
-    vdd = spice.corners()[corner]["vdd"]
+
+    # Check every input before a folder is made, to avoid leaving one behind a refusal
+    corners = spice.corners()
+    if corner not in corners:
+        raise spice.SpiceError(f"no corner {corner} in {spice.LIMITS} ({', '.join(corners)})")
+    vdd = corners[corner]["vdd"]
+    ports = extracted.ports(netlist, cell)
     kit = kitlib.read(corner)
     waveform = edge.shape()
     slews = [s * 1e-9 for s in kit["delay"]["index_1"]]
     loads = [c * 1e-12 for c in kit["delay"]["index_2"]]
-    ports = ramp.subckt_ports(Path(netlist).read_text(), cell.name)
     netlist = Path(netlist).resolve()
     work = Path(out).parent / f"{cell.name}.run"
+    work.mkdir(parents=True, exist_ok=True)
 
-    result = {"cell": cell.name, "corner": corner, "vdd": vdd, "temp": spice.corners()[corner]["temp"],
+    result = {"cell": cell.name, "corner": corner, "vdd": vdd, "temp": corners[corner]["temp"],
               "thresholds": kit["thresholds"], "slews": slews, "loads": loads, "waveform": waveform,
               "constraint_slews": [s * 1e-9 for s in kit["constraint"]["index_1"]], "records": {}}
 
@@ -91,7 +97,11 @@ def characterise(cell_name, corner, out, netlist):
 
     result["constraints"] = constraints(work, cell, netlist, ports, corner, vdd, result["constraint_slews"],
                                         waveform, kit["thresholds"])
-    Path(out).write_text(json.dumps(result, indent=1) + "\n")
+
+    # Replace the records whole, so that a stopped run keeps the earlier ones
+    part = Path(out).with_name(Path(out).name + ".part")
+    part.write_text(json.dumps(result, indent=1) + "\n")
+    part.replace(out)
 
 
 def main(argv=None):
@@ -103,12 +113,11 @@ def main(argv=None):
     a = ap.parse_args(argv)
     netlist = a.netlist or ROOT / "build" / "extracted" / f"{a.cell}.spice"
     out = Path(a.out or ROOT / "build" / "char" / a.corner / f"{a.cell}.json")
-    out.parent.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     try:
         characterise(a.cell, a.corner, out, netlist)
     except (spice.SpiceError, ramp.RampError, arcs.ArcError, kitlib.KitError, leakage.LeakageError,
-            constraint.ConstraintError, edge.EdgeError, OSError, ValueError) as e:
+            constraint.ConstraintError, edge.EdgeError, extracted.NetlistError, OSError, ValueError) as e:
         print(f"characterise: {a.cell} {a.corner}: {e}", file=sys.stderr)
         return 1
     print(f"{a.cell} {a.corner}: done in {time.monotonic() - began:.1f} s", flush=True)

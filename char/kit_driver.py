@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import arcs, kitlib, leakage, libread, ramp, spice
+from . import arcs, extracted, kitlib, leakage, libread, ramp, spice
 from .cells import CELLS
 
 ROOT = spice.ROOT
@@ -40,7 +40,7 @@ def study(cell_name, corner, lib_path, netlist, work):
     slews = [kit["delay"]["index_1"][i] * 1e-9 for i in SLEWS]
     loads = [c * 1e-12 for c in kit["delay"]["index_2"]]
     lib = libread.read(lib_path)
-    ports = ramp.subckt_ports(Path(netlist).read_text(), cell.name)
+    ports = extracted.ports(netlist, cell)
     netlist = Path(netlist).resolve()
     quiet = leakage.quiet(leakage.run(work / "leakage", cell, netlist, ports, corner, vdd))
 
@@ -119,7 +119,7 @@ def main(argv=None):
         (work.parent / f"{a.cell}.json").write_text(json.dumps(rows, indent=1) + "\n")
         print(f"kit_driver: {a.cell} {a.corner}: {len(rows)} points")
     except (StudyError, spice.SpiceError, ramp.RampError, arcs.ArcError, kitlib.KitError, leakage.LeakageError,
-            libread.LibertyError, OSError, ValueError, KeyError) as e:
+            libread.LibertyError, extracted.NetlistError, OSError, ValueError, KeyError) as e:
         print(f"kit_driver: {e}", file=sys.stderr)
         return 1
     return 0

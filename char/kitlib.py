@@ -1,8 +1,6 @@
 # Thresholds and index grid of the kit's Liberty
 
-import re
-
-from . import spice
+from . import libread, spice
 
 LIB = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -20,29 +18,35 @@ def path(corner):
     return LIB / f"sg13g2_stdcell_{corner}.lib"
 
 
-def numbers(text):
-    return [float(x) for x in text.split(",")]
-
-
 def read(corner):
     """Index values (ns, pF) of the delay and constraint templates, and the thresholds."""
     try:
-        text = path(corner).read_text()
-    except OSError as e:
-        raise KitError(f"no kit Liberty for {corner} ({e})")
+        library = libread.read(path(corner))
+    except libread.LibertyError as e:
+        if isinstance(e.__cause__, OSError):
+            raise KitError(f"no kit Liberty for {corner} ({e})") from None
+        raise KitError(str(e)) from None
+
+    # Read the thresholds
     out = {"thresholds": {}}
     for name in THRESHOLDS:
-        m = re.search(rf"\b{name}\s*:\s*([0-9.]+)\s*;", text)
-        if not m:
+        if name not in library["attrs"]:
             raise KitError(f"{path(corner)}: no {name}")
-        out["thresholds"][name] = float(m.group(1))
+        try:
+            out["thresholds"][name] = float(library["attrs"][name])
+        except ValueError:
+            raise KitError(f"{path(corner)}:{library['line']}: {name} is no number") from None
+
+    # Read the templates' indexes
     for key, template in (("delay", TEMPLATE), ("constraint", CONSTRAINT)):
-        m = re.search(rf"lu_table_template\s*\(\s*{template}\s*\)\s*\{{(.*?)\}}", text, re.S)
-        if not m:
+        found = [g for g in libread.children(library, "lu_table_template") if g["args"][:1] == [template]]
+        if not found:
             raise KitError(f"{path(corner)}: no template {template}")
-        body = m.group(1)
-        indexes = re.findall(r'index_(\d)\s*\(\s*"([^"]*)"\s*\)', body)
-        out[key] = {f"index_{n}": numbers(values) for n, values in indexes}
+        try:
+            out[key] = {name: libread.numbers(", ".join(args)) for name, args in found[0]["complex"].items()
+                        if name.startswith("index_")}
+        except ValueError as e:
+            raise KitError(f"{path(corner)}:{found[0]['line']}: {template}: {e}") from None
     if len(out["delay"].get("index_1", [])) != 7 or len(out["delay"].get("index_2", [])) != 7:
         raise KitError(f"{path(corner)}: {TEMPLATE} is not 7 x 7")
     return out

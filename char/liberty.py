@@ -2,11 +2,11 @@
 """Liberty of one corner from the characterisation records of its cells."""
 import argparse
 import json
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+from . import lefread
 from .cells import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,12 +21,11 @@ class LibertyError(Exception):
 def area(cell, lef_dir):
     path = Path(lef_dir) / f"{cell}.lef"
     try:
-        m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", path.read_text(), re.M)
+        return lefread.area(path, cell)
     except OSError as e:
-        raise LibertyError(f"no LEF for {cell} ({e})")
-    if not m:
-        raise LibertyError(f"{path}: no SIZE")
-    return float(m.group(1)) * float(m.group(2))
+        raise LibertyError(f"no LEF for {cell} ({e})") from None
+    except lefread.LefError as e:
+        raise LibertyError(str(e)) from None
 
 
 def tables(data):

@@ -99,10 +99,11 @@ def run(folder, deck, names):
             break
         deck = TRAN.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * 0.99:.4g}", deck)
         (folder / "deck.sp").write_text(deck)
-    if r.returncode != 0:
-        raise SpiceError(f"ngspice failed in {folder} (exit {r.returncode})")
     errors = [line for line in r.stdout.splitlines() + r.stderr.splitlines()
               if re.match(r"\s*error\b", line, re.I) or "failed" in line.lower()]
+    if r.returncode != 0:
+        cause = f": {errors[0].strip()}" if errors else ""
+        raise SpiceError(f"ngspice failed in {folder} (exit {r.returncode}){cause}")
     if errors:
         raise SpiceError(f"{folder}: {errors[0].strip()}")
     return parse(r.stdout, names, folder)

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import kitlib, ramp, spice
+from . import extracted, kitlib, ramp, spice
 from .cells import CELLS
 
 SHARES = [0.001, 0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99, 0.999]
@@ -52,7 +52,7 @@ def main(argv=None):
     folder = spice.ROOT / "build" / "char" / "waveform"
     try:
         slew = kitlib.read(a.corner)["delay"]["index_1"][a.slew] * 1e-9
-        ports = ramp.subckt_ports(netlist.read_text(), a.cell)
+        ports = extracted.ports(netlist, CELLS[a.cell])
         side = {p: 0 for p in CELLS[a.cell].inputs if p != a.pin}
 
         # Find the ramp into the inverter that gives the slew at the pin, then record its edge
@@ -60,7 +60,8 @@ def main(argv=None):
         v = spice.run(folder / "edge", deck(a.cell, a.pin, side, netlist, ports, a.corner, found, a.edge),
                       [f"w{n}" for n in range(len(SHARES))])
         points = shape([v[f"w{n}"] for n in range(len(SHARES))])
-    except (OSError, KeyError, IndexError, ValueError, kitlib.KitError, spice.SpiceError, ramp.RampError) as e:
+    except (OSError, KeyError, IndexError, ValueError, kitlib.KitError, spice.SpiceError, ramp.RampError,
+            extracted.NetlistError) as e:
         print(f"waveform: {e}", file=sys.stderr)
         return 1
     print(f"# {'rising' if a.edge == 'rise' else 'falling'} edge of {found['driver']} at {a.cell} pin {a.pin}, {a.corner}, "

@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-This is the project's one review table. It holds every finding of "kocgen: design review of
-the plan" (the first round O1 to B5, the routing round R1 to R5, and the third round K1 to
+This is the project's one review table. It holds the findings of the review of the design,
+in rounds (the first round O1 to B5, the routing round R1 to R5, and the third round K1 to
 K5, with its note on block timing), the two cases of the second review, the cases found when
 kocgen was tried with hostile cell files and templates (T1 to T8), and the block's own cases.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
@@ -25,7 +25,8 @@ The runs named in the table:
   signoff/kocgen.toml`` on this tree, 2026-12-20. Verdict SIGNOFF OPEN: arcs 155 of 155,
   liberty 52 of 52, logic 21 of 21, rebuilt 6 of 6; routed and two faults are open, each on
   signoff/pending.
-- **budget-lib**: ``taskset -c 0,1 make lib`` in a clean clone on a quiet machine (doc/budget.md).
+- **budget-lib**: ``taskset -c 0,1 make lib`` in a clean clone on a quiet machine ("The CI
+  budget on 2 cores").
 - **block-routed**, **block-sim**, **block-timing**: the block's ``signoff run
   signoff/kocgen.toml --only routed``, ``python3 block/sim.py block`` and ``python3
   block/timing.py`` on this tree, 2026-12-21 ("The block", Runs).
@@ -276,16 +277,24 @@ The runs named in the table:
      - moderate
      - Searches seeded from finished neighbouring grid points with narrow brackets checked at
        both ends, no calibration run, runs stopped once both pins have fallen; a line of
-       their own in doc/budget.md, set from a timed 2-core run.
+       their own in "The CI budget on 2 cores", set from a timed 2-core run.
      - budget-lib: the searches took 686 s of one core for both corners (343 s on 2
        cores, under their 6-minute line); the arcs 1,417 s (709 s on 2 cores) against their
        8 minutes, so todo:budget:characterise stays open.
    * - **K3.** An rlimit stop that refuses one order can outrun CI: MUTEX2_1 commits 1.01e9
        a step, and 4 orders at 4 widths is 16 stops, about 8 hours, before "no route".
      - serious
-     - open: one committed rlimit for a cell's whole retry loop, a share for each try, is the
-       work of the issue "Bad input and a new user's path".
-     - open.
+     - ``[route] rlimit`` bounds the whole retry loop. Each try is given a quarter of it, or
+       what the tries before it left, and no try starts once it is spent. A try that stops at
+       its limit refuses that order at that width alone. route.txt gives each try's order,
+       width, result, limit and spend. MUTEX2_1 commits 4.04e9 for the loop (1.01e9 a try),
+       and every cell and routing-set case draws the same layout as under the old rlimit of
+       each step (kocgen on all 18 cell files, GDS and LEF compared byte for byte).
+     - ctest Route.StoppedTryGivesWayToTheNext (tests/cases/routing/jog_share.cell: the first
+       order at 6 sites stops at its share of 5,600,000, the second routes at 6 sites) and
+       Route.LoopEndsWithinItsRlimit (every try stops, and the loop ends after 4 tries with
+       its count spent). A step can report more than it was given, by up to 2.6 times on
+       jog_share, which "Routing: z3 on tracks by zone" states.
    * - **K4.** Quiet leakage alone leaves large-load energies wrong by 2x: at slow, 18.6 ps,
        300 fF, C2_1's A -> Y rise was -29.2 fJ, 4.9 fJ with quiet leakage and C * VDD^2, and
        10.4 fJ with the output's true swing.

@@ -8,8 +8,10 @@
 
 #include "annotate/annotate.hpp"
 #include "cdl/cdl.hpp"
+#include "flow/interrupt.hpp"
 #include "flow/outputs.hpp"
 #include "gds/gds.hpp"
+#include "geom/units.hpp"
 #include "lef/lef.hpp"
 #include "netlist/cellfile.hpp"
 #include "graph/rowgraph.hpp"
@@ -57,7 +59,7 @@ static std::vector<kocgen::OutputFile> build_cell(const kocgen::Cell& cell, cons
     files.push_back({o / "annotated" / (cell.name + ".cdl"), kocgen::annotated_netlist(cell, an)});
     files.push_back({folder / "route.txt", d.report});
     std::ostringstream s;
-    s << d.width / 1000.0 << " x " << d.height / 1000.0 << " um, " << d.width / t.site << " sites drawn (" << d.edges
+    s << kocgen::um(d.width) << " x " << kocgen::um(d.height) << " um, " << d.width / t.site << " sites drawn (" << d.edges
       << " Metal1 grid edges); placement " << p.sites << " sites, " << p.breaks << " breaks, "
       << (p.minimal ? "minimal" : "not proved minimal");
     summary = s.str();
@@ -75,7 +77,11 @@ int main(int argc, char** argv) {
     bool place_only = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
-        if ((a == "--template" || a == "--out") && i + 1 < argc) {
+        if (a == "--template" || a == "--out") {
+            if (i + 1 == argc || std::string(argv[i + 1]).rfind("--", 0) == 0) {
+                std::cerr << "kocgen: " << a << " needs a value (" << (a == "--out" ? "a folder" : "a file") << ")\n";
+                return 2;
+            }
             (a == "--template" ? tmpl : out) = argv[++i];
         } else if (a == "--place-only") {
             place_only = true;
@@ -94,19 +100,16 @@ int main(int argc, char** argv) {
         return 2;
     }
     const fs::path o(out);
-    std::string failed;  // the cell whose earlier outputs a fault clears
+    // The cell whose earlier outputs a fault clears. A refused input clears none: the earlier
+    // outputs stay until a cell of that name is built again, or fails in placement or routing.
+    std::string failed;
     try {
+        kocgen::catch_interrupts();
+
         // Read the template and every cell file
-        kocgen::Template t;
-        try {
-            t = kocgen::read_template(tmpl);
-        } catch (...) {
-            for (auto& path : paths) kocgen::remove_outputs(o, kocgen::cell_name_of(path));
-            throw;
-        }
+        kocgen::Template t = kocgen::read_template(tmpl);
         std::vector<kocgen::Cell> cells;
         for (auto& path : paths) {
-            failed = kocgen::cell_name_of(path);
             cells.push_back(kocgen::read_cell(path, t));
             kocgen::check_duality(cells.back());
             kocgen::check_connected(cells.back());
@@ -117,20 +120,31 @@ int main(int argc, char** argv) {
         for (auto& cell : cells) {
             auto [it, fresh] = seen.emplace(upper(cell.name), &cell);
             if (!fresh) {
-                failed = cell.name;
                 throw std::runtime_error(cell.file + ": cell " + cell.name + " is also made by " + it->second->file +
                                          "; one call takes each cell name once");
             }
         }
 
+        // Check the output folder, whose faults are no fault of a cell
+        kocgen::stop_if_interrupted();
+        kocgen::check_output_folder(o, !place_only);
+
         // Build each cell, then write its outputs together
         for (auto& cell : cells) {
             failed = cell.name;
+            kocgen::stop_if_interrupted();
             std::string summary;
             std::vector<kocgen::OutputFile> files = build_cell(cell, t, o, place_only, summary);
+            failed.clear();  // a failed write leaves the earlier outputs or none, never a mix
             kocgen::commit_outputs(o, cell.name, files);
             std::cout << "kocgen: " << cell.name << ": " << summary << "\n";
         }
+    } catch (const kocgen::Interrupted& e) {
+        // An interrupt is no fault of the cell: its earlier outputs stay
+        std::cerr << "kocgen: " << e.what();
+        if (!failed.empty()) std::cerr << " before " << failed << " was finished; its earlier outputs are kept";
+        std::cerr << "\n";
+        return 128 + e.signal;
     } catch (const std::exception& e) {
         std::cerr << "kocgen: " << e.what() << "\n";
         try {

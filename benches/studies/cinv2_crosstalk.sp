@@ -110,7 +110,7 @@ CC2f yf ag2f 30f
 XAG1f ag1f inag vdd vss sg13g2_inv_4
 XAG2f ag2f inag vdd vss sg13g2_inv_4
 
-* fixed step: at most 2 ps (the plan allows up to 10 ps)
+* fixed step: at most 2 ps (the characterisation allows up to 10 ps)
 .tran 2p 34n 0 2p
 
 * ---- measurements -----------------------------------------------------------

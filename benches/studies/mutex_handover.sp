@@ -112,7 +112,7 @@ CG1n g1n 0 300f
 CG2n g2n 0 5f
 Bmnn mnn 0 V = min(v(g1n), v(g2n)) / {vdd}
 
-* fixed step: at most 2 ps (the plan allows up to 10 ps)
+* fixed step: at most 2 ps (the characterisation allows up to 10 ps)
 .tran 2p 16n 0 2p
 
 * ---- measurements -----------------------------------------------------------

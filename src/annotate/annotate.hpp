@@ -1,10 +1,4 @@
-// kocgen: annotation (plan, Section 7). Each region of each row gets its letters: b (a row
-// end or a break end: contacted, one device), aa (shared, uncontacted) or as (shared and
-// contacted: the left device takes a, the right one s, so the contact counts once). Each
-// device takes the letters of its two sides, source first, where the source is the terminal
-// that the cell's netlist names S. From the regions' sizes each device gets AS, AD, PS, PD;
-// a shared region is split half to each side, so per net the sum is the drawn diffusion and
-// no value is 0 (the kit's sg13_lv_nmos and sg13_lv_pmos recompute all four when AS is 0).
+// kocgen: annotation
 #pragma once
 #include <cstdint>
 #include <stdexcept>
@@ -49,6 +43,13 @@ struct Annotation {
     std::vector<DeviceAnnotation> devices;        // in the cell's device order
 };
 
+// Each region of each row gets its letters: b (a row end or a break end: contacted, one
+// device), aa (shared, uncontacted) or as (shared and contacted: the left device takes a, the
+// right one s, so the contact counts once). Each device takes the letters of its two sides,
+// source first, where the source is the terminal that the cell's netlist names S. From the
+// regions' sizes each device gets AS, AD, PS, PD. A shared region is split half to each side,
+// so per net the sum is the drawn diffusion and no value is 0 (the kit's sg13_lv_nmos and
+// sg13_lv_pmos recompute all four when AS is 0).
 Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g);
 
 // build/annotated/NAME.cdl: the cell as X instances of the kit's sg13_lv_nmos and

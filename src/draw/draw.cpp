@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <sstream>
 
+#include "geom/units.hpp"
+
 namespace kocgen {
 namespace {
 
@@ -18,12 +20,6 @@ std::vector<int> moves_with(int columns, int upto_full, int half_at) {
     for (int j = 0; j <= upto_full && j <= columns; ++j) coef[j] = 2;
     if (half_at >= 0) coef[half_at] = 1;
     return coef;
-}
-
-std::string um(int64_t nm) {
-    std::ostringstream o;
-    o << nm / 1000.0;
-    return o.str();
 }
 
 }  // namespace

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "geom/cover.hpp"
+#include "geom/units.hpp"
 #include "place/z3place.hpp"
 
 namespace kocgen {
@@ -17,12 +18,6 @@ double distance(const Rect& a, const Rect& b) {
     int64_t dx = std::max<int64_t>({0, b.x0 - a.x1, a.x0 - b.x1});
     int64_t dy = std::max<int64_t>({0, b.y0 - a.y1, a.y0 - b.y1});
     return std::sqrt(static_cast<double>(dx) * dx + static_cast<double>(dy) * dy);
-}
-
-std::string um(int64_t nm) {
-    std::ostringstream o;
-    o << nm / 1000.0;
-    return o.str();
 }
 
 // The drawing keeps the rules that the model encodes; a fault here is a fault of the model,
@@ -162,14 +157,14 @@ void check_pins(const Cell& cell, const Template& t, const Layout& layout, const
     }
 }
 
-DrawnCell draw_cell(const Cell& cell, const Placement& p, const Template& t, int extra_sites) {
+DrawnCell draw_cell(const Cell& cell, const Placement& p, const Template& t, int extra_sites, uint64_t rlimit) {
     RowDrawing rows;
     try {
         rows = draw_rows(cell, p, t);
     } catch (const DrawError& e) {
         throw RouteError(cell.file + ": " + e.what());
     }
-    Routed routed = route_rows(cell, p, t, rows, extra_sites);
+    Routed routed = route_rows(cell, p, t, rows, extra_sites, rlimit);
     Diffusion diffusion = draw_diffusion(cell, p, t, rows, routed.steps);
 
     // Gather the layout: frame, rows, route, filled contacts
@@ -178,6 +173,7 @@ DrawnCell draw_cell(const Cell& cell, const Placement& p, const Template& t, int
     out.height = t.height;
     out.extra_sites = extra_sites;
     out.edges = routed.edges;
+    out.spent = routed.spent;
     out.geom = diffusion.geom;
     out.pins = routed.pins;
     Layout& layout = out.layout;
@@ -245,12 +241,27 @@ PlacedCell place_and_route(const Cell& cell, const Template& t, const RetryLimit
 
 namespace {
 
+std::string tries_report(const Cell& cell, const PlacedCell& out) {
+    std::ostringstream r;
+    r << "rlimit = " << cell.route_rlimit << " (the whole retry loop; each try " << try_share(cell)
+      << ", or what remains)\n";
+    for (size_t k = 0; k < out.tries.size(); ++k) {
+        const Try& x = out.tries[k];
+        r << "try " << k + 1 << " = " << x.order << " +" << x.extra_sites << " sites: " << x.result << ", rlimit "
+          << x.rlimit << ", rlimit used " << x.spent << "\n";
+    }
+    r << "rlimit_used = " << out.spent << "\n";
+    return r.str();
+}
+
 PlacedCell route_orders(const Cell& cell, const Template& t, const RetryLimits& limits, const Placement& first) {
     PlaceOptions options;
     options.rlimit = cell.rlimit;
     PlacedCell out;
     std::vector<Placement> orders{first};
     bool more_orders = true;
+    const uint64_t share = try_share(cell);
+    if (share == 0) throw RouteError(cell.file + ": " + cell.name + ": no [route] rlimit for the z3 router");
     for (int extra = 0; extra <= limits.sites; ++extra) {
         out.widths_tried = extra + 1;
         for (int k = 0; k < limits.orders; ++k) {
@@ -276,17 +287,31 @@ PlacedCell route_orders(const Cell& cell, const Template& t, const RetryLimits& 
                     break;
                 }
             }
+
+            // Give the try its share, or what the loop has left
+            if (out.spent >= cell.route_rlimit) {
+                std::string why;
+                for (auto& r : out.refused) why += "\n  " + r;
+                throw RouteError(cell.file + ": " + cell.name + ": no route within the [route] rlimit " +
+                                 std::to_string(cell.route_rlimit) + " of the whole retry loop, spent in " +
+                                 std::to_string(out.tries.size()) + " tries:" + why);
+            }
+            const uint64_t given = std::min(share, cell.route_rlimit - out.spent);
             out.orders_tried = std::max(out.orders_tried, k + 1);
             try {
-                out.drawn = draw_cell(cell, orders[k], t, extra);
+                out.drawn = draw_cell(cell, orders[k], t, extra, given);
                 out.placement = orders[k];
+                out.spent += out.drawn.spent;
+                out.tries.push_back({order_of(orders[k]), extra, "sat", given, out.drawn.spent});
                 std::ostringstream tried;
                 tried << "orders_tried = " << out.orders_tried << " (at most " << limits.orders << " a width)\n"
                       << "widths_tried = " << out.widths_tried << " (at most " << limits.sites + 1 << ")\n";
                 for (auto& r : out.refused) tried << "refused = " << r << "\n";
-                out.drawn.report += tried.str();
+                out.drawn.report += tried.str() + tries_report(cell, out);
                 return out;
-            } catch (const UnroutableError& e) {
+            } catch (const TryError& e) {
+                out.spent += e.spent;
+                out.tries.push_back({order_of(orders[k]), extra, e.proved ? "unsat" : "unknown", given, e.spent});
                 out.refused.push_back(order_of(orders[k]) + " +" + std::to_string(extra) + " sites: " + e.what());
             }
         }
@@ -296,7 +321,9 @@ PlacedCell route_orders(const Cell& cell, const Template& t, const RetryLimits& 
     throw RouteError(cell.file + ": " + cell.name + ": no route in " + std::to_string(out.orders_tried) +
                      " orders of " + std::to_string(first.breaks) + " breaks and " + std::to_string(first.sites) +
                      " sites (at most " + std::to_string(limits.orders) + "), each grown by up to " +
-                     std::to_string(limits.sites) + " sites:" + why);
+                     std::to_string(limits.sites) + " sites, in " + std::to_string(out.tries.size()) +
+                     " tries spending " + std::to_string(out.spent) + " of the [route] rlimit " +
+                     std::to_string(cell.route_rlimit) + ":" + why);
 }
 
 }  // namespace

@@ -1,20 +1,13 @@
+// kocgen: the LEF abstract
 #include "lef/lef.hpp"
 
 #include <algorithm>
-#include <cstdio>
 #include <sstream>
+
+#include "geom/units.hpp"
 
 namespace kocgen {
 namespace {
-
-std::string um(int64_t nm) {
-    char buf[32];
-    std::snprintf(buf, sizeof buf, "%.3f", nm / 1000.0);
-    std::string s(buf);
-    while (s.back() == '0') s.pop_back();
-    if (s.back() == '.') s.pop_back();
-    return s == "-0" ? "0" : s;
-}
 
 std::string rect(const Rect& r) {
     return "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;";

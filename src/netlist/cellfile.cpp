@@ -1,14 +1,17 @@
+// kocgen: the cell file
 #include "netlist/cellfile.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <map>
-#include <regex>
 #include <set>
 #include <sstream>
 
 #include <toml++/toml.hpp>
+
+#include "geom/units.hpp"
 
 namespace kocgen {
 
@@ -54,28 +57,24 @@ struct Bound {
     std::string why;  // the rule or range it comes from
 };
 
-std::string um_text(int64_t nm) {
-    std::ostringstream o;
-    o << nm / 1000.0;
-    return o.str();
-}
-
 int64_t size_nm(const Ctx& c, const toml::node& n, const std::string& what, const Bound& least,
                 const Bound& most) {
     if (!n.is_number()) c.fail(&n, what + " is not a number");
-    double um = *n.value<double>();
+    double value = *n.value<double>();
     std::ostringstream shown;
-    shown << um;
-    if (!std::isfinite(um) || um * 1000.0 > static_cast<double>(most.nm))
-        c.fail(&n, what + " = " + shown.str() + " um is over " + um_text(most.nm) + " um (" +
+    shown << value;
+    if (std::isnan(value)) c.fail(&n, what + " = " + shown.str() + " is not a number");
+    if (std::isinf(value)) c.fail(&n, what + " = " + shown.str() + " is not a finite number");
+    if (value * 1000.0 > static_cast<double>(most.nm))
+        c.fail(&n, what + " = " + shown.str() + " um is over " + um(most.nm) + " um (" +
                        most.why + ")");
-    double steps = um * 1000.0 / kTemplateGridNm;
+    double steps = value * 1000.0 / kTemplateGridNm;
     if (std::fabs(steps - std::round(steps)) > 1e-6)
         c.fail(&n, what + " = " + shown.str() + " is off the 0.005 um grid");
     int64_t nm = std::llround(steps) * kTemplateGridNm;
     if (nm < least.nm)
         c.fail(&n, what + " = " + shown.str() + " um is under the kit's minimum " +
-                       um_text(least.nm) + " um (" + least.why + ")");
+                       um(least.nm) + " um (" + least.why + ")");
     return nm;
 }
 
@@ -131,6 +130,8 @@ std::vector<std::string> str_list(const Ctx& c, const toml::node& n, const std::
     return out;
 }
 
+const char* const kTwiceWhy = ", two devices of one gate across the same two nets; kocgen takes each parallel branch once";
+
 bool is_name(const std::string& s) {
     if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
     return std::all_of(s.begin(), s.end(),
@@ -162,6 +163,10 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     cell.file = source_name;
     cell.name = need_str(c, root, "cell", "the cell file");
     if (!is_name(cell.name)) c.fail(root.get("cell"), "cell name \"" + cell.name + "\" is not a name");
+    if (cell.name.size() > kCellNameMost)
+        c.fail(root.get("cell"), "cell name \"" + cell.name.substr(0, 16) + "...\" is " + std::to_string(cell.name.size()) +
+                                     " characters long, over the " + std::to_string(kCellNameMost) +
+                                     " that kocgen takes (the output files take the name)");
     cell.ports = str_list(c, need(c, root, "ports", "the cell file"), "ports");
     std::set<std::string> port_set;
     std::map<std::string, std::string> names;  // folded -> as written: SPICE and LVS fold case
@@ -186,7 +191,7 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     auto* stages = root.get("stage");
     if (!stages || !stages->is_array_of_tables()) c.fail(&root, "the cell has no [[stage]]");
     std::map<std::string, int> stage_of;  // out net -> stage index
-    std::vector<std::pair<std::string, const toml::node*>> source_lines;  // pun_source names, to check once all stages are read
+    std::vector<const toml::table*> stage_tables;  // for the lines of the checks that need every stage
     for (auto& sn : *stages->as_array()) {
         const auto& st = *sn.as_table();
         only_keys(c, st, {"out", "pdn", "pun", "pun_source", "wn", "wp", "l", "feedback"}, "[[stage]]");
@@ -210,16 +215,20 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
             s.pun_mode = "explicit";
             s.pun = expr_at(c, pun, "pun");
         }
+        const std::string pdn_twice = parallel_repeat(s.pdn), pun_twice = parallel_repeat(s.pun);
+        if (!pdn_twice.empty())
+            c.fail(st.get("pdn"), "stage " + s.out + ": pdn holds " + pdn_twice + " twice in parallel" + kTwiceWhy);
+        if (!pun_twice.empty())
+            c.fail(s.pun_mode == "dual" ? st.get("pdn") : &pun, "stage " + s.out + ": the pull-up (" +
+                   (s.pun_mode == "dual" ? "the dual of pdn" : "pun") + ") holds " + pun_twice + " twice in parallel" + kTwiceWhy);
         s.wn = size_nm(c, need(c, st, "wn", "[[stage]]"), "wn", nb.w_least, nb.w_most);
         s.wp = size_nm(c, need(c, st, "wp", "[[stage]]"), "wp", pb.w_least, pb.w_most);
         s.l = st.get("l") ? size_nm(c, *st.get("l"), "l", l_least, l_most) : l_least.nm;
         if (auto* fb = st.get("feedback")) s.feedback = str_list(c, *fb, "feedback");
-        if (st.get("pun_source")) {
-            s.pun_source = need_str(c, st, "pun_source", "[[stage]]");
-            source_lines.push_back({s.pun_source, st.get("pun_source")});
-        }
+        if (st.get("pun_source")) s.pun_source = need_str(c, st, "pun_source", "[[stage]]");
         stage_of[s.out] = static_cast<int>(cell.stages.size());
         cell.stages.push_back(s);
+        stage_tables.push_back(&st);
     }
 
     // Keeper.
@@ -241,6 +250,16 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     }
     if (root.get("device"))
         c.fail(root.get("device"), "[[device]] lines are not supported by this release of kocgen");
+
+    // Check that each feedback name is a stage's output
+    for (size_t i = 0; i < cell.stages.size(); ++i) {
+        const auto* listed = stage_tables[i]->get("feedback");
+        if (!listed) continue;
+        for (auto& name : *listed->as_array())
+            if (!stage_of.count(*name.value<std::string>()))
+                c.fail(&name, "stage " + cell.stages[i].out + ": feedback " + *name.value<std::string>() +
+                                  " is no stage's output");
+    }
 
     // Inputs and the order of stages: each stage reads ports, earlier stages, or its feedback list.
     for (size_t i = 0; i < cell.stages.size(); ++i) {
@@ -267,17 +286,21 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         if (s.pun_mode == "explicit" && a != b)
             c.fail(s.line, "stage " + s.out + ": pull-up and pull-down read different inputs");
     }
-    // A pull-up sourced from a net other than VDD takes it from another stage's output
+    // A pull-up sourced from a net other than VDD takes it from an earlier stage's output, or
+    // from a later one listed under feedback
     for (size_t i = 0; i < cell.stages.size(); ++i) {
         const auto& s = cell.stages[i];
         if (s.pun_source == "VDD") continue;
-        const toml::node* at = nullptr;
-        for (auto& [name, node] : source_lines)
-            if (name == s.pun_source) at = node;
-        if (s.pun_source == s.out || !stage_of.count(s.pun_source))
+        const toml::node* at = stage_tables[i]->get("pun_source");
+        auto source = stage_of.find(s.pun_source);
+        if (s.pun_source == s.out || source == stage_of.end())
             c.fail(at, "stage " + s.out + ": pun_source " + s.pun_source + " is not another stage's output");
         if (s.pun_mode == "mirror")
             c.fail(at, "stage " + s.out + ": a mirror pull-up takes VDD as its source");
+        if (source->second > static_cast<int>(i) &&
+            std::find(s.feedback.begin(), s.feedback.end(), s.pun_source) == s.feedback.end())
+            c.fail(at, "stage " + s.out + ": pun_source " + s.pun_source +
+                           " is a later stage (cycle between stages; list it under feedback if meant)");
     }
     for (auto& p : cell.ports) {
         if (stage_of.count(p))
@@ -312,7 +335,14 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         const auto& rl = need(c, *tab, "rlimit", where);
         if (!rl.is_integer() || *rl.value<int64_t>() <= 0)
             c.fail(&rl, std::string(section) + ".rlimit must be a positive whole number (z3's resource count)");
-        return static_cast<uint64_t>(*rl.value<int64_t>());
+        // A try's share of the route rlimit must fit z3, which takes 2^32 - 1 at most
+        const auto count = static_cast<uint64_t>(*rl.value<int64_t>());
+        const bool route = std::string(section) == "route";
+        const uint64_t most = route ? kRlimitMost * kTryShare : kRlimitMost;
+        if (count > most)
+            c.fail(&rl, std::string(section) + ".rlimit = " + std::to_string(count) + " is over " + std::to_string(most) +
+                            (route ? ", four times the most that z3 takes in one try" : ", the most that z3 takes"));
+        return count;
     };
     cell.rlimit = rlimit_of("place");
     cell.route_rlimit = rlimit_of("route");
@@ -320,10 +350,19 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
 
     cell.devices = derive_devices(cell);
     check_terminals(cell);
-    for (auto& p : cell.probes) {
+
+    // A probe's label sits on a contact of its net. An internal stage output always has one; a
+    // net inside a series stack has one only where the placement breaks the diffusion there.
+    for (size_t k = 0; k < cell.probes.size(); ++k) {
+        const std::string& probe = cell.probes[k];
+        const toml::node* at = root.get("probes")->as_array()->get(k);
+        if (stage_of.count(probe) && !port_set.count(probe)) continue;
         bool found = false;
-        for (auto& d : cell.devices) found |= d.drain == p || d.source == p || d.gate == p;
-        if (!found || port_set.count(p)) c.fail(root.get("probes"), "probe " + p + " is not an internal net of the cell");
+        for (auto& d : cell.devices) found |= d.drain == probe || d.source == probe;
+        if (found && !port_set.count(probe))
+            c.fail(at, "probe " + probe + " is a net inside a series stack, which may get no contact to carry its label;"
+                       " a probe names a stage output that is not a port");
+        c.fail(at, "probe " + probe + " is not an internal net of the cell");
     }
     return cell;
 }
@@ -339,28 +378,8 @@ void check_terminals(const Cell& cell) {
     }
 }
 
-std::string cell_name_of(const std::string& path) {
-    std::ifstream in(path);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    try {
-        toml::table root = toml::parse(ss.str(), path);
-        auto name = root["cell"].value<std::string>();
-        return name && is_name(*name) ? *name : "";
-    } catch (const toml::parse_error&) {
-    }
-
-    // Garbled elsewhere: take the cell line alone
-    static const std::regex line(R"re(^\s*cell\s*=\s*"([A-Za-z_][A-Za-z0-9_]*)"\s*(#.*)?$)re");
-    std::istringstream lines(ss.str());
-    std::string text;
-    std::smatch m;
-    while (std::getline(lines, text))
-        if (std::regex_match(text, m, line)) return m[1];
-    return "";
-}
-
 Cell read_cell(const std::string& path, const Template& t) {
+    if (std::filesystem::is_directory(path)) throw CellError(path + ": is a folder, not a cell file");
     std::ifstream in(path);
     if (!in) throw CellError(path + ": cannot open the cell file");
     std::stringstream ss;

@@ -10,6 +10,14 @@
 
 namespace kocgen {
 
+// The longest cell name: it names the output files, and a file name takes 255 bytes at most.
+constexpr size_t kCellNameMost = 200;
+
+// The largest rlimit that z3 takes (an unsigned 32-bit count).
+constexpr uint64_t kRlimitMost = 4294967295u;
+// The [route] rlimit bounds the whole retry loop, and each try is given this share of it.
+constexpr uint64_t kTryShare = 4;
+
 // Every refusal names the file, the line and the cause.
 struct CellError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -60,9 +68,6 @@ Cell read_cell(const std::string& path, const Template& t);
 // Refuses, with the file and the line, any device whose drain and source are one net.
 void check_terminals(const Cell& cell);
 
-// The `cell` name that a cell file gives, or "" where it cannot be read: used to clear a
-// failed cell's earlier outputs.
-std::string cell_name_of(const std::string& path);
 Cell parse_cell(const std::string& text, const std::string& source_name, const Template& t);
 
 }  // namespace kocgen

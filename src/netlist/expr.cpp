@@ -1,6 +1,8 @@
+// kocgen: pull-down and pull-up expressions
 #include "netlist/expr.hpp"
 
 #include <cctype>
+#include <set>
 
 namespace kocgen {
 namespace {
@@ -109,6 +111,18 @@ std::string to_string(const ExprPtr& e) {
     std::string out = "(";
     for (size_t k = 0; k < e->parts.size(); ++k) out += (k ? sep : "") + to_string(e->parts[k]);
     return out + ")";
+}
+
+std::string parallel_repeat(const ExprPtr& e) {
+    if (e->kind == Expr::Leaf) return "";
+    std::set<std::string> seen;
+    for (auto& part : e->parts) {
+        std::string text = to_string(part);
+        if (e->kind == Expr::Parallel && !seen.insert(text).second) return text;
+        std::string inner = parallel_repeat(part);
+        if (!inner.empty()) return inner;
+    }
+    return "";
 }
 
 }  // namespace kocgen

@@ -29,4 +29,7 @@ std::vector<std::string> gate_names(const ExprPtr& e);
 
 std::string to_string(const ExprPtr& e);
 
+// The first branch that a parallel group holds twice ("A" in "(A | A) & B"), or "".
+std::string parallel_repeat(const ExprPtr& e);
+
 }  // namespace kocgen

@@ -51,7 +51,7 @@ struct PlaceError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// The placement's width model (plan, Section 6), in nm, from the template's rule values.
+// The placement's width model, in nm, from the template's rule values.
 // A boundary is as wide as the wider of its two rows' gaps.
 struct WidthModel {
     int64_t end;          // a row end: Activ margin, contact, Cnt.f

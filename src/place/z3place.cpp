@@ -170,7 +170,7 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
     z3::optimize::handle hb = o.minimize(breaks);
     z3::optimize::handle hs = o.minimize(sites);
 
-    z3::check_result res = o.check();
+    z3::check_result res = z3_check(ctx, o);
     pl.rlimit_used = z3_rlimit_used(o);
     if (res == z3::unsat)
         throw PlaceError(cell.file + ": " + cell.name + ": z3 finds no placement (unsat)");

@@ -1,9 +1,4 @@
-// kocgen: placement in z3 (plan, Section 6). Variables: each column's position (a
-// permutation) and each device's flip in both rows; at each boundary of each row, a choice
-// to share the diffusion, allowed only where the facing terminals carry one net. Objective,
-// lexicographic: fewest breaks (both rows), then fewest sites. Symmetry: a row and its mirror
-// are one answer (the first two columns keep their order). The rows' least breaks from
-// Boost.Graph are asserted. z3 runs with fixed seeds and a resource limit (a count).
+// kocgen: placement in z3
 #pragma once
 #include <cstdint>
 #include <string>
@@ -25,6 +20,12 @@ struct PlaceOptions {
     int breaks = -1, sites = -1;
 };
 
+// Variables: each column's position (a permutation) and each device's flip in both rows; at
+// each boundary of each row, a choice to share the diffusion, allowed only where the facing
+// terminals carry one net. Objective, lexicographic: fewest breaks (both rows), then fewest
+// sites. Symmetry: a row and its mirror are one answer (the first two columns keep their
+// order). The rows' least breaks from Boost.Graph are asserted. z3 runs with fixed seeds and a
+// resource limit (a count).
 // Throws PlaceError naming the cell when z3 ends with no valid placement (unsat, or its
 // rlimit reached before any placement).
 Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt);

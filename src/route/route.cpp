@@ -11,6 +11,7 @@
 #include <z3++.h>
 
 #include "geom/cover.hpp"
+#include "geom/units.hpp"
 #include "place/z3common.hpp"
 
 namespace kocgen {
@@ -26,12 +27,6 @@ int64_t x_gap_needed(const Rect& a, const Rect& b, int64_t rule) {
     return static_cast<int64_t>(std::ceil(std::sqrt(static_cast<double>(rule) * rule - static_cast<double>(dy) * dy)));
 }
 
-std::string um(int64_t nm) {
-    std::ostringstream o;
-    o << nm / 1000.0;
-    return o.str();
-}
-
 // A shape of the model: its rectangle at no widening, how its two x edges move, who owns it
 // and when it is drawn.
 struct Item {
@@ -44,11 +39,12 @@ struct Item {
 
 class Router {
 public:
-    Router(const Cell& cell, const Placement& placement, const Template& t, const RowDrawing& rows, int extra)
-        : cell(cell), placement(placement), t(t), rows(rows), extra_sites(extra), solver(context),
+    Router(const Cell& cell, const Placement& placement, const Template& t, const RowDrawing& rows, int extra,
+           uint64_t rlimit)
+        : cell(cell), placement(placement), t(t), rows(rows), extra_sites(extra), rlimit(rlimit), solver(context),
           width(rows.width + extra * t.site) {
         if (extra < 0) fail("a negative number of extra sites");
-        if (cell.route_rlimit == 0) fail("no [route] rlimit for the z3 router");
+        if (rlimit == 0) fail("no [route] rlimit for the z3 router");
         check_drawing();
         columns_and_nets();
     }
@@ -56,7 +52,7 @@ public:
     Routed run() {
         z3_fixed_seeds();
         z3::set_param("smt.relevancy", 2);
-        solver.set(limits(cell.route_rlimit));
+        solver.set(limits(rlimit));
         variables();
         metal_items();
         spacing();
@@ -71,6 +67,7 @@ private:
     const Template& t;
     const RowDrawing& rows;
     const int extra_sites;
+    const uint64_t rlimit;
     z3::context context;
     z3::solver solver;
     const int64_t width;
@@ -579,18 +576,24 @@ private:
         for (auto& per_net : edge_uses)
             for (auto& e : per_net) used.push_back(e);
 
-        // Solve, then ask for fewer Metal1 grid edges, each step under the same rlimit
+        // Solve within the try's limit, then ask for fewer Metal1 grid edges. Each improvement
+        // step is given a quarter of what the first route spent, or what remains of the try's
+        // limit. z3 checks a limit between its own steps and counts the new bound's encoding
+        // too, so a step may report more than it was given.
         std::ostringstream steps;
-        z3::check_result result = solver.check();
+        z3::check_result result = z3_check(context, solver);
         uint64_t spent = z3_rlimit_used(solver);
         const uint64_t feasibility = spent;
-        steps << "step 0 (feasibility) = " << text(result) << ", rlimit used " << spent << "\n";
+        steps << "step 0 (feasibility) = " << text(result) << ", rlimit " << rlimit << ", rlimit used " << spent << "\n";
         if (result == z3::unsat)
             throw UnroutableError(cell.file + ": " + cell.name + ": z3 proves no route at " + std::to_string(width) +
-                                  " nm (" + std::to_string(width / t.site) + " sites), rlimit used " + std::to_string(spent));
+                                  " nm (" + std::to_string(width / t.site) + " sites), rlimit used " + std::to_string(spent),
+                                  spent);
         if (result == z3::unknown)
-            fail("z3 stopped at its route rlimit " + std::to_string(cell.route_rlimit) + " with no route (" +
-                 solver.reason_unknown() + ")");
+            throw StoppedError(cell.file + ": " + cell.name + ": z3 stopped at its route rlimit " + std::to_string(rlimit) +
+                                   " with no route at " + std::to_string(width / t.site) + " sites (" +
+                                   solver.reason_unknown() + ")",
+                               spent);
         z3::model best = solver.get_model();
         auto edges_in = [&](z3::model& m) {
             int n = 0;
@@ -600,13 +603,18 @@ private:
         int best_edges = edges_in(best);
         std::string last = "not proved: every step found fewer edges";
         for (int step = 1; step <= kImproveSteps; ++step) {
+            if (spent >= rlimit) {
+                last = "stopped: the try's limit is spent";
+                break;
+            }
+            const uint64_t given = std::min<uint64_t>(rlimit - spent, std::max<uint64_t>(feasibility / kImproveShare, 1));
             solver.push();
             solver.add(z3::atmost(used, static_cast<unsigned>(best_edges - 1)));
-            solver.set(limits(std::min<uint64_t>(cell.route_rlimit, std::max<uint64_t>(feasibility / kImproveShare, 1))));
-            z3::check_result r = solver.check();
+            solver.set(limits(given));
+            z3::check_result r = z3_check(context, solver);
             uint64_t now = z3_rlimit_used(solver);
-            steps << "step " << step << " (fewer than " << best_edges << " edges) = " << text(r) << ", rlimit used "
-                  << now - spent << "\n";
+            steps << "step " << step << " (fewer than " << best_edges << " edges) = " << text(r) << ", rlimit " << given
+                  << ", rlimit used " << now - spent << "\n";
             spent = now;
             if (r == z3::sat) {
                 best = solver.get_model();
@@ -619,7 +627,9 @@ private:
                                   : "stopped at its rlimit: fewer edges not proved impossible";
             break;
         }
-        return read_back(best, best_edges, steps.str(), last);
+        Routed out = read_back(best, best_edges, steps.str(), last);
+        out.spent = spent;
+        return out;
     }
 
     Routed read_back(z3::model& model, int used_edges, const std::string& steps, const std::string& last) {
@@ -713,7 +723,7 @@ private:
         r << "method = z3 grid router: contacts, gate contacts, poly jogs, Metal1 and pins chosen by z3 on tracks by zone, "
              "with z3-chosen gap widening; feasibility, then up to "
           << kImproveSteps << " steps for fewer Metal1 grid edges\n";
-        r << "rlimit = " << cell.route_rlimit << " (each step)\n";
+        r << "try_rlimit = " << rlimit << " (this try)\n";
         r << steps;
         r << "last_step = " << last << "\n";
         r << "metal1_edges = " << used_edges << "\n";
@@ -799,8 +809,11 @@ int offsets_without_via(const std::vector<Rect>& metal, int64_t width, const Tem
     return missing;
 }
 
-Routed route_rows(const Cell& cell, const Placement& p, const Template& t, const RowDrawing& rows, int extra_sites) {
-    return Router(cell, p, t, rows, extra_sites).run();
+uint64_t try_share(const Cell& cell) { return cell.route_rlimit / kTryShare; }
+
+Routed route_rows(const Cell& cell, const Placement& p, const Template& t, const RowDrawing& rows, int extra_sites,
+                  uint64_t rlimit) {
+    return Router(cell, p, t, rows, extra_sites, rlimit ? rlimit : try_share(cell)).run();
 }
 
 }  // namespace kocgen

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <map>
 #include <set>
@@ -206,6 +207,7 @@ int64_t pmos_activ_ceiling(const Template& t) {
 }
 
 Template read_template(const std::string& path) {
+    if (std::filesystem::is_directory(path)) throw TemplateError(path + ": is a folder, not a template");
     std::ifstream in(path);
     if (!in) throw TemplateError(path + ": cannot open the template");
     std::stringstream ss;

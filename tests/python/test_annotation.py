@@ -1,4 +1,4 @@
-"""Annotation (kocgen: architecture, Section 7; design review, O2).
+"""Annotation ("Annotation"; "Design review table", O2).
 
 1. Read-back: ngspice reports, for every device of the lecture gate and of C2_1, the AS,
    AD, PS and PD that kocgen annotated (the kit's model keeps them only when AS is not 0).
@@ -6,7 +6,7 @@
    C2_1 (a second measurement), at the stated 2%.
 3. Delay: C2_1's delay from A on the annotated netlist against the extracted one, each input
    from a kit inverter, at the stated 20%.
-2 and 3 run on A21OI of the routing set too, whose rows differ at a boundary (routing review, R1).
+2 and 3 run on A21OI of the routing set too, whose rows differ at a boundary ("Design review table", R1).
 4. The two comparisons fail a factor of 2 and a swapped source and drain, a value just past
    their tolerance, and a missing or garbled input.
 """

@@ -34,7 +34,7 @@ def test_unknown_cell_and_garbled_lef_fail(tmp_path):
     garbled = tmp_path / "C2_1.lef"
     garbled.write_text((ROOT / "views" / "lef" / "C2_1.lef").read_text().replace("SIZE", "SIZ"))
     r, _ = area(garbled, "inv_1")
-    assert r.returncode != 0 and "no MACRO C2_1" in r.stderr
+    assert r.returncode != 0 and "MACRO C2_1 has no SIZE" in r.stderr
 
 
 def test_table_reads_kit_widths_in_sites():

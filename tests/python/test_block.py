@@ -376,17 +376,6 @@ def test_the_density_deck_agrees_with_klayouts_own_area(tmp_path):
     assert math.isclose(share, table["Metal1"]["density"], abs_tol=0.5), (share, table["Metal1"])
 
 
-def test_every_library_cell_is_in_the_block():
-    import tomllib
-    cells = tomllib.loads((ROOT / "signoff" / "kocgen.toml").read_text())["library"]["cells"]
-    design = (ROOT / "block" / "arbiter_pipeline.v").read_text()
-    config = (ROOT / "block" / "config.mk").read_text()
-    for cell in cells:
-        assert f"\n  {cell} u_" in design, f"{cell} is not in the block"
-    assert f"KOCGEN_CELLS = {' '.join(cells)}\n" in config
-    assert set(timing.KOCGEN_CELLS) == set(cells) and set(sim.CELLS) == set(cells)
-
-
 def test_opensta_cuts_closed_loops_where_it_likes(tmp_path):
     """The reason for the opened view: on the closed netlist, with every acknowledge input
     disabled, OpenSTA still breaks the loops at forward arcs and finds no forward path."""

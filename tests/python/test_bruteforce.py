@@ -1,5 +1,5 @@
 """The independent brute-force enumerator (tools/bruteforce), the referee of the z3 placer
-(the plan, Section 6). Every netlist here is hand-written in the format kocgen writes
+("Placement"). Every netlist here is hand-written in the format kocgen writes
 (devices.cdl); expected figures are worked out in the comments, from the committed
 template's rule values.
 
@@ -188,8 +188,8 @@ def test_three_inverters_break_both_rows(bf, tmp_path):
 
 
 # ---------------------------------------------------------------------------------------
-# 4. the count bound: n! * 4^n configurations against --limit (default 2.7e9, the plan,
-#    Section 6: 8 columns are 2.64e9, 9 columns 9.5e10)
+# 4. the count bound: n! * 4^n configurations against --limit (default 2.7e9, "Placement":
+#    8 columns are 2.64e9, 9 columns 9.5e10)
 
 def test_limit_one_below_the_count_fails(bf, tmp_path):
     r = run(bf, write(tmp_path, "lecture.cdl", LECTURE), "--limit", "6143")

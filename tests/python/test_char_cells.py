@@ -8,7 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from char import cells  # noqa: E402
-from char.cells import C2_1, C2R_1, MUTEX2_1, CELLS  # noqa: E402
+from char.cells import CELLS  # noqa: E402
+
+C2_1, C2R_1, MUTEX2_1 = CELLS["C2_1"], CELLS["C2R_1"], CELLS["MUTEX2_1"]
 
 
 def holds(when, vector):

@@ -7,7 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from char import characterise, constraint, edge  # noqa: E402
-from char.cells import C2R_1  # noqa: E402
+from char.cells import CELLS  # noqa: E402
+
+C2R_1 = CELLS["C2R_1"]
 
 VDD = 1.2
 PS = 1e-12

@@ -9,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from char import leakage  # noqa: E402
-from char.cells import C2_1, CELLS, MUTEX2_1  # noqa: E402
+from char.cells import CELLS  # noqa: E402
+
+C2_1, MUTEX2_1 = CELLS["C2_1"], CELLS["MUTEX2_1"]
 
 VDD = 1.2
 PORTS = ["A", "B", "Y", "VDD", "VSS"]

@@ -14,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from char import libread  # noqa: E402
+from char import library, libread  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "datasheet" / "datasheet.py"
 LIBS = ROOT / "tests" / "cases" / "liberty"
@@ -266,8 +266,8 @@ def test_every_cell_has_its_power_up_sentences():
     spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    for name, cell in module.CELLS.items():
-        assert cell["power_up"].strip().endswith("."), name
+    for name in library.cells():
+        assert module.texts(name)["power_up"].strip().endswith("."), name
 
 
 @pytest.mark.parametrize("cell", ["C2_1", "C2R_1", "MUTEX2_1"])

@@ -1,4 +1,4 @@
-"""Pins take a Via1 on a Metal2 track wherever the cell is placed (routing review, R3).
+"""Pins take a Via1 on a Metal2 track wherever the cell is placed ("Design review table", R3).
 
 Checked apart from kocgen's own count, with KLayout's Region on the LEF's pin shapes: for every
 offset of the platform's Metal2 tracks on the 5 nm grid, with the cell as placed and mirrored,

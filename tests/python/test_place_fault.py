@@ -1,4 +1,4 @@
-"""The dropped-constraint fault (design review, L3): a copy of the project with
+"""The dropped-constraint fault ("Design review table", L3): a copy of the project with
 tests/faults/dropped_share_constraint.patch applied places tests/cases/routing/merge_bait.cell
 (four odd-degree nets a row) one site narrower than its legal least, by merging two nets
 into one region; the brute-force enumerator's evaluation of that report finds the merge.

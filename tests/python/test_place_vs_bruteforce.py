@@ -1,4 +1,4 @@
-"""z3 against the brute-force enumerator (kocgen: architecture, Section 6).
+"""z3 against the brute-force enumerator ("Placement").
 
 For every library cell (cells/*/*.cell) and every case in tests/cases/ with at most 8
 columns: kocgen --place-only places it with z3; the enumerator, written apart, finds the
@@ -52,7 +52,7 @@ def test_z3_equals_the_enumerator(cell, tmp_path):
         assert re.search(rf"^todo:place:not_minimal:{z3['cell']}\s", text, re.M), (
             f"{z3['cell']}: {z3['result']}: list it as todo:place:not_minimal:{z3['cell']}")
     if columns > MAX_COLUMNS:
-        # Out of the enumerator's scope by count (plan, Section 6): said, not skipped.
+        # Out of the enumerator's scope by count ("Placement"): said, not skipped.
         text = (ROOT / "signoff" / "pending").read_text()
         assert re.search(rf"^todo:scope:bruteforce:{z3['cell']}\s", text, re.M), (
             f"{z3['cell']} has {columns} columns, past the enumerator's 8: list it as todo:scope:bruteforce:{z3['cell']}")

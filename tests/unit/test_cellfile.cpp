@@ -314,3 +314,142 @@ TEST(CellFile, PullUpSourcedFromANet) {
     e = error_of(text);
     EXPECT_NE(e.find("a mirror pull-up takes VDD as its source"), std::string::npos) << e;
 }
+
+namespace {
+
+std::string error_of_file(const std::string& rel) {
+    try {
+        kocgen::test::cell_of(rel);
+    } catch (const CellError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+std::string with(std::string text, const std::string& from, const std::string& to) {
+    text.replace(text.find(from), from.size(), to);
+    return text;
+}
+
+void expect_refusal(const std::string& text, const std::string& wanted) {
+    std::string e = error_of(text);
+    EXPECT_NE(e.find(wanted), std::string::npos) << "wanted: " << wanted << "\ngot: " << e;
+}
+
+}  // namespace
+
+// Each refused case of tests/cases/refused names its file and line, and reads no further.
+TEST(CellFile, RefusedCasesNameTheirLine) {
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"pun_source_twice", "pun_source_twice.cell:10: stage x: a mirror pull-up takes VDD as its source"},
+        {"pun_source_later", "pun_source_later.cell:18: stage G1: pun_source o2 is a later stage"},
+        {"feedback_no_stage", "feedback_no_stage.cell:10: stage x: feedback zz is no stage's output"},
+        {"probe_series_net", "probe_series_net.cell:4: probe n1 is a net inside a series stack"},
+        {"wn_nan", "wn_nan.cell:10: wn = nan is not a number"},
+        {"wp_inf", "wp_inf.cell:11: wp = inf is not a finite number"},
+        {"parallel_repeat", "parallel_repeat.cell:8: stage x: pdn holds A twice in parallel"},
+        {"rlimit_over_z3", "rlimit_over_z3.cell:28: place.rlimit = 9223372036854775807 is over 4294967295"},
+        {"long_cell_name", "long_cell_name.cell:2: cell name \"CCCCCCCCCCCCCCCC...\" is 300 characters long, over the 200"},
+    };
+    for (auto& [name, wanted] : cases) {
+        std::string e = error_of_file("tests/cases/refused/" + name + ".cell");
+        EXPECT_NE(e.find(wanted), std::string::npos) << name << ": " << e;
+    }
+}
+
+// Two stages with one pun_source: the first stage's own line is named.
+TEST(CellFile, PunSourceNamedOnItsOwnLine) {
+    std::string text = with(kBase, "pun = \"dual\"", "pun = \"dual\"\npun_source = \"x\"");
+    text = with(text, "pun = \"mirror\"", "pun = \"mirror\"\npun_source = \"x\"");
+    expect_refusal(text, "case.cell:7: stage x: pun_source x is not another stage's output");
+}
+
+// A pull-up sourced from a later stage is a cycle unless that stage is listed under feedback.
+TEST(CellFile, PunSourceFromALaterStage) {
+    std::string text = with(kBase, "pun = \"mirror\"", "pun = \"dual\"\npun_source = \"Y\"");
+    expect_refusal(text, "case.cell:7: stage x: pun_source Y is a later stage (cycle between stages; list it under feedback");
+    std::string listed = kocgen::test::slurp("tests/cases/refused/pun_source_later.cell");
+    listed = with(listed, "feedback = [\"G2\"]", "feedback = [\"G2\", \"o2\"]");
+    EXPECT_NO_THROW(parse_cell(listed, "listed.cell", tmpl()));
+}
+
+TEST(CellFile, FeedbackNamesAStage) {
+    expect_refusal(with(kBase, "pun = \"mirror\"", "pun = \"mirror\"\nfeedback = [\n  \"Y\",\n  \"zz\",\n]"),
+                   "case.cell:9: stage x: feedback zz is no stage's output");
+    expect_refusal(with(kBase, "pun = \"mirror\"", "pun = \"mirror\"\nfeedback = [\"A\"]"),
+                   "case.cell:7: stage x: feedback A is no stage's output");
+    EXPECT_EQ(error_of(with(kBase, "pun = \"mirror\"", "pun = \"mirror\"\nfeedback = [\"Y\"]")), "");
+}
+
+// A probe names an internal stage output; a net inside a series stack, a port or no net at all
+// is refused on the probe's own line.
+TEST(CellFile, ProbeIsAnInternalStageOutput) {
+    const std::string probed =
+        with(kBase, "ports = [\"A\", \"B\", \"Y\"]\n", "ports = [\"A\", \"B\", \"Y\"]\nprobes = [\n  \"x\",\n  \"PROBE\",\n]\n");
+    EXPECT_EQ(error_of(with(probed, "\"PROBE\"", "\"x\"")), "");
+    expect_refusal(with(probed, "\"PROBE\"", "\"n1\""), "case.cell:5: probe n1 is a net inside a series stack");
+    expect_refusal(with(probed, "\"PROBE\"", "\"Y\""), "case.cell:5: probe Y is not an internal net of the cell");
+    expect_refusal(with(probed, "\"PROBE\"", "\"zz\""), "case.cell:5: probe zz is not an internal net of the cell");
+}
+
+TEST(CellFile, SizeThatIsNoNumber) {
+    expect_refusal(with(kBase, "wn = 0.74", "wn = nan"), "case.cell:7: wn = nan is not a number");
+    expect_refusal(with(kBase, "wp = 1.12", "wp = +inf"), "case.cell:8: wp = inf is not a finite number");
+    expect_refusal(with(kBase, "wn = 0.74", "wn = -inf"), "case.cell:7: wn = -inf is not a finite number");
+    expect_refusal(with(kBase, "wn = 0.74", "wn = \"0.74\""), "case.cell:7: wn is not a number");
+}
+
+// A branch twice in one parallel group is refused; an input repeated in series, or in
+// branches that differ, is drawn as before (ACP2_1, the routing set's jog).
+TEST(CellFile, BranchRepeatedInParallel) {
+    expect_refusal(with(kBase, "\"A & B\"", "\"(A | A) & B\""), "case.cell:5: stage x: pdn holds A twice in parallel");
+    expect_refusal(with(kBase, "\"A & B\"", "\"(A & B) | (B & A) | (A & B)\""),
+                   "case.cell:5: stage x: pdn holds (A & B) twice in parallel");
+    std::string dual_of = with(with(kBase, "\"A & B\"", "\"(A & A) | B\""), "pun = \"mirror\"", "pun = \"dual\"");
+    expect_refusal(dual_of, "case.cell:5: stage x: the pull-up (the dual of pdn) holds A twice in parallel");
+    std::string stated = with(kBase, "pun = \"mirror\"", "pun = \"A & (B | B)\"");
+    expect_refusal(stated, "case.cell:6: stage x: the pull-up (pun) holds B twice in parallel");
+    EXPECT_EQ(error_of(with(with(kBase, "\"A & B\"", "\"A & B & A\""), "pun = \"mirror\"", "pun = \"A & (A | B)\"")), "");
+    std::string jog = with(kBase, "[\"A\", \"B\", \"Y\"]", "[\"A\", \"B\", \"C\", \"Y\"]");
+    EXPECT_EQ(error_of(with(jog, "\"A & B\"", "\"(A & B) | (A & C)\"")), "");
+}
+
+// z3 takes an rlimit of 2^32 - 1 at most: one more is refused on its line. The route rlimit
+// is split in four tries' shares, so it may be four times that.
+TEST(CellFile, RlimitAtAndPastZ3sMost) {
+    const std::string at = std::string(kBase) + "[place]\nrlimit = 4294967295\n[route]\nrlimit = 17179869180\n";
+    Cell c = parse_cell(at, "case.cell", tmpl());
+    EXPECT_EQ(c.rlimit, 4294967295u);
+    EXPECT_EQ(c.route_rlimit, 17179869180u);
+    expect_refusal(with(at, "rlimit = 4294967295\n[route]", "rlimit = 4294967296\n[route]"),
+                   "case.cell:16: place.rlimit = 4294967296 is over 4294967295, the most that z3 takes");
+    expect_refusal(at.substr(0, at.rfind("17179869180")) + "17179869181\n",
+                   "case.cell:18: route.rlimit = 17179869181 is over 17179869180, four times the most that z3 takes");
+    expect_refusal(with(at, "rlimit = 4294967295\n[route]", "rlimit = 9223372036854775808\n[route]"), "case.cell:16:");
+}
+
+// A cell name of 200 characters loads; 201 is refused on its line
+TEST(CellFile, CellNameAtAndPastItsLimit) {
+    const std::string at = with(kBase, "cell = \"T\"", "cell = \"" + std::string(200, 'T') + "\"");
+    EXPECT_EQ(error_of(at), "");
+    const std::string past = with(kBase, "cell = \"T\"", "cell = \"" + std::string(201, 'T') + "\"");
+    expect_refusal(past,
+                   "case.cell:1: cell name \"TTTTTTTTTTTTTTTT...\" is 201 characters long, over the 200 that kocgen takes");
+}
+
+TEST(CellFile, FolderIsNoCellFile) {
+    try {
+        read_cell(KOCGEN_SOURCE_DIR "/cells/C2_1", tmpl());
+        FAIL() << "a folder was read as a cell file";
+    } catch (const CellError& e) {
+        EXPECT_NE(std::string(e.what()).find("cells/C2_1: is a folder, not a cell file"), std::string::npos) << e.what();
+    }
+}
+
+TEST(CellFile, ParallelRepeatInExpressions) {
+    EXPECT_EQ(parallel_repeat(parse_expr("(A | A) & B")), "A");
+    EXPECT_EQ(parallel_repeat(parse_expr("A & B & A")), "");
+    EXPECT_EQ(parallel_repeat(parse_expr("(A & B) | (A & C)")), "");
+    EXPECT_EQ(parallel_repeat(parse_expr("C & ((A & B) | (A & B))")), "(A & B)");
+    EXPECT_EQ(parallel_repeat(dual(parse_expr("A & A"))), "A");
+}

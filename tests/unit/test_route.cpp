@@ -86,12 +86,39 @@ TEST(Route, OrderRetryBound) {
 TEST(Route, RlimitTooSmallFails) {
     Cell c = c2_1();
     Placement p = placed(c, {"keeper", "x.A", "x.B", "Y.x"});
-    c.route_rlimit = 1000;
+    c.route_rlimit = 4000;
     std::string e = error_of([&] { draw_cell(c, p, tmpl(), 1); });
-    EXPECT_NE(e.find("C2_1: z3 stopped at its route rlimit 1000 with no route"), std::string::npos) << e;
-    c.route_rlimit = 0;
+    EXPECT_NE(e.find("C2_1: z3 stopped at its route rlimit 1000 with no route at 7 sites"), std::string::npos) << e;
+    c.route_rlimit = 3;
     e = error_of([&] { draw_cell(c, p, tmpl(), 1); });
     EXPECT_NE(e.find("no [route] rlimit"), std::string::npos) << e;
+}
+
+// A try stopped at its share refuses that try alone, and the loop goes on to the next
+TEST(Route, StoppedTryGivesWayToTheNext) {
+    Cell c = kocgen::test::cell_of("tests/cases/routing/jog_share.cell");
+    PlacedCell pc = place_and_route(c, tmpl());
+    ASSERT_EQ(pc.tries.size(), 2u);
+    EXPECT_EQ(pc.tries[0].result, "unknown");
+    EXPECT_EQ(pc.tries[0].extra_sites, 0);
+    EXPECT_EQ(pc.tries[1].result, "sat");
+    EXPECT_EQ(pc.tries[1].extra_sites, 0);
+    EXPECT_EQ(pc.tries[0].rlimit, c.route_rlimit / 4);
+    EXPECT_EQ(pc.spent, pc.tries[0].spent + pc.tries[1].spent);
+    EXPECT_NE(pc.drawn.report.find("try 1 = "), std::string::npos) << pc.drawn.report;
+    EXPECT_NE(pc.drawn.report.find(": unknown, rlimit " + std::to_string(c.route_rlimit / 4)), std::string::npos);
+}
+
+// The whole loop stops once its rlimit is spent, however many tries the bounds still allow
+TEST(Route, LoopEndsWithinItsRlimit) {
+    Cell c = kocgen::test::cell_of("tests/cases/routing/jog_share.cell");
+    c.route_rlimit = 5600000;  // a share of 1,400,000 a try, too little for either order
+    std::string e = error_of([&] { place_and_route(c, tmpl()); });
+    EXPECT_NE(e.find("no route within the [route] rlimit 5600000 of the whole retry loop, spent in 4 tries"),
+              std::string::npos)
+        << e;
+    EXPECT_NE(e.find("stopped at its route rlimit 1400000 with no route at 6 sites"), std::string::npos) << e;
+    EXPECT_EQ(e.find("+1 sites"), std::string::npos) << e;
 }
 
 TEST(Route, NetOfOneTerminalFails) {
@@ -104,7 +131,7 @@ TEST(Route, NetOfOneTerminalFails) {
 
 TEST(Route, GarbledInputFails) {
     std::string text = slurp("cells/C2_1/C2_1.cell");
-    text.replace(text.find("rlimit = 16000000"), 17, "rlimit = \"many\"");
+    text.replace(text.find("rlimit = 64000000"), 17, "rlimit = \"many\"");
     std::string e = error_of([&] { parse_cell(text, "case.cell", tmpl()); });
     EXPECT_NE(e.find("route.rlimit must be a positive whole number"), std::string::npos) << e;
     EXPECT_NE(e.find("case.cell:"), std::string::npos) << e;

@@ -118,6 +118,15 @@ TEST(Template, RefusesMissingFile) {
     EXPECT_THROW(read_template("no/such/file.tmpl"), TemplateError);
 }
 
+TEST(Template, RefusesAFolder) {
+    try {
+        read_template(KOCGEN_SOURCE_DIR "/template");
+        FAIL() << "a folder was read as the template";
+    } catch (const TemplateError& e) {
+        EXPECT_NE(std::string(e.what()).find("/template: is a folder, not a template"), std::string::npos) << e.what();
+    }
+}
+
 // Each of these built a full GDS and LEF before the template's values were range-checked.
 TEST(Template, RefusesZeroOrNegativeRuleValues) {
     std::string base = committed();

@@ -1,4 +1,4 @@
-// bruteforce: the independent referee of kocgen's placer (the plan, Section 6).
+// bruteforce: the independent referee of kocgen's placer ("Placement").
 //
 // It reads a derived device netlist (devices.cdl) and the template, and either
 //   - enumerates every column order and every flip of every device in both rows, and prints
@@ -767,7 +767,7 @@ const char* kUsage =
 
 int main(int argc, char** argv) {
   std::string tmpl, cdl, place;
-  unsigned long long limit = 2700000000ULL;  // the plan, Section 6: 2.7e9 at 8 columns
+  unsigned long long limit = 2700000000ULL;  // "Placement": 2.7e9 at 8 columns
   bool exhaustive = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];

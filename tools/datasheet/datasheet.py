@@ -5,48 +5,20 @@ import csv
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tools" / "area"))
-from char import libread  # noqa: E402
-from kit import size  # noqa: E402
+from char import lefread, library, libread  # noqa: E402
 
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 SLEW = 0.0966   # ns, a point of the kit's 7x7 delay grid
 LOAD = 0.0234   # pF, likewise
 
-CELLS = {
-    "C2_1": {
-        "about": "C2_1 is a two-input Muller C-element, whose output Y follows A and B when they agree "
-                 "and holds its value while they differ.",
-        "kit": ["nand2_1", "o21ai_1", "nand2_1"],
-        "figures": ["keeper_margin_C2_1"],
-        "power_up": "Drive A and B to agree, both low for example, before relying on Y: Y then takes their level.",
-    },
-    "C2R_1": {
-        "about": "C2R_1 is a two-input Muller C-element with an active-high reset R that forces Y low.",
-        "kit": ["nand2_1", "o21ai_1", "a21oi_1"],
-        "figures": ["keeper_margin_C2R_1"],
-        "power_up": "Assert R, which forces Y low. Y stays low after R falls until A and B are both high.",
-    },
-    "ACP2_1": {
-        "about": "ACP2_1 is an asymmetric C-element whose output Y rises when A and B are both high "
-                 "and falls when A falls, whatever B is.",
-        "kit": ["o21ai_1", "inv_1"],
-        "figures": ["keeper_margin_ACP2_1"],
-        "power_up": "Drive A and B to agree, both low for example, before relying on Y. A low alone already "
-                    "sets Y low.",
-    },
-    "MUTEX2_1": {
-        "about": "MUTEX2_1 is a two-way mutual-exclusion element that passes request R1 to grant G1 "
-                 "and R2 to G2, with at most one grant high at a time.",
-        "kit": None,
-        "figures": ["mutex_grants_MUTEX2_1", "mutex_zero_skew_MUTEX2_1"],
-        "power_up": "Hold R1 and R2 low: both grants then go low.",
-    },
-}
+# Keys of a cell's cells/NAME/datasheet.toml; kit is left out where the kit has no build of the
+# same function
+TEXTS = {"about": str, "power_up": str, "figures": list, "kit": list}
 
 FIGURES = {
     "keeper_margin": "Keeper margin, the stall width of the keeper over its drawn width, on the smaller side",
@@ -117,99 +89,65 @@ def kit_lef_dir():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
 
 
+# Cell texts and tables
+
+def texts(name):
+    """The cell's own texts, from cells/NAME/datasheet.toml."""
+    path = ROOT / "cells" / name / "datasheet.toml"
+    try:
+        found = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as e:
+        raise DatasheetError(f"{shown(path)}: cannot read ({getattr(e, 'strerror', None) or e})") from None
+    except tomllib.TOMLDecodeError as e:
+        raise DatasheetError(f"{shown(path)}: {e}") from None
+    for key, value in found.items():
+        if key not in TEXTS:
+            raise DatasheetError(f"{shown(path)}: unknown key {key}")
+        kind = "a text" if TEXTS[key] is str else "a list of names"
+        if not isinstance(value, TEXTS[key]) or not value or (
+                isinstance(value, list) and not all(isinstance(v, str) and v for v in value)):
+            raise DatasheetError(f"{shown(path)}: {key} must be {kind}")
+    missing = [key for key in TEXTS if key not in found and key != "kit"]
+    if missing:
+        raise DatasheetError(f"{shown(path)}: no {', '.join(missing)}")
+    return {"kit": None} | found
+
+
+def csv_rows(path, columns):
+    """The rows of a CSV file with the given columns among its own, each with its line number. Blank
+    lines and lines that begin with # are skipped, and every row must fill every column."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise DatasheetError(f"{path}: cannot read ({getattr(e, 'strerror', None) or e})") from e
+    lines = [(n, line) for n, line in enumerate(text.splitlines(), 1) if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise DatasheetError(f"{path}: no header")
+
+    # Split each line alone, so that an open quote cannot swallow the lines after it
+    split = []
+    for n, line in lines:
+        try:
+            split.append((n, [f.strip() for f in next(csv.reader([line], strict=True))]))
+        except csv.Error as e:
+            cause = "a quoted field is never closed" if "end of data" in str(e) else str(e)
+            raise DatasheetError(f"{path}:{n}: {cause}") from None
+    (first, header), rows = split[0], []
+    missing = [c for c in columns if c not in header]
+    if missing:
+        raise DatasheetError(f"{path}:{first}: no column {', '.join(missing)}")
+    for n, fields in split[1:]:
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}:{n}: {len(fields)} fields for {len(header)} columns")
+        rows.append(dict(zip(header, fields)) | {"line": n})
+    return rows
+
+
 # LEF
 
-def lef_tokens(text):
-    """(word, line) of every word and ';' of a LEF text, comments dropped."""
-    tokens = []
-    for n, line in enumerate(text.splitlines(), 1):
-        tokens += [(word, n) for word in re.findall(r";|[^\s;]+", line.split("#", 1)[0])]
-    return tokens
-
-
-def lef_statement(tokens, i, path):
-    """The words of one statement up to its ';', and the index past it."""
-    words = []
-    while i < len(tokens):
-        word, line = tokens[i]
-        if word == ";":
-            return words, i + 1
-        if word == "END" and not words:
-            raise DatasheetError(f"{path}:{line}: END where a statement was expected")
-        words.append(word)
-        i += 1
-    raise DatasheetError(f"{path}:{tokens[-1][1]}: statement {' '.join(words[:3])} never ends in ';'")
-
-
-def lef_port(tokens, i, path, layers):
-    """The layers of a PORT, from the word after PORT; returns the index past its END."""
-    while i < len(tokens):
-        if tokens[i][0] == "END":
-            return i + 1
-        words, i = lef_statement(tokens, i, path)
-        if words[0] == "LAYER":
-            if len(words) < 2:
-                raise DatasheetError(f"{path}:{tokens[i - 1][1]}: LAYER without a name")
-            layers.append(words[1])
-    raise DatasheetError(f"{path}: a PORT is never closed")
-
-
-def lef_pin(tokens, i, path, name):
-    """A PIN block from the word after its name; returns the pin and the index past END name."""
-    pin = {"direction": None, "use": "SIGNAL", "layers": [], "line": tokens[i - 1][1]}
-    while i < len(tokens):
-        word, line = tokens[i]
-        if word == "END":
-            if i + 1 < len(tokens) and tokens[i + 1][0] == name:
-                return pin, i + 2
-            raise DatasheetError(f"{path}:{line}: PIN {name} ends in END "
-                                 f"{tokens[i + 1][0] if i + 1 < len(tokens) else ''}")
-        if word == "PORT":
-            i = lef_port(tokens, i + 1, path, pin["layers"])
-            continue
-        words, i = lef_statement(tokens, i, path)
-        if words[0] in ("DIRECTION", "USE") and len(words) >= 2:
-            pin[words[0].lower()] = words[1].upper()
-    raise DatasheetError(f"{path}: PIN {name} is never closed")
-
-
 def read_lef(path, name):
-    """Size, site and pins of a cell's MACRO in its LEF."""
-    tokens = lef_tokens(Path(path).read_text())
-    starts = [n for n in range(len(tokens) - 1) if tokens[n][0] == "MACRO" and tokens[n + 1][0] == name]
-    if not starts:
-        raise DatasheetError(f"{path}: no MACRO {name}")
-    macro = {"size": None, "site": None, "pins": {}, "file": str(path)}
-    i = starts[0] + 2
-    while i < len(tokens):
-        word, line = tokens[i]
-        if word == "END":
-            if i + 1 < len(tokens) and tokens[i + 1][0] == name:
-                break
-            raise DatasheetError(f"{path}:{line}: MACRO {name} ends in END "
-                                 f"{tokens[i + 1][0] if i + 1 < len(tokens) else ''}")
-        if word == "PIN" and i + 1 < len(tokens):
-            pin_name = tokens[i + 1][0]
-            macro["pins"][pin_name], i = lef_pin(tokens, i + 2, path, pin_name)
-            continue
-        if word == "OBS":
-            i += 1
-            while i < len(tokens) and tokens[i][0] != "END":
-                _, i = lef_statement(tokens, i, path)
-            i += 1
-            continue
-        words, i = lef_statement(tokens, i, path)
-        if words[0] == "SIZE":
-            try:
-                if len(words) != 4 or words[2] != "BY":
-                    raise ValueError
-                macro["size"] = (float(words[1]), float(words[3]))
-            except ValueError:
-                raise DatasheetError(f"{path}:{line}: SIZE is {' '.join(words[1:])!r}, not 'w BY h'") from None
-        elif words[0] == "SITE" and len(words) >= 2:
-            macro["site"] = words[1]
-    else:
-        raise DatasheetError(f"{path}: MACRO {name} is never closed")
+    """Size, site and pins of a cell's MACRO in its LEF, with what the page needs."""
+    macro = lefread.read_macro(path, name)
 
     # Check what the page needs
     for what in ("size", "site"):
@@ -423,13 +361,13 @@ def function_section(cells, name):
     return ["## Function", ""] + markdown(header, out) + ["", source, ""]
 
 
-def power_up_section(cells, name):
+def power_up_section(cells, power_up):
     outputs = [p["args"][0] for p in pins(cells["typ"], "output")]
     held = f"{listed(outputs)} {'is' if len(outputs) == 1 else 'are'}"
     return ["### Power-up", "",
             f"The Liberty's statetable takes the held state as 0 at power-up, while the Verilog model's UDP "
             f"starts at x, so {held} not known until the inputs set {'it' if len(outputs) == 1 else 'them'}. "
-            f"{CELLS[name]['power_up']}", ""]
+            f"{power_up}", ""]
 
 
 def cell_section(macro, name):
@@ -636,25 +574,9 @@ def signed(text):
 
 def read_kit_driver(path):
     """The rows of the kit-driver study, with their numbers read and checked."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise DatasheetError(f"{path}: cannot read ({getattr(e, 'strerror', None) or e})") from e
-    lines = [(n, line) for n, line in enumerate(text.splitlines(), 1) if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise DatasheetError(f"{path}: no header")
-    header = [c.strip() for c in next(csv.reader([lines[0][1]]))]
-    missing = [c for c in KIT_DRIVER_COLUMNS if c not in header]
-    if missing:
-        raise DatasheetError(f"{path}:{lines[0][0]}: no column {', '.join(missing)}")
-
     rows = []
-    for n, line in lines[1:]:
-        fields = next(csv.reader([line]))
-        if len(fields) != len(header):
-            raise DatasheetError(f"{path}:{n}: {len(fields)} fields for {len(header)} columns")
-        row = dict(zip(header, (f.strip() for f in fields)))
-        row["line"] = n
+    for row in csv_rows(path, KIT_DRIVER_COLUMNS):
+        n = row["line"]
         for column in KIT_DRIVER_NUMBERS:
             try:
                 value = float(row[column])
@@ -766,25 +688,17 @@ def leakage_section(cells, name):
     return ["## Leakage", ""] + markdown(["state", "typ (pW)", "slow (pW)"], rows) + ["", FROM_LIB, ""]
 
 
-def signoff_section(path, name):
-    try:
-        with open(path, newline="") as f:
-            reader = csv.DictReader(f)
-            rows = list(reader)
-            columns = reader.fieldnames or []
-    except OSError as e:
-        raise DatasheetError(f"{path}: cannot read ({e.strerror})") from e
-    wanted = ["row", "where", "value", "unit", "netlist"]
-    if [c for c in wanted if c not in columns]:
-        raise DatasheetError(f"{path}: the columns are {columns}, not {wanted}")
-
+def signoff_section(path, name, figures):
+    rows = csv_rows(path, ["row", "where", "value", "unit", "netlist"])
     out = []
-    for row_name in CELLS[name]["figures"]:
+    for row_name in figures:
+        kind = row_name.removesuffix(f"_{name}")
+        if kind not in FIGURES:
+            raise DatasheetError(f"{name}: figure {row_name} is of no kind the page describes ({', '.join(FIGURES)})")
+        about = FIGURES[kind]
         found = [r for r in rows if r["row"] == row_name]
         if not found:
             raise DatasheetError(f"{path}: no row {row_name}")
-        kind = row_name.removesuffix(f"_{name}")
-        about = FIGURES[kind]
 
         # Gather mismatch samples into their corner's worst
         corners = {}
@@ -793,29 +707,28 @@ def signoff_section(path, name):
             try:
                 value = float(r["value"])
             except ValueError as e:
-                raise DatasheetError(f"{path}: {row_name} at {r['where']}: {r['value']!r} is no number") from e
+                raise DatasheetError(f"{path}:{r['line']}: {row_name} at {r['where']}: {r['value']!r} is no "
+                                     f"number") from e
             corners.setdefault(corner, []).append((value, r))
         for corner, entries in corners.items():
             value, r = (min if kind in LEAST else max)(entries, key=lambda e: e[0])
             where = corner if len(entries) == 1 else f"{corner}, worst of {len(entries)} samples"
             out.append([about, where, r["value"] + ("x" if r["unit"] == "x" else f" {r['unit']}"), r["netlist"]])
-    title = "## Keeper margin" if CELLS[name]["figures"][0].startswith("keeper") else "## Mutual exclusion"
+    title = "## Keeper margin" if figures[0].startswith("keeper") else "## Mutual exclusion"
     return [title, ""] + markdown(["figure", "corner", "value", "netlist"], out) + ["", FROM_SIGNOFF, ""]
 
 
-def area_section(macro, name):
+def area_section(macro, name, build):
     width, height = macro["size"]
     ours = width * height
     rows = [[name, "", f"{ours:.4f}"]]
-    build = CELLS[name]["kit"]
     kit_lef = kit_lef_dir() / "sg13g2_stdcell.lef"
     lines = ["## Area", ""]
     if build is None:
         lines += markdown(["layout", "kit cells", "area (um2)"], rows)
         lines += ["", f"The kit has no build of the same function as {name}, so no ratio is given.", ""]
     else:
-        text = kit_lef.read_text()
-        kit_area = sum(size(text, f"sg13g2_{c}", kit_lef) for c in build)
+        kit_area = sum(lefread.area(kit_lef, f"sg13g2_{c}") for c in build)
         rows.append(["kit build", " + ".join(build), f"{kit_area:.4f}"])
         lines += markdown(["layout", "kit cells", "area (um2)"], rows)
         lines += ["", f"{name} takes {ours / kit_area:.3f} of the area of the kit build.", ""]
@@ -832,12 +745,13 @@ def datasheet(name, lib_dir, values, lef, kit_driver):
         sources.append(shown(path))
     sources += [shown(values), shown(lef), shown(kit_driver)]
     macro = read_lef(lef, name)
+    own = texts(name)
 
     # Write the sections in page order
     lines = [f"Generated by tools/datasheet/datasheet.py from {', '.join(sources[:-1])} and {sources[-1]}; "
-             f"do not edit.", "", f"# {name}", "", CELLS[name]["about"], ""]
+             f"do not edit.", "", f"# {name}", "", own["about"], ""]
     lines += function_section(cells, name)
-    lines += power_up_section(cells, name)
+    lines += power_up_section(cells, own["power_up"])
     lines += cell_section(macro, name)
     lines += views_section(name)
     lines += pin_section(cells, name, macro)
@@ -846,15 +760,20 @@ def datasheet(name, lib_dir, values, lef, kit_driver):
     lines += kit_driver_section(cells, name, kit_driver)
     lines += leakage_section(cells, name)
     print(f"datasheet: {name}: reading {shown(values)}", flush=True)
-    lines += signoff_section(values, name)
+    lines += signoff_section(values, name, own["figures"])
     print(f"datasheet: {name}: reading the kit's LEF", flush=True)
-    lines += area_section(macro, name)
+    lines += area_section(macro, name, own["kit"])
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(argv=None):
+    try:
+        names = library.cells()
+    except library.LibraryError as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cell", choices=sorted(CELLS))
+    ap.add_argument("cell", choices=names)
     ap.add_argument("--lib-dir", default=ROOT / "build" / "lib", help="default build/lib")
     ap.add_argument("--values", default=ROOT / "build" / "signoff" / "kocgen" / "spec" / "values.csv",
                     help="default build/signoff/kocgen/spec/values.csv")
@@ -869,7 +788,7 @@ def main(argv=None):
     # Build the whole page before writing it, to avoid leaving half a page after a failure
     try:
         page = datasheet(a.cell, a.lib_dir, a.values, lef, Path(a.kit_driver))
-    except (libread.LibertyError, DatasheetError) as e:
+    except (libread.LibertyError, lefread.LefError, DatasheetError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
     except OSError as e:

@@ -57,7 +57,7 @@ def main():
                 continue
             place, _ = figures(Path(out) / "kocgen" / name / "place.txt")
             route, text = figures(Path(out) / "kocgen" / name / "route.txt")
-            used = max(int(v) for v in re.findall(r"rlimit used (\d+)", text))
+            used = max(int(v) for v in re.findall(r"^step \d+ .*rlimit used (\d+)$", text, re.M))
             placed = int(place["sites"])
             kit = f"sg13g2_{KIT[name]}, {kit_sites(lef, KIT[name], 0.48)}" if name in KIT else "none"
             bar = kit_sites(lef, KIT[name], 0.48) if name in KIT else placed + 1

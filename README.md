@@ -7,22 +7,46 @@ networks, sizes and keeper), derives the pull-up and the devices, places both ro
 them on Metal1 and writes GDS and LEF. Around it stand the hand-written schematic and
 Verilog of each cell, and the sign-off command `signoff`, which judges all of it.
 
-The plan is "kocgen: architecture"; its review is "kocgen: design review of the plan".
+The design is "kocgen: design" (doc/design.md), and its review is the "Design review table"
+(doc/design_review.rst).
 
-## Set-up: two commands
+## Set-up
 
-On a machine of the project's kind (the kit under $PDK_ROOT, ORFS under $FLOW_HOME, the
-EDA tools on PATH), after the apt packages below:
+kocgen runs on a machine of the project's kind: the kit under $PDK_ROOT, ORFS under $FLOW_HOME
+and the EDA tools of the table below on PATH. Install the apt packages first, as .ci/run does:
 
-1. `make library` builds the generator and every configured cell into build/
-   (build/gds/NAME.gds, build/lef/NAME.lef, build/annotated/NAME.cdl with AS, AD, PS, PD,
-   build/kocgen/NAME/place.txt and route.txt).
+    apt-get update -qq
+    apt-get install -y -qq --no-install-recommends cmake g++ make pkg-config rsync patch libboost-graph-dev libtomlplusplus-dev libgtest-dev python3-venv
+
+Two commands then build and test everything:
+
+1. `make library` makes the venv build/venv over $PYTHON_EXE and installs z3-solver and
+   pytest into it from requirements.txt, so pip needs the network the first time. It then
+   builds the generator with CMake into build/cmake, with kocgen at build/cmake/kocgen and the
+   brute-force enumerator at build/cmake/tools/bruteforce/bruteforce, and draws every cell of
+   the library into build/ (build/gds/NAME.gds, build/lef/NAME.lef, build/annotated/NAME.cdl
+   with AS, AD, PS, PD, build/kocgen/NAME/place.txt and route.txt).
 2. `make check` runs the tests: it characterises the cells, places and routes the block
    (`make block`), then runs the unit tests (ctest and GoogleTest), the Python tests (pytest,
-   with KLayout's Python), `signoff run signoff/kocgen.toml`, whole, and the routing set's
+   with KLayout's Python), `signoff run signoff/kocgen.toml`, whole, the comparison of the
+   datasheets with the committed ones, and the routing set's
    `signoff run signoff/routing.toml --only drc,lvs,faults`.
 
 `.ci/run` installs every dependency and calls `make check`, then prints signoff/pending.
+
+JOBS is the number of jobs that make, CMake and ctest run at once: the generator's build, the
+cells, the characterisation jobs, the routing set and the unit tests. It is the number of cores
+(`nproc`) unless you set it, as in `make library JOBS=2`.
+
+The steps took these times on 2 cores in the timed runs of "The CI budget on 2 cores":
+
+| step | time | run |
+|---|---|---|
+| apt, venv, generator and tests' build (`make generator`, part of `make library`) | 59 s | ci-2core |
+| every cell (`make cells`, the rest of `make library`) | 336 s | ci-2core |
+| `make lib` | 1,103 s | lib-2core |
+| `make block` | 36 s | block-2core |
+| `.ci/run`, which runs `make check` | 3,038 s | ci-2core-block, with other work on the other cores; 4,093 s in ci-2core, without the block |
 
 ## Sign-off
 
@@ -62,7 +86,7 @@ A missing tool makes `.ci/run` fail with its name.
 | path | holds |
 |---|---|
 | src/ | the generator, one folder a stage (draw/ draws a placement, route/ routes it in z3, flow/ runs the retries and writes a cell's outputs); main.cpp is the command `kocgen` |
-| cells/NAME/ | NAME.cell (what the cell is), NAME.cdl (hand-written schematic, the LVS reference), NAME.v (hand-written Verilog, its specify delays filled by `make specify`), NAME.md (the datasheet, generated) |
+| cells/NAME/ | NAME.cell (what the cell is), NAME.cdl (hand-written schematic, the LVS reference), NAME.v (hand-written Verilog, its specify delays filled by `make specify`), char.py (the characterisation entry), datasheet.toml (the datasheet's texts), NAME.md (the datasheet, generated); the library's cells are `[library] cells` of signoff/kocgen.toml |
 | template/ | extract.py (KLayout Python, reads the kit) and its output sg13g2.tmpl, generated |
 | views/lef/ | committed LEF abstracts, written by kocgen; signoff's `rebuilt` holds them equal to the rebuilt ones |
 | views/lib/ | committed Liberty of each corner, written by `make lib`; signoff's `rebuilt` holds them within 1% of the rebuilt ones |
@@ -74,15 +98,15 @@ A missing tool makes `.ci/run` fail with its name.
 | tests/ | unit/ (GoogleTest), python/ (pytest), cases/ (inputs the project wrote: routing/ the routing set, refused/ cell files that kocgen must refuse, bruteforce/ the enumerator's timing netlists), faults/ (planted-bug patches) |
 | benches/ | the project's ngspice benches and studies |
 | block/ | the ORFS block arbiter_pipeline (Verilog, config.mk, SDC), its loop opener, timing script, gate-level simulation runner and density reader ("The block") |
-| doc/ | the review table (design_review.rst), the cell file, cell descriptions, how each stage works, studies |
+| doc/ | the design (design.md), the review table (design_review.rst), the cell file, adding a cell, cell descriptions, how each stage works, the block, the CI budget, studies |
 
 ## Commands
 
     kocgen [--template template/sg13g2.tmpl] [--out build] [--place-only] cells/C2_1/C2_1.cell ...
     make routing      # draw the routing set into build/routing
-    make block        # place and route the block with ORFS into build/block (about 2 min on 2 cores)
+    make block        # place and route the block with ORFS into build/block
     make block-check  # the block's gate-level simulation, timing at both corners and density
-    make lib          # characterise every cell at both corners into build/lib (about 10 min on 8 cores)
+    make lib          # characterise every cell at both corners into build/lib
     make specify      # fill the Verilog models' specify delays from the typical Liberty
     make kit-driver   # delays with sg13g2_inv_1 in the loop, against the tables (char/kit_driver.csv)
     make datasheets   # write cells/NAME/NAME.md from the Liberty and the last signoff run
@@ -90,8 +114,13 @@ A missing tool makes `.ci/run` fail with its name.
     make pending      # print the open items
 
 A cell's outputs are written together once the whole cell has succeeded. A cell that fails
-leaves none of its outputs in the output folder, not even those of an earlier run. One call
-takes each cell name once. The cell file's names and size bounds are in doc/cellfile.md.
+in placement or routing leaves none of its outputs in the output folder, not even those of an
+earlier run. A refused input (a cell file, the template, the output folder or an option) is
+refused before anything is placed and leaves the earlier outputs as they were, and so does
+Ctrl-C or SIGTERM, which stops kocgen at once with exit code 130 or 143. Several kocgen runs
+may write into one output folder at once: they take turns on the lock file OUT/.kocgen.lock,
+which stays in the folder. One call takes each cell name once. Every key of the cell file, its names and its size bounds are in
+"The cell file", and the steps to add a cell to the library are in "Adding a cell".
 
 ## What is built
 
@@ -108,9 +137,11 @@ the cells' specify delays, and it is timed at both corners on a netlist with its
 loops opened ("The block"). Placement is z3's (fewest breaks, then fewest sites; proved
 minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
-with the gap widening chosen by z3 and diffusion breaks drawn. The routing set of fourteen
-compound gates routes at its bar (the kit's width, or the placement plus one site) or under it and passes DRC and LVS ("Routing: z3 on
-tracks by zone"). signoff/pending lists every cell, fault, bench and step not built yet.
+with the gap widening chosen by z3 and diffusion breaks drawn. One `[route] rlimit` bounds a
+cell's whole retry loop, a quarter of it for each try. The routing set of fifteen compound
+gates routes at its bar (the kit's width, or the placement plus one site) or under it and
+passes DRC and LVS ("Routing: z3 on tracks by zone"). signoff/pending lists every cell, fault,
+bench and step not built yet.
 
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl --evaluate build/kocgen/C2_1/place.txt

@@ -1,6 +1,6 @@
 # Annotation: b / a / s and AS, AD, PS, PD
 
-What kocgen writes into build/annotated/NAME.cdl (kocgen: architecture, Section 7), and how
+What kocgen writes into build/annotated/NAME.cdl ("kocgen: design", Annotation), and how
 it was compared. Figures name the run that made them.
 
 ## Letters
@@ -21,7 +21,7 @@ it was compared. Figures name the run that made them.
 | region | length along the row | to each device |
 |---|---|---|
 | b | Cnt.c + Cont + Cnt.f = 0.34 um (the kit model's z1); each end of a break alike | all of it |
-| aa | the boundary's gap, the wider of the two rows': Gat.b = 0.18 um, or 0.38 um where the other row is contacted there (routing review, R1) | half |
+| aa | the boundary's gap, the wider of the two rows': Gat.b = 0.18 um, or 0.38 um where the other row is contacted there ("Design review table", R1) | half |
 | as | the boundary's gap, at least Cnt.f + Cont + Cnt.f = 0.38 um (the kit model's z2) | half |
 
 Height is the region's drawn height: the taller neighbour's width, or a contact's need where
@@ -34,7 +34,7 @@ Annotate.RegionTakesTheBoundarysGap).
 Where the cell is drawn (`make library`), the annotation is written again from each region's
 drawn length and height, after z3 has widened the gaps ("Routing: z3 on tracks by zone"). No
 value is ever 0: the kit's sg13_lv_nmos and sg13_lv_pmos recompute all four from w and ng
-when AS is 0 (design review, O2).
+when AS is 0 ("Design review table", O2).
 
 ## Comparisons (pytest tests/python/test_annotation.py, run by `make check`)
 

@@ -62,7 +62,7 @@ edited. block/config.mk adds kocgen's views and settings:
 | ADDITIONAL_TYP_LIBS | build/lib/kocgen_typ_1p20V_25C.lib | typical Liberty, read by every stage |
 | ADDITIONAL_SLOW_LIBS | build/lib/kocgen_slow_1p08V_125C.lib | slow Liberty, read when CORNERS is set |
 | ADDITIONAL_GDS | build/gds/NAME.gds | layouts merged into the final GDS |
-| DONT_USE_CELLS | C2_1 C2R_1 ACP2_1 MUTEX2_1 | synthesis and repair never map logic onto them |
+| DONT_USE_CELLS | every cell of `[library] cells` | synthesis and repair never map logic onto them |
 | ABC_CLOCK_PERIOD_IN_PS | 1000 | the block has no clock for the flow to read one from |
 | DIE_AREA, CORE_AREA | 120 x 120 um; core from (18.72, 18.9) to (101.28, 98.28) | the kit's power ring needs a core of about 54 um or more, and the core's corner sits on the 3.78 um row and 0.48 um site grid |
 | OR_SEED, NUM_CORES | 17, 2 | the same routing on every run |
@@ -218,8 +218,10 @@ block.
 ## Runs
 
 - **block-2core**: `taskset -c 0,1 make block` on this tree after `make lib`, with only the
-  block out of date, 2026-12-21: 36 s wall. The routed database was the same as in every
-  earlier run (the flow's own checksum of 5_2_route.odb, 399b12bd).
+  block out of date, 2026-12-21: 36 s wall. Every run in this tree gave the same routed
+  database (the flow's checksum of 5_2_route.odb), and a clean clone in another folder gave
+  the same 6_final.def, line for line but for its header. The databases' checksums differ
+  between the two folders, whose paths the flow records.
 - **block-routed**: `signoff run signoff/kocgen.toml --only routed`, 2026-12-21: routed
   passed, with each cell used as now drawn, DRC clean in KLayout and 1,218 devices matched
   in LVS, in 13 s on 8 cores and 18 s under `taskset -c 0,1`.

@@ -1,8 +1,8 @@
 # The CI budget on 2 cores
 
-The plan holds CI to 60 minutes on 2 cores, in parts ("kocgen: architecture", Section 14).
-Each line below is the plan's, and each figure comes from a timed run on an otherwise idle
-machine on 2026-12-20:
+The project's budget holds CI to 60 minutes on 2 cores, in parts ("kocgen: design", The CI
+budget). Each line below is the project's budget line, and each figure comes from a timed run
+on an otherwise idle machine on 2026-12-20:
 
 - **ci-2core**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of d2c15bf.
   It passed (exit 0) in 4,093 s, 68.2 minutes, over the 60. The figure includes the apt step
@@ -14,20 +14,24 @@ machine on 2026-12-20:
 - **block-2core**: `taskset -c 0,1 make block` in the working tree on 2026-12-21, after `make
   lib`, with only the block out of date. It took 36 s. The same tree's `taskset -c 0,1 signoff
   run signoff/kocgen.toml --only routed` took 18 s (13 s on 8 cores).
+- **ci-2core-block**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of
+  644af10, the commit that added the block, on 2026-12-21. It passed in 3,038 s, 50.6 minutes.
+  The machine was not idle: another CI run and other work used the six other cores. The parts
+  are read as in ci-2core. The tree after 644af10 adds tests and has not been timed on 2 cores.
 
-| part | make target | budget on 2 cores | measured (ci-2core) |
-|---|---|---|---|
-| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s |
-| generation, all cells (z3) | cells | 5 min | 336 s, over |
-| routing set: generation | routing | 4 min with its drc and lvs | 49 s |
-| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) |
-| recovery and removal searches (C2R_1) | lib | 6 min | (below) |
-| unit tests | unit | | 67 s |
-| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all |
-| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over |
-| datasheets against the committed ones | datasheets-check | | 2 s |
-| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s |
-| ORFS block | block | 8 min | not in ci-2core; 36 s in block-2core |
+| part | make target | budget on 2 cores | measured (ci-2core) | measured (ci-2core-block) |
+|---|---|---|---|---|
+| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s |
+| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over |
+| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s |
+| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` |
+| recovery and removal searches (C2R_1) | lib | 6 min | (below) | |
+| ORFS block | block | 8 min | not built | 44 s |
+| unit tests | unit | | 67 s | 40 s |
+| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all |
+| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over |
+| datasheets against the committed ones | datasheets-check | | 2 s | 1 s |
+| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s |
 
 ## Characterisation
 
@@ -53,7 +57,9 @@ over): it reports 989 s for its logic check and 1,483 s for its arcs check, whic
 part is the sign-off command's own, so the project's lines give way around it. Characterisation
 comes next, 6.3 minutes over its 14, all in the arcs. Until a part fits its line it stands in
 signoff/pending (todo:budget:characterise, todo:budget:signoff, todo:budget:generation,
-todo:budget:check). The ORFS block was not built in ci-2core. It adds 36 s of its own, the
-routed check about 18 s inside `signoff run`, and the block's and the stage bench's tests
-(tests/python/test_block.py and test_stage_latency.py, 73 tests) 14 s to pytest under
-`taskset -c 0,1`, so about 70 s to the 68 minutes.
+todo:budget:check). The ORFS block was not built in ci-2core. In ci-2core-block it took 44 s,
+and `signoff run` reported 218 s for its routed check, which overlaps the other checks on the
+two cores, against 18 s when run alone (block-2core). ci-2core-block ended 17.6 minutes sooner than ci-2core
+on the same two cores, most of it in `make lib` (341 s less) and `signoff run` (about 476 s
+less). The two runs differ by more than the block, and neither was repeated, so
+todo:budget:check stays open until a run of the current tree stays under 60 minutes.

@@ -1,6 +1,6 @@
 # The cells: function and rules
 
-The library's cells (kocgen: architecture, Section 10), with the rules each one's layout and
+The library's cells ("kocgen: design", The cells), with the rules each one's layout and
 benches must keep. A cell joins `[library] cells` in signoff/kocgen.toml and the block in the
 change that builds it; until then it stands in signoff/pending.
 
@@ -27,13 +27,13 @@ change that builds it; until then it stands in signoff/pending.
 | 1 | 0 | 0 | Y (held) |
 
 Y low needs the state node x high, and a PMOS gated by R conducts only while R is low
-(design review, O4). An inverter therefore makes Rb = !R. The state stage is C2_1's mirror
-stage with an NMOS gated by Rb at the foot of its pull-down and a PMOS gated by Rb across its
+("Design review table", O4). An inverter therefore makes Rb = !R. The state stage is C2_1's mirror stage
+with an NMOS gated by Rb at the foot of its pull-down and a PMOS gated by Rb across its
 pull-up. While R is high, the pull-down is cut and x is pulled high at full strength, so the
-state is 0 whatever A and B do, and the keeper agrees with it. After R falls, Y stays low
-until A and B are both high. A NOR output stage `Y = !(x | R)` would pull Y low one gate
-sooner, but it does not set the state on its own, and its two series PMOS weaken Y's rise.
-The output stays a plain inverter, and R reaches Y through Rb, x and the inverter.
+state is 0 whatever A and B do, and the keeper agrees with it. After R falls, Y stays low until
+A and B are both high. A NOR output stage `Y = !(x | R)` would pull Y low one gate sooner, but
+it does not set the state on its own, and its two series PMOS weaken Y's rise. The output stays
+a plain inverter, and R reaches Y through Rb, x and the inverter.
 
 ## ACP2_1
 
@@ -115,4 +115,4 @@ the old grant and the smallest on the new one, besides the skew list.
 neighbours falling 1.2 V through 60 fF of coupling flipped the held state for good (run
 cinv2_crosstalk, tt). The state node x stays inside the cell; an inverter x -> w feeds the
 keeper and a full-size inverter w -> Y drives the pin, so Y = NOT C(A, B). This replaces the
-plan's "state node drives the output directly" for CINV2_1.
+earlier description of CINV2_1, in which the state node drove the output directly.

@@ -44,7 +44,7 @@ prints the normalised shape. A new shape changes every table, so you must charac
 
 ## Arcs
 
-Each cell's measurements are sequences of input steps in char/cells.py. A step moves one input;
+Each cell's measurements are sequences of input steps in its entry, cells/NAME/char.py, written with the classes of char/cells.py. A step moves one input;
 the driven pin moves on the declared edge, the other inputs on ideal 10 ps edges. Before and
 after every step the statetable of the cell gives the expected outputs, and a run whose output
 ends a step more than 2% of the supply from its rail stops the characterisation. A step that
@@ -235,6 +235,7 @@ byte. The jobs' times, from build/char/CORNER.CELL.txt:
 
 The arcs take 1,417 s of one core in all, the recovery and removal searches 686 s. MUTEX2_1 is
 the longest arcs job because its grants settle slowly at 300 fF (a 3 to 4.7 ns slew), and every
-step of its sequence waits for the largest load. Each recovery and removal search runs 104 to 111
-copies for its 16 points, against 208 in the earlier search, which bisected every point from a
-3 ns bracket of its own. doc/budget.md holds the lines that these times are measured against.
+step of its sequence waits for the largest load. Each recovery and removal search runs 104 to
+111 copies for its 16 points, against 208 in the earlier search, which bisected every point
+from a 3 ns bracket of its own. "The CI budget on 2 cores" holds the lines that these times are
+measured against.

@@ -36,10 +36,10 @@ width, a failed ngspice run or an output with no value each fail the bench
 | ACP2_1 | typ_1p20V_25C | 0.547 um | 2.18 um | 3.65 |
 | ACP2_1 | slow_1p08V_125C | 0.630 um | 2.01 um | 4.20 |
 
-The NMOS side is the weaker one everywhere, as the design review found (L1). A schematic
-bisection at ss, made before the layout, found C2_1's stall at 0.62 um on the NMOS side and
-3.0 um on the PMOS side (margin about 4.2); the extracted layout gives 0.630 and 2.99 um.
-C2R_1 and ACP2_1 share C2_1's pull-up of two series PMOS, so their NMOS sides stall alike;
+The NMOS side is the weaker one everywhere, as the review found ("Design review table",
+L1). A schematic bisection at ss, made before the layout, found C2_1's stall at 0.62 um on the
+NMOS side and 3.0 um on the PMOS side (margin about 4.2); the extracted layout gives 0.630 and
+2.99 um. C2R_1 and ACP2_1 share C2_1's pull-up of two series PMOS, so their NMOS sides stall alike;
 their pull-downs are three series NMOS, so their PMOS sides stall sooner.
 
 ## Skewed corners (a study)
@@ -56,8 +56,8 @@ specification, so the figures gate nothing:
 | C2R_1, ACP2_1 | fs | 0.468 um | 2.42 um | 3.12 |
 
 fs, with fast NMOS and slow PMOS, is the worst: the keeper NMOS is strong and the PMOS
-pull-up weak. The long-channel keeper still holds a margin of 3.1 there, where the plan's first
-keeper (0.30 um at 0.13 um) was already stalled (design review, L1).
+pull-up weak. The long-channel keeper still holds a margin of 3.1 there, where the first keeper
+of the design (0.30 um at 0.13 um) was already stalled ("Design review table", O1 and L1).
 
 ## Planted keeper faults
 

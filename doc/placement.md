@@ -1,6 +1,6 @@
 # Placement: z3, the graph bound and the brute-force referee
 
-How kocgen orders a cell's columns and flips its devices (kocgen: architecture, Section 6),
+How kocgen orders a cell's columns and flips its devices ("kocgen: design", Placement),
 and how the result is checked. Figures name the run that made them.
 
 ## The model
@@ -56,7 +56,7 @@ The routing set's cases (tests/cases/routing) are compared the same way in the s
 In every row z3's breaks and sites equal the enumerator's least, and the enumerator's
 evaluation of z3's report is legal (tests/python/test_place_vs_bruteforce.py). The times
 include process start; the z3 times are far under the review's figures for these column
-counts (design review, B2), because these cells are small.
+counts ("Design review table", B2), because these cells are small.
 
 The enumerator's exact speed-ups (mirror and pruning) against its own exhaustive search,
 `taskset -c N build/cmake/tools/bruteforce/bruteforce --template template/sg13g2.tmpl --cdl

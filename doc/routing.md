@@ -1,7 +1,7 @@
 # Routing: z3 on tracks by zone
 
-kocgen wires a placed cell the way the kit's own cells are wired ("kocgen: architecture",
-Section 8). The rows are drawn first (src/draw), z3 then chooses the contacts, gate contacts,
+kocgen wires a placed cell the way the kit's own cells are wired ("kocgen: design",
+Routing). The rows are drawn first (src/draw), z3 then chooses the contacts, gate contacts,
 poly jogs, Metal1 and pins on a grid (src/route), and src/flow runs the retries around both,
 fills the contacts and checks the result. signoff's DRC, LVS and abutment judge what comes out.
 
@@ -64,12 +64,31 @@ every offset, apart from kocgen's own count.
 
 ## Retries, rlimits and what follows z3
 
-Where z3 proves a width unroutable, the next placement of equal breaks and sites is tried,
-the failed orders and their mirrors excluded, up to 4 orders a width. Then the width grows one
-site, up to 3 sites. route.txt says how many orders and widths were tried, and each refusal.
-After the first route, up to 4 steps ask for fewer Metal1 grid edges. Each step may spend a
-quarter of what the first route spent, so the answer repeats. An rlimit hit with no route is
-an error that names the cell.
+Where a width gives no route, the next placement of equal breaks and sites is tried, the
+failed orders and their mirrors excluded, up to 4 orders a width. Then the width grows one
+site, up to 3 sites, so a cell has 16 tries at most.
+
+The cell file's `[route] rlimit` bounds the whole loop. Each try is given a quarter of it, or
+what the tries before it have left, and no try starts once the count is spent. A try that z3
+proves unroutable (unsat), or that stops at its limit with no route, refuses that order at
+that width alone, and the loop goes on. route.txt gives each try's order, width, result,
+limit and spend, and the loop's total (`rlimit_used`). Once the tries or the count run out,
+the error names the cell, the bounds and every try.
+
+After the first route of a try, up to 4 steps ask for fewer Metal1 grid edges. Each step is
+given a quarter of what the first route spent, or what remains of the try's limit, so the
+answer repeats. z3 checks a limit only between its own steps, and it counts the encoding of
+the new bound into the step, so a step can report more than it was given. C2R_1's first step
+was given 858,403 and used 1,521,741, and the first step of jog_share's second try was given
+662,896 and used 1,732,316 (route.txt of each, 2026-12-21). A try, and so the loop, can
+pass its limit by that much.
+
+tests/cases/routing/jog_share.cell shows a stop that gives way. Its share of 5,600,000 lies
+between what its first order at 6 sites needs to be proved unroutable (6,310,555) and what
+its second order needs to route (4,937,104). The first try stops at its share, and the second
+routes at 6 sites (ctest Route.StoppedTryGivesWayToTheNext). With a quarter of that rlimit,
+every try stops, and the loop ends after 4 tries with its count spent
+(Route.LoopEndsWithinItsRlimit).
 
 After z3, each contacted region is filled with as many contacts as fit inside its own Activ
 and under its own net's Metal1, at the contact pitch. Two shapes of one net closer than M1.b
@@ -84,7 +103,7 @@ library cells. signoff/routing.toml judges them by drc and lvs alone, against th
 kocgen derives from each cell file, and plants the dropped-constraint fault on merge_bait.
 `make check` runs its drc, lvs and faults after the library's run. The bar is
 the kit's width for the same function, and the placement plus one site where the kit has no
-such cell (routing review, R4).
+such cell ("Design review table", R4).
 
 Run on 2026-12-20 with `python3 tools/routing/table.py` (each case by
 `taskset -c 0,1 build/cmake/kocgen`, one after another). The placement's rlimit is that of the
@@ -115,10 +134,10 @@ NMOS in its state stage, which leaves one band track: it routed in 7 sites (its 
 same day, after the table above was made, and passes drc and lvs.
 
 The budget, measured the same day on 2 cores from an empty build/routing, with merge_bait:
-`taskset -c 0,1 make routing JOBS=2` took 47.2 s and
-`taskset -c 0,1 signoff run signoff/routing.toml --only drc,lvs` 20.1 s, 67.3 s in all against
-the 4 minutes of the routing review's line (R5). The set's faults are not in that line: they
-compile the patched generator in a copy of the project.
+`taskset -c 0,1 make routing JOBS=2` took 47.2 s and `taskset -c 0,1 signoff run
+signoff/routing.toml --only drc,lvs` 20.1 s, 67.3 s in all against the project's budget line of
+4 minutes for the routing set ("Design review table", R5). The set's faults are not in that
+line: they compile the patched generator in a copy of the project.
 
 ## C2_1
 

@@ -1,7 +1,7 @@
 # Second review: two cases on unbuilt cells
 
 The second review filed two cases against cells that are not built yet: MUTEX2_1 and
-CINV2_1 (kocgen: architecture, Section 10). Each case was checked with one plain ngspice
+CINV2_1 ("kocgen: design", The cells). Each case was checked with one plain ngspice
 deck on schematic netlists with the kit's device models. This page says what was run, what
 it showed, and the rule each cell's description must carry.
 
@@ -13,7 +13,8 @@ it showed, and the rule each cell's description must carry.
    (libs.tech/ngspice/.spiceinit) copied into it. That file puts the kit's model folder and
    stdcell SPICE folder on ngspice's sourcepath from `$PDK_ROOT`, so the decks name no path.
 3. One ngspice thread a run (`set num_threads=1` and `OMP_NUM_THREADS=1`), fixed step 2 ps
-   (`.tran 2p ... 0 2p`; the plan allows up to 10 ps, kocgen: architecture, Section 11).
+   (`.tran 2p ... 0 2p`; characterisation allows up to 10 ps, "Characterisation", Input edge
+   and grid).
 4. Every figure below is a `name = value` line printed by the deck named with it.
 
 Step check (run `mutex_handover` with its step edited to 1 ps and to 10 ps): the plain
@@ -80,13 +81,13 @@ above VDD/2 until 5.782 ns: both grants were high for 513 ps, a little more than
 0.4 ns, with both at 0.85 VDD at the worst instant. Only the direction in which the heavy
 grant falls shows it; the other direction (light grant falls) was clean.
 
-Both fixed forms remove the overlap: both-high time 0 in both directions, peak under 0.39
-VDD (the skew bench's limit, at most 0.5 VDD, is from kocgen: architecture, Section 12; it
-is quoted for scale, since that bench was not run). The cost, at these widths and the 300 fF
-load: the grant rises through two series PMOS, so the 300 fF grant takes about 1 ns longer
-to reach 50% and its tail is slower (1.06 V at 16 ns against 1.19 V). The NOR form is the one
-to carry: it gives the same figure and its grants are always driven (in the series form a
-grant floats while its own o node is low and the other grant is still high).
+Both fixed forms remove the overlap: both-high time 0 in both directions, peak under 0.39 VDD
+(the skew bench's limit, at most 0.5 VDD, is the specification's ("kocgen: design", Benches),
+quoted here for scale, since that bench was not run). The cost, at these widths and the 300 fF
+load: the grant rises through two series PMOS, so the 300 fF grant takes about 1 ns longer to
+reach 50% and its tail is slower (1.06 V at 16 ns against 1.19 V). The NOR form is the one to
+carry: it gives the same figure and its grants are always driven (in the series form a grant
+floats while its own o node is low and the other grant is still high).
 
 ### Rule for MUTEX2_1's description
 
@@ -97,10 +98,10 @@ PMOS gate other grant pin; parallel pull-down: NMOS gate own o node, NMOS gate o
 pin). The `[[device]]` lines of the cell file carry all 16 devices. Its bench: this
 hand-over with unequal grant loads (300 fF / 5 fF), in both directions, both-high time 0.
 
-Not simulated for this case: the fixed form's behaviour with simultaneous requests (the
-skew list and mismatch samples of kocgen: architecture, Section 12), other corners,
-widths other than those above (a wider series PMOS would win back the delay), layout and
-extraction.
+Not simulated for this case: the fixed form's behaviour with simultaneous requests (the skew
+list and mismatch samples of the grant bench, "The cells: function and rules", MUTEX2_1), other
+corners, widths other than those above (a wider series PMOS would win back the delay), layout
+and extraction.
 
 ## Case 2: CINV2_1 keeps its state on the output pin, so crosstalk can flip it
 
@@ -170,12 +171,12 @@ block, and was not simulated.
 
 ### Rule for CINV2_1's description
 
-The state node is never a pin. CINV2_1 keeps its state on an internal node x (mirror
-stage and weak keeper at x), with the keeper fed from the first inverter and the pin driven
-by a full-size output inverter from that node: Y = !!x. The row for CINV2_1 in kocgen:
-architecture, Section 10 ("state node drives the output directly") says the opposite and
-must be changed to this; this study did not edit the plan. Its bench: this aggression on
-the held-high output, V(Y) at 20 ns above VDD/2 and x unmoved.
+The state node is never a pin. CINV2_1 keeps its state on an internal node x (mirror stage and
+weak keeper at x), with the keeper fed from the first inverter and the pin driven by a
+full-size output inverter from that node: Y = !!x. The first description of CINV2_1 ("state
+node drives the output directly") said the opposite and had to be changed to this, which this
+study did not do itself. "The cells: function and rules" now carries the rule as C1. Its bench:
+this aggression on the held-high output, V(Y) at 20 ns above VDD/2 and x unmoved.
 
 Not simulated for this case: the held-low state with rising aggressors, coupling onto
 the internal nodes, other corners, keeper sizing against the stall bench, layout and
@@ -186,7 +187,8 @@ extraction.
 1. Schematic netlists only: no layout, no `signoff extract`, no wiring parasitics other
    than the named load and coupling capacitors. Device junction areas are those the kit's
    subcircuits compute (or, in the kit cells, the stdcell SPICE values).
-2. One corner: mos_tt, 1.20 V, 25 C. Not the slow corner the plan's benches run.
+2. One corner: mos_tt, 1.20 V, 25 C. Not the slow corner that the project's benches run
+   ("kocgen: design", Benches).
 3. No mismatch samples, no Monte Carlo.
 4. Sizes of the fixed forms are first choices (the kit's nand2_1 and inv_1 widths), not
    optimised.
