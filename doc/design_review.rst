@@ -57,10 +57,9 @@ The runs named in the table:
        in "Annotation: b / a / s and AS, AD, PS, PD"). ctest Annotate.NoValueIsZero.
    * - **O3.** MUTEX2_1's Liberty has no hand-over arcs.
      - serious
-     - Four arcs are planned, with ``vectors`` that never raise both requests in one step.
-       The logic check runs such vectors now.
-     - MUTEX2_1 is built and passes logic at both corners (signoff-tree); its Liberty is not
-       built yet (todo:step:characterise).
+     - MUTEX2_1's Liberty has its four arcs and the G1 or G2 fall of each hand-over, with
+       ``vectors`` that never raise both requests in one step.
+     - char-declared: liberty and arcs pass on MUTEX2_1 at both corners, with logic.
    * - **O4.** C2R_1 with a reset PMOS in the pull-up of x computes the set function.
      - serious
      - An inverter makes Rb = !R; an NMOS gated by Rb cuts the pull-down of x and a PMOS
@@ -126,7 +125,9 @@ The runs named in the table:
    * - **B3.** CI on 2 cores went past 60 minutes.
      - serious
      - A 10 ps step, driver calibration once per pin, narrow fault builds and a budget table.
-     - ``taskset -c 0,1 make check`` is not timed yet (todo:step:budget).
+     - ci-2core: 4,093 s at d2c15bf; ci-2core-block: 3,038 s at 644af10; ci-2core-input:
+       3,906 s at 98b3e9f, each with other work on the other cores ("The CI budget on 2
+       cores"). todo:budget:check stays open.
    * - **B4.** The brute-force enumerator faces 2.64e9 configurations at 8 columns.
      - serious
      - C++ at -O2, exact mirror symmetry and pruning, a count bound of 2.7e9.

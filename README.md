@@ -46,7 +46,7 @@ The steps took these times on 2 cores in the timed runs of "The CI budget on 2 c
 | every cell (`make cells`, the rest of `make library`) | 336 s | ci-2core |
 | `make lib` | 1,103 s | lib-2core |
 | `make block` | 36 s | block-2core |
-| `.ci/run`, which runs `make check` | 3,038 s | ci-2core-block, with other work on the other cores; 4,093 s in ci-2core, without the block |
+| `.ci/run`, which runs `make check` | 3,906 s | ci-2core-input, with another CI run on the other cores for its first half |
 
 ## Sign-off
 

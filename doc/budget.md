@@ -17,21 +17,26 @@ on an otherwise idle machine on 2026-12-20:
 - **ci-2core-block**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of
   644af10, the commit that added the block, on 2026-12-21. It passed in 3,038 s, 50.6 minutes.
   The machine was not idle: another CI run and other work used the six other cores. The parts
-  are read as in ci-2core. The tree after 644af10 adds tests and has not been timed on 2 cores.
+  are read as in ci-2core.
+- **ci-2core-input**: the same command in a clean clone of 98b3e9f, which adds the refused
+  inputs, the retry loop's rlimit and the one list of cells, on 2026-12-21, with another CI run
+  on the six other cores for its first 31 minutes. It passed in 3,906 s, 65.1 minutes, over the
+  60. pytest took 598 s, of which the tests new in 98b3e9f take 58 s when run alone under
+  `taskset -c 0,1` on an idle machine.
 
-| part | make target | budget on 2 cores | measured (ci-2core) | measured (ci-2core-block) |
-|---|---|---|---|---|
-| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s |
-| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over |
-| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s |
-| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` |
-| recovery and removal searches (C2R_1) | lib | 6 min | (below) | |
-| ORFS block | block | 8 min | not built | 44 s |
-| unit tests | unit | | 67 s | 40 s |
-| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all |
-| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over |
-| datasheets against the committed ones | datasheets-check | | 2 s | 1 s |
-| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s |
+| part | make target | budget on 2 cores | ci-2core | ci-2core-block | ci-2core-input |
+|---|---|---|---|---|---|
+| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s | 50 s |
+| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over | 373 s, over |
+| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s | 61 s |
+| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` | 953 s for the whole of `make lib` |
+| recovery and removal searches (C2R_1) | lib | 6 min | (below) | | |
+| ORFS block | block | 8 min | not built | 44 s | 53 s |
+| unit tests | unit | | 67 s | 40 s | about 40 s |
+| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all | 598 s in all |
+| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over | about 1,580 s, over |
+| datasheets against the committed ones | datasheets-check | | 2 s | 1 s | 3 s |
+| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s | 199 s |
 
 ## Characterisation
 
@@ -61,5 +66,7 @@ todo:budget:check). The ORFS block was not built in ci-2core. In ci-2core-block 
 and `signoff run` reported 218 s for its routed check, which overlaps the other checks on the
 two cores, against 18 s when run alone (block-2core). ci-2core-block ended 17.6 minutes sooner than ci-2core
 on the same two cores, most of it in `make lib` (341 s less) and `signoff run` (about 476 s
-less). The two runs differ by more than the block, and neither was repeated, so
-todo:budget:check stays open until a run of the current tree stays under 60 minutes.
+less). ci-2core-input, on the tree that followed, took 3,906 s again, with 247 s more in
+pytest and about 450 s more in `signoff run` than ci-2core-block. The runs differ by more than
+their changes, because the other cores were loaded differently, and none was repeated on an idle
+machine. todo:budget:check stays open with the latest figure.
