@@ -79,10 +79,10 @@ def stage_figure(pins, instance=STAGE):
     return {"delay": y[1] - a[1], "slew": a[2], "load": y[3]}
 
 
-def parse_log(text, loops, cells):
+def parse_log(text, cut, cells):
     """Each kocgen arc's delays from report_edges, and the loops that OpenSTA still cut. Every
-    warning but the cut pins' missing parasitics fails, and so does any line not understood."""
-    cut = {(f"{port.rsplit('_', 1)[0]}", net) for port, net in loops}
+    warning but the missing parasitics of a cut (instance, net) fails, and so does any line not
+    understood."""
     arcs, disabled, section = {}, [], None
     for line in text.splitlines():
         if not line.strip() or line.startswith(("segment ", "stage ", "timing: done")):
@@ -197,7 +197,7 @@ def run(results, kocgen_lib, out, spice=True, cuts=ROOT / "block" / "loops.txt")
     if r.returncode != 0:
         raise TimingError(f"sta exited {r.returncode}; see {out}/sta.txt")
     cells = kocgen_instances(module)
-    parse_log(r.stdout + r.stderr, loops, cells)
+    parse_log(r.stdout + r.stderr, {(i, net) for (i, _), (_, net) in zip(pins, loops)}, cells)
 
     # Read the segments
     segments = [(a, b, f"loop at {i}/{p}") for (a, b), (i, p) in zip(loops, pins)]

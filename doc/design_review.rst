@@ -342,7 +342,7 @@ The runs named in the table:
    * - **Block density.** The routed block with ORFS fill stays under the kit's density
        minimum on Activ and Metal1 to Metal5.
      - moderate
-     - Stated, never waived: "The block", Density, gives each layer and the fill that a
+     - Stated as an open gap: "The block", Density, gives each layer and the fill that a
        tape-out needs. signoff's routed check does not judge density.
      - ``python3 block/density.py``: Activ 19.30%, Metal1 to Metal5 17.31% to 22.44%,
        against 35% (todo:block:density on signoff/pending). pytest

@@ -260,8 +260,13 @@ PlacedCell route_orders(const Cell& cell, const Template& t, const RetryLimits& 
     PlacedCell out;
     std::vector<Placement> orders{first};
     bool more_orders = true;
+    if (cell.route_rlimit == 0) throw RouteError(cell.file + ": " + cell.name + ": no [route] rlimit for the z3 router");
     const uint64_t share = try_share(cell);
-    if (share == 0) throw RouteError(cell.file + ": " + cell.name + ": no [route] rlimit for the z3 router");
+    auto refusals = [&] {
+        std::string why;
+        for (auto& r : out.refused) why += "\n  " + r;
+        return why;
+    };
     for (int extra = 0; extra <= limits.sites; ++extra) {
         out.widths_tried = extra + 1;
         for (int k = 0; k < limits.orders; ++k) {
@@ -289,13 +294,10 @@ PlacedCell route_orders(const Cell& cell, const Template& t, const RetryLimits& 
             }
 
             // Give the try its share, or what the loop has left
-            if (out.spent >= cell.route_rlimit) {
-                std::string why;
-                for (auto& r : out.refused) why += "\n  " + r;
+            if (out.spent >= cell.route_rlimit)
                 throw RouteError(cell.file + ": " + cell.name + ": no route within the [route] rlimit " +
                                  std::to_string(cell.route_rlimit) + " of the whole retry loop, spent in " +
-                                 std::to_string(out.tries.size()) + " tries:" + why);
-            }
+                                 std::to_string(out.tries.size()) + " tries:" + refusals());
             const uint64_t given = std::min(share, cell.route_rlimit - out.spent);
             out.orders_tried = std::max(out.orders_tried, k + 1);
             try {
@@ -316,14 +318,12 @@ PlacedCell route_orders(const Cell& cell, const Template& t, const RetryLimits& 
             }
         }
     }
-    std::string why;
-    for (auto& r : out.refused) why += "\n  " + r;
     throw RouteError(cell.file + ": " + cell.name + ": no route in " + std::to_string(out.orders_tried) +
                      " orders of " + std::to_string(first.breaks) + " breaks and " + std::to_string(first.sites) +
                      " sites (at most " + std::to_string(limits.orders) + "), each grown by up to " +
                      std::to_string(limits.sites) + " sites, in " + std::to_string(out.tries.size()) +
                      " tries spending " + std::to_string(out.spent) + " of the [route] rlimit " +
-                     std::to_string(cell.route_rlimit) + ":" + why);
+                     std::to_string(cell.route_rlimit) + ":" + refusals());
 }
 
 }  // namespace

@@ -809,7 +809,8 @@ int offsets_without_via(const std::vector<Rect>& metal, int64_t width, const Tem
     return missing;
 }
 
-uint64_t try_share(const Cell& cell) { return cell.route_rlimit / kTryShare; }
+// Round up, so that a [route] rlimit under four still gives each try a count
+uint64_t try_share(const Cell& cell) { return (cell.route_rlimit + kTryShare - 1) / kTryShare; }
 
 Routed route_rows(const Cell& cell, const Placement& p, const Template& t, const RowDrawing& rows, int extra_sites,
                   uint64_t rlimit) {

@@ -110,19 +110,19 @@ disabled
 u_id1 RESET_B Q timing_enable_preset_clear_arcs
 timing: done
 """
-LOOPS = [("u_stage1_B", "stage2_n")]
+CUT = {("u_stage1", "stage2_n")}
 CELLS = {"u_stage1"}
 
 
 def test_a_clean_log_gives_every_arc():
-    arcs = timing.parse_log(GOOD_LOG, LOOPS, CELLS)
+    arcs = timing.parse_log(GOOD_LOG, CUT, CELLS)
     assert arcs[("u_stage1/A", "u_stage1/Y")][1] == ("v", "v", [0.17, 0.18, 0.26, 0.28])
 
 
 @pytest.mark.parametrize("values", ["0.00:0.17:0.27:0.28", "0.16:0.17:0.27:0.00", "0.16:-0.01:0.27:0.28"])
 def test_an_arc_that_reads_zero_fails_wherever_it_stands(values):
     with pytest.raises(timing.TimingError, match="reads"):
-        timing.parse_log(GOOD_LOG.replace("0.17:0.18:0.26:0.28", values), LOOPS, CELLS)
+        timing.parse_log(GOOD_LOG.replace("0.17:0.18:0.26:0.28", values), CUT, CELLS)
 
 
 @pytest.mark.parametrize("change, says", [
@@ -139,18 +139,18 @@ def test_an_arc_that_reads_zero_fails_wherever_it_stands(values):
 ])
 def test_a_log_with_anything_amiss_fails(change, says):
     with pytest.raises(timing.TimingError, match=says):
-        timing.parse_log(change(GOOD_LOG), LOOPS, CELLS)
+        timing.parse_log(change(GOOD_LOG), CUT, CELLS)
 
 
 def test_the_cut_pins_own_parasitic_warning_passes():
     log = GOOD_LOG.replace("disabled\n", "Warning 1651: x.spef line 3, u_stage1 not connected to net stage2_n.\n"
                                          "disabled\n")
-    assert timing.parse_log(log, LOOPS, CELLS)
+    assert timing.parse_log(log, CUT, CELLS)
 
 
 def test_every_kocgen_instance_must_have_its_arcs():
     with pytest.raises(timing.TimingError, match="kocgen instances"):
-        timing.parse_log(GOOD_LOG, LOOPS, CELLS | {"u_stage2"})
+        timing.parse_log(GOOD_LOG, CUT, CELLS | {"u_stage2"})
 
 
 def path_report(tmp_path, points, checks=1):
@@ -400,3 +400,11 @@ def test_a_relative_run_folder_works(tmp_path):
     r = subprocess.run([sys.executable, "block/sim.py", "mutex", "--out", "build/sim/here"], cwd=copy,
                        capture_output=True, text=True)
     assert r.returncode == 0 and "sim: mutex passed" in r.stdout, r.stdout + r.stderr
+
+
+def test_a_cut_pin_whose_name_holds_an_underscore():
+    log = GOOD_LOG.replace("disabled\n", "Warning 1651: x.spef line 3, u_id1 not connected to net rst_n.\n"
+                                         "disabled\n")
+    assert timing.parse_log(log, CUT | {("u_id1", "rst_n")}, CELLS)
+    with pytest.raises(timing.TimingError, match="u_id1"):
+        timing.parse_log(log, CUT | {("u_id1_RESET", "rst_n")}, CELLS)

@@ -89,7 +89,11 @@ TEST(Route, RlimitTooSmallFails) {
     c.route_rlimit = 4000;
     std::string e = error_of([&] { draw_cell(c, p, tmpl(), 1); });
     EXPECT_NE(e.find("C2_1: z3 stopped at its route rlimit 1000 with no route at 7 sites"), std::string::npos) << e;
-    c.route_rlimit = 3;
+    c.route_rlimit = 3;  // a try's quarter rounds up to a count of one
+    EXPECT_EQ(try_share(c), 1u);
+    e = error_of([&] { draw_cell(c, p, tmpl(), 1); });
+    EXPECT_NE(e.find("z3 stopped at its route rlimit 1 with no route"), std::string::npos) << e;
+    c.route_rlimit = 0;
     e = error_of([&] { draw_cell(c, p, tmpl(), 1); });
     EXPECT_NE(e.find("no [route] rlimit"), std::string::npos) << e;
 }

@@ -207,7 +207,8 @@ meet theirs. ORFS's fill (the platform's fill.json) places Metal1 to Metal5 shap
 too few of them. A tape-out needs Activ and GatPoly fill and denser metal fill, as the kit's
 KLayout filler (libs.tech/klayout/tech/scripts/filler.py with its ActGatP, Metal and TopMetal
 macros) draws for a chip. Run on the block's GDS alone, that script wrote an unchanged
-layout, so the gap stays open as todo:block:density on signoff/pending. No rule is waived.
+layout, so the gap stays open as todo:block:density on signoff/pending, and the deck's
+density rules stay as the kit has them.
 
 ## Sign-off
 

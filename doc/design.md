@@ -4,7 +4,7 @@ kocgen makes asynchronous standard cells for IHP SG13G2: Muller C-elements and a
 drawn on the kit's 3.78 um rows so that they abut sg13g2_stdcell and route in an OpenROAD
 block. You describe a cell once, in a cell file. The C++17 generator `kocgen` derives its
 devices, places them with z3, wires them with z3 and writes the layout and its abstract. The
-hand-written schematic and Verilog of each cell, the ngspice characterisation, the block and
+schematic and Verilog source of each cell, the ngspice characterisation, the block and
 the sign-off command `signoff` stand around the generator. `make library` builds the generator
 and draws every cell, and `make check` runs everything that judges the result.
 
@@ -88,7 +88,7 @@ a shared uncontacted region and `as` for a shared contacted one, whose contact c
 Each device takes the letters of its two sides, source first. From the letters and the drawn
 geometry each device gets AS, AD, PS and PD. Each side of a shared region takes half of it, and
 no value is ever 0, because the kit's models recompute all four from w and ng when AS is 0. The
-annotated netlist is for simulation before layout, and LVS uses the hand-written CDL. See
+annotated netlist is for simulation before layout, and LVS uses the cell's own CDL source, which is never derived from the layout. See
 "Annotation: b / a / s and AS, AD, PS, PD".
 
 ### Routing
@@ -129,9 +129,9 @@ once.
 |---|---|---|---|
 | layout | build/gds/NAME.gds | kocgen | signoff drc, lvs, pex, original, abutment |
 | abstract | build/lef/NAME.lef, committed as views/lef/NAME.lef | kocgen | signoff lef, and rebuilt (the committed copy equal to the built one) |
-| schematic | cells/NAME/NAME.cdl | by hand | the LVS reference |
+| schematic | cells/NAME/NAME.cdl | a source file of the cell, never derived from the layout | the LVS reference |
 | annotated netlist | build/annotated/NAME.cdl | kocgen | the comparison with extraction ("Annotation: b / a / s and AS, AD, PS, PD") |
-| Verilog | cells/NAME/NAME.v, a UDP with specify delays | by hand, delays by `make specify` from the typical Liberty | signoff logic, and iverilog in the block |
+| Verilog | cells/NAME/NAME.v, a UDP with specify delays | a source file of the cell, its delays filled by `make specify` from the typical Liberty | signoff logic, and iverilog in the block |
 | Liberty | build/lib/kocgen_CORNER.lib, committed as views/lib/kocgen_CORNER.lib | `make lib` | signoff liberty, arcs, and rebuilt (within 1%) |
 | datasheet | cells/NAME/NAME.md | `make datasheets` | `make datasheets-check` against the committed copy |
 
@@ -186,8 +186,8 @@ sink ends the pipeline, and kit gates and latches sit between them. `make block`
 routes it with ORFS on the stock ihp-sg13g2 platform, and signoff's `routed` check runs DRC and
 LVS on the result. Its gate-level netlist runs in iverilog with the cells' specify delays, and
 it is timed at both corners on a netlist whose handshake loops are opened at named pins. Its
-density stays under the kit's minimum after ORFS fill, which is stated, never waived. See "The
-block".
+density stays under the kit's minimum after ORFS fill, an open gap on signoff/pending. See
+"The block".
 
 ## Sign-off and the pending list
 
