@@ -10,6 +10,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from char import lefread  # noqa: E402
 KIT = {"A21OI": "a21oi_1", "O21AI": "o21ai_1", "A22OI": "a22oi_1", "A221OI": "a221oi_1", "NAND3": "nand3_1",
        "NAND4": "nand4_1", "NOR3": "nor3_1", "NOR4": "nor4_1"}
 
@@ -25,11 +27,13 @@ def figures(path):
 
 
 def kit_sites(lef, cell, site):
-    text = Path(lef).read_text()
-    m = re.search(rf"MACRO sg13g2_{cell}\b.*?SIZE ([0-9.]+) BY", text, re.S)
-    if not m:
-        sys.exit(f"table.py: no sg13g2_{cell} in {lef}")
-    return round(float(m.group(1)) / site)
+    try:
+        size = lefread.read_macro(lef, f"sg13g2_{cell}")["size"]
+    except (OSError, lefread.LefError) as e:
+        sys.exit(f"table.py: {e}")
+    if size is None:
+        sys.exit(f"table.py: sg13g2_{cell} has no SIZE in {lef}")
+    return round(size[0] / site)
 
 
 def main():
