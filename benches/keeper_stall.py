@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -86,7 +85,9 @@ def switches(cell, side, width, length, vdd, folder, header, netlist):
     cells.write_text(grown(netlist, cell, side, width, length))
     (folder / "deck.sp").write_text(deck(cell, side, header, cells))
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # Run ngspice on one thread: the kit's .spiceinit leaves the thread count to ngspice
+    kit = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(pdk), PDK="ihp-sg13g2")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
     (folder / "run.log").write_text(r.stdout + r.stderr)

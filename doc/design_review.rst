@@ -310,9 +310,20 @@ The runs named in the table:
        row needs a break of 0.89 um gate to gate across its empty PMOS slot, against 0.49 um
        for two column gaps.
      - serious
-     - open: unpaired columns are the work of the issue "The central cells against the kit's
-       builds". Today the placer gives B a full column, so no layout has an empty slot.
-     - open.
+     - A lone device takes a column of its own, its GatPoly stopping Gat.d short of the other
+       row's Activ. Across its empty slot the other row has one region, and the gaps and gate
+       lengths under it must add up to that region's gap, in z3 (slack a boundary), in the
+       drawing and in the enumerator alike. Annotation measures a region that passes the slot
+       whole. ACP2_1 is written with B alone: 7 sites drawn (6 placed with the 0.50 um keeper,
+       7 with the 0.70 um one), against 8 before.
+     - ctest Place.LoneDeviceUnderABreak (tests/cases/routing/lone_break.cell: the PMOS break
+       across B's slot, 3,070 nm by hand count), Draw.WidthModelEqualsTheDrawing (a longest
+       path over every cell file, three with lone devices), Draw.LoneGateStopsShortOfTheOtherRow,
+       Annotate.PassingRegionMeasuredWhole. pytest test_annotation: ACP2_1's and LONEBREAK's
+       junctions equal the extraction (worst 0.00%). routing-set: LONEBREAK passes drc and lvs.
+       pytest test_bruteforce: five lone cases by hand count, pruned against exhaustive;
+       test_place_vs_bruteforce: z3 equals the enumerator on ACP2_1, lone_shared and
+       lone_break. The random draw of 200 cells with lone devices (seed 1): 200 equal.
    * - **Block timing** (third round, also noted). A timing script with per-segment
        constraints can read "No paths found", or a 0 ps arc, wherever OpenSTA cuts a
        handshake loop inside a segment. OpenSTA chooses the cuts itself, before

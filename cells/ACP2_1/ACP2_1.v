@@ -12,8 +12,8 @@ module ACP2_1 (A, B, Y);
   ACP2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.2042, 0.2193);
-    (B => Y) = (0.1890, 0.1890);
+    (A => Y) = (0.1691, 0.1514);
+    (B => Y) = (0.1671, 0.1671);
   endspecify
 endmodule
 `endcelldefine

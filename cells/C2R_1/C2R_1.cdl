@@ -21,6 +21,6 @@ MP4 x Rb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MN5 Y x VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP5 Y x VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 * keeper
-MN6 x Y VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.50u ng=1
-MP6 x Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.50u ng=1
+MN6 x Y VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.70u ng=1
+MP6 x Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.70u ng=1
 .ENDS C2R_1

@@ -13,9 +13,9 @@ module C2R_1 (A, B, R, Y);
   C2R_1_state u_state (Y, A, B, R);
 
   specify
-    (A => Y) = (0.2112, 0.2276);
-    (B => Y) = (0.2093, 0.2208);
-    (R => Y) = (0.2422, 0.1849);
+    (A => Y) = (0.2129, 0.2195);
+    (B => Y) = (0.2074, 0.2109);
+    (R => Y) = (0.2424, 0.1839);
   endspecify
 endmodule
 `endcelldefine

@@ -14,6 +14,6 @@ MP2 p1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MN3 Y x VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP3 Y x VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 * keeper
-MN4 x Y VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.50u ng=1
-MP4 x Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.50u ng=1
+MN4 x Y VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.70u ng=1
+MP4 x Y VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.70u ng=1
 .ENDS C2_1

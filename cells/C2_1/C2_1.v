@@ -12,8 +12,8 @@ module C2_1 (A, B, Y);
   C2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.1792, 0.2203);
-    (B => Y) = (0.1729, 0.2113);
+    (A => Y) = (0.1706, 0.1987);
+    (B => Y) = (0.1655, 0.1920);
   endspecify
 endmodule
 `endcelldefine

@@ -15,18 +15,18 @@ RowGeom model_geometry(const Placement& p, const Template& t) {
     if (static_cast<int>(p.nreg.size()) != n + 1 || static_cast<int>(p.preg.size()) != n + 1)
         throw AnnotateError("the placement's regions do not match its " + std::to_string(n) + " columns");
     for (auto& c : p.cols)
-        if (!c.n.dev || !c.p.dev) throw AnnotateError("column " + c.key + " of the placement has no device");
+        if (!c.n.dev && !c.p.dev) throw AnnotateError("column " + c.key + " of the placement has no device");
     std::vector<int64_t> gap;
     try {
         gap = least_gaps(p, t);
-    } catch (const DrawError& e) {
+    } catch (const PlaceError& e) {
         throw AnnotateError(e.what());
     }
     const int64_t end = t.cnt_c + t.cnt_a + t.cnt_f;  // gate edge to the Activ's end
     for (bool pmos : {false, true}) {
         const auto& reg = pmos ? p.preg : p.nreg;
         auto& out = pmos ? g.p : g.n;
-        auto width = [&](int column) { return (pmos ? p.cols[column].p : p.cols[column].n).dev->w; };
+        auto width = [&](int column) { return slot_of(p, column, pmos).dev->w; };
 
         // A region steps down to a narrower neighbour's width Gat.d before its gate
         auto sized = [&](int64_t len, int64_t h, int left, int right) {
@@ -43,17 +43,24 @@ RowGeom model_geometry(const Placement& p, const Template& t) {
         for (int k = 0; k <= n; ++k) {
             const Region& r = reg[k];
             RegionGeom rg;
-            if (r.brk) {
-                rg = sized(end, region_height(p, t, k, pmos, 0), k - 1, -1);
-                RegionGeom right = sized(end, region_height(p, t, k, pmos, 1), -1, k);
-                rg.right_len = right.len;
-                rg.right_h = right.h;
-                rg.right_area = right.area;
-                rg.right_perim = right.perim;
-            } else if (k == 0 || k == n) {
-                rg = sized(end, region_height(p, t, k, pmos, 0), k == n ? n - 1 : -1, k == 0 ? 0 : -1);
+            const int left = device_left_of(p, k, pmos), right = device_right_of(p, k, pmos);
+            if (r.passed) {
+                // sized with the region that passes this boundary
+            } else if (r.brk) {
+                rg = sized(end, region_height(p, t, k, pmos, 0), left, -1);
+                RegionGeom right_piece = sized(end, region_height(p, t, k, pmos, 1), -1, right);
+                rg.right_len = right_piece.len;
+                rg.right_h = right_piece.h;
+                rg.right_area = right_piece.area;
+                rg.right_perim = right_piece.perim;
+            } else if (r.end) {
+                rg = sized(end, region_height(p, t, k, pmos, 0), k == 0 ? -1 : left, k == 0 ? right : -1);
             } else {
-                rg = sized(gap[k], region_height(p, t, k, pmos, 0), k - 1, k);
+                // A shared region runs from gate to gate, across any empty slots between
+                int64_t len = 0;
+                for (int j = left + 1; j <= right; ++j) len += gap[j];
+                for (int c = left + 1; c < right; ++c) len += p.cols[c].l;
+                rg = sized(len, region_height(p, t, k, pmos, 0), left, right);
             }
             out.push_back(rg);
         }
@@ -75,6 +82,10 @@ Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g) {
         auto& letters = pmos ? a.pletters : a.nletters;
         for (int k = 0; k <= n; ++k) {
             const Region& r = reg[k];
+            if (r.passed) {
+                letters.push_back("-");
+                continue;
+            }
             if (r.end)
                 letters.push_back("b");
             else if (r.brk)
@@ -86,10 +97,10 @@ Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g) {
                 throw AnnotateError(cell.name + ": region " + std::to_string(k) + " has no size");
         }
         for (int c = 0; c < n; ++c) {
-            const Slot& s = pmos ? p.cols[c].p : p.cols[c].n;
-            if (!s.dev) throw AnnotateError(cell.name + ": column " + p.cols[c].key + " has no device");
-            // The device's left side is region c (it is that region's right device); its
-            // right side is region c + 1 (its left device).
+            const Slot& s = slot_of(p, c, pmos);
+            if (!s.dev) continue;
+            // The device's left side is the region that reaches column c (it is that region's
+            // right device); its right side is region c + 1 (its left device).
             auto side = [&](int k, bool device_is_right) {
                 const Region& r = reg[k];
                 RegionGeom rg = geo[k];
@@ -110,7 +121,7 @@ Annotation annotate(const Cell& cell, const Placement& p, const RowGeom& g) {
                 struct Side { char letter; double area, perim; };
                 return Side{letter, rg.area * share * 1e-18, rg.perim * share * 1e-9};
             };
-            auto left = side(c, true), right = side(c + 1, false);
+            auto left = side(device_left_of(p, c, pmos) + 1, true), right = side(c + 1, false);
             // flipped: drain on the left, source on the right.
             auto src = s.flipped ? right : left;
             auto drn = s.flipped ? left : right;

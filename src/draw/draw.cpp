@@ -12,7 +12,6 @@ namespace {
 int64_t ceil_to(int64_t v, int64_t g) { return v >= 0 ? (v + g - 1) / g * g : -((-v) / g * g); }
 int64_t floor_to(int64_t v, int64_t g) { return v >= 0 ? v / g * g : -((-v + g - 1) / g * g); }
 
-const Slot& slot_of(const Placement& p, int column, bool pmos) { return pmos ? p.cols[column].p : p.cols[column].n; }
 const Region& region_of(const Placement& p, int k, bool pmos) { return pmos ? p.preg[k] : p.nreg[k]; }
 
 std::vector<int> moves_with(int columns, int upto_full, int half_at) {
@@ -22,6 +21,7 @@ std::vector<int> moves_with(int columns, int upto_full, int half_at) {
     return coef;
 }
 
+
 }  // namespace
 
 int64_t Position::at(const std::vector<int64_t>& steps) const {
@@ -30,29 +30,15 @@ int64_t Position::at(const std::vector<int64_t>& steps) const {
     return base + shift * kWidenStepNm / 2;
 }
 
-std::vector<int64_t> least_gaps(const Placement& p, const Template& t) {
-    const int n = static_cast<int>(p.cols.size());
-    if (n == 0) throw DrawError("no columns to draw");
-    if (static_cast<int>(p.nreg.size()) != n + 1 || static_cast<int>(p.preg.size()) != n + 1)
-        throw DrawError("the placement's regions do not match its " + std::to_string(n) + " columns");
-    const WidthModel model(t);
-    std::vector<int64_t> gap(n + 1, 0);
-    gap[0] = gap[n] = model.end;
-    for (int k = 1; k < n; ++k)
-        for (bool pmos : {false, true}) {
-            const Region& r = region_of(p, k, pmos);
-            gap[k] = std::max(gap[k], r.brk ? model.brk : r.contacted ? model.contacted : model.uncontacted);
-        }
-    return gap;
-}
-
 int64_t region_height(const Placement& p, const Template& t, int k, bool pmos, int piece) {
-    const int n = static_cast<int>(p.cols.size());
     const Region& r = region_of(p, k, pmos);
+    if (r.passed) return 0;
     int64_t contact_need = t.cnt_a + 2 * t.cnt_c;
-    int64_t left = k > 0 ? slot_of(p, k - 1, pmos).dev->w : 0;
-    int64_t right = k < n ? slot_of(p, k, pmos).dev->w : 0;
+    int left_column = device_left_of(p, k, pmos), right_column = device_right_of(p, k, pmos);
+    int64_t left = left_column >= 0 ? slot_of(p, left_column, pmos).dev->w : 0;
+    int64_t right = right_column >= 0 ? slot_of(p, right_column, pmos).dev->w : 0;
     if (r.brk) return std::max(piece == 0 ? left : right, contact_need);
+    if (r.end) return std::max(k == 0 ? right : left, contact_need);
     return std::max({left, right, r.contacted ? contact_need : int64_t{0}});
 }
 
@@ -60,9 +46,13 @@ RowDrawing draw_rows(const Cell& cell, const Placement& p, const Template& t) {
     const int n = static_cast<int>(p.cols.size());
     RowDrawing rows;
     rows.columns = n;
-    rows.gap = least_gaps(p, t);
+    try {
+        rows.gap = least_gaps(p, t);
+    } catch (const PlaceError& e) {
+        throw DrawError(cell.name + ": " + e.what());
+    }
     for (auto& c : p.cols)
-        if (!c.n.dev || !c.p.dev) throw DrawError(cell.name + ": column " + c.key + " of the placement has no device");
+        if (!c.n.dev && !c.p.dev) throw DrawError(cell.name + ": column " + c.key + " of the placement has no device");
     const WidthModel model(t);
 
     // Place the gates at the least gaps
@@ -96,6 +86,12 @@ RowDrawing draw_rows(const Cell& cell, const Placement& p, const Template& t) {
     rows.poly_top = rows.pmos_top + t.gat_c;
     if (rows.poly_bottom - t.tap_activ_width / 2 < t.gat_d || t.height - t.tap_activ_width / 2 - rows.poly_top < t.gat_d)
         throw DrawError(cell.name + ": the gate lines come within Gat.d of a tap strip");
+
+    // Stop a lone device's gate line Gat.d short of the other row's Activ
+    for (int c = 0; c < n; ++c) {
+        rows.gates[c].y0 = p.cols[c].n.dev ? rows.poly_bottom : rows.nmos_zone_top + t.gat_d;
+        rows.gates[c].y1 = p.cols[c].p.dev ? rows.poly_top : rows.pmos_zone_bottom - t.gat_d;
+    }
 
     // Tracks by zone: over each diffusion at the pitch of a contacted wire, in the band where
     // a gate contact is legal, and beside each rail where the diffusion leaves room
@@ -150,11 +146,14 @@ RowDrawing draw_rows(const Cell& cell, const Placement& p, const Template& t) {
         std::vector<Near> near;
         const int64_t contact_left = at.base, contact_right = at.base + t.cnt_a;
         const Region& r = region_of(p, k, pmos_row);
-        bool left_gate = k > 0 && (!r.brk || piece == 0);
-        bool right_gate = k < n && (!r.brk || piece == 1);
+        const int left_column = device_left_of(p, k, pmos_row), right_column = device_right_of(p, k, pmos_row);
+        bool left_gate = left_column >= 0 && (!r.brk || piece == 0);
+        bool right_gate = right_column >= 0 && (!r.brk || piece == 1);
         if (left_gate)
-            near.push_back({slot_of(p, k - 1, pmos_row).dev->w, contact_left - (rows.gates[k - 1].x0.base + rows.gates[k - 1].length)});
-        if (right_gate) near.push_back({slot_of(p, k, pmos_row).dev->w, rows.gates[k].x0.base - contact_right});
+            near.push_back({slot_of(p, left_column, pmos_row).dev->w,
+                            contact_left - (rows.gates[left_column].x0.base + rows.gates[left_column].length)});
+        if (right_gate)
+            near.push_back({slot_of(p, right_column, pmos_row).dev->w, rows.gates[right_column].x0.base - contact_right});
         for (int track = 0; track < static_cast<int>(rows.tracks.size()); ++track) {
             const Track& tr = rows.tracks[track];
             if (tr.y - contact_reach < low || tr.y + contact_reach > high) continue;
@@ -175,23 +174,37 @@ RowDrawing draw_rows(const Cell& cell, const Placement& p, const Template& t) {
     for (bool pmos_row : {false, true}) {
         for (int k = 0; k <= n; ++k) {
             const Region& r = region_of(p, k, pmos_row);
-            if (k == 0) {
+            if (r.passed) continue;
+            const int left = device_left_of(p, k, pmos_row), right = device_right_of(p, k, pmos_row);
+            if (k == 0 && right == 0) {
                 add_site(pmos_row, k, 0, r.net, {model.margin_a + t.cnt_c, moves_with(n, -1, -1)}, 0, kWidenStepNm);
-            } else if (k == n) {
-                const GateColumn& g = rows.gates[n - 1];
-                int64_t left = g.x0.base + g.length + t.cnt_f;
-                add_site(pmos_row, k, 0, r.net, {left, moves_with(n, n, -1)}, n, kWidenStepNm);
+            } else if (k == 0) {
+                // A row end that passes empty slots keeps its contact beside its first gate
+                const GateColumn& g = rows.gates[right];
+                add_site(pmos_row, k, 0, r.net, {g.x0.base - t.cnt_f - t.cnt_a, moves_with(n, right - 1, -1)}, right,
+                         kWidenStepNm);
+            } else if (right < 0) {
+                const GateColumn& g = rows.gates[left];
+                int64_t at = g.x0.base + g.length + t.cnt_f;
+                add_site(pmos_row, k, 0, r.net, {at, moves_with(n, k, -1)}, k, kWidenStepNm);
             } else if (r.brk) {
-                const GateColumn& before = rows.gates[k - 1];
-                const GateColumn& after = rows.gates[k];
+                // Each end keeps to its own gate's side of any empty slots, so no grid column
+                // passes another as the gaps widen
+                const GateColumn& before = rows.gates[left];
+                const GateColumn& after = rows.gates[right];
                 add_site(pmos_row, k, 0, r.net, {before.x0.base + before.length + t.cnt_f, moves_with(n, k - 1, k)}, k,
                          kWidenStepNm / 2);
-                add_site(pmos_row, k, 1, r.right_net, {after.x0.base - t.cnt_f - t.cnt_a, moves_with(n, k - 1, k)}, k,
+                add_site(pmos_row, k, 1, r.right_net,
+                         {after.x0.base - t.cnt_f - t.cnt_a, moves_with(n, right - 1, right)}, right, kWidenStepNm / 2);
+            } else if (r.contacted && right > k) {
+                // A contacted region across empty slots takes its contact beside its left gate
+                const GateColumn& before = rows.gates[left];
+                add_site(pmos_row, k, 0, r.net, {before.x0.base + before.length + t.cnt_f, moves_with(n, k - 1, k)}, k,
                          kWidenStepNm / 2);
             } else if (r.contacted) {
                 const GateColumn& before = rows.gates[k - 1];
-                int64_t left = before.x0.base + before.length + floor_to((rows.gap[k] - t.cnt_a) / 2, t.grid);
-                add_site(pmos_row, k, 0, r.net, {left, moves_with(n, k - 1, k)}, k, kWidenStepNm / 2);
+                int64_t left_edge = before.x0.base + before.length + floor_to((rows.gap[k] - t.cnt_a) / 2, t.grid);
+                add_site(pmos_row, k, 0, r.net, {left_edge, moves_with(n, k - 1, k)}, k, kWidenStepNm / 2);
             }
         }
     }
@@ -234,13 +247,20 @@ Diffusion draw_diffusion(const Cell& cell, const Placement& p, const Template& t
         };
 
         // Channels: each device's Activ under its gate, Gat.d either side
-        for (int c = 0; c < n; ++c) rect(x0[c] - t.gat_d, x1[c] + t.gat_d, slot_of(p, c, pmos).dev->w, "");
+        for (int c = 0; c < n; ++c)
+            if (slot_of(p, c, pmos).dev) rect(x0[c] - t.gat_d, x1[c] + t.gat_d, slot_of(p, c, pmos).dev->w, "");
 
         // Regions: full height, but Gat.d short of a gate whose device is narrower
         for (int k = 0; k <= n; ++k) {
             const Region& r = region_of(p, k, pmos);
+            if (r.passed) {
+                (pmos ? out.geom.p : out.geom.n).push_back(RegionGeom{});
+                continue;
+            }
+            const int left = device_left_of(p, k, pmos), right = device_right_of(p, k, pmos);
+            auto width_of = [&](int column) { return column >= 0 ? slot_of(p, column, pmos).dev->w : int64_t{0}; };
             auto inset = [&](int column, int64_t h) {
-                return slot_of(p, column, pmos).dev->w < h ? t.gat_d : int64_t{0};
+                return column >= 0 && slot_of(p, column, pmos).dev->w < h ? t.gat_d : int64_t{0};
             };
             auto piece_geom = [&](int64_t a, int64_t b, int64_t h, int64_t inset_left, int64_t inset_right,
                                   int64_t width_left, int64_t width_right) {
@@ -254,33 +274,32 @@ Diffusion draw_diffusion(const Cell& cell, const Placement& p, const Template& t
             RegionGeom geom;
             if (r.brk) {
                 int64_t h0 = region_height(p, t, k, pmos, 0), h1 = region_height(p, t, k, pmos, 1);
-                int64_t a0 = x1[k - 1], b0 = site_x(pmos, k, 0) + t.cnt_a + t.cnt_c;
-                int64_t a1 = site_x(pmos, k, 1) - t.cnt_c, b1 = x0[k];
-                int64_t i0 = inset(k - 1, h0), i1 = inset(k, h1);
+                int64_t a0 = x1[left], b0 = site_x(pmos, k, 0) + t.cnt_a + t.cnt_c;
+                int64_t a1 = site_x(pmos, k, 1) - t.cnt_c, b1 = x0[right];
+                int64_t i0 = inset(left, h0), i1 = inset(right, h1);
                 rect(a0 + i0, b0, h0, r.net);
                 rect(a1, b1 - i1, h1, r.right_net);
-                geom = piece_geom(a0, b0, h0, i0, 0, slot_of(p, k - 1, pmos).dev->w, 0);
-                RegionGeom right = piece_geom(a1, b1, h1, 0, i1, 0, slot_of(p, k, pmos).dev->w);
-                geom.right_len = right.len;
-                geom.right_h = right.h;
-                geom.right_area = right.area;
-                geom.right_perim = right.perim;
+                geom = piece_geom(a0, b0, h0, i0, 0, width_of(left), 0);
+                RegionGeom right_piece = piece_geom(a1, b1, h1, 0, i1, 0, width_of(right));
+                geom.right_len = right_piece.len;
+                geom.right_h = right_piece.h;
+                geom.right_area = right_piece.area;
+                geom.right_perim = right_piece.perim;
             } else {
                 int64_t h = region_height(p, t, k, pmos, 0);
-                int64_t a = k == 0 ? model.margin_a : x1[k - 1];
-                int64_t b = k == n ? site_x(pmos, k, 0) + t.cnt_a + t.cnt_c : x0[k];
-                int64_t ia = k > 0 ? inset(k - 1, h) : 0, ib = k < n ? inset(k, h) : 0;
+                int64_t a = left < 0 ? (right == 0 ? model.margin_a : site_x(pmos, k, 0) - t.cnt_c) : x1[left];
+                int64_t b = right < 0 ? site_x(pmos, k, 0) + t.cnt_a + t.cnt_c : x0[right];
+                int64_t ia = inset(left, h), ib = inset(right, h);
                 rect(a + ia, b - ib, h, r.net);
-                geom = piece_geom(a, b, h, ia, ib, k > 0 ? slot_of(p, k - 1, pmos).dev->w : 0,
-                                  k < n ? slot_of(p, k, pmos).dev->w : 0);
+                geom = piece_geom(a, b, h, ia, ib, width_of(left), width_of(right));
             }
             (pmos ? out.geom.p : out.geom.n).push_back(geom);
         }
     }
 
-    // Gate lines through both rows
+    // Gate lines through both rows, or a lone device's row and the band
     for (int c = 0; c < n; ++c)
-        out.shapes.push_back({t.gatpoly, {x0[c], rows.poly_bottom, x1[c], rows.poly_top}, rows.gates[c].net});
+        out.shapes.push_back({t.gatpoly, {x0[c], rows.gates[c].y0, x1[c], rows.gates[c].y1}, rows.gates[c].net});
     return out;
 }
 

@@ -58,6 +58,7 @@ struct GateColumn {
     std::string net;
     Position x0;           // left edge of the gate
     int64_t length = 0;
+    int64_t y0 = 0, y1 = 0;  // the gate line: through both rows, or a lone device's row and the band
 };
 
 struct RowDrawing {
@@ -74,9 +75,6 @@ struct RowDrawing {
     int64_t width = 0;                 // in whole sites, before any widening or extra site
     std::string report;                // the tracks by zone, for route.txt
 };
-
-// The least gap at each boundary: what the placer's width model counts for it.
-std::vector<int64_t> least_gaps(const Placement& p, const Template& t);
 
 // The rows of a placement before widening, with the grid's tracks by zone.
 RowDrawing draw_rows(const Cell& cell, const Placement& p, const Template& t);

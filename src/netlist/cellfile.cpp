@@ -279,12 +279,6 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
                 c.fail(s.line, "stage " + s.out + " reads " + g +
                                    ", a later stage (cycle between stages; list it under feedback if meant)");
         }
-        // The pull-up must use the same inputs as the pull-down.
-        auto a = gate_names(s.pdn), b = gate_names(s.pun);
-        std::sort(a.begin(), a.end());
-        std::sort(b.begin(), b.end());
-        if (s.pun_mode == "explicit" && a != b)
-            c.fail(s.line, "stage " + s.out + ": pull-up and pull-down read different inputs");
     }
     // A pull-up sourced from a net other than VDD takes it from an earlier stage's output, or
     // from a later one listed under feedback
@@ -312,7 +306,8 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
     for (auto& p : cell.inputs) {
         bool used = cell.keeper.present && cell.keeper.from == p;
         for (auto& s : cell.stages)
-            for (auto& g : gate_names(s.pdn)) used |= g == p;
+            for (auto* network : {&s.pdn, &s.pun})
+                for (auto& g : gate_names(*network)) used |= g == p;
         if (!used) c.fail(root.get("ports"), "input port " + p + " drives no gate");
     }
     // Every internal stage output must drive a gate (else it floats as a dead node).
@@ -320,7 +315,8 @@ Cell parse_cell(const std::string& text, const std::string& source_name, const T
         if (port_set.count(s.out)) continue;
         bool used = cell.keeper.present && cell.keeper.from == s.out;
         for (auto& s2 : cell.stages)
-            for (auto& g : gate_names(s2.pdn)) used |= g == s.out;
+            for (auto* network : {&s2.pdn, &s2.pun})
+                for (auto& g : gate_names(*network)) used |= g == s.out;
         if (!used) c.fail(s.line, "stage output " + s.out + " is neither a port nor read by any gate");
     }
 

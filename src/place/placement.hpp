@@ -11,7 +11,8 @@
 
 namespace kocgen {
 
-// One device in a row: which way round it sits.
+// One device in a row: which way round it sits. A lone device's column has an empty slot
+// (dev null) in the other row.
 struct Slot {
     const Device* dev = nullptr;
     bool flipped = false;       // false: source on the left; true: drain on the left
@@ -32,6 +33,9 @@ struct Region {
     bool contacted = true;  // false: shared and uncontacted
     bool end = false;       // a row end
     bool brk = false;       // a diffusion break: two ends, each contacted
+    // The column to its left has no device in this row: the boundary lies inside the region
+    // that starts further left and passes the empty slot.
+    bool passed = false;
 };
 
 struct Placement {
@@ -63,5 +67,17 @@ struct WidthModel {
 };
 
 std::string placement_report(const Cell& cell, const Placement& p);
+
+// The slot of a column in one row, and the nearest columns left and right of boundary k whose
+// slot in that row holds a device (-1 where none).
+const Slot& slot_of(const Placement& p, int column, bool pmos);
+int device_left_of(const Placement& p, int k, bool pmos);
+int device_right_of(const Placement& p, int k, bool pmos);
+
+// The least gap at each boundary (0 the left end, cols.size() the right end), in nm. A
+// boundary takes the wider of its two rows' gaps where both rows hold devices either side, and
+// Gat.b at least; where a row's region passes empty slots, the gaps and lengths under it add
+// up to that region's gap, the rightmost gap of the span taking what is missing.
+std::vector<int64_t> least_gaps(const Placement& p, const Template& t);
 
 }  // namespace kocgen

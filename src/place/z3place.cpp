@@ -47,13 +47,16 @@ std::vector<Column> columns_of(const Cell& cell) {
                                     (d.pmos ? "PMOS" : "NMOS") + " devices");
         s.dev = &d;
     }
+    bool nmos = false, pmos = false;
     for (auto& c : cols) {
-        if (!c.n.dev || !c.p.dev)
-            throw PlaceError(cell.file + ": " + cell.name + ": column " + c.key +
-                             " has a device in one row only; this release places full columns");
+        nmos = nmos || c.n.dev;
+        pmos = pmos || c.p.dev;
+        if (!c.n.dev || !c.p.dev) continue;
         if (c.n.dev->gate != c.p.dev->gate) throw PlaceError(cell.file + ": column " + c.key + " joins two gate nets");
         if (c.n.dev->l != c.p.dev->l) throw PlaceError(cell.file + ": column " + c.key + " has two channel lengths");
     }
+    if (!nmos || !pmos)
+        throw PlaceError(cell.file + ": " + cell.name + ": the " + (nmos ? "PMOS" : "NMOS") + " row holds no device");
     return cols;
 }
 
@@ -124,10 +127,14 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         o.add(!fwd && !mirror);
     }
 
-    // Net ids at each position, per row.
+    // Net ids at each position, per row (-1 where the row has no device there)
+    auto has = [&](int c, bool pmos) { return (pmos ? pl.cols[c].p : pl.cols[c].n).dev != nullptr; };
+    bool lone = false;
+    for (int c = 0; c < n; ++c) lone = lone || !has(c, false) || !has(c, true);
     auto net_at = [&](int i, bool pmos, bool right) {
         z3::expr e = ctx.int_val(-1);
         for (int c = n - 1; c >= 0; --c) {
+            if (!has(c, pmos)) continue;
             const Device& d = *(pmos ? pl.cols[c].p : pl.cols[c].n).dev;
             const z3::expr& f = pmos ? fp[c] : fn[c];
             // flip false: source left, drain right; flip true: drain left, source right.
@@ -137,29 +144,94 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         }
         return e;
     };
+    auto present = [&](int i, bool pmos) {
+        z3::expr e = ctx.bool_val(false);
+        for (int c = 0; c < n; ++c)
+            if (has(c, pmos)) e = e || pos[c] == i;
+        return e;
+    };
+    auto length_at = [&](int i) {
+        z3::expr e = ctx.int_val(static_cast<int>(pl.cols[n - 1].l));
+        for (int c = n - 2; c >= 0; --c) e = z3::ite(pos[c] == i, ctx.int_val(static_cast<int>(pl.cols[c].l)), e);
+        return e;
+    };
     const std::set<std::string> contacted[2] = {contacted_nets(cell, false), contacted_nets(cell, true)};
+    auto contacted_net = [&](bool pmos, const z3::expr& net) {
+        z3::expr con = ctx.bool_val(false);
+        for (auto& name : contacted[pmos])
+            if (net_id.count(name)) con = con || net == ctx.int_val(net_id[name]);
+        return con;
+    };
+    auto gap_of = [&](const z3::expr& sh, const z3::expr& con) {
+        return z3::ite(sh, z3::ite(con, ctx.int_val(static_cast<int>(wm.contacted)),
+                                   ctx.int_val(static_cast<int>(wm.uncontacted))),
+                       ctx.int_val(static_cast<int>(wm.brk)));
+    };
     z3::expr breaks = ctx.int_val(0);
     z3::expr width = ctx.int_val(static_cast<int>(2 * wm.end));
     for (auto& c : pl.cols) width = width + ctx.int_val(static_cast<int>(c.l));
     std::vector<std::vector<z3::expr>> share(2);
-    for (int i = 0; i + 1 < n; ++i) {
-        std::vector<z3::expr> gaps;
-        for (bool pmos : {false, true}) {
-            z3::expr r = net_at(i, pmos, true), l = net_at(i + 1, pmos, false);
-            z3::expr sh = ctx.bool_const(((pmos ? "share_p_" : "share_n_") + std::to_string(i)).c_str());
-            share[pmos].push_back(sh);
-            // Two facing terminals of different nets never share a diffusion.
-            o.add(z3::implies(sh, r == l));
-            z3::expr con = ctx.bool_val(false);
-            for (auto& net : contacted[pmos])
-                if (net_id.count(net)) con = con || r == ctx.int_val(net_id[net]);
-            z3::expr gap = z3::ite(sh, z3::ite(con, ctx.int_val(static_cast<int>(wm.contacted)),
-                                               ctx.int_val(static_cast<int>(wm.uncontacted))),
-                                   ctx.int_val(static_cast<int>(wm.brk)));
-            gaps.push_back(gap);
-            breaks = breaks + z3::ite(sh, ctx.int_val(0), ctx.int_val(1));
+    if (!lone) {
+        for (int i = 0; i + 1 < n; ++i) {
+            std::vector<z3::expr> gaps;
+            for (bool pmos : {false, true}) {
+                z3::expr r = net_at(i, pmos, true), l = net_at(i + 1, pmos, false);
+                z3::expr sh = ctx.bool_const(((pmos ? "share_p_" : "share_n_") + std::to_string(i)).c_str());
+                share[pmos].push_back(sh);
+                // Two facing terminals of different nets never share a diffusion.
+                o.add(z3::implies(sh, r == l));
+                gaps.push_back(gap_of(sh, contacted_net(pmos, r)));
+                breaks = breaks + z3::ite(sh, ctx.int_val(0), ctx.int_val(1));
+            }
+            width = width + z3::ite(gaps[0] >= gaps[1], gaps[0], gaps[1]);
         }
-        width = width + z3::ite(gaps[0] >= gaps[1], gaps[0], gaps[1]);
+    } else {
+        // Each row's last device up to a position: its right net (-1: none yet) and right edge.
+        // A region that passes empty slots spans the gaps and lengths under it, and the extra
+        // width it needs goes into slack of the boundaries it spans.
+        std::vector<z3::expr> x;  // each position's left gate edge
+        x.push_back(ctx.int_val(static_cast<int>(wm.end)));
+        std::vector<z3::expr> slack;
+        for (int i = 0; i + 1 < n; ++i) {
+            slack.push_back(ctx.int_const(("slack_" + std::to_string(i)).c_str()));
+            o.add(slack[i] >= 0);
+        }
+        std::vector<std::vector<z3::expr>> last_net(2), last_edge(2), here(2);
+        for (bool pmos : {false, true})
+            for (int i = 0; i < n; ++i) here[pmos].push_back(present(i, pmos));
+        std::vector<z3::expr> gaps_at;
+        for (int i = 0; i + 1 < n; ++i) {
+            std::vector<z3::expr> gaps;
+            for (bool pmos : {false, true}) {
+                z3::expr prev_net = i == 0 ? net_at(0, pmos, true)
+                                           : z3::ite(here[pmos][i], net_at(i, pmos, true), last_net[pmos][i - 1]);
+                last_net[pmos].push_back(prev_net);
+                z3::expr l = net_at(i + 1, pmos, false);
+                z3::expr sh = ctx.bool_const(((pmos ? "share_p_" : "share_n_") + std::to_string(i)).c_str());
+                share[pmos].push_back(sh);
+                // Two facing terminals of different nets never share a diffusion, across an empty slot too
+                o.add(z3::implies(sh, prev_net == l && l >= 0));
+                z3::expr pair = here[pmos][i + 1] && prev_net >= 0;
+                gaps.push_back(z3::ite(here[pmos][i] && here[pmos][i + 1], gap_of(sh, contacted_net(pmos, prev_net)),
+                                       ctx.int_val(static_cast<int>(wm.uncontacted))));
+                breaks = breaks + z3::ite(pair && !sh, ctx.int_val(1), ctx.int_val(0));
+            }
+            z3::expr gap = z3::ite(gaps[0] >= gaps[1], gaps[0], gaps[1]);
+            width = width + gap + slack[i];
+            x.push_back(x[i] + length_at(i) + gap + slack[i]);
+        }
+        for (bool pmos : {false, true}) {
+            for (int i = 0; i < n; ++i) {
+                z3::expr edge = x[i] + length_at(i);
+                last_edge[pmos].push_back(i == 0 ? edge : z3::ite(here[pmos][i], edge, last_edge[pmos][i - 1]));
+            }
+            for (int i = 0; i + 1 < n; ++i) {
+                z3::expr prev_net = last_net[pmos][i];
+                z3::expr across = here[pmos][i + 1] && !here[pmos][i] && prev_net >= 0;
+                z3::expr need = gap_of(share[pmos][i], contacted_net(pmos, prev_net));
+                o.add(z3::implies(across, x[i + 1] - last_edge[pmos][i] >= need));
+            }
+        }
     }
     z3::expr sites = ctx.int_const("sites");
     o.add(sites * ctx.int_val(static_cast<int>(t.site)) >= width);
@@ -202,6 +274,7 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         Column col = pl.cols[at[i]];
         for (bool pmos : {false, true}) {
             Slot& s = pmos ? col.p : col.n;
+            if (!s.dev) continue;
             s.flipped = m.eval(pmos ? fp[at[i]] : fn[at[i]], true).is_true();
             s.left = s.flipped ? s.dev->drain : s.dev->source;
             s.right = s.flipped ? s.dev->source : s.dev->drain;
@@ -209,39 +282,41 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         ordered.push_back(col);
     }
     pl.cols = ordered;
-    // Regions, breaks and the width, from the model's choices.
-    pl.width_nm = 2 * wm.end;
-    for (auto& c : pl.cols) pl.width_nm += c.l;
-    std::vector<int64_t> gapw(std::max(0, n - 1), 0);
+    // Regions and breaks, from the model's choices
     for (bool pmos : {false, true}) {
         const auto& con = contacted[pmos];
         std::vector<Region>& reg = pmos ? pl.preg : pl.nreg;
-        auto slot = [&](int i) -> const Slot& { return pmos ? pl.cols[i].p : pl.cols[i].n; };
-        Region first;
-        first.net = slot(0).left;
-        first.end = true;
-        reg.push_back(first);
-        for (int i = 0; i + 1 < n; ++i) {
+        for (int k = 0; k <= n; ++k) {
             Region r;
-            r.net = slot(i).right;
-            bool sh = m.eval(share[pmos][i], true).is_true();
-            if (sh) {
-                r.contacted = con.count(r.net) > 0;
-                gapw[i] = std::max(gapw[i], r.contacted ? wm.contacted : wm.uncontacted);
+            int left = k > 0 ? k - 1 : -1;
+            if (left >= 0 && !slot_of(pl, left, pmos).dev) {
+                r.passed = true;
+                reg.push_back(r);
+                continue;
+            }
+            int right = device_right_of(pl, k, pmos);
+            if (left < 0) {
+                r.net = slot_of(pl, right, pmos).left;
+                r.end = true;
+            } else if (right < 0) {
+                r.net = slot_of(pl, left, pmos).right;
+                r.end = true;
             } else {
-                r.brk = true;
-                r.right_net = slot(i + 1).left;
-                (pmos ? pl.pbreaks : pl.nbreaks) += 1;
-                gapw[i] = std::max(gapw[i], wm.brk);
+                r.net = slot_of(pl, left, pmos).right;
+                if (m.eval(share[pmos][right - 1], true).is_true()) {
+                    r.contacted = con.count(r.net) > 0;
+                } else {
+                    r.brk = true;
+                    r.right_net = slot_of(pl, right, pmos).left;
+                    (pmos ? pl.pbreaks : pl.nbreaks) += 1;
+                }
             }
             reg.push_back(r);
         }
-        Region last;
-        last.net = slot(n - 1).right;
-        last.end = true;
-        reg.push_back(last);
     }
-    for (auto g : gapw) pl.width_nm += g;
+    pl.width_nm = 0;
+    for (auto g : least_gaps(pl, t)) pl.width_nm += g;
+    for (auto& c : pl.cols) pl.width_nm += c.l;
     pl.breaks = pl.nbreaks + pl.pbreaks;
     pl.sites = static_cast<int>((pl.width_nm + t.site - 1) / t.site);
     pl.method = "z3 (optimize, lexicographic: breaks, then sites; fixed seeds; rlimit " +

@@ -388,7 +388,7 @@ private:
         return {left.x0.base + left.length, y - h, rows.gates[j.gate + 1].x0.base, y + h};
     }
     Rect gate_line(int g) const {
-        return {rows.gates[g].x0.base, rows.poly_bottom, rows.gates[g].x0.base + rows.gates[g].length, rows.poly_top};
+        return {rows.gates[g].x0.base, rows.gates[g].y0, rows.gates[g].x0.base + rows.gates[g].length, rows.gates[g].y1};
     }
 
     void metal_items() {

@@ -7,6 +7,8 @@
 3. Delay: C2_1's delay from A on the annotated netlist against the extracted one, each input
    from a kit inverter, at the stated 20%.
 2 and 3 run on A21OI of the routing set too, whose rows differ at a boundary ("Design review table", R1).
+   2 runs on ACP2_1, whose B has an NMOS only, and on LONEBREAK of the routing set, whose PMOS
+   break spans its lone NMOS's empty slot ("Design review table", K5).
 4. The two comparisons fail a factor of 2 and a swapped source and drain, a value just past
    their tolerance, and a missing or garbled input.
 """
@@ -28,6 +30,8 @@ from netlist import NetlistError, devices  # noqa: E402
 KOCGEN = ROOT / "build" / "cmake" / "kocgen"
 ANNOTATED = ROOT / "build" / "annotated" / "C2_1.cdl"
 A21OI_ANNOTATED = ROOT / "build" / "routing" / "annotated" / "A21OI.cdl"
+ACP2_1_ANNOTATED = ROOT / "build" / "annotated" / "ACP2_1.cdl"
+LONEBREAK_ANNOTATED = ROOT / "build" / "routing" / "annotated" / "LONEBREAK.cdl"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
@@ -98,6 +102,18 @@ def a21oi_extracted(tmp_path_factory):
 
 def test_a21oi_junctions_against_the_extraction(a21oi_extracted):
     assert junctions.main([str(A21OI_ANNOTATED), str(a21oi_extracted), "A21OI"]) == 0
+
+
+def test_acp2_1_junctions_against_the_extraction(tmp_path):
+    assert ACP2_1_ANNOTATED.is_file(), "run `make library` first"
+    netlist = extract("signoff/kocgen.toml", "ACP2_1", tmp_path)
+    assert junctions.main([str(ACP2_1_ANNOTATED), str(netlist), "ACP2_1"]) == 0
+
+
+def test_lone_break_junctions_against_the_extraction(tmp_path):
+    assert LONEBREAK_ANNOTATED.is_file(), "run `make routing` first"
+    netlist = extract("signoff/routing.toml", "LONEBREAK", tmp_path)
+    assert junctions.main([str(LONEBREAK_ANNOTATED), str(netlist), "LONEBREAK"]) == 0
 
 
 def test_a21oi_delay_against_the_extraction(a21oi_extracted, tmp_path):

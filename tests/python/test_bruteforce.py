@@ -12,12 +12,17 @@ Template values used in the calculations below (template/sg13g2.tmpl, [rules] an
     CONTACTED   = 2 * 110 + 160                                         = 380 nm
     BREAK       = 2 * (110 + 160 + 70) + 210                            = 890 nm
     total = 2 * END + sum of L + sum of boundaries; sites = ceil(total / 480)
+    (with lone columns, the positions of section 8, which reduce to this sum)
 """
+import importlib.util
 import itertools
 import math
 import os
 import random
+import re
 import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -255,6 +260,8 @@ LECTURE_PLACE = {
     "columns": "Y.D Y.C Y.B Y.A",
     "nmos_flip": "0 0 0 1",
     "pmos_flip": "0 1 0 0",
+    "nmos_devices": "MN_Y.D MN_Y.C MN_Y.B MN_Y.A",
+    "pmos_devices": "MP_Y.D MP_Y.C MP_Y.B MP_Y.A",
     "nmos_regions": "VSS:end n2:shared n1:contacted Y:contacted n1:end",
     "pmos_regions": "VDD:end Y:contacted VDD:contacted p1:shared Y:end",
     "breaks": "0",
@@ -288,7 +295,7 @@ def test_evaluate_merged_nets_fault_is_illegal(bf, tmp_path):
     assert r.returncode == 1
     out = parse(r.stdout)
     assert out["legal"] == "no"
-    assert "illegal: boundary 0 NMOS shares n2 with n1" in r.stdout
+    assert "illegal: boundary 1 NMOS shares n2 with n1" in r.stdout
     assert out["evaluate_breaks"] == "2"  # boundaries 0 and 1 break once C is flipped
 
 
@@ -304,13 +311,13 @@ def test_evaluate_width_off_by_one_site_fails(bf, tmp_path):
 @pytest.mark.parametrize("over, reason", [
     # n2 stays in the NMOS row with degree 2: uncontacted, so `contacted` is wrong
     ({"nmos_regions": "VSS:end n2:contacted n1:contacted Y:contacted n1:end"},
-     "boundary 0 NMOS states n2:contacted but n2 stays in the row"),
+     "boundary 1 NMOS states n2:contacted but n2 stays in the row"),
     # n1 has degree 3 in the NMOS row: contacted, so `shared` is wrong
     ({"nmos_regions": "VSS:end n2:shared n1:shared Y:contacted n1:end"},
-     "boundary 1 NMOS states n1:shared but n1 must be contacted (degree 3 in the row)"),
+     "boundary 2 NMOS states n1:shared but n1 must be contacted (degree 3 in the row)"),
     # a break where the facing nets are equal
     ({"pmos_regions": "VDD:end Y:contacted VDD/p1:break p1:shared Y:end"},
-     "boundary 1 PMOS states a break VDD/p1 but both facing nets are VDD"),
+     "boundary 2 PMOS states a break VDD/p1 but both facing nets are VDD"),
     # the right end names the wrong net
     ({"pmos_regions": "VDD:end Y:contacted VDD:contacted p1:shared p1:end"},
      "PMOS right end states p1:end, the outer net is Y"),
@@ -340,7 +347,7 @@ def test_evaluate_stated_break_names_the_facing_nets(bf, tmp_path):
                      breaks="2", width_nm="3580", sites="8")
     r = evaluate(bf, tmp_path, swapped)
     assert r.returncode == 1
-    assert "boundary 0 NMOS states break n1/n2 but the facing nets are n2/n1" in r.stdout
+    assert "boundary 1 NMOS states break n1/n2 but the facing nets are n2/n1" in r.stdout
     assert "mismatch" not in r.stdout
 
 
@@ -353,7 +360,7 @@ def test_evaluate_garbled_report_fails(bf, tmp_path):
 
 
 @pytest.mark.parametrize("over, message", [
-    ({"nmos_flip": "0 0 2 1"}, "nmos_flip holds 2, not 0 or 1"),
+    ({"nmos_flip": "0 0 2 1"}, "nmos_flip holds 2, not 0, 1 or -"),
     ({"pmos_flip": "0 1 0"}, "pmos_flip has 3 values for 4 columns"),
     ({"nmos_regions": "VSS:end n2 n1:contacted Y:contacted n1:end"}, "region n2 is not NET:WORD"),
     ({"sites": "six"}, "sites is not a whole number"),
@@ -421,10 +428,12 @@ def test_boundary_takes_the_wider_row(bf, tmp_path, name, netlist, breaks, bound
 @pytest.mark.parametrize("netlist, place", [
     # NAND2 A B: NMOS A flip 1 (Y|n1), B flip 1 (n1|VSS); PMOS A flip 1 (Y|VDD), B flip 0
     (NAND2, {"cell": "NAND2", "columns": "Y.A Y.B", "nmos_flip": "1 1", "pmos_flip": "1 0",
+             "nmos_devices": "MN_Y.A MN_Y.B", "pmos_devices": "MP_Y.A MP_Y.B",
              "nmos_regions": "Y:end n1:shared VSS:end",
              "pmos_regions": "Y:end VDD:contacted Y:end"}),
     # NOR2 A B: NMOS A flip 1 (Y|VSS), B flip 0 (VSS|Y); PMOS A flip 1 (Y|p1), B flip 1
     (NOR2, {"cell": "NOR2", "columns": "Y.A Y.B", "nmos_flip": "1 0", "pmos_flip": "1 1",
+            "nmos_devices": "MN_Y.A MN_Y.B", "pmos_devices": "MP_Y.A MP_Y.B",
             "nmos_regions": "Y:end VSS:contacted Y:end",
             "pmos_regions": "Y:end p1:shared VDD:end"}),
 ])
@@ -457,13 +466,15 @@ def test_a_gate_net_is_contacted(bf, tmp_path):
     assert (out["min_breaks"], out["min_width_nm"], out["min_sites"]) == ("0", "2050", "5")
     # Y.A flip 1 (Y|g), Y.B flip 1 (g|VSS), K flip 0 (VSS|Y); PMOS Y.A 1 (Y|VDD), Y.B 0, K 1
     place = {"cell": "GATENET", "columns": "Y.A Y.B K", "nmos_flip": "1 1 0",
-             "pmos_flip": "1 0 1", "nmos_regions": "Y:end g:shared VSS:contacted Y:end",
+             "pmos_flip": "1 0 1", "nmos_devices": "MN_Y.A MN_Y.B MN_K",
+             "pmos_devices": "MP_Y.A MP_Y.B MP_K",
+             "nmos_regions": "Y:end g:shared VSS:contacted Y:end",
              "pmos_regions": "Y:end VDD:contacted Y:contacted VDD:end",
              "breaks": "0", "width_nm": "2050", "sites": "5"}
     p = write(tmp_path, "place.txt", "".join(f"{k} = {v}\n" for k, v in place.items()))
     r = run(bf, tmp_path / "gatenet.cdl", "--evaluate", str(p))
     assert r.returncode == 1
-    assert "boundary 0 NMOS states g:shared but g must be contacted (a gate net)" in r.stdout
+    assert "boundary 1 NMOS states g:shared but g must be contacted (a gate net)" in r.stdout
 
 
 # A net that leaves the row only because it is a port: o joins Y.A and Y.B in the NMOS row
@@ -480,6 +491,346 @@ def test_a_port_net_is_contacted(bf, tmp_path):
     assert r.returncode == 0, r.stderr
     out = parse(r.stdout)
     assert (out["min_breaks"], out["min_width_nm"], out["min_sites"]) == ("0", "1540", "4")
+
+
+# ---------------------------------------------------------------------------------------
+# 8. lone devices: a device whose gate net has no partner in the other row takes a column of
+#    its own. Column p has its gate at X_p; X_0 >= END, X_p >= X_{p-1} + L + UNC (poly
+#    spacing), and in each row X_b >= X_a + L_a + row value for consecutive devices a < b of
+#    the row, across any empty slots. Width = the least right end that leaves END after each
+#    row's last device.
+
+CASES = ROOT / "tests" / "cases" / "bruteforce"
+
+# LONEBRK (lone_break.cdl): A and B full, C an NMOS only.
+#   NMOS Y1 -A- n1 -C- VSS -B- Y2: degrees Y1 1, n1 2, VSS 2, Y2 1, so one path, A C B or its
+#   mirror, and any other order breaks the NMOS row.
+#   PMOS A (Y1, VDD) and B (Y2, W) have no net in common: one PMOS break in every order.
+#   Least breaks 1, at A C B. Positions, n1 uncontacted (degree 2, NMOS only, not a gate):
+#     X_A = 450
+#     X_C = max(poly 450 + 130 + 180, NMOS n1 450 + 130 + 180)                  = 760
+#     X_B = max(poly 760 + 130 + 180, NMOS VSS 760 + 130 + 380,
+#               PMOS break across C 450 + 130 + 890 = 1470)                        = 1470
+#     width 1470 + 130 + 450 = 2050 nm, 5 sites (a break stopped by the empty slot: 1850, 4)
+#   With C 0.5 um long, the NMOS path is the longer one:
+#     X_C = 760, X_B = max(760 + 500 + 180, 760 + 500 + 380 = 1640, 1470)         = 1640
+#     width 1640 + 130 + 450 = 2220 nm, 5 sites
+# LONESHR (lone_shared.cdl): LONEBRK with B's PMOS on VDD, so A and B share VDD across C.
+#   Least breaks 0, at A C B only (the NMOS path). X_A 450, X_C 760,
+#   X_B = max(1070, NMOS 760 + 130 + 380 = 1270, PMOS VDD 450 + 130 + 380 = 960) = 1270
+#   width 1270 + 130 + 450 = 1850 nm, 4 sites
+# LONEEND (lone_end.cdl): D a PMOS only, at the row end.
+#   PMOS Y -A- VDD -B- q -D- W: degrees Y 1, VDD 2, q 2, W 1, one path A B D; NMOS A and B
+#   share VSS. Least breaks 0, at A B D only.
+#     X_A = 450, X_B = 450 + 130 + 380 (VSS, VDD)                              = 960
+#     X_D = max(poly 960 + 130 + 180, PMOS q 960 + 130 + 180)                  = 1270
+#     width max(NMOS 960 + 130 + 450, PMOS 1270 + 130 + 450) = 1850 nm, 4 sites
+# LONEPAIR (lone_pair.cdl): C an NMOS only, D a PMOS only.
+#   NMOS Y -A- n1 -C- VSS -B- Z and PMOS Y -A- p1 -D- VDD -B- Z are single paths, so 0 breaks
+#   needs A, then C and D in either order, then B. For A C D B:
+#     X_A = 450, X_C = max(760, NMOS n1 760) = 760
+#     X_D = max(poly 760 + 130 + 180 = 1070, PMOS p1 450 + 130 + 180 = 760)   = 1070
+#     X_B = max(poly 1380, NMOS VSS 760 + 130 + 380 = 1270, PMOS VDD 1070 + 130 + 380) = 1580
+#     width 1580 + 130 + 450 = 2160 nm, 5 sites; A D C B is its twin with the rows swapped
+# ACP2_1 (acp2_1_lone.cdl): x pulled down by A & B and up by A, so x.B is an NMOS only.
+#   Every column holds an NMOS, so the NMOS row alone sets three gaps. Its one path is
+#   Y -Y.x- VSS -keeper- x -x.A- n1 -x.B- VSS, with regions VSS and x contacted (a rail and a
+#   gate net) and n1 uncontacted: the gaps are at least 380 + 380 + 180 = 940.
+#   Width at least 900 + 3 x 130 + 500 + 940 = 2730 nm, 6 sites, met by x.B x.A keeper Y.x:
+#     X_x.B 450, X_x.A max(760, NMOS n1 760) = 760, X_keeper 760 + 130 + 380 (x, both rows)
+#     = 1270, X_Y.x 1270 + 500 + 380 = 2150, width 2150 + 130 + 450 = 2730 nm, 6 sites.
+LONE_CASES = {
+    "lone_break.cdl": ("1", "5", "2050", {"A C B", "B C A"}),
+    "lone_shared.cdl": ("0", "4", "1850", {"A C B", "B C A"}),
+    "lone_end.cdl": ("0", "4", "1850", {"A B D", "D B A"}),
+    "lone_pair.cdl": ("0", "5", "2160", {"A C D B", "A D C B", "B C D A", "B D C A"}),
+    "acp2_1_lone.cdl": ("0", "6", "2730", None),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LONE_CASES))
+def test_lone_case_least(bf, name):
+    breaks, sites, width, orders = LONE_CASES[name]
+    r = run(bf, CASES / name)
+    assert r.returncode == 0, r.stderr
+    out = parse(r.stdout)
+    assert (out["min_breaks"], out["min_sites"], out["min_width_nm"]) == (breaks, sites, width)
+    assert int(out["lone_columns"]) >= 1
+    if orders:
+        assert set(out["order"]) == orders
+    else:
+        assert "x.B x.A keeper Y.x" in out["order"]
+
+
+@pytest.mark.parametrize("name", sorted(LONE_CASES))
+def test_lone_case_exhaustive_agrees(bf, name):
+    fast, full = run(bf, CASES / name), run(bf, CASES / name, "--exhaustive")
+    assert fast.returncode == full.returncode == 0, fast.stderr + full.stderr
+    a, b = parse(fast.stdout), parse(full.stdout)
+    assert int(b["evaluated"]) == int(b["configurations"])
+    a.pop("evaluated"), b.pop("evaluated")
+    assert a == b
+
+
+def test_lone_case_configurations_count_two_flips_a_lone_column(bf):
+    # ACP2_1: 4! x 4^3 x 2 = 3072; LONEPAIR 4! x 4^2 x 2^2 = 1536
+    assert parse(run(bf, CASES / "acp2_1_lone.cdl").stdout)["configurations"] == "3072"
+    assert parse(run(bf, CASES / "lone_pair.cdl").stdout)["configurations"] == "1536"
+
+
+@pytest.mark.parametrize("name", sorted(LONE_CASES))
+def test_lone_case_device_order_does_not_matter(bf, tmp_path, name):
+    # the search meets the columns in the other order, so a least found late must still win
+    lines = (CASES / name).read_text().splitlines()
+    devices = [l for l in lines if l.startswith("M")]
+    text = "\n".join([l for l in lines if not l.startswith("M") and l != ".ENDS"]
+                     + devices[::-1] + [".ENDS", ""])
+    a, b = run(bf, CASES / name), run(bf, write(tmp_path, "reversed.cdl", text))
+    assert a.returncode == b.returncode == 0, b.stderr
+    a, b = parse(a.stdout), parse(b.stdout)
+    for key in ("min_breaks", "min_sites", "min_width_nm", "optimal_orders", "order"):
+        assert a[key] == b[key]
+
+
+def test_lone_break_spans_the_slot_or_the_long_column_sets_the_gap(bf, tmp_path):
+    # the PMOS break across C is the longer path at l = 0.13 um, the NMOS path at 0.5 um
+    text = (CASES / "lone_break.cdl").read_text()
+    short = parse(run(bf, CASES / "lone_break.cdl").stdout)
+    long_c = text.replace("MN_C n1 C VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
+                          "MN_C n1 C VSS VSS sg13_lv_nmos w=0.74u l=0.5u")
+    assert long_c != text
+    long_ = parse(run(bf, write(tmp_path, "long.cdl", long_c)).stdout)
+    assert short["min_width_nm"] == str(450 + 130 + BRK + 130 + END) == "2050"
+    assert long_["min_width_nm"] == str(450 + 130 + 180 + 500 + CON + 130 + END) == "2220"
+    assert short["min_sites"] == long_["min_sites"] == "5"
+
+
+def swap_rows(text):
+    """The same circuit with NMOS and PMOS, VDD and VSS exchanged."""
+    swap = {"MN_": "MP_", "MP_": "MN_", "sg13_lv_nmos": "sg13_lv_pmos",
+            "sg13_lv_pmos": "sg13_lv_nmos", "VDD": "VSS", "VSS": "VDD",
+            "nmos": "pmos", "pmos": "nmos"}
+    out = []
+    for line in text.splitlines():
+        words = []
+        for word in line.split(" "):
+            for a, b in swap.items():
+                if word.startswith(a) and a in ("MN_", "MP_"):
+                    word = b + word[3:]
+                    break
+                if word == a or word.startswith(a + "_") or word.startswith(a + ":"):
+                    word = b + word[len(a):]
+                    break
+            words.append(word)
+        out.append(" ".join(words))
+    return "\n".join(out) + "\n"
+
+
+def test_lone_end_either_row_last(bf, tmp_path):
+    # LONEEND ends on the PMOS row; its twin with the rows exchanged ends on the NMOS row
+    for text in ((CASES / "lone_end.cdl").read_text(), swap_rows((CASES / "lone_end.cdl").read_text())):
+        out = parse(run(bf, write(tmp_path, "end.cdl", text)).stdout)
+        assert (out["min_breaks"], out["min_sites"], out["min_width_nm"]) == ("0", "4", "1850")
+
+
+# Reports of the least placements above, flips as the paths force them (flip 0: source
+# left, drain right). An empty slot is `-`; a region runs from a device to the row's next one.
+LONE_REPORTS = {
+    "acp2_1_lone.cdl": {
+        "cell": "ACP2_1", "columns": "x.B x.A keeper Y.x",
+        "nmos_flip": "0 0 1 0", "nmos_devices": "MN_x.B MN_x.A MN_keeper MN_Y.x",
+        "nmos_regions": "VSS:end n1:shared x:contacted VSS:contacted Y:end",
+        "pmos_flip": "- 0 1 0", "pmos_devices": "- MP_x.A MP_keeper MP_Y.x",
+        "pmos_regions": "VDD:end - x:contacted VDD:contacted Y:end",
+        "breaks": "0", "width_nm": "2730", "sites": "6"},
+    "lone_break.cdl": {
+        "cell": "LONEBRK", "columns": "A C B",
+        "nmos_flip": "1 1 0", "nmos_devices": "MN_A MN_C MN_B",
+        "nmos_regions": "Y1:end n1:shared VSS:contacted Y2:end",
+        "pmos_flip": "0 - 0", "pmos_devices": "MP_A - MP_B",
+        "pmos_regions": "VDD:end Y1/W:break - Y2:end",
+        "breaks": "1", "width_nm": "2050", "sites": "5"},
+    "lone_shared.cdl": {
+        "cell": "LONESHR", "columns": "A C B",
+        "nmos_flip": "1 1 0", "nmos_devices": "MN_A MN_C MN_B",
+        "nmos_regions": "Y1:end n1:shared VSS:contacted Y2:end",
+        "pmos_flip": "1 - 0", "pmos_devices": "MP_A - MP_B",
+        "pmos_regions": "Y1:end VDD:contacted - Y2:end",
+        "breaks": "0", "width_nm": "1850", "sites": "4"},
+    "lone_end.cdl": {
+        "cell": "LONEEND", "columns": "A B D",
+        "nmos_flip": "1 0 -", "nmos_devices": "MN_A MN_B -",
+        "nmos_regions": "Y:end VSS:contacted Z:end -",
+        "pmos_flip": "1 0 0", "pmos_devices": "MP_A MP_B MP_D",
+        "pmos_regions": "Y:end VDD:contacted q:shared W:end",
+        "breaks": "0", "width_nm": "1850", "sites": "4"},
+    "lone_pair.cdl": {
+        "cell": "LONEPAIR", "columns": "A C D B",
+        "nmos_flip": "1 1 - 0", "nmos_devices": "MN_A MN_C - MN_B",
+        "nmos_regions": "Y:end n1:shared VSS:contacted - Z:end",
+        "pmos_flip": "1 - 1 0", "pmos_devices": "MP_A - MP_D MP_B",
+        "pmos_regions": "Y:end p1:shared - VDD:contacted Z:end",
+        "breaks": "0", "width_nm": "2160", "sites": "5"},
+}
+
+
+def lone_report(tmp_path, name, **over):
+    kv = dict(LONE_REPORTS[name], **over)
+    return write(tmp_path, "place.txt", "".join(f"{k} = {v}\n" for k, v in kv.items()))
+
+
+def lone_evaluate(bf, tmp_path, name, **over):
+    return run(bf, CASES / name, "--evaluate", str(lone_report(tmp_path, name, **over)))
+
+
+@pytest.mark.parametrize("name", sorted(LONE_REPORTS))
+def test_lone_report_is_legal(bf, tmp_path, name):
+    r = lone_evaluate(bf, tmp_path, name)
+    assert r.returncode == 0, r.stdout + r.stderr
+    out, rep = parse(r.stdout), LONE_REPORTS[name]
+    assert (out["evaluate_breaks"], out["evaluate_width_nm"], out["evaluate_sites"], out["legal"]) == \
+        (rep["breaks"], rep["width_nm"], rep["sites"], "yes")
+
+
+def test_lone_end_report_with_the_rows_exchanged_is_legal(bf, tmp_path):
+    # the NMOS row ends last here, so the width must come from the other row than above
+    twin = {swap_rows(k).strip(): swap_rows(v).strip() for k, v in LONE_REPORTS["lone_end.cdl"].items()}
+    place = write(tmp_path, "place.txt", "".join(f"{k} = {v}\n" for k, v in twin.items()))
+    cdl_twin = write(tmp_path, "twin.cdl", swap_rows((CASES / "lone_end.cdl").read_text()))
+    assert twin["nmos_regions"] == "Y:end VSS:contacted q:shared W:end"
+    r = run(bf, cdl_twin, "--evaluate", str(place))
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert parse(r.stdout)["evaluate_width_nm"] == "1850"
+
+
+def test_lone_break_report_without_the_span_mismatches(bf, tmp_path):
+    # the width of a model whose break stops at the empty slot (1850 nm, 4 sites)
+    r = lone_evaluate(bf, tmp_path, "lone_break.cdl", width_nm="1850", sites="4")
+    assert r.returncode == 1
+    assert "legal = yes" in r.stdout
+    assert "mismatch: width_nm = 1850 stated, 2050 evaluated" in r.stdout
+    assert "mismatch: sites = 4 stated, 5 evaluated" in r.stdout
+
+
+@pytest.mark.parametrize("name, over, reason", [
+    # sharing across an empty slot between two different nets
+    ("lone_break.cdl", {"pmos_regions": "VDD:end Y1:contacted - Y2:end"},
+     "illegal: boundary 1 PMOS shares Y1 with W (states Y1:contacted)"),
+    # a break across an empty slot between equal nets
+    ("lone_shared.cdl", {"pmos_regions": "Y1:end VDD/VDD:break - Y2:end"},
+     "illegal: boundary 1 PMOS states a break VDD/VDD but both facing nets are VDD"),
+    # the region across the slot names the wrong kind
+    ("lone_shared.cdl", {"pmos_regions": "Y1:end VDD:shared - Y2:end"},
+     "illegal: boundary 1 PMOS states VDD:shared but VDD must be contacted (a rail)"),
+    # a `-` where a device stands in the flips
+    ("acp2_1_lone.cdl", {"nmos_flip": "- 0 1 0"},
+     "illegal: column 0 (x.B) has MN_x.B but nmos_flip states -"),
+    # a missing `-` in the flips
+    ("acp2_1_lone.cdl", {"pmos_flip": "0 0 1 0"},
+     "illegal: column 0 (x.B) has no PMOS device but pmos_flip states 0, not -"),
+    # a missing `-` in the devices
+    ("acp2_1_lone.cdl", {"pmos_devices": "MP_x.B MP_x.A MP_keeper MP_Y.x"},
+     "illegal: column 0 (x.B) has no PMOS device but pmos_devices states MP_x.B, not -"),
+    # a device named for the wrong column
+    ("acp2_1_lone.cdl", {"nmos_devices": "MN_x.A MN_x.B MN_keeper MN_Y.x"},
+     "illegal: column 0 (x.B) has MN_x.B but nmos_devices states MN_x.A"),
+    # a region where the slot is empty, in place of `-`
+    ("acp2_1_lone.cdl", {"pmos_regions": "VDD:end VDD:end x:contacted VDD:contacted Y:end"},
+     "illegal: boundary 1 PMOS states VDD:end but column 0 (x.B) has no PMOS device there"),
+    # a `-` where a region starts
+    ("acp2_1_lone.cdl", {"pmos_regions": "VDD:end - - VDD:contacted Y:end"},
+     "illegal: boundary 2 PMOS states - but column 1 (x.A) holds MP_x.A"),
+    # a `-` at the left end
+    ("acp2_1_lone.cdl", {"pmos_regions": "- - x:contacted VDD:contacted Y:end"},
+     "illegal: boundary 0 PMOS states - but it is the row's left end"),
+    # the `-` dropped, one entry short
+    ("acp2_1_lone.cdl", {"pmos_regions": "VDD:end x:contacted VDD:contacted Y:end"},
+     "illegal: pmos_regions has 4 entries, 4 columns need 5"),
+    # the right end stated at the last boundary instead of where the row's devices stop
+    ("lone_end.cdl", {"nmos_regions": "Y:end VSS:contacted - Z:end"},
+     "illegal: boundary 2 NMOS states - but column 1 (B) holds MN_B"),
+    ("lone_end.cdl", {"nmos_regions": "Y:end VSS:contacted - Z:end"},
+     "illegal: boundary 3 NMOS states Z:end but column 2 (D) has no NMOS device there"),
+    # the right end at the row's last device names the wrong net
+    ("lone_end.cdl", {"nmos_regions": "Y:end VSS:contacted VSS:end -"},
+     "illegal: NMOS right end states VSS:end, the outer net is Z (Z:end at boundary 2)"),
+    # a region kind inside the row where the row ends
+    ("lone_end.cdl", {"nmos_regions": "Y:end VSS:contacted Z:contacted -"},
+     "illegal: NMOS right end states Z:contacted, the outer net is Z"),
+    # the left end passes an empty slot: its net is the first device's
+    ("acp2_1_lone.cdl", {"pmos_regions": "x:end - x:contacted VDD:contacted Y:end"},
+     "illegal: PMOS left end states x:end, the outer net is VDD (VDD:end at boundary 0)"),
+])
+def test_lone_report_garbled_or_illegal(bf, tmp_path, name, over, reason):
+    r = lone_evaluate(bf, tmp_path, name, **over)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "legal = no" in r.stdout
+    assert reason in r.stdout
+
+
+@pytest.mark.parametrize("over, message", [
+    ({"pmos_flip": "x 0 1 0"}, "pmos_flip holds x, not 0, 1 or -"),
+    ({"pmos_devices": "MP_x.A MP_keeper MP_Y.x"}, "pmos_devices has 3 values for 4 columns"),
+    ({"nmos_regions": "VSS:end n1:shared x:contacted VSS:contacted Y:"},
+     "region Y:: the word must be end"),
+])
+def test_lone_report_unreadable_fields_fail(bf, tmp_path, over, message):
+    r = lone_evaluate(bf, tmp_path, "acp2_1_lone.cdl", **over)
+    assert r.returncode == 2
+    assert message in r.stderr
+
+
+def test_lone_report_without_devices_fails(bf, tmp_path):
+    text = "".join(l for l in lone_report(tmp_path, "acp2_1_lone.cdl").read_text().splitlines(True)
+                   if not l.startswith("pmos_devices"))
+    r = run(bf, CASES / "acp2_1_lone.cdl", "--evaluate", str(write(tmp_path, "place.txt", text)))
+    assert r.returncode == 2
+    assert "missing key pmos_devices" in r.stderr
+
+
+# The count with lone columns: n! x 4 for each full column x 2 for each lone one.
+def inverters_with_lone(n, lone):
+    """n inverters; the first `lone` of them keep only an NMOS (even) or a PMOS (odd)."""
+    lines, ports = [], []
+    for i in range(n):
+        ports += [f"A{i}", f"Y{i}"]
+        if i >= lone or i % 2 == 0:
+            lines.append(nmos(f"I{i}", f"Y{i}", f"A{i}", "VSS"))
+        if i >= lone or i % 2 == 1:
+            lines.append(pmos(f"I{i}", f"Y{i}", f"A{i}", "VDD"))
+    return cdl(f"INV{n}L{lone}", ports, lines)
+
+
+def test_lone_limit_one_below_the_count_fails(bf):
+    r = run(bf, CASES / "acp2_1_lone.cdl", "--limit", "3071")
+    assert r.returncode == 3
+    assert "error: 3072 configurations exceed the limit 3071" in r.stderr
+    r = run(bf, CASES / "acp2_1_lone.cdl", "--limit", "3072")
+    assert r.returncode == 0, r.stderr
+
+
+def test_nine_columns_five_lone_are_just_past_the_limit(bf, tmp_path):
+    # 9! x 4^4 x 2^5 = 362880 x 256 x 32 = 2972712960 > 2700000000: refused before searching
+    r = run(bf, write(tmp_path, "inv9.cdl", inverters_with_lone(9, 5)), timeout=10)
+    assert r.returncode == 3
+    assert "error: 2972712960 configurations exceed the limit 2700000000" in r.stderr
+
+
+def test_nine_columns_six_lone_are_within_the_limit(bf):
+    # 9! x 4^3 x 2^6 = 1486356480. Six inverters a row (three lone, three full), each row a
+    # star of six edges round its rail with six odd nets: three trails, two breaks a row.
+    r = run(bf, CASES / "inv9_lone6.cdl", timeout=120)
+    assert r.returncode == 0, r.stderr
+    out = parse(r.stdout)
+    assert (out["configurations"], out["lone_columns"], out["min_breaks"]) == ("1486356480", "6", "4")
+
+
+def test_eight_lone_columns_are_within_the_limit(bf, tmp_path):
+    # 8! x 2^8 = 10321920; four inverters a row, each row a star: one break a row
+    r = run(bf, write(tmp_path, "inv8.cdl", inverters_with_lone(8, 8)))
+    assert r.returncode == 0, r.stderr
+    out = parse(r.stdout)
+    assert (out["configurations"], out["min_breaks"]) == ("10321920", "2")
 
 
 # ---------------------------------------------------------------------------------------
@@ -504,12 +855,27 @@ def test_garbled_cdl_names_the_line(bf, tmp_path, line, message):
     assert f"bad.cdl:{lineno}:" in r.stderr or f"bad.cdl:{pmos_a}:" in r.stderr
 
 
-def test_unpaired_column_fails(bf, tmp_path):
+def test_lone_column_is_read(bf, tmp_path):
+    # Y.D without its PMOS: 4! x 4^3 x 2 = 3072 configurations
     text = LECTURE.replace(pmos("Y.D", "Y", "D", "VDD") + "\n", "")
+    r = run(bf, write(tmp_path, "lone.cdl", text))
+    assert r.returncode == 0, r.stderr
+    out = parse(r.stdout)
+    assert (out["columns"], out["lone_columns"], out["configurations"]) == ("4", "1", "3072")
+
+
+def test_row_without_devices_fails(bf, tmp_path):
+    text = cdl("NONLY", ["A", "B", "Y"], [nmos("Y.A", "Y", "A", "n1"), nmos("Y.B", "n1", "B", "VSS")])
     r = run(bf, write(tmp_path, "bad.cdl", text))
     assert r.returncode == 2
-    lineno = text.splitlines().index(nmos("Y.D", "n2", "D", "VSS")) + 1
-    assert f"bad.cdl:{lineno}: column Y.D has no PMOS device" in r.stderr
+    assert "bad.cdl: the PMOS row has no device" in r.stderr
+
+
+def test_second_device_of_a_row_in_one_column_fails(bf, tmp_path):
+    text = LECTURE.replace(nmos("Y.B", "Y", "B", "n1"), nmos("Y.A", "Y", "B", "n1"))
+    r = run(bf, write(tmp_path, "bad.cdl", text))
+    assert r.returncode == 2
+    assert "column Y.A has a second NMOS device" in r.stderr
 
 
 def test_cdl_without_ends_fails(bf, tmp_path):
@@ -558,14 +924,22 @@ GATES = ["A", "B", "C", "Y", "n1", "m1"]
 PORTS = ["A", "B", "C", "Y", "Z", "W"]
 
 
-def random_netlist(rng, n):
+def random_netlist(rng, n, lone=False):
+    """Columns of random nets; with lone, each column holds an NMOS, a PMOS or both."""
+    kinds = [rng.choice(["both", "N", "P"]) for _ in range(n)] if lone else ["both"] * n
+    for row in ("N", "P"):
+        if all(k not in ("both", row) for k in kinds):
+            kinds[-1] = "both"
     lines, cols = [], []
-    for i in range(n):
+    for i, kind in enumerate(kinds):
         key = f"k{i}"
         g = rng.choice(GATES)
         l = rng.choice(["0.13", "0.13", "0.5"])
         devs = []
         for row in ("N", "P"):
+            if kind not in ("both", row):
+                devs.append(None)
+                continue
             # m1 and the port Z touch only the NMOS row, q1 and the port W only the PMOS
             # row; m1 is also a gate
             pool = [x for x in NETS_D if x != ("VDD" if row == "N" else "VSS")]
@@ -577,42 +951,62 @@ def random_netlist(rng, n):
     return cdl("RND", PORTS, lines), cols
 
 
-def py_model(cols):
-    n = len(cols)
+def py_contacted(cols):
     gates = {c[1] for c in cols}
     on_row = [set(), set()]
     degree = [{}, {}]
     for _, _, _, devs in cols:
         for r in (0, 1):
-            for net in devs[r]:
+            for net in devs[r] or ():
                 on_row[r].add(net)
                 degree[r][net] = degree[r].get(net, 0) + 1
 
     def contacted(r, net):
         return (net in ("VDD", "VSS") or net in PORTS or net in gates
                 or net in on_row[1 - r] or degree[r][net] > 2)
+    return contacted
+
+
+def py_model(cols):
+    """Every configuration costed from the constraint list: X_0 >= END, poly spacing between
+    neighbours, a row value between consecutive devices of a row, END after each row's last."""
+    n = len(cols)
+    contacted = py_contacted(cols)
+
+    def value(r, a, b):
+        return BRK if a != b else CON if contacted(r, a) else UNC
 
     def cost(order, flips):
-        breaks, width = 0, 2 * END + sum(cols[c][2] for c in order)
-        for i in range(n - 1):
-            b = 0
+        length = [cols[c][2] for c in order]
+        dev = [[cols[c][3][r] for c in order] for r in (0, 1)]
+        x, breaks = [], 0
+        for p in range(n):
+            low = [END] if p == 0 else [x[p - 1] + length[p - 1] + UNC]
             for r in (0, 1):
-                d1, s1 = cols[order[i]][3][r]
-                d2, s2 = cols[order[i + 1]][3][r]
-                right = s1 if flips[i][r] else d1
-                left = d2 if flips[i + 1][r] else s2
-                if right != left:
-                    breaks += 1
-                    v = BRK
-                else:
-                    v = CON if contacted(r, right) else UNC
-                b = max(b, v)
-            width += b
+                if dev[r][p] is None:
+                    continue
+                before = [a for a in range(p) if dev[r][a] is not None]
+                if not before:
+                    low.append(END)
+                    continue
+                a = before[-1]
+                right = dev[r][a][1] if flips[a][r] else dev[r][a][0]
+                left = dev[r][p][0] if flips[p][r] else dev[r][p][1]
+                breaks += right != left
+                low.append(x[a] + length[a] + value(r, right, left))
+            x.append(max(low))
+        width = max(x[a] + length[a] + END
+                    for r in (0, 1) for a in range(n) if dev[r][a] is not None)
         return breaks, math.ceil(width / SITE), width
+
+    def settings(c):
+        n_flips = (0, 1) if cols[c][3][0] else (None,)
+        p_flips = (0, 1) if cols[c][3][1] else (None,)
+        return list(itertools.product(n_flips, p_flips))
 
     best, orders, best_w = None, set(), None
     for order in itertools.permutations(range(n)):
-        for flips in itertools.product([(0, 0), (0, 1), (1, 0), (1, 1)], repeat=n):
+        for flips in itertools.product(*(settings(c) for c in order)):
             br, si, w = cost(order, flips)
             if best is None or (br, si) < best:
                 best, orders, best_w = (br, si), set(), w
@@ -622,11 +1016,49 @@ def py_model(cols):
     return best[0], best[1], best_w, orders, cost
 
 
-@pytest.mark.parametrize("seed", range(12))
-def test_program_agrees_with_a_second_model(bf, tmp_path, seed):
-    rng = random.Random(seed)
+def py_report(cols, order, flips, cost):
+    """A placement report as kocgen writes it, `-` in every empty slot."""
+    n = len(order)
+    contacted = py_contacted(cols)
+    fields = {"cell": "RND", "columns": " ".join(cols[c][0] for c in order)}
+    for r, row, prefix in ((0, "nmos", "MN_"), (1, "pmos", "MP_")):
+        dev = [cols[c][3][r] for c in order]
+        on = [p for p in range(n) if dev[p] is not None]
+
+        def left(p):
+            return dev[p][0] if flips[p][r] else dev[p][1]
+
+        def right(p):
+            return dev[p][1] if flips[p][r] else dev[p][0]
+        words = []
+        for k in range(n + 1):
+            later = [p for p in on if p >= k]
+            if k > 0 and dev[k - 1] is None:
+                words.append("-")
+            elif k == 0:
+                words.append(f"{left(on[0])}:end")
+            elif not later:
+                words.append(f"{right(k - 1)}:end")
+            else:
+                a, b = right(k - 1), left(later[0])
+                if a != b:
+                    words.append(f"{a}/{b}:break")
+                else:
+                    words.append(f"{a}:{'contacted' if contacted(r, a) else 'shared'}")
+        fields[f"{row}_flip"] = " ".join("-" if d is None else str(flips[p][r])
+                                         for p, d in enumerate(dev))
+        fields[f"{row}_devices"] = " ".join("-" if d is None else prefix + cols[c][0]
+                                            for c, d in zip(order, dev))
+        fields[f"{row}_regions"] = " ".join(words)
+    fields["breaks"], fields["sites"], fields["width_nm"] = cost(order, flips)
+    return "".join(f"{k} = {v}\n" for k, v in fields.items())
+
+
+@pytest.mark.parametrize("seed, lone", [(s, False) for s in range(12)] + [(s, True) for s in range(12)])
+def test_program_agrees_with_a_second_model(bf, tmp_path, seed, lone):
+    rng = random.Random(seed + (1000 if lone else 0))
     n = 2 + seed % 3
-    text, cols = random_netlist(rng, n)
+    text, cols = random_netlist(rng, n, lone)
     r = run(bf, write(tmp_path, "rnd.cdl", text))
     assert r.returncode == 0, r.stderr
     out = parse(r.stdout)
@@ -635,49 +1067,22 @@ def test_program_agrees_with_a_second_model(bf, tmp_path, seed):
         (breaks, sites, width)
     assert set(out["order"]) == orders
     assert int(out["optimal_orders"]) == len(orders)
+    assert int(out["lone_columns"]) == sum(None in c[3] for c in cols)
 
     # a random placement, reported as a placer would, evaluates legal with the same figures
     order = list(range(n))
     rng.shuffle(order)
-    flips = [(rng.randint(0, 1), rng.randint(0, 1)) for _ in range(n)]
-    br, si, w = cost(order, flips)
-    regions = []
-    for r_ in (0, 1):
-        def left(i):
-            d, s = cols[order[i]][3][r_]
-            return d if flips[i][r_] else s
-
-        def right(i):
-            d, s = cols[order[i]][3][r_]
-            return s if flips[i][r_] else d
-        words = [f"{left(0)}:end"]
-        for i in range(n - 1):
-            a, b = right(i), left(i + 1)
-            if a != b:
-                words.append(f"{a}/{b}:break")
-            else:
-                # contacted by the same rule as py_model's
-                gates = {c[1] for c in cols}
-                other = {x for c in cols for x in c[3][1 - r_]}
-                deg = sum(x == a for c in cols for x in c[3][r_])
-                con = (a in ("VDD", "VSS") or a in PORTS or a in gates or a in other or deg > 2)
-                words.append(f"{a}:{'contacted' if con else 'shared'}")
-        words.append(f"{right(n - 1)}:end")
-        regions.append(" ".join(words))
-    place = write(tmp_path, "place.txt", "".join(f"{k} = {v}\n" for k, v in {
-        "cell": "RND", "columns": " ".join(cols[c][0] for c in order),
-        "nmos_flip": " ".join(str(f[0]) for f in flips),
-        "pmos_flip": " ".join(str(f[1]) for f in flips),
-        "nmos_regions": regions[0], "pmos_regions": regions[1],
-        "breaks": br, "width_nm": w, "sites": si}.items()))
+    flips = [tuple(None if cols[c][3][r] is None else rng.randint(0, 1) for r in (0, 1))
+             for c in order]
+    place = write(tmp_path, "place.txt", py_report(cols, order, flips, cost))
     r = run(bf, tmp_path / "rnd.cdl", "--evaluate", str(place))
     assert r.returncode == 0, r.stdout + r.stderr
 
 
-@pytest.mark.parametrize("seed", range(4))
-def test_speedups_agree_with_the_exhaustive_search(bf, tmp_path, seed):
-    rng = random.Random(100 + seed)
-    text, _ = random_netlist(rng, 5 + seed % 2)
+@pytest.mark.parametrize("seed, lone", [(s, False) for s in range(4)] + [(s, True) for s in range(4)])
+def test_speedups_agree_with_the_exhaustive_search(bf, tmp_path, seed, lone):
+    rng = random.Random(100 + seed + (1000 if lone else 0))
+    text, _ = random_netlist(rng, 5 + seed % 2, lone)
     p = write(tmp_path, "rnd.cdl", text)
     fast, full = run(bf, p), run(bf, p, "--exhaustive")
     assert fast.returncode == full.returncode == 0
@@ -685,3 +1090,125 @@ def test_speedups_agree_with_the_exhaustive_search(bf, tmp_path, seed):
     assert int(b["evaluated"]) == int(b["configurations"])
     a.pop("evaluated"), b.pop("evaluated")
     assert a == b
+
+
+# ---------------------------------------------------------------------------------------
+# 9. the random draw (tools/bruteforce/random_draw.py): cells with lone devices, placed by
+#    kocgen and compared with the enumerator
+
+_spec = importlib.util.spec_from_file_location("random_draw", ROOT / "tools" / "bruteforce" / "random_draw.py")
+random_draw = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(random_draw)
+KOCGEN = ROOT / "build" / "cmake" / "kocgen"
+
+
+def test_draw_cells_fit_the_bounds():
+    rng, again = random.Random(1), random.Random(1)
+    for k in range(60):
+        name, text, columns, lone = random_draw.draw_cell(rng, k)
+        assert random_draw.draw_cell(again, k)[1] == text  # one seed, one draw
+        cell = tomllib.loads(text)
+        assert 3 <= columns <= 8 and lone >= 1, text
+        assert cell["place"]["rlimit"] == random_draw.PLACE_RLIMIT
+        # the columns again: per stage, the gates of either network; lone, those of one only
+        count, single = 0, 0
+        for s in cell["stage"]:
+            down = set(random_draw.leaves(s["pdn"]))
+            up = down if s["pun"] in ("dual", "mirror") else set(random_draw.leaves(s["pun"]))
+            count += len(down | up)
+            single += len(down ^ up)
+        assert (count + ("keeper" in cell), single) == (columns, lone)
+        read = {g for s in cell["stage"] for key in ("pdn", "pun") for g in random_draw.leaves(s[key])}
+        assert {p for p in cell["ports"] if not p.startswith("Y")} == read - {"dual", "mirror"} - \
+            {s["out"] for s in cell["stage"]}
+
+
+@pytest.mark.parametrize("z3, least, kind", [
+    (("0", "6"), ("0", "6"), "equal"),
+    (("1", "5"), ("0", "6"), "differs"), (("0", "6"), ("1", "5"), "differs"),
+    (("0", "7"), ("0", "6"), "differs"), (("0", "6"), ("0", "7"), "differs"),
+])
+def test_draw_verdict(z3, least, kind):
+    assert random_draw.verdict(z3, least) == kind
+
+
+def test_draw_without_kocgen_fails(tmp_path, capsys):
+    code = random_draw.main(["--draws", "1", "--out", str(tmp_path / "run"),
+                             "--kocgen", str(tmp_path / "no_kocgen")])
+    assert code == 2
+    assert "no_kocgen is missing" in capsys.readouterr().err
+
+
+def test_draw_keeps_a_folder_it_did_not_make(tmp_path, capsys):
+    keep = tmp_path / "keep"
+    keep.mkdir()
+    (keep / "notes.txt").write_text("not a run folder")
+    assert random_draw.main(["--draws", "1", "--out", str(keep)]) == 2
+    assert "is not a run folder of this script" in capsys.readouterr().err
+    assert (keep / "notes.txt").is_file()
+
+
+def draw_lines(text):
+    pattern = (r"^draw (\d+) = columns (\d+) lone (\d+): (z3 \d+/\d+.*, enumerator \d+/\d+.*, "
+               r"(equal|differs)|.*illegal: .+|refused by kocgen: .+|kocgen failed: .+)$")
+    lines = [l for l in text.splitlines() if l.startswith("draw ")]
+    for line in lines:
+        assert re.match(pattern, line), line
+    return lines
+
+
+def test_draw_runs_and_scores(bf, tmp_path, capsys):
+    assert KOCGEN.is_file(), f"{KOCGEN} is missing: build kocgen first"
+    code = random_draw.main(["--draws", "4", "--seed", "1", "--out", str(tmp_path / "run")])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    assert len(draw_lines(out)) == 4
+    assert re.search(r"^score = \d of 4 equal$", out, re.M), out
+
+
+def fake_tool(tmp_path, name, body):
+    path = tmp_path / name
+    path.write_text(f"#!{sys.executable}\nimport sys, subprocess\n{body}\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_draw_counts_a_refusal_and_a_kocgen_failure(tmp_path, capsys):
+    # a refusal names the cell file and line; any other failure is kocgen's own
+    refuse = fake_tool(tmp_path, "refuse", "cell = sys.argv[-1]\n"
+                       "print(f'kocgen: {cell}:3: refused for the test', file=sys.stderr)\nsys.exit(1)")
+    code = random_draw.main(["--draws", "2", "--out", str(tmp_path / "a"), "--kocgen", str(refuse)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert len([l for l in draw_lines(out) if "refused by kocgen" in l]) == 2
+    assert "score = 0 of 2 equal" in out and "2 refused" in out
+    crash = fake_tool(tmp_path, "crash", "print('kocgen: z3 crashed', file=sys.stderr)\nsys.exit(1)")
+    code = random_draw.main(["--draws", "1", "--out", str(tmp_path / "b"), "--kocgen", str(crash)])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "kocgen failed: kocgen: z3 crashed" in out and "1 error" in out
+
+
+def test_draw_counts_an_illegal_report(bf, tmp_path, capsys):
+    # the real enumerator, except that every evaluation says the report is illegal
+    assert KOCGEN.is_file(), f"{KOCGEN} is missing: build kocgen first"
+    judge = fake_tool(tmp_path, "judge", f"if '--evaluate' in sys.argv:\n"
+                      f"    print('legal = no'); print('illegal: planted for the test'); sys.exit(1)\n"
+                      f"sys.exit(subprocess.run([{str(bf)!r}] + sys.argv[1:]).returncode)")
+    code = random_draw.main(["--draws", "4", "--seed", "1", "--out", str(tmp_path / "run"),
+                             "--bruteforce", str(judge)])
+    out = capsys.readouterr().out
+    placed = [l for l in draw_lines(out) if "refused" not in l]
+    assert code == 0 and placed, out
+    assert all(l.endswith("illegal: illegal: planted for the test") for l in placed), out
+    assert "score = 0 of 4 equal" in out
+
+
+def test_draw_counts_an_enumerator_without_figures(bf, tmp_path, capsys):
+    assert KOCGEN.is_file(), f"{KOCGEN} is missing: build kocgen first"
+    mute = fake_tool(tmp_path, "mute", "print('cell = X')")
+    code = random_draw.main(["--draws", "4", "--seed", "1", "--out", str(tmp_path / "run"),
+                             "--bruteforce", str(mute)])
+    out = capsys.readouterr().out
+    assert code == 1, out
+    assert "enumerator printed no least" in out

@@ -1,6 +1,7 @@
 """Bad inputs of the characterisation: a corner that is not locked, a missing, garbled or cut
 netlist. Each is refused in one line that names the cause and the file, before any folder is
 made, and earlier records stay as they were."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,14 @@ def netlist_text(cell="C2_1"):
     path = EXTRACTED / f"{cell}.spice"
     assert path.exists(), f"{path} is missing: run `make lib` first"
     return path.read_text()
+
+
+def first_line(text, pattern):
+    """The number and text of the first line that matches pattern."""
+    for number, line in enumerate(text.splitlines(), start=1):
+        if re.match(pattern, line):
+            return number, line
+    raise AssertionError(f"no line of the netlist matches {pattern}")
 
 
 def run(tmp_path, corner, netlist=None, cell="C2_1"):
@@ -83,15 +92,18 @@ def test_a_netlist_cut_at_a_line_is_refused(tmp_path):
     assert not (tmp_path / "records").exists()
 
 
-@pytest.mark.parametrize("kept,line,message", [
-    ("Cw18 Y x 6.65", 2, "cut short"),
-    ("Cw18 Y x", 29, "Cw18 has 2 fields before its parameters, fewer than 3"),
+@pytest.mark.parametrize("cut,message", [
+    ("value", "cut short"),
+    ("nets", "has 2 fields before its parameters, fewer than 3"),
 ])
-def test_a_netlist_cut_inside_a_line_is_refused(tmp_path, kept, line, message):
+def test_a_netlist_cut_inside_a_line_is_refused(tmp_path, cut, message):
     text = netlist_text()
-    path = garbled(tmp_path, text[:text.index("Cw18") + len(kept)])
+    number, line = first_line(text, r"Cw\d+ ")
+    name, first, second, value = line.split()
+    kept = f"{name} {first} {second}" + (f" {value[:4]}" if cut == "value" else "")
+    path = garbled(tmp_path, text[:text.index(line) + len(kept)])
     r, _ = run(tmp_path, CORNER, path)
-    refused(r, f"{path}:{line}: ", message)
+    refused(r, f"{path}:{2 if cut == 'value' else number}: ", message if cut == "value" else f"{name} {message}")
 
 
 def test_the_whole_netlist_with_its_ends_reads(tmp_path):
@@ -99,21 +111,33 @@ def test_the_whole_netlist_with_its_ends_reads(tmp_path):
     assert extracted.ports(path, CELLS["C2_1"]) == ["A", "B", "Y", "VDD", "VSS"]
 
 
-@pytest.mark.parametrize("old,new,message", [
-    ("w=0.15u l=0.5u", "w=0.1#5u l=0.5u", "'w=0.1#5u', which is no name=number"),
-    ("w=0.15u l=0.5u", "w= l=0.5u", "'w=', which is no name=number"),
-    ("Cw0 A B 1.3054e-16", "Cw0 A B 1.30$54e-16", "which is no number"),
-    ("Cw0 A B 1.3054e-16", "Cw0 A B", "fewer than 3"),
-    ("Cw0 A B 1.3054e-16", "Cw0 A B C 1.3054e-16", "which is no number"),
-    ("X0 x Y VDD VDD sg13_lv_pmos", "X0 x Y VDD VDD 13_lv_pmos", "'13_lv_pmos', which is no model"),
-    ("Cw0 A B 1.3054e-16", "Q0 A B 1.3054e-16", "Q0 is no element"),
-    ("Cw0 A B 1.3054e-16", ".param w=1", ".param is not read"),
-])
-def test_a_garbled_line_is_refused_with_its_line(tmp_path, old, new, message):
+def keeper_size(text):
+    return re.search(r"w=0\.15u l=[0-9.]+u", text).group(0)
+
+
+def wire(text):
+    return first_line(text, r"Cw\d+ ")[1]
+
+
+def keeper_pmos(text):
+    return re.search(r"X\d+ x Y VDD VDD sg13_lv_pmos", text).group(0)
+
+
+@pytest.mark.parametrize("find,edit,message", [
+    (keeper_size, lambda old: old.replace("w=0.15u", "w=0.1#5u"), "'w=0.1#5u', which is no name=number"),
+    (keeper_size, lambda old: old.replace("w=0.15u", "w="), "'w=', which is no name=number"),
+    (wire, lambda old: old[:-3] + "$" + old[-3:], "which is no number"),
+    (wire, lambda old: old.rsplit(" ", 1)[0], "fewer than 3"),
+    (wire, lambda old: old.rsplit(" ", 1)[0] + " C " + old.rsplit(" ", 1)[1], "which is no number"),
+    (keeper_pmos, lambda old: old.replace("sg13_lv_pmos", "13_lv_pmos"), "'13_lv_pmos', which is no model"),
+    (wire, lambda old: "Q0" + old[old.index(" "):], "Q0 is no element"),
+    (wire, lambda old: ".param w=1", ".param is not read"),
+], ids=["width", "empty width", "value", "no value", "three nets", "model", "element", "param"])
+def test_a_garbled_line_is_refused_with_its_line(tmp_path, find, edit, message):
     text = netlist_text()
-    assert old in text
+    old = find(text)
     line = text[:text.index(old)].count("\n") + 1
-    path = garbled(tmp_path, text.replace(old, new, 1))
+    path = garbled(tmp_path, text.replace(old, edit(old), 1))
     r, _ = run(tmp_path, CORNER, path)
     refused(r, f"{path}:{line}: ", message)
     assert not (tmp_path / "records").exists()
@@ -144,10 +168,15 @@ def test_a_netlist_that_is_no_text_is_refused(tmp_path):
 
 
 def test_continuation_lines_join_their_element(tmp_path):
-    text = netlist_text().replace(" ad=0.27405p pd=1.67u", "\n+ ad=0.27405p pd=1.67u", 1)
-    assert extracted.ports(garbled(tmp_path, text), CELLS["C2_1"]) == ["A", "B", "Y", "VDD", "VSS"]
-    broken = netlist_text().replace(" ad=0.27405p pd=1.67u", "\n+ ad=0.27@405p pd=1.67u", 1)
-    with pytest.raises(extracted.NetlistError, match=r"C2_1\.spice:3: X0 has the parameter 'ad=0\.27@405p'"):
+    text = netlist_text()
+    number, line = first_line(text, r"X\d+ .* ad=")
+    drains = re.search(r" ad=\S+ pd=\S+", line).group(0)
+    joined = text.replace(drains, "\n+" + drains, 1)
+    assert extracted.ports(garbled(tmp_path, joined), CELLS["C2_1"]) == ["A", "B", "Y", "VDD", "VSS"]
+    bad = drains.replace(" ad=", " ad=0@", 1)
+    broken = text.replace(drains, "\n+" + bad, 1)
+    name = line.split()[0]
+    with pytest.raises(extracted.NetlistError, match=rf"C2_1\.spice:{number}: {name} has the parameter 'ad=0@"):
         extracted.ports(garbled(tmp_path, broken), CELLS["C2_1"])
 
 

@@ -224,7 +224,7 @@ def test_cell_views_and_pins(tmp_path):
     headings = [line for line in page.splitlines() if line.startswith("## ")]
     assert headings[:5] == ["## Function", "## Cell", "## Views", "## Pins", "## Timing"]
     cell = section(page, "## Cell")
-    assert "| width | 10 sites, 4.8 um |" in cell and "| height | 3.78 um, 1 row |" in cell
+    assert "| width | 11 sites, 5.28 um |" in cell and "| height | 3.78 um, 1 row |" in cell
     assert "| site | CoreSite, 0.48 x 3.78 um |" in cell
     assert "From views/lef/C2R_1.lef and the site in the kit's LEF." in cell
     views = section(page, "## Views")
@@ -282,17 +282,17 @@ def test_negative_energy_note_under_the_input_energies(tmp_path, cell):
 
 
 def test_width_not_a_whole_number_of_sites_fails(tmp_path):
-    lef = lef_copy(tmp_path, "C2R_1", lambda t: t.replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.81 BY 3.78 ;"))
+    lef = lef_copy(tmp_path, "C2R_1", lambda t: t.replace("SIZE 5.28 BY 3.78 ;", "SIZE 5.29 BY 3.78 ;"))
     r, out = run(tmp_path, "C2R_1", lef=lef)
-    assert r.returncode != 0 and "the width is 4.81 um, 10.02 sites of 0.48 um, not a whole number" in r.stderr
+    assert r.returncode != 0 and "the width is 5.29 um, 11.02 sites of 0.48 um, not a whole number" in r.stderr
     assert not out.exists()
 
 
 @pytest.mark.parametrize("change,message", [
     (lambda t: without_pin(t, "VDD"), "has no pin of USE POWER"),
     (lambda t: without_pin(t, "VSS"), "has no pin of USE GROUND"),
-    (lambda t: t.replace("  SIZE 4.8 BY 3.78 ;\n", ""), "has no SIZE"),
-    (lambda t: t.replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.8 3.78 ;"), "not 'w BY h'"),
+    (lambda t: t.replace("  SIZE 5.28 BY 3.78 ;\n", ""), "has no SIZE"),
+    (lambda t: t.replace("SIZE 5.28 BY 3.78 ;", "SIZE 5.28 3.78 ;"), "not 'w BY h'"),
     (lambda t: t.replace("  SITE CoreSite ;\n", ""), "has no SITE"),
     (lambda t: t.replace("SITE CoreSite ;", "SITE WideSite ;"), "SITE WideSite is in neither of the kit's"),
     (lambda t: t.replace("  PIN R\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n",

@@ -6,6 +6,7 @@
 #include <map>
 
 #include "annotate/annotate.hpp"
+#include "draw/draw.hpp"
 #include "place/z3place.hpp"
 #include "flow/flow.hpp"
 
@@ -135,6 +136,39 @@ TEST(Annotate, RegionTakesTheBoundarysGap) {
         EXPECT_EQ((n_open ? g.n : g.p)[k].len, model.contacted) << k;
     }
     EXPECT_GT(facing, 0);
+}
+
+// A region that passes an empty slot is measured whole, gate edge to gate edge, in the model
+// and in the drawing, and each device beside it takes half. In LONESHARED the PMOS row's VDD runs
+// from x.A past B's empty slot to Y.x: 180 + 130 + 380 = 690 nm.
+TEST(Annotate, PassingRegionMeasuredWhole) {
+    const Template& t = tmpl();
+    Cell c = kocgen::test::cell_of("tests/cases/lone_shared.cell");
+    PlaceOptions o;
+    o.rlimit = c.rlimit;
+    Placement p = place_z3(c, t, o);
+    RowGeom model = model_geometry(p, t);
+    RowDrawing rows = draw_rows(c, p, t);
+    Diffusion drawn = draw_diffusion(c, p, t, rows, std::vector<int64_t>(p.cols.size() + 1, 0));
+    int passing = 0;
+    for (size_t k = 1; k + 1 < p.preg.size(); ++k) {
+        const Region& r = p.preg[k];
+        if (r.passed || r.end || r.brk || !p.preg[k + 1].passed) continue;
+        ++passing;
+        EXPECT_EQ(r.net, "VDD");
+        EXPECT_EQ(model.p[k].len, 690);
+        EXPECT_EQ(drawn.geom.p[k].len, 690);
+        EXPECT_EQ(drawn.geom.p[k].area, model.p[k].area);
+        Annotation a = annotate(c, p, model);
+        const Slot& left = p.cols[k - 1].p;
+        const Slot& right = p.cols[device_right_of(p, k, true)].p;
+        double half = 0.5 * model.p[k].area * 1e-18;
+        const DeviceAnnotation& l = dev(a, left.dev->name);
+        const DeviceAnnotation& rr = dev(a, right.dev->name);
+        EXPECT_NEAR(left.flipped ? l.as : l.ad, half, 1e-22);
+        EXPECT_NEAR(right.flipped ? rr.ad : rr.as, half, 1e-22);
+    }
+    EXPECT_EQ(passing, 1);
 }
 
 TEST(Annotate, SpiceNames) {

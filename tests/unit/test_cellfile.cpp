@@ -75,7 +75,7 @@ TEST(CellFile, C2_1Derives) {
     EXPECT_EQ(kn->source, "VSS");
     EXPECT_EQ(kp->source, "VDD");
     EXPECT_EQ(kn->w, 150);
-    EXPECT_EQ(kn->l, 500);
+    EXPECT_EQ(kn->l, 700);
 }
 
 TEST(CellFile, DualSwapsSeriesAndParallel) {
@@ -156,6 +156,20 @@ TEST(CellFile, GateThatFloats) {
     text.replace(text.find("[\"A\", \"B\", \"Y\"]"), 15, "[\"A\", \"B\", \"C\", \"Y\"]");
     std::string e = error_of(text);
     EXPECT_NE(e.find("case.cell:2: input port C drives no gate"), std::string::npos) << e;
+}
+
+// An input that drives only a PMOS gate is used, and its device is a lone one.
+TEST(CellFile, InputOnAPullUpAlone) {
+    std::string text = kBase;
+    text.replace(text.find("pdn = \"A & B\""), 13, "pdn = \"A\"");
+    text.replace(text.find("pun = \"mirror\""), 14, "pun = \"A & B\"");
+    EXPECT_EQ(error_of(text), "");
+    Cell c = parse_cell(text, "case.cell", tmpl());
+    int nmos_b = 0, pmos_b = 0;
+    for (auto& d : c.devices)
+        if (d.gate == "B") (d.pmos ? pmos_b : nmos_b) += 1;
+    EXPECT_EQ(nmos_b, 0);
+    EXPECT_EQ(pmos_b, 1);
 }
 
 TEST(CellFile, UnknownKey) {

@@ -34,12 +34,16 @@ Placement placed(const Cell& c) {
 
 }  // namespace
 
-// The placer's width for every boundary is what the rows draw before any widening.
+// The placer's width for every boundary is what the rows draw before any widening. The least
+// gate positions are found here as a longest path: each gate keeps Gat.b from the one before,
+// and each row's device keeps its region's gap from the row's previous device, across any empty
+// slots between.
 TEST(Draw, WidthModelEqualsTheDrawing) {
     const Template& t = tmpl();
     const WidthModel model(t);
     auto cases = every_case();
-    ASSERT_GE(cases.size(), 14u);
+    ASSERT_GE(cases.size(), 16u);
+    int lone_cases = 0;
     for (auto& path : cases) {
         Cell c = kocgen::test::cell_of(path);
         Placement p = placed(c);
@@ -47,16 +51,61 @@ TEST(Draw, WidthModelEqualsTheDrawing) {
         EXPECT_EQ(rows.right_edge, p.width_nm) << path;
         EXPECT_EQ(rows.width, p.sites * t.site) << path;
         std::vector<int64_t> gap = least_gaps(p, t);
+        const int n = static_cast<int>(p.cols.size());
+        std::vector<int64_t> x(n, 0);
+        int64_t last_edge[2] = {-1, -1};
+        int last_region[2] = {-1, -1};
+        bool lone = false;
+        for (int k = 0; k < n; ++k) {
+            x[k] = k == 0 ? model.end : x[k - 1] + p.cols[k - 1].l + model.uncontacted;
+            for (bool pmos : {false, true}) {
+                const Slot& s = pmos ? p.cols[k].p : p.cols[k].n;
+                if (!s.dev) {
+                    lone = true;
+                    continue;
+                }
+                const auto& reg = pmos ? p.preg : p.nreg;
+                if (last_edge[pmos] >= 0) {
+                    const Region& r = reg[last_region[pmos]];
+                    int64_t need = r.brk ? model.brk : r.contacted ? model.contacted : model.uncontacted;
+                    x[k] = std::max(x[k], last_edge[pmos] + need);
+                }
+                last_region[pmos] = k + 1;
+            }
+            for (bool pmos : {false, true})
+                if ((pmos ? p.cols[k].p : p.cols[k].n).dev) last_edge[pmos] = x[k] + p.cols[k].l;
+        }
+        lone_cases += lone;
         EXPECT_EQ(gap.front(), model.end) << path;
         EXPECT_EQ(gap.back(), model.end) << path;
-        for (size_t k = 1; k + 1 < gap.size(); ++k) {
-            int64_t expect = 0;
-            for (auto* row : {&p.nreg, &p.preg}) {
-                const Region& r = (*row)[k];
-                expect = std::max(expect, r.brk ? model.brk : r.contacted ? model.contacted : model.uncontacted);
-            }
-            EXPECT_EQ(gap[k], expect) << path << " boundary " << k;
+        for (int k = 1; k < n; ++k) EXPECT_EQ(gap[k], x[k] - x[k - 1] - p.cols[k - 1].l) << path << " boundary " << k;
+        EXPECT_EQ(x[n - 1] + p.cols[n - 1].l + model.end, p.width_nm) << path;
+    }
+    EXPECT_GE(lone_cases, 3);
+}
+
+// A lone device's gate line stops Gat.d short of the other row's Activ, and the other row's
+// diffusion runs on under it.
+TEST(Draw, LoneGateStopsShortOfTheOtherRow) {
+    const Template& t = tmpl();
+    for (const char* path : {"cells/ACP2_1/ACP2_1.cell", "tests/cases/routing/lone_break.cell", "tests/cases/lone_shared.cell"}) {
+        Cell c = kocgen::test::cell_of(path);
+        Placement p = placed(c);
+        RowDrawing rows = draw_rows(c, p, t);
+        Diffusion d = draw_diffusion(c, p, t, rows, std::vector<int64_t>(p.cols.size() + 1, 0));
+        int lone = 0;
+        for (size_t k = 0; k < p.cols.size(); ++k) {
+            if (p.cols[k].p.dev) continue;
+            ++lone;
+            const GateColumn& g = rows.gates[k];
+            EXPECT_EQ(g.y0, rows.poly_bottom) << path;
+            EXPECT_EQ(g.y1, rows.pmos_zone_bottom - t.gat_d) << path;
+            int64_t x0 = g.x0.base, x1 = g.x0.base + g.length;
+            for (auto& s : d.shapes)
+                if (s.layer == t.activ && s.rect.y0 >= rows.pmos_zone_bottom && s.rect.x0 < x1 && x0 < s.rect.x1)
+                    EXPECT_GE(s.rect.y0 - g.y1, t.gat_d) << path;
         }
+        EXPECT_EQ(lone, 1) << path;
     }
 }
 

@@ -106,10 +106,10 @@ TEST(Place, C2_1IsMinimalWithNoBreak) {
     EXPECT_TRUE(p.minimal);
     EXPECT_EQ(p.breaks, 0);
     EXPECT_EQ(p.lower_bound_breaks, 0);
-    // Hand count of the width model: ends 2 x 450, gates 3 x 130 + 500, boundaries two
-    // contacted (380) and one uncontacted (180): 2730 nm, 6 sites of 480 nm.
-    EXPECT_EQ(p.width_nm, 2730);
-    EXPECT_EQ(p.sites, 6);
+    // Hand count of the width model: ends 2 x 450, gates 3 x 130 + 700, boundaries two
+    // contacted (380) and one uncontacted (180): 2930 nm, 7 sites of 480 nm.
+    EXPECT_EQ(p.width_nm, 2930);
+    EXPECT_EQ(p.sites, 7);
 }
 
 TEST(Place, LectureGateIsAnEulerOrder) {
@@ -162,4 +162,69 @@ TEST(Place, BreaksMeetTheGraphBound) {
     EXPECT_TRUE(p.minimal);
     EXPECT_EQ(p.lower_bound_breaks, 2);  // one a row
     EXPECT_EQ(p.breaks, 2);
+}
+
+// ACP2_1's B has an NMOS only and takes a column of its own. Hand count: ends 2 x 450, gates
+// 3 x 130 + 700, NMOS boundaries VSS 380, x 380 and n1 180: 2930 nm, 7 sites (its kit build,
+// o21ai_1 and inv_1, takes 8).
+TEST(Place, LoneDeviceTakesAColumnOfItsOwn) {
+    Cell c = cell_of("cells/ACP2_1/ACP2_1.cell");
+    Placement p = place(c, c.rlimit);
+    EXPECT_TRUE(p.minimal);
+    EXPECT_EQ(p.cols.size(), 4u);
+    EXPECT_EQ(p.breaks, 0);
+    EXPECT_EQ(p.width_nm, 2930);
+    EXPECT_EQ(p.sites, 7);
+    int lone = 0;
+    for (auto& col : p.cols) {
+        ASSERT_TRUE(col.n.dev) << col.key;
+        if (!col.p.dev) {
+            ++lone;
+            EXPECT_EQ(col.key, "x.B");
+        }
+    }
+    EXPECT_EQ(lone, 1);
+}
+
+// A lone NMOS under a PMOS break. Hand count: ends 2 x 450, gates 5 x 130, NMOS boundaries n1
+// 180, VSS 380, Z 380 and VSS 380; the PMOS break across B's empty slot needs 890 nm gate to
+// gate, where the NMOS row gives 180 + 130 + 380 = 690, so 200 more: 3070 nm, 7 sites.
+TEST(Place, LoneDeviceUnderABreak) {
+    Cell c = cell_of("tests/cases/routing/lone_break.cell");
+    Placement p = place(c, c.rlimit);
+    EXPECT_TRUE(p.minimal);
+    EXPECT_EQ(p.breaks, 1);
+    EXPECT_EQ(p.lower_bound_breaks, 1);
+    EXPECT_EQ(p.width_nm, 3070);
+    EXPECT_EQ(p.sites, 7);
+    const int n = static_cast<int>(p.cols.size());
+    int lone = -1;
+    for (int k = 0; k < n; ++k)
+        if (!p.cols[k].p.dev) lone = k;
+    ASSERT_GT(lone, 0);
+    ASSERT_LT(lone, n - 1);
+    EXPECT_EQ(p.cols[lone].key, "x.B");
+    EXPECT_TRUE(p.preg[lone].brk);
+    EXPECT_TRUE(p.preg[lone + 1].passed);
+    EXPECT_FALSE(p.nreg[lone + 1].passed);
+    std::vector<int64_t> gap = least_gaps(p, tmpl());
+    EXPECT_EQ(gap[lone] + p.cols[lone].l + gap[lone + 1], 890);
+}
+
+// Two facing nets across an empty slot share only when they are one net.
+TEST(Place, RegionAcrossAnEmptySlotKeepsOneNet) {
+    for (const char* path : {"tests/cases/lone_shared.cell", "tests/cases/routing/lone_break.cell", "cells/ACP2_1/ACP2_1.cell"}) {
+        Cell c = cell_of(path);
+        Placement p = place(c, c.rlimit);
+        for (bool pmos : {false, true}) {
+            const auto& reg = pmos ? p.preg : p.nreg;
+            for (int k = 1; k < static_cast<int>(p.cols.size()); ++k) {
+                const Region& r = reg[k];
+                if (r.passed || r.end || r.brk) continue;
+                int right = device_right_of(p, k, pmos);
+                ASSERT_GE(right, 0) << path;
+                EXPECT_EQ(r.net, slot_of(p, right, pmos).left) << path << " boundary " << k;
+            }
+        }
+    }
 }

@@ -16,6 +16,7 @@ using kocgen::test::tmpl;
 namespace {
 
 Cell c2_1() { return kocgen::test::cell_of("cells/C2_1/C2_1.cell"); }
+Cell short_keeper() { return kocgen::test::cell_of("tests/cases/short_keeper.cell"); }
 
 Placement placed(const Cell& c, std::vector<std::string> order) {
     PlaceOptions o;
@@ -53,10 +54,10 @@ TEST(Route, C2_1Routes) {
         EXPECT_NE(pc.drawn.report.find(line), std::string::npos) << line;
 }
 
-// In the order keeper x.A x.B Y.x, C2_1 does not route in its placed width (6 sites) and does
-// in one more.
+// In the order keeper x.A x.B Y.x, C2_1 with its earlier 0.50 um keeper does not route in its
+// placed width (6 sites) and does in one more.
 TEST(Route, NeedsOneMoreSite) {
-    Cell c = c2_1();
+    Cell c = short_keeper();
     Placement p = placed(c, {"keeper", "x.A", "x.B", "Y.x"});
     EXPECT_EQ(p.sites, 6);
     std::string e = error_of([&] { draw_cell(c, p, tmpl(), 0); });
@@ -67,10 +68,10 @@ TEST(Route, NeedsOneMoreSite) {
 
 // Each retry bound: the case at the bound routes, one short of it fails by name.
 TEST(Route, WidthRetryBound) {
-    Cell c = c2_1();
+    Cell c = short_keeper();
     EXPECT_NO_THROW(place_and_route(c, tmpl(), RetryLimits{4, 1}));
     std::string e = error_of([&] { place_and_route(c, tmpl(), RetryLimits{4, 0}); });
-    EXPECT_NE(e.find("C2_1: no route in 2 orders of 0 breaks and 6 sites (at most 4), each grown by up to 0 sites"),
+    EXPECT_NE(e.find("SHORTKEEPER: no route in 2 orders of 0 breaks and 6 sites (at most 4), each grown by up to 0 sites"),
               std::string::npos) << e;
 }
 
@@ -84,11 +85,11 @@ TEST(Route, OrderRetryBound) {
 }
 
 TEST(Route, RlimitTooSmallFails) {
-    Cell c = c2_1();
+    Cell c = short_keeper();
     Placement p = placed(c, {"keeper", "x.A", "x.B", "Y.x"});
     c.route_rlimit = 4000;
     std::string e = error_of([&] { draw_cell(c, p, tmpl(), 1); });
-    EXPECT_NE(e.find("C2_1: z3 stopped at its route rlimit 1000 with no route at 7 sites"), std::string::npos) << e;
+    EXPECT_NE(e.find("SHORTKEEPER: z3 stopped at its route rlimit 1000 with no route at 7 sites"), std::string::npos) << e;
     c.route_rlimit = 3;  // a try's quarter rounds up to a count of one
     EXPECT_EQ(try_share(c), 1u);
     e = error_of([&] { draw_cell(c, p, tmpl(), 1); });

@@ -1,28 +1,6 @@
-// bruteforce: the independent referee of kocgen's placer ("Placement").
+// bruteforce: exhaustive placement referee
 //
-// It reads a derived device netlist (devices.cdl) and the template, and either
-//   - enumerates every column order and every flip of every device in both rows, and prints
-//     the least breaks, the least sites and every column order that reaches them; or
-//   - (--evaluate) recomputes a placement report's breaks, width and sites with its own code
-//     and checks that every region the report states agrees with the facing nets.
-//
-// It shares no code with src/: its own template reader, netlist reader and width model.
-//
-// Exit codes: 0 done (or the evaluated report is legal and its figures agree);
-//             1 the evaluated report is illegal or its figures disagree;
-//             2 a missing or garbled input, or a bad command line;
-//             3 the search space is past --limit (nothing was searched).
-//
-// Width model (lengths in nm, from the template's [rules] and [row]):
-//   margin_a    = max(ceil_to_grid(act_b / 2), psd_c - psd_overhang)
-//   END         = margin_a + cnt_c + cnt_a + cnt_f                  (each row end)
-//   UNCONTACTED = gat_b                  shared region, net stays in the row, degree 2
-//   CONTACTED   = 2 * cnt_f + cnt_a      shared region, net leaves the row or degree > 2
-//   BREAK       = 2 * (cnt_f + cnt_a + cnt_c) + act_b                (different nets)
-//   boundary    = max(NMOS row value, PMOS row value)
-//   total       = 2 * END + sum of the columns' L + sum of the boundaries
-//   sites       = ceil(total / site)
-// Objective, lexicographic: fewest breaks (NMOS + PMOS), then fewest sites.
+// It shares no code with src/, so that a fault in the placer's model cannot hide in both.
 
 #include <algorithm>
 #include <cctype>
@@ -103,11 +81,12 @@ long long ceil_div(long long a, long long b) { return (a + b - 1) / b; }
 // ---------------------------------------------------------------------------------------
 // template
 
+// region widths in nm, from the template's [rules] and [row]
 struct Widths {
-  long long end = 0;          // each row end
-  long long uncontacted = 0;  // shared, uncontacted
-  long long contacted = 0;    // shared, contacted
-  long long brk = 0;          // break
+  long long end = 0;          // margin_a + cnt_c + cnt_a + cnt_f
+  long long uncontacted = 0;  // gat_b, also the least poly spacing
+  long long contacted = 0;    // cnt_f + cnt_a + cnt_f
+  long long brk = 0;          // two contacted ends and act_b
   long long site = 0;
 };
 
@@ -173,9 +152,14 @@ struct Device {
   bool present = false;
 };
 
+// A column holds an NMOS, a PMOS or both; a lone device has the column to itself.
 struct Column {
   std::string key;
   Device dev[2];  // 0 = NMOS, 1 = PMOS
+
+  bool full() const { return dev[0].present && dev[1].present; }
+  const Device& any() const { return dev[0].present ? dev[0] : dev[1]; }
+  long long length() const { return any().l_nm; }
 };
 
 struct Netlist {
@@ -193,9 +177,15 @@ struct Netlist {
     net_id[name] = id;
     return id;
   }
+  int lone() const {
+    int count = 0;
+    for (const Column& c : cols) count += !c.full();
+    return count;
+  }
 };
 
 const char* kRowName[2] = {"NMOS", "PMOS"};
+const char* kPrefix[2] = {"MN_", "MP_"};
 
 std::string upper(std::string s) {
   for (char& c : s) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
@@ -235,15 +225,16 @@ Netlist read_cdl(const std::string& path) {
     }
     if (!in_subckt) fail_input(at + "a line before .SUBCKT: " + line);
     if (head[0] != 'M') fail_input(at + "not a device line: " + line);
+
     // NAME DRAIN GATE SOURCE BULK MODEL w=..u l=..u
     if (tok.size() != 8)
       fail_input(at + "a device line needs 8 fields (NAME DRAIN GATE SOURCE BULK MODEL w=..u "
                       "l=..u), it has " + std::to_string(tok.size()) + ": " + line);
     const std::string& name = tok[0];
     int row;
-    if (name.compare(0, 3, "MN_") == 0)
+    if (name.compare(0, 3, kPrefix[0]) == 0)
       row = 0;
-    else if (name.compare(0, 3, "MP_") == 0)
+    else if (name.compare(0, 3, kPrefix[1]) == 0)
       row = 1;
     else
       fail_input(at + "a device name must start with MN_ or MP_: " + line);
@@ -265,6 +256,7 @@ Netlist read_cdl(const std::string& path) {
       *dst = v;
     }
     if (w_nm < 0 || l_nm < 0) fail_input(at + "a device needs both w= and l=: " + line);
+
     auto ci = col_index.find(key);
     if (ci == col_index.end()) {
       ci = col_index.emplace(key, static_cast<int>(nl.cols.size())).first;
@@ -284,13 +276,12 @@ Netlist read_cdl(const std::string& path) {
   if (!in_subckt) fail_input(path + ": no .SUBCKT line");
   if (!ended) fail_input(path + ": no .ENDS line");
   if (nl.cols.empty()) fail_input(path + ": no devices");
+
+  // check the pairs of full columns
+  bool row_used[2] = {false, false};
   for (const Column& c : nl.cols) {
-    for (int r = 0; r < 2; ++r)
-      if (!c.dev[r].present) {
-        int other = c.dev[1 - r].line;
-        fail_input(where(path, other) + ": column " + c.key + " has no " + kRowName[r] +
-                   " device (M" + (r == 0 ? "N_" : "P_") + c.key + ")");
-      }
+    for (int r = 0; r < 2; ++r) row_used[r] = row_used[r] || c.dev[r].present;
+    if (!c.full()) continue;
     const Device& n = c.dev[0];
     const Device& p = c.dev[1];
     int later = std::max(n.line, p.line);
@@ -301,11 +292,15 @@ Netlist read_cdl(const std::string& path) {
       fail_input(where(path, later) + ": column " + c.key + ": NMOS l and PMOS l differ (" +
                  std::to_string(n.l_nm) + " nm, " + std::to_string(p.l_nm) + " nm)");
   }
+
+  // A row without devices has no ends to state, and kocgen never derives one.
+  for (int r = 0; r < 2; ++r)
+    if (!row_used[r]) fail_input(path + ": the " + kRowName[r] + " row has no device");
   return nl;
 }
 
 // ---------------------------------------------------------------------------------------
-// the model: facing nets and region widths
+// the model
 
 // flip 0: source left, drain right; flip 1: drain left, source right.
 int left_net(const Device& d, int flip) { return flip ? d.drain : d.source; }
@@ -329,17 +324,22 @@ struct Model {
       degree[r].assign(nets, 0);
       on_row[r].assign(nets, 0);
     }
+
+    // count terminals of the devices present
     fixed = 2 * w.end;
     for (const Column& c : netlist.cols) {
-      fixed += c.dev[0].l_nm;
+      fixed += c.length();
       for (int r = 0; r < 2; ++r) {
         const Device& d = c.dev[r];
+        if (!d.present) continue;
         ++degree[r][d.drain];
         ++degree[r][d.source];
         on_row[r][d.drain] = on_row[r][d.source] = 1;
         is_gate[d.gate] = 1;
       }
     }
+
+    // decide which shared regions need a contact
     for (int r = 0; r < 2; ++r) {
       contacted[r].assign(nets, 0);
       why[r].assign(nets, "");
@@ -362,7 +362,7 @@ struct Model {
     }
   }
 
-  // width of one row at a boundary whose facing nets are a (left) and b (right)
+  // least gap in one row between two consecutive devices whose facing nets are a and b
   long long row_value(int row, int a, int b) const {
     if (a != b) return w.brk;
     return contacted[row][a] ? w.contacted : w.uncontacted;
@@ -371,8 +371,9 @@ struct Model {
 };
 
 // ---------------------------------------------------------------------------------------
-// configuration count n! * 4^n, as a decimal big integer (base 1e9 limbs, least first)
+// configuration count: n! x 4 for each full column x 2 for each lone one
 
+// A decimal big integer in base 1e9 limbs, least first.
 struct Big {
   std::vector<uint32_t> limb{1};
   void mul(uint32_t k) {
@@ -404,28 +405,41 @@ struct Big {
   }
 };
 
-Big configurations(int n) {
+Big configurations(const Netlist& nl) {
   Big b;
-  for (int k = 2; k <= n; ++k) b.mul(static_cast<uint32_t>(k));
-  for (int k = 0; k < n; ++k) b.mul(4);
+  for (size_t k = 2; k <= nl.cols.size(); ++k) b.mul(static_cast<uint32_t>(k));
+  for (const Column& c : nl.cols) b.mul(c.full() ? 4 : 2);
   return b;
 }
 
 // ---------------------------------------------------------------------------------------
 // enumeration
 
-// A flip pair of one column: bit 0 the NMOS flip, bit 1 the PMOS flip.
-struct Edge {
-  long long width;
-  int breaks;
+// One way to set a column: bit 0 the NMOS flip, bit 1 the PMOS flip. A lone column varies
+// only its own row's bit, so it has two settings where a full one has four.
+struct Setting {
+  int code = 0;
+  bool present[2] = {false, false};
+  int left[2] = {-1, -1};
+  int right[2] = {-1, -1};
+};
+
+// What a partial placement leaves for the next column, row by row: the right net of the
+// row's last device (-1 before the first) and the distance from that device's right edge
+// to the right edge of the last placed poly line.
+struct Front {
+  int net[2] = {-1, -1};
+  long long slack[2] = {0, 0};
 };
 
 struct Search {
   const Model& m;
   int n;
   bool speedups;
-  std::vector<Edge> table;  // [a][fa][b][fb]: a left of b
-  long long min_edge = 0;   // least boundary width of any pair: a lower bound per boundary
+  std::vector<std::vector<Setting>> settings;  // per column
+  std::vector<long long> length;               // per column
+  long long min_gap = 0;  // least gap between adjacent columns: a lower bound per gap
+
   // best so far
   int best_breaks = 1 << 30;
   long long best_sites = 1LL << 60;
@@ -436,34 +450,47 @@ struct Search {
 
   Search(const Model& model, bool use_speedups)
       : m(model), n(model.n), speedups(use_speedups), order(model.n, -1) {
-    table.resize(static_cast<size_t>(n) * 4 * n * 4);
-    min_edge = 1LL << 60;
-    for (int a = 0; a < n; ++a)
-      for (int fa = 0; fa < 4; ++fa)
-        for (int b = 0; b < n; ++b)
-          for (int fb = 0; fb < 4; ++fb) {
-            Edge e{0, 0};
-            for (int r = 0; r < 2; ++r) {
-              int x = right_net(m.nl->cols[a].dev[r], (fa >> r) & 1);
-              int y = left_net(m.nl->cols[b].dev[r], (fb >> r) & 1);
-              e.breaks += x != y;
-              e.width = std::max(e.width, m.row_value(r, x, y));
-            }
-            at(a, fa, b, fb) = e;
-            if (a != b) min_edge = std::min(min_edge, e.width);
-          }
-    if (n < 2) min_edge = 0;
-  }
+    // list each column's settings
+    for (const Column& c : m.nl->cols) {
+      std::vector<Setting> list;
+      for (int code = 0; code < 4; ++code) {
+        if ((!c.dev[0].present && (code & 1)) || (!c.dev[1].present && (code & 2))) continue;
+        Setting s;
+        s.code = code;
+        for (int r = 0; r < 2; ++r) {
+          if (!c.dev[r].present) continue;
+          s.present[r] = true;
+          s.left[r] = left_net(c.dev[r], (code >> r) & 1);
+          s.right[r] = right_net(c.dev[r], (code >> r) & 1);
+        }
+        list.push_back(s);
+      }
+      settings.push_back(list);
+      length.push_back(c.length());
+    }
 
-  Edge& at(int a, int fa, int b, int fb) {
-    return table[((static_cast<size_t>(a) * 4 + fa) * n + b) * 4 + fb];
+    // Two adjacent columns are at least the poly spacing apart, and at least the row value
+    // in each row where both hold a device. A row with an empty slot bounds nothing here.
+    min_gap = 1LL << 60;
+    for (int a = 0; a < n; ++a)
+      for (const Setting& sa : settings[a])
+        for (int b = 0; b < n; ++b)
+          for (const Setting& sb : settings[b]) {
+            if (a == b) continue;
+            long long gap = m.w.uncontacted;
+            for (int r = 0; r < 2; ++r)
+              if (sa.present[r] && sb.present[r])
+                gap = std::max(gap, m.row_value(r, sa.right[r], sb.left[r]));
+            min_gap = std::min(min_gap, gap);
+          }
+    if (n < 2) min_gap = 0;
   }
 
   // (breaks, sites) of a branch cannot reach the best: prune it
-  bool hopeless(int breaks, long long width, int boundaries_left) const {
+  bool hopeless(int breaks, long long width, int gaps_left) const {
     if (breaks > best_breaks) return true;
     if (breaks < best_breaks) return false;
-    long long bound = m.fixed + width + boundaries_left * min_edge;
+    long long bound = m.fixed + width + gaps_left * min_gap;
     return m.sites(bound) > best_sites;
   }
 
@@ -483,13 +510,13 @@ struct Search {
     best_orders.insert(order);
   }
 
-  // place position pos; prev/pflip is the column and flip pair at pos - 1
-  void dfs(int pos, uint32_t used, int prev, int pflip, int breaks, long long width) {
+  // width is the sum of the gaps so far; the total adds 2 * END and every L
+  void dfs(int pos, uint32_t used, const Front& front, int breaks, long long width) {
     if (pos == n) {
       leaf(breaks, width);
       return;
     }
-    int boundaries_left = n - 1 - pos;  // after the boundary (pos - 1, pos)
+    int gaps_left = n - 1 - pos;
     for (int c = 0; c < n; ++c) {
       if (used & (1u << c)) continue;
       uint32_t now = used | (1u << c);
@@ -500,23 +527,35 @@ struct Search {
         if (pos == n - 1 ? c < first : (((~now) & ((1u << n) - 1u) & above_first) == 0)) continue;
       }
       order[pos] = c;
-      for (int f = 0; f < 4; ++f) {
+      for (const Setting& s : settings[c]) {
         int b = breaks;
-        long long w = width;
+        long long gap = 0;
         if (pos > 0) {
-          const Edge& e = at(prev, pflip, c, f);
-          b += e.breaks;
-          w += e.width;
-          if (speedups && hopeless(b, w, boundaries_left)) continue;
+          gap = m.w.uncontacted;
+          for (int r = 0; r < 2; ++r) {
+            if (!s.present[r] || front.net[r] < 0) continue;
+            b += front.net[r] != s.left[r];
+            gap = std::max(gap, m.row_value(r, front.net[r], s.left[r]) - front.slack[r]);
+          }
+          if (speedups && hopeless(b, width + gap, gaps_left)) continue;
         }
-        dfs(pos + 1, now, c, f, b, w);
+        Front next = front;
+        for (int r = 0; r < 2; ++r) {
+          if (s.present[r]) {
+            next.net[r] = s.right[r];
+            next.slack[r] = 0;
+          } else {
+            next.slack[r] += gap + length[c];
+          }
+        }
+        dfs(pos + 1, now, next, b, width + gap);
       }
     }
     order[pos] = -1;
   }
 
   void run() {
-    dfs(0, 0, -1, 0, 0, 0);
+    dfs(0, 0, Front{}, 0, 0);
     if (speedups && n >= 2) {
       // every mirrored order has the same cost and was left out of the search
       std::vector<std::vector<int>> found(best_orders.begin(), best_orders.end());
@@ -539,13 +578,8 @@ std::string order_text(const Netlist& nl, const std::vector<int>& order) {
 
 int enumerate(const Netlist& nl, const Widths& w, unsigned long long limit, bool speedups) {
   Model m(nl, w);
-  if (m.n > 31) {
-    std::cerr << "error: " << configurations(m.n).str() << " configurations exceed the limit "
-              << limit << "\n";
-    return 3;
-  }
-  Big count = configurations(m.n);
-  if (count.greater_than(limit)) {
+  Big count = configurations(nl);
+  if (m.n > 31 || count.greater_than(limit)) {
     std::cerr << "error: " << count.str() << " configurations exceed the limit " << limit << "\n";
     return 3;
   }
@@ -556,6 +590,7 @@ int enumerate(const Netlist& nl, const Widths& w, unsigned long long limit, bool
   std::sort(lines.begin(), lines.end());
   std::cout << "cell = " << nl.cell << "\n"
             << "columns = " << m.n << "\n"
+            << "lone_columns = " << nl.lone() << "\n"
             << "configurations = " << count.str() << "\n"
             << "evaluated = " << s.leaves << "\n"
             << "min_breaks = " << s.best_breaks << "\n"
@@ -570,7 +605,9 @@ int enumerate(const Netlist& nl, const Widths& w, unsigned long long limit, bool
 // evaluation of a placement report
 
 struct Region {
+  bool empty = false;                  // `-`: the boundary lies inside a region
   std::string net, left, right, word;  // left/right only for a break
+  std::string text;
 };
 
 int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
@@ -605,30 +642,45 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
     return static_cast<long long>(x);
   };
 
+  // read the report's fields
   std::string cell = get("cell").first;
   std::vector<std::string> columns = split_ws(get("columns").first);
   if (columns.empty()) fail_input(where(path, get("columns").second) + ": columns is empty");
-  std::vector<int> flips[2];
-  const char* flip_key[2] = {"nmos_flip", "pmos_flip"};
-  const char* region_key[2] = {"nmos_regions", "pmos_regions"};
+  std::vector<int> flips[2];  // -1 for `-`
+  std::vector<std::string> devices[2];
   std::vector<Region> regions[2];
+  const char* flip_key[2] = {"nmos_flip", "pmos_flip"};
+  const char* device_key[2] = {"nmos_devices", "pmos_devices"};
+  const char* region_key[2] = {"nmos_regions", "pmos_regions"};
+  auto count_error = [&](const char* key, size_t have, int line) {
+    fail_input(where(path, line) + ": " + key + " has " + std::to_string(have) + " values for " +
+               std::to_string(columns.size()) + " columns");
+  };
   for (int r = 0; r < 2; ++r) {
     const auto& v = get(flip_key[r]);
     for (const std::string& t : split_ws(v.first)) {
-      if (t != "0" && t != "1")
-        fail_input(where(path, v.second) + ": " + flip_key[r] + " holds " + t + ", not 0 or 1");
-      flips[r].push_back(t == "1");
+      if (t != "0" && t != "1" && t != "-")
+        fail_input(where(path, v.second) + ": " + flip_key[r] + " holds " + t + ", not 0, 1 or -");
+      flips[r].push_back(t == "-" ? -1 : t == "1");
     }
-    if (flips[r].size() != columns.size())
-      fail_input(where(path, v.second) + ": " + flip_key[r] + " has " +
-                 std::to_string(flips[r].size()) + " values for " +
-                 std::to_string(columns.size()) + " columns");
+    if (flips[r].size() != columns.size()) count_error(flip_key[r], flips[r].size(), v.second);
+
+    const auto& dv = get(device_key[r]);
+    devices[r] = split_ws(dv.first);
+    if (devices[r].size() != columns.size()) count_error(device_key[r], devices[r].size(), dv.second);
+
     const auto& rv = get(region_key[r]);
     for (const std::string& t : split_ws(rv.first)) {
-      size_t colon = t.rfind(':');
       Region g;
+      g.text = t;
+      if (t == "-") {
+        g.empty = true;
+        regions[r].push_back(g);
+        continue;
+      }
+      size_t colon = t.rfind(':');
       if (colon == std::string::npos || colon == 0)
-        fail_input(where(path, rv.second) + ": region " + t + " is not NET:WORD");
+        fail_input(where(path, rv.second) + ": region " + t + " is not NET:WORD or -");
       g.net = t.substr(0, colon);
       g.word = t.substr(colon + 1);
       if (g.word != "end" && g.word != "contacted" && g.word != "shared" && g.word != "break")
@@ -650,7 +702,14 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
   long long st_sites = get_int("sites");
 
   std::vector<std::string> illegal, mismatch;
-  // columns must be a permutation of the netlist's column keys
+  auto verdict = [&](bool figures_done) {
+    if (!figures_done) std::cout << "legal = no\n";
+    for (const std::string& s : illegal) std::cout << s << "\n";
+    for (const std::string& s : mismatch) std::cout << s << "\n";
+    return illegal.empty() && mismatch.empty() ? 0 : 1;
+  };
+
+  // check the order against the netlist's columns
   std::map<std::string, int> key_index;
   for (size_t i = 0; i < nl.cols.size(); ++i) key_index[nl.cols[i].key] = static_cast<int>(i);
   std::vector<int> order;
@@ -667,29 +726,68 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
   for (const Column& c : nl.cols)
     if (!seen.count(c.key)) illegal.push_back("illegal: column " + c.key + " is not placed");
   if (cell != nl.cell) mismatch.push_back("mismatch: cell " + cell + " stated, the netlist is " + nl.cell);
+  if (!illegal.empty()) return verdict(false);
 
-  if (!illegal.empty()) {
-    // no order to evaluate
-    std::cout << "legal = no\n";
-    for (const std::string& s : illegal) std::cout << s << "\n";
-    for (const std::string& s : mismatch) std::cout << s << "\n";
-    return 1;
-  }
-
-  Model m(nl, w);
-  int n = m.n;
-  const auto& name = nl.net_names;
-  int breaks = 0;
-  long long width = m.fixed;
-  std::vector<long long> bw(n > 0 ? n - 1 : 0, 0);
+  // check every slot: `-` exactly where the column has no device in the row
+  int n = static_cast<int>(order.size());
+  auto present = [&](int r, int pos) { return nl.cols[order[pos]].dev[r].present; };
+  bool flips_agree = true;
   for (int r = 0; r < 2; ++r) {
-    auto dev = [&](int pos) -> const Device& { return nl.cols[order[pos]].dev[r]; };
-    for (int i = 0; i + 1 < n; ++i) {
-      int a = right_net(dev(i), flips[r][i]);
-      int b = left_net(dev(i + 1), flips[r][i + 1]);
-      breaks += a != b;
-      bw[i] = std::max(bw[i], m.row_value(r, a, b));
+    std::string row = kRowName[r];
+    for (int p = 0; p < n; ++p) {
+      const std::string& key = nl.cols[order[p]].key;
+      std::string at = "illegal: column " + std::to_string(p) + " (" + key + ") ";
+      std::string device = kPrefix[r] + key;
+      if (present(r, p) && flips[r][p] < 0) {
+        illegal.push_back(at + "has " + device + " but " + flip_key[r] + " states -");
+        flips_agree = false;
+      } else if (!present(r, p) && flips[r][p] >= 0) {
+        illegal.push_back(at + "has no " + row + " device but " + flip_key[r] + " states " +
+                          std::to_string(flips[r][p]) + ", not -");
+        flips_agree = false;
+      }
+      const std::string& stated = devices[r][p];
+      if (present(r, p) && stated != device)
+        illegal.push_back(at + "has " + device + " but " + device_key[r] + " states " + stated);
+      else if (!present(r, p) && stated != "-")
+        illegal.push_back(at + "has no " + row + " device but " + device_key[r] + " states " +
+                          stated + ", not -");
     }
+  }
+  if (!flips_agree) return verdict(false);
+
+  // place the columns at their least positions and count the breaks
+  Model m(nl, w);
+  const auto& name = nl.net_names;
+  auto dev = [&](int r, int pos) -> const Device& { return nl.cols[order[pos]].dev[r]; };
+  auto left_at = [&](int r, int pos) { return left_net(dev(r, pos), flips[r][pos]); };
+  auto right_at = [&](int r, int pos) { return right_net(dev(r, pos), flips[r][pos]); };
+  std::vector<long long> x(n, 0), len(n, 0);
+  for (int p = 0; p < n; ++p) len[p] = nl.cols[order[p]].length();
+  int breaks = 0;
+  int last[2] = {-1, -1};
+  for (int p = 0; p < n; ++p) {
+    x[p] = p == 0 ? w.end : x[p - 1] + len[p - 1] + w.uncontacted;
+    for (int r = 0; r < 2; ++r) {
+      if (!present(r, p)) continue;
+      int a = last[r];
+      if (a < 0) {
+        x[p] = std::max(x[p], w.end);
+      } else {
+        int facing_left = right_at(r, a), facing_right = left_at(r, p);
+        breaks += facing_left != facing_right;
+        x[p] = std::max(x[p], x[a] + len[a] + m.row_value(r, facing_left, facing_right));
+      }
+    }
+    for (int r = 0; r < 2; ++r)
+      if (present(r, p)) last[r] = p;
+  }
+  long long width = 0;
+  for (int r = 0; r < 2; ++r) width = std::max(width, x[last[r]] + len[last[r]] + w.end);
+  long long sites = m.sites(width);
+
+  // check every region entry: boundary k lies left of column k
+  for (int r = 0; r < 2; ++r) {
     std::string row = kRowName[r];
     const std::vector<Region>& rg = regions[r];
     if (static_cast<int>(rg.size()) != n + 1) {
@@ -698,22 +796,44 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
                         " columns need " + std::to_string(n + 1));
       continue;
     }
-    int outer[2] = {left_net(dev(0), flips[r][0]), right_net(dev(n - 1), flips[r][n - 1])};
-    const char* side[2] = {"left", "right"};
-    for (int e = 0; e < 2; ++e) {
-      const Region& g = rg[e == 0 ? 0 : n];
-      if (g.word != "end" || g.net != name[outer[e]])
-        illegal.push_back("illegal: " + row + " " + side[e] + " end states " + g.net + ":" +
-                          g.word + ", the outer net is " + name[outer[e]] + " (" +
-                          name[outer[e]] + ":end)");
-    }
-    for (int i = 0; i + 1 < n; ++i) {
-      const Region& g = rg[i + 1];
-      int a = right_net(dev(i), flips[r][i]);
-      int b = left_net(dev(i + 1), flips[r][i + 1]);
-      std::string at = "illegal: boundary " + std::to_string(i) + " " + row + " ";
+    std::vector<int> next(n + 1, -1);  // the first column at or right of k with a device
+    for (int k = n - 1; k >= 0; --k) next[k] = present(r, k) ? k : next[k + 1];
+
+    for (int k = 0; k <= n; ++k) {
+      const Region& g = rg[k];
+      std::string at = "illegal: boundary " + std::to_string(k) + " " + row + " ";
+      if (k > 0 && !present(r, k - 1)) {
+        if (!g.empty)
+          illegal.push_back(at + "states " + g.text + " but column " + std::to_string(k - 1) +
+                            " (" + nl.cols[order[k - 1]].key + ") has no " + row +
+                            " device there, so the entry is -");
+        continue;
+      }
+      if (g.empty) {
+        const std::string& key = nl.cols[order[std::max(k - 1, 0)]].key;
+        std::string cause = k == 0 ? "it is the row's left end"
+                                   : "column " + std::to_string(k - 1) + " (" + key + ") holds " +
+                                         kPrefix[r] + key;
+        illegal.push_back(at + "states - but " + cause);
+        continue;
+      }
+
+      // row ends
+      if (k == 0 || next[k] < 0) {
+        bool left_end = k == 0;
+        int outer = left_end ? left_at(r, next[0]) : right_at(r, k - 1);
+        if (g.word != "end" || g.net != name[outer])
+          illegal.push_back("illegal: " + row + (left_end ? " left" : " right") + " end states " +
+                            g.text + ", the outer net is " + name[outer] + " (" + name[outer] +
+                            ":end at boundary " + std::to_string(k) + ")");
+        continue;
+      }
+
+      // a region between two devices, across any empty slots
+      int a = right_at(r, k - 1);
+      int b = left_at(r, next[k]);
       if (g.word == "end") {
-        illegal.push_back(at + "states " + g.net + ":end inside the row");
+        illegal.push_back(at + "states " + g.text + " inside the row");
       } else if (g.word == "break") {
         if (a == b)
           illegal.push_back(at + "states a break " + g.net + " but both facing nets are " + name[a]);
@@ -721,22 +841,20 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
           illegal.push_back(at + "states break " + g.net + " but the facing nets are " + name[a] +
                             "/" + name[b]);
       } else if (a != b) {
-        illegal.push_back(at + "shares " + name[a] + " with " + name[b] + " (states " + g.net +
-                          ":" + g.word + ")");
+        illegal.push_back(at + "shares " + name[a] + " with " + name[b] + " (states " + g.text + ")");
       } else if (g.net != name[a]) {
-        illegal.push_back(at + "states " + g.net + ":" + g.word + " but both facing nets are " +
-                          name[a]);
+        illegal.push_back(at + "states " + g.text + " but both facing nets are " + name[a]);
       } else if (g.word == "shared" && m.contacted[r][a]) {
-        illegal.push_back(at + "states " + g.net + ":shared but " + g.net +
-                          " must be contacted (" + m.why[r][a] + ")");
+        illegal.push_back(at + "states " + g.text + " but " + g.net + " must be contacted (" +
+                          m.why[r][a] + ")");
       } else if (g.word == "contacted" && !m.contacted[r][a]) {
-        illegal.push_back(at + "states " + g.net + ":contacted but " + g.net +
+        illegal.push_back(at + "states " + g.text + " but " + g.net +
                           " stays in the row with degree 2, so the region is uncontacted (shared)");
       }
     }
   }
-  for (long long x : bw) width += x;
-  long long sites = m.sites(width);
+
+  // compare the stated figures
   if (st_breaks != breaks)
     mismatch.push_back("mismatch: breaks = " + std::to_string(st_breaks) + " stated, " +
                        std::to_string(breaks) + " evaluated");
@@ -750,9 +868,7 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
             << "evaluate_width_nm = " << width << "\n"
             << "evaluate_sites = " << sites << "\n"
             << "legal = " << (illegal.empty() ? "yes" : "no") << "\n";
-  for (const std::string& s : illegal) std::cout << s << "\n";
-  for (const std::string& s : mismatch) std::cout << s << "\n";
-  return illegal.empty() && mismatch.empty() ? 0 : 1;
+  return verdict(true);
 }
 
 // ---------------------------------------------------------------------------------------
@@ -760,14 +876,17 @@ int evaluate(const Netlist& nl, const Widths& w, const std::string& path) {
 const char* kUsage =
     "usage: bruteforce --template FILE --cdl FILE [--limit N] [--exhaustive]\n"
     "       bruteforce --template FILE --cdl FILE --evaluate PLACE_TXT\n"
-    "  --limit N      most configurations (n! * 4^n) it searches; default 2700000000\n"
-    "  --exhaustive   no mirror symmetry and no pruning: every configuration is costed\n";
+    "  --limit N      most configurations it searches (n! x 4 for each full column x 2 for\n"
+    "                 each lone column); default 2700000000\n"
+    "  --exhaustive   no mirror symmetry and no pruning: every configuration is costed\n"
+    "exit status: 0 done, or the report is legal and its figures agree; 1 the report is\n"
+    "illegal or its figures disagree; 2 a missing or garbled input; 3 past --limit\n";
 
 }  // namespace
 
 int main(int argc, char** argv) {
   std::string tmpl, cdl, place;
-  unsigned long long limit = 2700000000ULL;  // "Placement": 2.7e9 at 8 columns
+  unsigned long long limit = 2700000000ULL;  // fits 8 columns of any kind
   bool exhaustive = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];

@@ -135,12 +135,17 @@ arbiter_pipeline uses all four cells with kit gates and latches, is placed and r
 and passes signoff's `routed` check. Its gate-level netlist runs every handshake in iverilog with
 the cells' specify delays, and it is timed at both corners on a netlist with its handshake
 loops opened ("The block"). Placement is z3's (fewest breaks, then fewest sites; proved
-minimal), checked against the independent brute-force enumerator in tools/bruteforce/.
+minimal), checked against the independent brute-force enumerator in tools/bruteforce/. A
+device with no partner of its gate in the other network, such as ACP2_1's B, takes a column
+of its own, so ACP2_1 is drawn in 7 sites against its kit build's 8.
 Routing is z3's too: contacts, gate contacts, poly jogs, Metal1 and pins on tracks by zone,
 with the gap widening chosen by z3 and diffusion breaks drawn. One `[route] rlimit` bounds a
-cell's whole retry loop, a quarter of it for each try. The routing set of fifteen compound
+cell's whole retry loop, a quarter of it for each try. The routing set of sixteen compound
 gates routes at its bar (the kit's width, or the placement plus one site) or under it and
-passes DRC and LVS ("Routing: z3 on tracks by zone"). signoff/pending lists every cell, fault,
+passes DRC and LVS ("Routing: z3 on tracks by zone"). The cells are timed against their kit
+builds in OpenSTA (benches/drive.py) and MUTEX2_1 against its kit build in ngspice
+(benches/mutex_kit.py), and the keeper's length comes from the keeper energy study ("The
+cells: function and rules", "The keeper stall bench"). signoff/pending lists every cell, fault,
 bench and step not built yet.
 
     bruteforce --template template/sg13g2.tmpl --cdl build/kocgen/C2_1/devices.cdl

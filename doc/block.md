@@ -153,16 +153,16 @@ The segments in the run block-timing, in ps:
 
 | segment | typical | slow |
 |---|---|---|
-| loop at u_stage1/B | 402.9 | 639.2 |
-| loop at u_stage2/B | 366.0 | 581.5 |
-| loop at u_stage3/B | 396.8 | 630.0 |
-| loop at u_stage4/B (through the sink) | 376.2 | 595.5 |
-| loop at u_take1/A (client 2's acknowledge) | 503.7 | 814.0 |
-| loop at u_take2/A (client 1's acknowledge) | 508.6 | 824.1 |
-| req1 to ack1 | 967.7 | 1570.0 |
-| req2 to ack2 | 950.6 | 1542.0 |
-| req1 to sink_req | 1367.0 | 2217.0 |
-| req2 to sink_req | 1354.0 | 2197.0 |
+| loop at u_stage1/B | 405.7 | 660.9 |
+| loop at u_stage2/B | 367.4 | 601.3 |
+| loop at u_stage3/B | 378.8 | 618.5 |
+| loop at u_stage4/B (through the sink) | 314.9 | 513.8 |
+| loop at u_take1/A (client 2's acknowledge) | 505.8 | 817.7 |
+| loop at u_take2/A (client 1's acknowledge) | 534.6 | 866.1 |
+| req1 to ack1 | 986.2 | 1599.0 |
+| req2 to ack2 | 955.9 | 1550.0 |
+| req1 to sink_req | 1402.0 | 2273.0 |
+| req2 to sink_req | 1370.0 | 2222.0 |
 
 The worst path from a request runs through the mutex's hand-over arc: the other client's
 request falls and its grant rises.
@@ -174,14 +174,14 @@ routed block. OpenSTA gives it from the Liberty at the slew that reaches A and t
 (its three pins and the wire). benches/stage_latency.py simulates the same stage on signoff's
 extracted C2R_1 netlist. A is driven on the declared edge (`[models] waveform`) at OpenSTA's
 slew, and Y is loaded with an extracted C2R_1, the kit's sg13g2_inv_1 and sg13g2_dllrq_1 from
-the kit's SPICE netlists, and the wire's 2.111 fF from the SPEF.
+the kit's SPICE netlists, and the wire's 2.477 fF from the SPEF.
 
 | corner | edge | slew at A (ps) | load on Y (fF) | OpenSTA (ps) | ngspice (ps) | difference |
 |---|---|---|---|---|---|---|
-| typical | rise | 98.7 | 10.72 | 168.8 | 168.0 | +0.5% |
-| typical | fall | 86.9 | 10.02 | 177.5 | 180.6 | -1.7% |
-| slow | rise | 152.9 | 10.72 | 275.0 | 271.6 | +1.3% |
-| slow | fall | 137.2 | 10.02 | 280.1 | 281.8 | -0.6% |
+| typical | rise | 109.5 | 11.62 | 177.8 | 176.0 | +1.0% |
+| typical | fall | 93.1 | 10.92 | 178.4 | 179.9 | -0.8% |
+| slow | rise | 169.3 | 11.62 | 289.0 | 284.5 | +1.6% |
+| slow | fall | 147.9 | 10.92 | 283.5 | 283.2 | +0.1% |
 
 The two agree within 2%, inside the 10% that timing.py allows. The segment delays above are
 sums of the same Liberty arcs, so this comparison holds for them too. No segment was
@@ -195,14 +195,14 @@ block-density these layers stay under their minimum:
 
 | layer | density | minimum |
 |---|---|---|
-| Activ | 19.30% | 35% |
-| Metal1 | 22.44% | 35% |
-| Metal2 | 17.31% | 35% |
-| Metal3 | 19.55% | 35% |
+| Activ | 19.32% | 35% |
+| Metal1 | 22.49% | 35% |
+| Metal2 | 17.47% | 35% |
+| Metal3 | 18.99% | 35% |
 | Metal4 | 19.67% | 35% |
 | Metal5 | 21.58% | 35% |
 
-GatPoly (17.49% against 15%), TopMetal1 (32.65%) and TopMetal2 (33.19%, both against 25%)
+GatPoly (17.52% against 15%), TopMetal1 (32.65%) and TopMetal2 (33.19%, both against 25%)
 meet theirs. ORFS's fill (the platform's fill.json) places Metal1 to Metal5 shapes only, and
 too few of them. A tape-out needs Activ and GatPoly fill and denser metal fill, as the kit's
 KLayout filler (libs.tech/klayout/tech/scripts/filler.py with its ActGatP, Metal and TopMetal
@@ -223,9 +223,11 @@ block.
   database (the flow's checksum of 5_2_route.odb), and a clean clone in another folder gave
   the same 6_final.def, line for line but for its header. The databases' checksums differ
   between the two folders, whose paths the flow records.
-- **block-routed**: `signoff run signoff/kocgen.toml --only routed`, 2026-12-21: routed
-  passed, with each cell used as now drawn, DRC clean in KLayout and 1,218 devices matched
-  in LVS, in 13 s on 8 cores and 18 s under `taskset -c 0,1`.
-- **block-sim**: `python3 block/sim.py block`, 2026-12-21.
-- **block-timing**: `python3 block/timing.py`, 2026-12-21.
-- **block-density**: `python3 block/density.py`, 2026-12-21.
+- **block-routed**: `signoff run signoff/kocgen.toml`, 2026-12-21, after ACP2_1 was redrawn
+  with its lone B and the keeper lengthened to 0.70 um: routed passed, with each cell used as
+  now drawn, DRC clean in KLayout and the netlists matched uniquely in LVS (netgen, 244
+  devices at the top level). Before that change, `--only routed` took 13 s on 8 cores and 18 s
+  under `taskset -c 0,1`.
+- **block-sim**, **block-timing**, **block-density**: `make block-check` (`python3
+  block/sim.py block`, `python3 block/timing.py`, `python3 block/density.py`) on the same
+  tree, 2026-12-21.

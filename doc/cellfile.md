@@ -28,7 +28,7 @@ the line and the cause. C2_1's file is the example to start from:
     from = "Y"
     wn = 0.15
     wp = 0.15
-    l = 0.50
+    l = 0.70
 
     [place]
     rlimit = 200000
@@ -88,17 +88,18 @@ An expression names the gates of a network and how their devices connect:
 `&` binds tighter than `|`, so `A & B | C` is `(A & B) | C`. A name is a letter or an underscore
 followed by letters, digits and underscores, and must be a port or a stage output. White space is
 ignored, and any other character is refused with its column. Nested chains of one kind are one
-chain, so `A & (B & C)` is a stack of three. Each appearance of a name is a device of its own:
-ACP2_1's pull-down `A & B & A` has two A devices in series. A branch repeated in parallel, such as
+chain, so `A & (B & C)` is a stack of three. Each appearance of a name is a device of its own,
+so `A & B & A` has two A devices in series. A branch repeated in parallel, such as
 `A | A` or `(A & B) | (A & B)`, is refused with the line of `pdn` (or `pun` for a written pull-up),
 because it puts two devices of one gate across the same two nets. So is a `dual` pull-up that
 would hold one, as the dual of `(A & A) | B` does. To give an input more drive, widen the
 stage's `wn` or `wp`, up to the row's limit.
 
-kocgen places the devices in columns, each holding one NMOS and one PMOS of the same gate. Within
-a stage, each name must therefore appear as often in the pull-up as in the pull-down. A `dual` or
-`mirror` pull-up always does. A written pull-up must read exactly the inputs of its pull-down,
-and a name it holds more or fewer times stops the placement with "has a device in one row only".
+kocgen places the devices in columns. Within a stage, the NMOS and the PMOS of one gate share a
+column, in the order the names appear in each network. A device with no partner of its gate in
+the other network (ACP2_1's B, which has an NMOS only) takes a column of its own. Its GatPoly
+stops Gat.d short of the other row's Activ, and the other row's diffusion passes the empty slot
+or breaks there, as the placer chooses. A `dual` or `mirror` pull-up pairs every device.
 
 ## Pull-ups
 
@@ -106,7 +107,7 @@ and a name it holds more or fewer times stops the placement with "has a device i
 |---|---|---|
 | `"dual"` | the pull-down with `&` and `\|` swapped | static gates: inverters, NAND, NOR and their AOI forms |
 | `"mirror"` | the pull-down's own shape, series staying series | a C-element's state node (C2_1's x), which pulls up only when every input is low |
-| an expression | as written | a pull-up of neither form, such as C2R_1's `(A & B) \| Rb` and ACP2_1's `A & (A \| B)` |
+| an expression | as written | a pull-up of neither form, such as C2R_1's `(A & B) \| Rb` and ACP2_1's `A` |
 
 Every `dual` and `mirror` pull-up is checked against its pull-down for every input vector.
 
@@ -127,7 +128,7 @@ VSS and a PMOS to VDD in a column of their own. Every key is needed:
 | `wn`, `wp` | the widths of its NMOS and PMOS, in um |
 | `l` | the channel length of both, in um |
 
-The three C-elements draw it at 0.15 um wide and 0.50 um long, and the keeper stall bench holds
+The three C-elements draw it at 0.15 um wide and 0.70 um long, and the keeper stall bench holds
 each drawn keeper to at most half the width that stalls the cell ("The keeper stall bench").
 
 ## Probes
@@ -166,9 +167,9 @@ The committed cells keep these margins, from their files' comments:
 
 | cell | `[place]` used | `[place] rlimit` | `[route]` used, largest step | `[route] rlimit` |
 |---|---|---|---|---|
-| C2_1 | 43,135 | 200,000 | 3,033,739 | 64,000,000 |
-| C2R_1 | 1,023,114 | 5,200,000 | 7,224,786 | 148,000,000 |
-| ACP2_1 | 130,980 | 660,000 | 2,986,253 | 60,000,000 |
+| C2_1 | 42,168 | 200,000 | 3,070,035 | 64,000,000 |
+| C2R_1 | 991,371 | 5,200,000 | 14,201,033 | 284,000,000 |
+| ACP2_1 | 272,198 | 1,230,000 | 3,532,882 | 70,000,000 |
 | MUTEX2_1 | 5,400,181 | 27,000,000 | 201,706,247 | 4,040,000,000 |
 
 A placement that stops at its limit with a valid order is kept, and place.txt reports it as not

@@ -166,58 +166,61 @@ the start of the pin's arc sequence), at all seven loads and both corners, and c
 delay with the table's. The result is committed as
 char/kit_driver.csv, and each datasheet states every pin whose delay moves by more than 5%.
 
-The largest difference of each pin, from the run of 2026-12-20 (`make kit-driver`, 14 min on
-8 cores):
+The largest difference of each pin, from the run of 2026-12-21 (`make kit-driver JOBS=4`, 16 min
+on 4 jobs), after ACP2_1 was redrawn with its lone B and the keeper lengthened to 0.70 um:
 
 | pin | arc | slew, load, corner | table | sg13g2_inv_1 | difference |
 |---|---|---|---|---|---|
-| C2_1 A | A rise -> Y rise when B | 640.8 ps, 1 fF, slow | 308.5 ps | 366.8 ps | +18.9% |
-| C2_1 B | B rise -> Y rise when A | 2507 ps, 39 fF, typical | 486.8 ps | 510.8 ps | +4.9% |
-| C2R_1 A | A rise -> Y rise when B & !R | 1263 ps, 1 fF, slow | 475.0 ps | 531.4 ps | +11.9% |
-| C2R_1 B | B fall -> Y fall when !A & !R | 2507 ps, 23.4 fF, slow | 961.5 ps | 1031.3 ps | +7.3% |
-| C2R_1 R | R rise -> Y fall | 2507 ps, 1 fF, typical | 353.5 ps | 472.1 ps | +33.5% |
-| ACP2_1 A | A rise -> Y rise when B | 2507 ps, 23.4 fF, typical | 726.2 ps | 787.1 ps | +8.4% |
-| ACP2_1 B | B rise -> Y rise when A | 174 ps, 1 fF, typical | 137.7 ps | 141.6 ps | +2.8% |
+| C2_1 A | A rise -> Y rise when B | 640.8 ps, 1 fF, slow | 286.5 ps | 335.4 ps | +17.1% |
+| C2_1 B | B rise -> Y rise when A | 2507 ps, 23.4 fF, slow | 611.8 ps | 644.7 ps | +5.4% |
+| C2R_1 A | A rise -> Y rise when B & !R | 1263 ps, 1 fF, slow | 467.9 ps | 533.6 ps | +14.1% |
+| C2R_1 B | B fall -> Y fall when !A & !R | 2507 ps, 23.4 fF, slow | 868.4 ps | 917.9 ps | +5.7% |
+| C2R_1 R | R rise -> Y fall | 2507 ps, 1 fF, typical | 352.6 ps | 474.5 ps | +34.6% |
+| ACP2_1 A | A rise -> Y rise when B | 2507 ps, 23.4 fF, typical | 516.4 ps | 645.3 ps | +25.0% |
+| ACP2_1 B | B rise -> Y rise when A | 2507 ps, 39 fF, typical | 429.2 ps | 449.8 ps | +4.8% |
 | MUTEX2_1 R1 | R1 rise -> G1 rise when !R2 | 2507 ps, 1 fF, typical | 497.9 ps | 601.8 ps | +20.9% |
 | MUTEX2_1 R2 | R2 rise -> G2 rise when !R1 | 2507 ps, 1 fF, typical | 483.2 ps | 576.6 ps | +19.3% |
 
-Of the 1,848 points, 352 are faster with the kit inverter, by 4.79% at most. The difference is
+Of the 1,848 points, 249 are faster with the kit inverter, by 2.23% at most. The difference is
 largest at a small load and a slow input, where the cell's delay is short against the time that
 the sagging edge spends near mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table
-gives 406.8 ps and the kit inverter 463.0 ps. If your design drives such a pin from a weak gate
-with a slow edge, time it with the datasheet's figure, or drive the pin from a stronger gate.
+gives 407.8 ps for Y's rise and the kit inverter 466.0 ps. If your design drives such a pin from
+a weak gate with a slow edge, time it with the datasheet's figure, or drive the pin from a
+stronger gate.
 
 ## Between grid points
 
 Timing tools interpolate the tables bilinearly. tests/python/test_char_tables.py simulates one
 arc of each cell at both corners at the midpoint of every grid cell, in slew and in load (36
 points an arc), and compares delay and slew with the interpolated table, against the
-specification's 5% or 2 ps. The run of 2026-12-20 (`make pytest`) found every midpoint
-within it:
+specification's 5% or 2 ps. The run of 2026-12-21 (`pytest -s tests/python/test_char_tables.py`,
+after ACP2_1 was redrawn and the keeper lengthened to 0.70 um) found every midpoint within it:
 
 | arc | typical, largest difference | slow, largest difference |
 |---|---|---|
-| C2_1 A -> Y rise when B | 4.21% (delay at 1885 ps, 12.2 fF) | 4.24% (slew at 952 ps, 12.2 fF) |
-| C2R_1 A -> Y rise when B & !R | 4.14% (delay at 1885 ps, 12.2 fF) | 3.59% (delay at 1885 ps, 12.2 fF) |
-| ACP2_1 A -> Y rise when B | 2.62% (slew at 952 ps, 12.2 fF) | 2.64% (slew at 952 ps, 12.2 fF) |
+| C2_1 A -> Y rise when B | 5.00% (delay at 1885 ps, 12.2 fF: table 305.6 ps, run 321.7 ps) | 4.55% (slew at 952 ps, 12.2 fF) |
+| C2R_1 A -> Y rise when B & !R | 4.40% (delay at 1885 ps, 12.2 fF) | 3.60% (delay at 1885 ps, 12.2 fF) |
+| ACP2_1 A -> Y rise when B | 4.06% (slew at 952 ps, 12.2 fF) | 4.29% (slew at 952 ps, 12.2 fF) |
 | MUTEX2_1 R1 -> G1 rise when !R2 | 2.75% (slew at 1885 ps, 12.2 fF) | 2.52% (slew at 1885 ps, 12.2 fF) |
 
-So no point was added to the kit's grid. The largest differences sit in the widest cells of the
-grid, between 1263 and 2507 ps and between 1 and 23.4 fF.
+So no point was added to the kit's grid. Note that C2_1's typical delay at 1885 ps and 12.2 fF
+sits at the limit (16.1 ps against 5% of 321.7 ps), where the 0.50 um keeper gave 4.21%. A
+grid point between 1263 and 2507 ps would widen the margin. The largest differences sit in the
+widest cells of the grid, between 1263 and 2507 ps and between 1 and 23.4 fF.
 
 ## Checks of the figures
 
 signoff's arcs check simulates one point of each delay and slew table again on the declared
 edge, and the cell's work at each recovery and removal. The project's own tests cover what it
-does not (`make pytest`, 2026-12-20):
+does not (`pytest -s` of test_char_tables, test_char_kit_driver and test_char_figures, 2026-12-21):
 
 | figure | compared with | result |
 |---|---|---|
-| internal energy at the largest load | every output-arc energy of the slow Liberty's 300 fF column (140 points) against runs whose settling is three times as long, so that each output ends within 0.1% of its rail (test_char_tables); the test allows 5% or 0.2 fJ | largest difference 3.54% (ACP2_1 A -> Y fall when B, 18.6 ps). No output-arc energy of either Liberty is negative, and a copy with one value negated fails the check |
-| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 from the formula; the test allows 5% | 436.16 fJ against 430.56 fJ |
-| leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 163.14 pW both |
+| internal energy at the largest load | every output-arc energy of the slow Liberty's 300 fF column (140 points) against runs whose settling is three times as long, so that each output ends within 0.1% of its rail (test_char_tables); the test allows 5% or 0.2 fJ | largest difference 2.88% (C2R_1 R -> Y fall, 18.6 ps). No output-arc energy of either Liberty is negative, and a copy with one value negated fails the check |
+| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 from the formula; the test allows 5% | 434.72 fJ against 430.56 fJ |
+| leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 174.58 pW both |
 | specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | within 0.05 ps, the models' rounding to four decimals of a ns |
-| kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 463.0 ps against the study's 463.0 ps (table 406.8 ps, +13.8%), and 336.2 ps against 337.3 ps (table 313.4 ps, +7.6%) |
+| kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 466.0 ps against the study's 466.0 ps (table 407.8 ps, +14.3%), and 336.2 ps against 337.3 ps (table 313.4 ps, +7.6%) |
 | recovery and removal | C2R_1 at two grid points with both stimuli: Y held with A falling at the removal, released at the recovery, held 30% short of it | held and released as the table says, with both stimuli, at R 18.6 ps with A 1263 ps and at R 1263 ps with A 516.4 ps |
 
 ## Run time

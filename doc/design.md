@@ -62,8 +62,10 @@ has two terminals and a channel path to a rail.
 
 ### Placement
 
-A column holds one NMOS and one PMOS of one gate net and one channel length. z3 chooses the
-order of the columns and which way round each device of both rows is drawn. Two neighbours may
+A column holds one NMOS and one PMOS of one gate net and one channel length, or a lone device
+whose gate has no partner in the other network (ACP2_1's B). A lone device's GatPoly stops
+short of the other row, whose diffusion passes the empty slot or breaks there, and the gaps under
+such a region add up to its gap. z3 chooses the order of the columns and which way round each device of both rows is drawn. Two neighbours may
 share a diffusion only where their facing terminals carry one net, and a shared region is
 contacted where its net leaves the row or has more than two terminals in it. The width of each
 boundary comes from the template's rule values. The objective is lexicographic: fewest
@@ -77,7 +79,7 @@ placement is an error naming the cell.
 
 The brute-force enumerator in tools/bruteforce/ shares no code with src/place/. It tries every
 column order and flip with its own width model, prunes exactly, and refuses a cell of more than
-2.7e9 configurations, which 8 columns just fit. A test holds z3's placements to the
+2.7e9 configurations, which 8 columns of any kind just fit. A test holds z3's placements to the
 enumerator's minimum and to its own evaluation of the report, on the project's cells and the
 routing set. See "Placement: z3, the graph bound and the brute-force referee".
 
@@ -160,11 +162,12 @@ cell must keep are in "The cells: function and rules".
 | grants (benches/mutex_grants.sp, mutex_zero.sp) | MUTEX2_1, both corners, and 20 mismatch samples at zero skew | largest min(G1, G2) as a share of VDD | at most 0.5, one grant held at the end |
 | stage latency (benches/stage_latency.py) | C2R_1 as placed in the block | OpenSTA's delay against ngspice | within 10% |
 | area (tools/area/kit.py) | C2_1, C2R_1, ACP2_1 | area against the smallest sg13g2_stdcell build | reported |
-| drive against sg13g2_stdcell | | delay, slew and energy | not built yet |
+| MUTEX2_1's kit build (benches/mutex_kit.py) | MUTEX2_1 and its sg13g2_stdcell build, both corners | area, grant delay, both_high_frac | reported |
+| drive (benches/drive.py) | C2_1, C2R_1, ACP2_1 and their sg13g2_stdcell builds, both corners | delay, slew, input capacitance, leakage, energy per cycle, in OpenSTA, one point against ngspice | reported |
 
 The limits of the keeper and grant benches are the specification's. The keeper bench is
-described in "The keeper stall bench", the grant bench and the area table in "The cells:
-function and rules", and the two schematic cases behind rules M1 and C1 in "Second review: two
+described in "The keeper stall bench", the grant bench, the area table, MUTEX2_1's kit build
+and the drive table in "The cells: function and rules", and the two schematic cases behind rules M1 and C1 in "Second review: two
 cases on unbuilt cells".
 
 ## Characterisation

@@ -133,6 +133,14 @@ NMOS in its state stage, which leaves one band track: it routed in 7 sites (its 
 2.9 s on one core, `build/cmake/kocgen --out build/routing tests/cases/routing/oneband.cell`,
 same day, after the table above was made, and passes drc and lvs.
 
+lone_break holds a lone NMOS (the B of an ACP2_1 state stage) under a PMOS break: the NOR's
+series PMOS give the PMOS row four odd nets, and the least width puts its break across B's
+empty slot, where the break's 0.89 um costs 0.2 um more than the NMOS row's gaps. It placed in
+7 sites (3,070 nm, the hand count of ctest Place.LoneDeviceUnderABreak) and routed in 9 sites
+in 28 s on one core, `taskset -c 2 build/cmake/kocgen --out /tmp/lb
+tests/cases/routing/lone_break.cell`, 2026-12-21. It passes drc and lvs (`signoff run
+signoff/routing.toml --only drc,lvs`, same day, 16 and 32 items).
+
 The budget, measured the same day on 2 cores from an empty build/routing, with merge_bait:
 `taskset -c 0,1 make routing JOBS=2` took 47.2 s and `taskset -c 0,1 signoff run
 signoff/routing.toml --only drc,lvs` 20.1 s, 67.3 s in all against the project's budget line of
@@ -141,9 +149,10 @@ line: they compile the patched generator in a copy of the project.
 
 ## C2_1
 
-`taskset -c 0,1 build/cmake/kocgen cells/C2_1/C2_1.cell`, 2026-12-20, 3.6 s: both orders of
-6 sites were proved unroutable (keeper x.A x.B Y.x and Y.x keeper x.A x.B), and the first
-routed in 7 sites (3.36 um), as before. The feasibility step used 2,724,654 rlimit counts; the
-first improvement step stopped at its share, so the 39 Metal1 grid edges are not proved least.
+`make library`, 2026-12-21, with the 0.70 um keeper: the first order of 7 sites (keeper x.A x.B
+Y.x) was proved unroutable, and the second (Y.x keeper x.A x.B) routed in 7 sites (3.36 um).
+Its feasibility step used 1,928,200 rlimit counts, and the first improvement step stopped at
+its share, so the 31 Metal1 grid edges are not proved least. With the 0.50 um keeper drawn
+before, both orders of 6 sites were proved unroutable and the first routed in 7 (2026-12-20).
 drc, lvs, pex, lef, original and abutment pass on this layout (`signoff run
 signoff/kocgen.toml`, same day), and views/lef/C2_1.lef was written again.

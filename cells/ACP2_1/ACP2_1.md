@@ -22,7 +22,7 @@ The Liberty's statetable takes the held state as 0 at power-up, while the Verilo
 
 | size | value |
 |---|---|
-| width | 8 sites, 3.84 um |
+| width | 7 sites, 3.36 um |
 | height | 3.78 um, 1 row |
 | site | CoreSite, 0.48 x 3.78 um |
 
@@ -45,8 +45,8 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| A | input | Metal1 | 0.005072 | 0.005036 | 0.004848 | 0.004839 |
-| B | input | Metal1 | 0.002405 | 0.002296 | 0.002312 | 0.002211 |
+| A | input | Metal1 | 0.002882 | 0.002898 | 0.002782 | 0.002798 |
+| B | input | Metal1 | 0.001461 | 0.001331 | 0.001406 | 0.00128 |
 | Y | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
 | VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |
@@ -61,10 +61,10 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| A fall | Y fall | !B | 0.1805 | 0.0967 | 0.2650 | 0.1552 |
-| A rise | Y rise | B | 0.2042 | 0.1205 | 0.3048 | 0.1860 |
-| A fall | Y fall | B | 0.2193 | 0.1044 | 0.3177 | 0.1650 |
-| B rise | Y rise | A | 0.1890 | 0.1202 | 0.2879 | 0.1856 |
+| A fall | Y fall | !B | 0.1514 | 0.0920 | 0.2245 | 0.1493 |
+| A rise | Y rise | B | 0.1691 | 0.1190 | 0.2525 | 0.1833 |
+| A fall | Y fall | B | 0.1498 | 0.0919 | 0.2218 | 0.1493 |
+| B rise | Y rise | A | 0.1671 | 0.1189 | 0.2519 | 0.1831 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -74,10 +74,10 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| A fall | Y fall | !B | 0.01605 | 0.01211 |
-| A rise | Y rise | B | 0.006686 | 0.005417 |
-| A fall | Y fall | B | 0.01641 | 0.0123 |
-| B rise | Y rise | A | 0.007666 | 0.006096 |
+| A fall | Y fall | !B | 0.01376 | 0.0105 |
+| A rise | Y rise | B | 0.008137 | 0.006474 |
+| A fall | Y fall | B | 0.0134 | 0.0101 |
+| B rise | Y rise | A | 0.009485 | 0.007503 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -85,8 +85,8 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| A | any | -0.00343 | 0.003817 | -0.002643 | 0.002963 |
-| B | any | -0.001649 | 0.001788 | -0.001274 | 0.001385 |
+| A | any | -0.001948 | 0.002302 | -0.001501 | 0.001794 |
+| B | any | -7.62e-05 | 8.27e-05 | -6.186e-05 | 7.161e-05 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -100,7 +100,7 @@ The pin whose delay moves by more than 5%, at its largest difference:
 
 | input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
 |---|---|---|---|---|---|---|---|---|
-| A rise | Y rise | B | 2.507 | 0.0234 | typ_1p20V_25C | 0.7262 | 0.7871 | +8.38% |
+| A rise | Y rise | B | 2.507 | 0.0234 | typ_1p20V_25C | 0.5163 | 0.6453 | +24.98% |
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
 
@@ -110,11 +110,11 @@ The other pin, B, stays within 5% at the points studied.
 
 | state | typ (pW) | slow (pW) |
 |---|---|---|
-| cell (cell_leakage_power) | 159.8 | 702.3 |
-| !A & !B | 179.7 | 786.1 |
-| A & B | 130.9 | 470.1 |
-| A & !B | 169.2 | 760.9 |
-| !A & B | 159.3 | 792 |
+| cell (cell_leakage_power) | 174.9 | 799.7 |
+| !A & !B | 156.3 | 835.8 |
+| A & B | 198.2 | 650.1 |
+| A & !B | 174.3 | 781.8 |
+| !A & B | 170.9 | 931 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -122,8 +122,8 @@ From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
 | figure | corner | value | netlist |
 |---|---|---|---|
-| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | typ_1p20V_25C | 3.6455x | layout |
-| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | slow_1p08V_125C | 4.1992x | layout |
+| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | typ_1p20V_25C | 9.1211x | layout |
+| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | slow_1p08V_125C | 10.7822x | layout |
 
 From `signoff run signoff/kocgen.toml` (spec/values.csv).
 
@@ -131,9 +131,9 @@ From `signoff run signoff/kocgen.toml` (spec/values.csv).
 
 | layout | kit cells | area (um2) |
 |---|---|---|
-| ACP2_1 |  | 14.5152 |
+| ACP2_1 |  | 12.7008 |
 | kit build | o21ai_1 + inv_1 | 14.5152 |
 
-ACP2_1 takes 1.000 of the area of the kit build.
+ACP2_1 takes 0.875 of the area of the kit build.
 
 From views/lef/ACP2_1.lef and the kit's LEF.

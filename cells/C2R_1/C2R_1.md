@@ -24,7 +24,7 @@ The Liberty's statetable takes the held state as 0 at power-up, while the Verilo
 
 | size | value |
 |---|---|
-| width | 10 sites, 4.8 um |
+| width | 11 sites, 5.28 um |
 | height | 3.78 um, 1 row |
 | site | CoreSite, 0.48 x 3.78 um |
 
@@ -47,9 +47,9 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| A | input | Metal1 | 0.002577 | 0.002619 | 0.0025 | 0.002532 |
-| B | input | Metal1 | 0.003089 | 0.003054 | 0.002984 | 0.002948 |
-| R | input | Metal1 | 0.00349 | 0.003489 | 0.00337 | 0.003369 |
+| A | input | Metal1 | 0.003061 | 0.0031 | 0.002986 | 0.003013 |
+| B | input | Metal1 | 0.002835 | 0.0028 | 0.00273 | 0.002693 |
+| R | input | Metal1 | 0.003591 | 0.003591 | 0.003472 | 0.003471 |
 | Y | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
 | VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |
@@ -64,12 +64,12 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| A fall | Y fall | !B & !R | 0.2276 | 0.1057 | 0.3357 | 0.1668 |
-| A rise | Y rise | B & !R | 0.2112 | 0.1211 | 0.3230 | 0.1868 |
-| B fall | Y fall | !A & !R | 0.2208 | 0.1053 | 0.3305 | 0.1666 |
-| B rise | Y rise | A & !R | 0.2093 | 0.1210 | 0.3224 | 0.1867 |
-| R rise | Y fall | any | 0.1849 | 0.0910 | 0.2813 | 0.1479 |
-| R fall | Y rise | A & B | 0.2422 | 0.1205 | 0.3759 | 0.1863 |
+| A fall | Y fall | !B & !R | 0.2195 | 0.1055 | 0.3271 | 0.1674 |
+| A rise | Y rise | B & !R | 0.2129 | 0.1242 | 0.3263 | 0.1914 |
+| B fall | Y fall | !A & !R | 0.2109 | 0.1052 | 0.3180 | 0.1672 |
+| B rise | Y rise | A & !R | 0.2074 | 0.1241 | 0.3197 | 0.1912 |
+| R rise | Y fall | any | 0.1839 | 0.0927 | 0.2802 | 0.1506 |
+| R fall | Y rise | A & B | 0.2424 | 0.1237 | 0.3759 | 0.1908 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -79,12 +79,12 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| A fall | Y fall | !B & !R | 0.01673 | 0.01257 |
-| A rise | Y rise | B & !R | 0.009905 | 0.007893 |
-| B fall | Y fall | !A & !R | 0.01726 | 0.01304 |
-| B rise | Y rise | A & !R | 0.008854 | 0.007088 |
-| R rise | Y fall | any | 0.01724 | 0.01349 |
-| R fall | Y rise | A & B | 0.01722 | 0.01371 |
+| A fall | Y fall | !B & !R | 0.01646 | 0.01256 |
+| A rise | Y rise | B & !R | 0.009809 | 0.007825 |
+| B fall | Y fall | !A & !R | 0.01631 | 0.01242 |
+| B rise | Y rise | A & !R | 0.009032 | 0.00722 |
+| R rise | Y fall | any | 0.01691 | 0.01328 |
+| R fall | Y rise | A & B | 0.01752 | 0.01395 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -92,9 +92,9 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| A | any | -0.00185 | 0.002162 | -0.001425 | 0.00168 |
-| B | any | -0.002164 | 0.002183 | -0.001672 | 0.001698 |
-| R | any | 0.0008546 | 0.005893 | 0.0007413 | 0.004651 |
+| A | any | -0.002381 | 0.002694 | -0.001836 | 0.002093 |
+| B | any | -0.001971 | 0.001991 | -0.0015 | 0.001526 |
+| R | any | 0.0008207 | 0.006095 | 0.0007176 | 0.004818 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -106,10 +106,10 @@ Each constraint is taken at the smallest slew of its table on both pins (0.0186 
 
 | pin | related pin | type | when | typ (ns) | slow (ns) |
 |---|---|---|---|---|---|
-| R fall | A | recovery_falling | B | 0.1109 | 0.1703 |
-| R fall | A | removal_falling | B | -0.1078 | -0.1614 |
+| R fall | A | recovery_falling | B | 0.1078 | 0.1641 |
+| R fall | A | removal_falling | B | -0.1049 | -0.1553 |
 | R fall | B | recovery_falling | A | 0.1047 | 0.1594 |
-| R fall | B | removal_falling | A | -0.1012 | -0.1526 |
+| R fall | B | removal_falling | A | -0.1015 | -0.1527 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -121,9 +121,9 @@ Each pin whose delay moves by more than 5%, at its largest difference:
 
 | input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
 |---|---|---|---|---|---|---|---|---|
-| A rise | Y rise | B & !R | 1.263 | 0.001 | slow_1p08V_125C | 0.4750 | 0.5314 | +11.87% |
-| B fall | Y fall | !A & !R | 2.507 | 0.0234 | slow_1p08V_125C | 0.9615 | 1.0313 | +7.26% |
-| R rise | Y fall | any | 2.507 | 0.001 | typ_1p20V_25C | 0.3535 | 0.4721 | +33.54% |
+| A rise | Y rise | B & !R | 1.263 | 0.001 | slow_1p08V_125C | 0.4679 | 0.5336 | +14.05% |
+| B fall | Y fall | !A & !R | 2.507 | 0.0234 | slow_1p08V_125C | 0.8684 | 0.9179 | +5.70% |
+| R rise | Y fall | any | 2.507 | 0.001 | typ_1p20V_25C | 0.3526 | 0.4745 | +34.58% |
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
 
@@ -131,12 +131,12 @@ From `python3 -m char.kit_driver` (char/kit_driver.csv).
 
 | state | typ (pW) | slow (pW) |
 |---|---|---|
-| cell (cell_leakage_power) | 237 | 1115 |
-| !A & !B & !R | 224.3 | 929.9 |
-| A & B & !R | 238.7 | 1022 |
-| A & !B & !R | 257.8 | 1132 |
-| !A & B & !R | 245.4 | 1212 |
-| R | 218.7 | 1281 |
+| cell (cell_leakage_power) | 258 | 1146 |
+| !A & !B & !R | 235.8 | 977 |
+| A & B & !R | 274.1 | 1027 |
+| A & !B & !R | 281.2 | 1158 |
+| !A & B & !R | 268.8 | 1238 |
+| R | 230.2 | 1328 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -144,8 +144,8 @@ From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
 | figure | corner | value | netlist |
 |---|---|---|---|
-| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | typ_1p20V_25C | 3.6455x | layout |
-| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | slow_1p08V_125C | 4.1992x | layout |
+| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | typ_1p20V_25C | 4.6299x | layout |
+| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | slow_1p08V_125C | 5.3989x | layout |
 
 From `signoff run signoff/kocgen.toml` (spec/values.csv).
 
@@ -153,9 +153,9 @@ From `signoff run signoff/kocgen.toml` (spec/values.csv).
 
 | layout | kit cells | area (um2) |
 |---|---|---|
-| C2R_1 |  | 18.1440 |
+| C2R_1 |  | 19.9584 |
 | kit build | nand2_1 + o21ai_1 + a21oi_1 | 25.4016 |
 
-C2R_1 takes 0.714 of the area of the kit build.
+C2R_1 takes 0.786 of the area of the kit build.
 
 From views/lef/C2R_1.lef and the kit's LEF.

@@ -46,8 +46,8 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| A | input | Metal1 | 0.002987 | 0.003035 | 0.002908 | 0.002948 |
-| B | input | Metal1 | 0.002654 | 0.002625 | 0.002548 | 0.002518 |
+| A | input | Metal1 | 0.002633 | 0.002673 | 0.002556 | 0.002587 |
+| B | input | Metal1 | 0.002986 | 0.002962 | 0.00288 | 0.002854 |
 | Y | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
 | VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |
@@ -62,10 +62,10 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| A fall | Y fall | !B | 0.2203 | 0.1074 | 0.3243 | 0.1700 |
-| A rise | Y rise | B | 0.1792 | 0.1190 | 0.2689 | 0.1837 |
-| B fall | Y fall | !A | 0.2113 | 0.1071 | 0.3153 | 0.1697 |
-| B rise | Y rise | A | 0.1729 | 0.1187 | 0.2614 | 0.1835 |
+| A fall | Y fall | !B | 0.1987 | 0.1027 | 0.2940 | 0.1635 |
+| A rise | Y rise | B | 0.1706 | 0.1181 | 0.2549 | 0.1821 |
+| B fall | Y fall | !A | 0.1920 | 0.1024 | 0.2879 | 0.1631 |
+| B rise | Y rise | A | 0.1655 | 0.1180 | 0.2494 | 0.1818 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -75,10 +75,10 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| A fall | Y fall | !B | 0.01739 | 0.01313 |
-| A rise | Y rise | B | 0.009023 | 0.007193 |
-| B fall | Y fall | !A | 0.01754 | 0.01326 |
-| B rise | Y rise | A | 0.008099 | 0.006466 |
+| A fall | Y fall | !B | 0.01464 | 0.01112 |
+| A rise | Y rise | B | 0.008351 | 0.006621 |
+| B fall | Y fall | !A | 0.01541 | 0.01174 |
+| B rise | Y rise | A | 0.006986 | 0.005546 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -86,8 +86,8 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| A | any | -0.002114 | 0.0025 | -0.001634 | 0.001958 |
-| B | any | -0.001792 | 0.001803 | -0.001378 | 0.001394 |
+| A | any | -0.001868 | 0.002212 | -0.001435 | 0.001722 |
+| B | any | -0.002195 | 0.002208 | -0.001693 | 0.001712 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -97,25 +97,24 @@ An input pin's own energy can be negative: on a rising input edge the pin's gate
 
 The Liberty's tables are characterised with every input driven from an ideal source of one declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with the pin. A study drove each input of C2_1 from sg13g2_inv_1 at input slews of 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared the delay with the table's.
 
-The pin whose delay moves by more than 5%, at its largest difference:
+Each pin whose delay moves by more than 5%, at its largest difference:
 
 | input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
 |---|---|---|---|---|---|---|---|---|
-| A rise | Y rise | B | 0.6408 | 0.001 | slow_1p08V_125C | 0.3085 | 0.3668 | +18.89% |
+| A rise | Y rise | B | 0.6408 | 0.001 | slow_1p08V_125C | 0.2865 | 0.3354 | +17.08% |
+| B rise | Y rise | A | 2.507 | 0.0234 | slow_1p08V_125C | 0.6118 | 0.6447 | +5.38% |
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
-
-The other pin, B, stays within 5% at the points studied.
 
 ## Leakage
 
 | state | typ (pW) | slow (pW) |
 |---|---|---|
-| cell (cell_leakage_power) | 153 | 702.4 |
-| !A & !B | 163.1 | 794 |
-| A & B | 122.7 | 414.6 |
-| A & !B | 169.2 | 760.9 |
-| !A & B | 156.8 | 840.3 |
+| cell (cell_leakage_power) | 176.4 | 728.6 |
+| !A & !B | 174.6 | 841.1 |
+| A & B | 158.1 | 419.8 |
+| A & !B | 192.6 | 787 |
+| !A & B | 180.2 | 866.5 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -123,8 +122,8 @@ From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
 | figure | corner | value | netlist |
 |---|---|---|---|
-| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | typ_1p20V_25C | 3.6455x | layout |
-| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | slow_1p08V_125C | 4.1992x | layout |
+| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | typ_1p20V_25C | 4.6299x | layout |
+| Keeper margin, the stall width of the keeper over its drawn width, on the smaller side | slow_1p08V_125C | 5.3989x | layout |
 
 From `signoff run signoff/kocgen.toml` (spec/values.csv).
 
