@@ -117,7 +117,13 @@ venv: $(VENV)/.done
 unit: generator
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-pytest: venv library routing lib block
+# The kit cells of the drive bench's builds, extracted by signoff as the library's cells are
+KIT_EXTRACTED := $(foreach c,nand2_1 o21ai_1 a21oi_1 inv_1,$(BUILD)/extracted/sg13g2_$(c).spice)
+
+$(BUILD)/extracted/sg13g2_%.spice:
+	signoff extract signoff/kocgen.toml sg13g2_$* -j 1 --out $(BUILD)/signoff/kocgen.extract.sg13g2_$* > /dev/null
+
+pytest: venv library routing lib block $(KIT_EXTRACTED)
 	$(VENV)/bin/python -m pytest -v -p no:cacheprovider tests/python
 
 # The block: ORFS on the stock platform, every stage once through its do- target, so that a

@@ -266,7 +266,7 @@ The load on Y and the drivers' energy are left out.
 
 The ngspice check runs the cycle on the closed bench, with the build on a supply of its own.
 The build comes from the netlists of `signoff extract` (build/extracted/CELL.spice, for the kit
-cells too) and the inverters from the kit's netlist. Each driver's input is a straight ramp of
+cells too, which `make pytest` extracts first) and the inverters from the kit's netlist. Each driver's input is a straight ramp of
 the same 20-80% slew, and an operating point with every input low gives the leakage.
 
 The last table gives each bench's difference from ngspice, and the run prints both figures of
