@@ -126,8 +126,10 @@ The runs named in the table:
      - serious
      - A 10 ps step, driver calibration once per pin, narrow fault builds and a budget table.
      - ci-2core: 4,093 s at d2c15bf; ci-2core-block: 3,038 s at 644af10; ci-2core-input:
-       3,906 s at 98b3e9f, each with other work on the other cores ("The CI budget on 2
-       cores"). todo:budget:check stays open.
+       3,906 s at 98b3e9f; ci-2core-cells: 2,079 s at 25e5916, with the keeper stall bench's
+       ngspice on one thread; each with other work on the other cores ("The CI budget on 2
+       cores"). todo:budget:check has left signoff/pending; generation and characterisation
+       stay there.
    * - **B4.** The brute-force enumerator faces 2.64e9 configurations at 8 columns.
      - serious
      - C++ at -O2, exact mirror symmetry and pruning, a count bound of 2.7e9.

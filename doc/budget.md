@@ -23,20 +23,28 @@ on an otherwise idle machine on 2026-12-20:
   on the six other cores for its first 31 minutes. It passed in 3,906 s, 65.1 minutes, over the
   60. pytest took 598 s, of which the tests new in 98b3e9f take 58 s when run alone under
   `taskset -c 0,1` on an idle machine.
+- **ci-2core-cells**: the same command in a clean clone of 25e5916, which adds lone devices, the
+  redrawn ACP2_1, the 0.70 um keeper and the benches against the kit's builds, on 2026-12-21,
+  with another CI run on all eight cores for its first 23 minutes. It passed in 2,079 s, 34.7
+  minutes. `signoff run` reported 79 s for logic, 102 s for arcs and 106 s for the spec group,
+  which overlap. The keeper stall bench now runs ngspice on one thread (`set num_threads=1`);
+  before, ngspice ran its default of more than one thread in each of the bench's runs beside
+  signoff's own. That is the one change to what `signoff run` executes, and the drop from about
+  1,580 s is most likely its effect, but it was not measured apart.
 
-| part | make target | budget on 2 cores | ci-2core | ci-2core-block | ci-2core-input |
-|---|---|---|---|---|---|
-| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s | 50 s |
-| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over | 373 s, over |
-| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s | 61 s |
-| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` | 953 s for the whole of `make lib` |
-| recovery and removal searches (C2R_1) | lib | 6 min | (below) | | |
-| ORFS block | block | 8 min | not built | 44 s | 53 s |
-| unit tests | unit | | 67 s | 40 s | about 40 s |
-| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all | 598 s in all |
-| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over | about 1,580 s, over |
-| datasheets against the committed ones | datasheets-check | | 2 s | 1 s | 3 s |
-| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s | 199 s |
+| part | make target | budget on 2 cores | ci-2core | ci-2core-block | ci-2core-input | ci-2core-cells |
+|---|---|---|---|---|---|---|
+| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s | 50 s | 85 s |
+| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over | 373 s, over | 268 s |
+| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s | 61 s | 59 s |
+| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` | 953 s for the whole of `make lib` | 839 s for the whole of `make lib` |
+| recovery and removal searches (C2R_1) | lib | 6 min | (below) | | | |
+| ORFS block | block | 8 min | not built | 44 s | 53 s | 47 s |
+| unit tests | unit | | 67 s | 40 s | about 40 s | 44 s |
+| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all | 598 s in all | 418 s in all |
+| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over | about 1,580 s, over | about 180 s |
+| datasheets against the committed ones | datasheets-check | | 2 s | 1 s | 3 s | 2 s |
+| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s | 199 s | 125 s |
 
 ## Characterisation
 
@@ -69,4 +77,12 @@ on the same two cores, most of it in `make lib` (341 s less) and `signoff run` (
 less). ci-2core-input, on the tree that followed, took 3,906 s again, with 247 s more in
 pytest and about 450 s more in `signoff run` than ci-2core-block. The runs differ by more than
 their changes, because the other cores were loaded differently, and none was repeated on an idle
-machine. todo:budget:check stays open with the latest figure.
+machine.
+
+ci-2core-cells passed in 34.7 minutes, inside the 60, and `signoff run` took about 3 minutes of
+its 15, so todo:budget:check and todo:budget:signoff have left signoff/pending. `make cells` took
+268 s in that run, under its 5 minutes for the first time, after 336 to 373 s in the three runs
+before it. One run under the line is not yet a margin, so todo:budget:generation stays open with
+both figures. `make lib` took 839 s, and the jobs took 1,591 s of one core in all (C2R_1 850 s
+with its recovery and removal searches, MUTEX2_1 537 s). The run does not split the arcs from
+the searches, so todo:budget:characterise stays open until a run times them apart.

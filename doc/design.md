@@ -217,7 +217,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy:
 signoff/pending holds every signoff item that fails now, every listed miss of the project's
 own tests, and every cell, fault, bench and step not built yet or over its budget line.
 Rows under `kocgen:` and `routing:` are signoff's items, and rows under `todo:` use the
-project's own keys (`todo:cell:C2_2`, `todo:budget:check`). `make pending` prints the list,
+project's own keys (`todo:cell:C2_2`, `todo:budget:generation`). `make pending` prints the list,
 CI prints it at the end, and no release is made while it holds a row.
 
 ## The CI budget
