@@ -319,11 +319,13 @@ The runs named in the table:
        whole. ACP2_1 is written with B alone: 7 sites drawn (6 placed with the 0.50 um keeper,
        7 with the 0.70 um one), against 8 before.
      - ctest Place.LoneDeviceUnderABreak (tests/cases/routing/lone_break.cell: the PMOS break
-       across B's slot, 3,070 nm by hand count), Draw.WidthModelEqualsTheDrawing (a longest
+       across B's slot, 3,070 nm as the width model's sum written out in
+       the test), Draw.WidthModelEqualsTheDrawing (a longest
        path over every cell file, three with lone devices), Draw.LoneGateStopsShortOfTheOtherRow,
        Annotate.PassingRegionMeasuredWhole. pytest test_annotation: ACP2_1's and LONEBREAK's
        junctions equal the extraction (worst 0.00%). routing-set: LONEBREAK passes drc and lvs.
-       pytest test_bruteforce: five lone cases by hand count, pruned against exhaustive;
+       pytest test_bruteforce: five lone cases against the sums in the test's comments, and the
+       pruned search against the exhaustive one;
        test_place_vs_bruteforce: z3 equals the enumerator on ACP2_1, lone_shared and
        lone_break. The random draw of 200 cells with lone devices (seed 1): 200 equal.
    * - **Block timing** (third round, also noted). A timing script with per-segment

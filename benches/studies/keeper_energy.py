@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -362,24 +361,6 @@ def cycle(records):
 
 # Stall width of each keeper side
 
-def switches(cell, side, width, length, vdd, folder, head, netlist):
-    """The stall bench's run of one contest, with the kit's .spiceinit held to one thread: without
-    it each ngspice starts a thread a core, and runs side by side slow down some 50 times."""
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = folder / "cells.spice"
-    cells.write_text(keeper_stall.grown(netlist, cell, side, width, length))
-    (folder / "deck.sp").write_text(keeper_stall.deck(cell, side, head, cells))
-    kit = spice.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2")
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "run.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise StudyError(f"ngspice failed in {folder} (exit {r.returncode})")
-    y = keeper_stall.parse(r.stdout, folder)
-    return y < vdd / 2 if side == "nmos" else y > vdd / 2
-
-
 def stall(folder, cell, netlist, corner, side, drawn):
     """The bench's bisection of one keeper side: the total width (um) at which Y stalls, None where
     the drawn side already stalls."""
@@ -391,7 +372,8 @@ def stall(folder, cell, netlist, corner, side, drawn):
     count = iter(range(1000))
 
     def flips(total):
-        return switches(cell, side, total - drawn, length, vdd, folder / f"{side}_{next(count):02d}", head, netlist)
+        return keeper_stall.switches(cell, side, total - drawn, length, vdd, folder / f"{side}_{next(count):02d}",
+                                     head, netlist)
     try:
         return keeper_stall.bisect(flips, drawn)
     except keeper_stall.BenchError as e:
@@ -694,21 +676,28 @@ def single_job(cell, length, corner, width, base, out):
     head = folder / "header.spice"
     head.write_text(header(process, vdd, temp))
     netlist = resize(base, cell, width, width, length)
-    flips = switches(cell, "nmos", 0.0, length, vdd, folder / "run", head, netlist)
+    flips = keeper_stall.switches(cell, "nmos", 0.0, length, vdd, folder / "run", head, netlist)
     say(f"single {cell} l={length:.2f} {corner} nmos {width:.2f} um: {'switches' if flips else 'stalls'}")
     return flips
 
 
-def checks_job(kind, corner, keeper, bases, out, **options):
+def keeper_netlists(folder, bases, keeper):
+    """Each cell's netlist with this keeper and its state node exposed, written into folder."""
     wn, wp, length = keeper
-    process, vdd, temp = (CORNERS if kind != "hold" else HOT)[corner]
-    folder = out / kind / f"w{wn:.2f}_{wp:.2f}_l{length:.2f}" / corner
     folder.mkdir(parents=True, exist_ok=True)
     netlists = {}
     for cell, base in bases.items():
         path = folder / f"{cell}_x.spice"
         path.write_text(exposed(resize(base, cell, wn, wp, length), cell))
         netlists[cell] = path
+    return netlists
+
+
+def checks_job(kind, corner, keeper, bases, out, **options):
+    wn, wp, length = keeper
+    process, vdd, temp = (CORNERS if kind != "hold" else HOT)[corner]
+    folder = out / kind / f"w{wn:.2f}_{wp:.2f}_l{length:.2f}" / corner
+    netlists = keeper_netlists(folder, bases, keeper)
     deck = hold_deck if kind == "hold" else crosstalk_deck
     text, cases, names = deck(process, vdd, temp, netlists, **options)
     v = spice.run(folder, text, names)
@@ -723,12 +712,7 @@ def hold_op_job(corner, keeper, bases, out):
     wn, wp, length = keeper
     process, vdd, temp = HOT[corner]
     folder = out / "hold_op" / f"w{wn:.2f}_{wp:.2f}_l{length:.2f}" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    netlists = {}
-    for cell, base in bases.items():
-        path = folder / f"{cell}_x.spice"
-        path.write_text(exposed(resize(base, cell, wn, wp, length), cell))
-        netlists[cell] = path
+    netlists = keeper_netlists(folder, bases, keeper)
     text, cases, names = hold_op_deck(process, vdd, temp, netlists)
     v = spice.run(folder, text, names)
     return [dict(c, xop=v[f"{c['tag']}_xop"]) for c in cases]

@@ -43,10 +43,12 @@ RowGeom model_geometry(const Placement& p, const Template& t) {
         for (int k = 0; k <= n; ++k) {
             const Region& r = reg[k];
             RegionGeom rg;
-            const int left = device_left_of(p, k, pmos), right = device_right_of(p, k, pmos);
             if (r.passed) {
-                // sized with the region that passes this boundary
-            } else if (r.brk) {
+                out.push_back(rg);
+                continue;
+            }
+            const int left = device_left_of(p, k, pmos), right = device_right_of(p, k, pmos);
+            if (r.brk) {
                 rg = sized(end, region_height(p, t, k, pmos, 0), left, -1);
                 RegionGeom right_piece = sized(end, region_height(p, t, k, pmos, 1), -1, right);
                 rg.right_len = right_piece.len;

@@ -21,7 +21,6 @@ std::vector<int> moves_with(int columns, int upto_full, int half_at) {
     return coef;
 }
 
-
 }  // namespace
 
 int64_t Position::at(const std::vector<int64_t>& steps) const {

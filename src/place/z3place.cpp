@@ -128,14 +128,14 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
     }
 
     // Net ids at each position, per row (-1 where the row has no device there)
-    auto has = [&](int c, bool pmos) { return (pmos ? pl.cols[c].p : pl.cols[c].n).dev != nullptr; };
+    auto has = [&](int c, bool pmos) { return slot_of(pl, c, pmos).dev != nullptr; };
     bool lone = false;
     for (int c = 0; c < n; ++c) lone = lone || !has(c, false) || !has(c, true);
     auto net_at = [&](int i, bool pmos, bool right) {
         z3::expr e = ctx.int_val(-1);
         for (int c = n - 1; c >= 0; --c) {
             if (!has(c, pmos)) continue;
-            const Device& d = *(pmos ? pl.cols[c].p : pl.cols[c].n).dev;
+            const Device& d = *slot_of(pl, c, pmos).dev;
             const z3::expr& f = pmos ? fp[c] : fn[c];
             // flip false: source left, drain right; flip true: drain left, source right.
             z3::expr side = right ? z3::ite(f, ctx.int_val(id(d.source)), ctx.int_val(id(d.drain)))
@@ -199,7 +199,6 @@ Placement place_z3(const Cell& cell, const Template& t, const PlaceOptions& opt)
         std::vector<std::vector<z3::expr>> last_net(2), last_edge(2), here(2);
         for (bool pmos : {false, true})
             for (int i = 0; i < n; ++i) here[pmos].push_back(present(i, pmos));
-        std::vector<z3::expr> gaps_at;
         for (int i = 0; i + 1 < n; ++i) {
             std::vector<z3::expr> gaps;
             for (bool pmos : {false, true}) {

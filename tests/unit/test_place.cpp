@@ -164,7 +164,7 @@ TEST(Place, BreaksMeetTheGraphBound) {
     EXPECT_EQ(p.breaks, 2);
 }
 
-// ACP2_1's B has an NMOS only and takes a column of its own. Hand count: ends 2 x 450, gates
+// ACP2_1's B has an NMOS only and takes a column of its own. The width model's sum: ends 2 x 450, gates
 // 3 x 130 + 700, NMOS boundaries VSS 380, x 380 and n1 180: 2930 nm, 7 sites (its kit build,
 // o21ai_1 and inv_1, takes 8).
 TEST(Place, LoneDeviceTakesAColumnOfItsOwn) {
@@ -186,7 +186,7 @@ TEST(Place, LoneDeviceTakesAColumnOfItsOwn) {
     EXPECT_EQ(lone, 1);
 }
 
-// A lone NMOS under a PMOS break. Hand count: ends 2 x 450, gates 5 x 130, NMOS boundaries n1
+// A lone NMOS under a PMOS break. The width model's sum: ends 2 x 450, gates 5 x 130, NMOS boundaries n1
 // 180, VSS 380, Z 380 and VSS 380; the PMOS break across B's empty slot needs 890 nm gate to
 // gate, where the NMOS row gives 180 + 130 + 380 = 690, so 200 more: 3070 nm, 7 sites.
 TEST(Place, LoneDeviceUnderABreak) {

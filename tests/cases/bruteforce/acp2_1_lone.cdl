@@ -1,5 +1,5 @@
 * ACP2_1 with x pulled down by A & B and up by A alone, so x.B is a lone NMOS;
-* hand-written for test_bruteforce.py in the form kocgen writes devices.cdl
+* written for test_bruteforce.py in the form kocgen writes devices.cdl
 .SUBCKT ACP2_1 A B Y VDD VSS
 MN_x.A x A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MN_x.B n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u

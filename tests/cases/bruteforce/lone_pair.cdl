@@ -1,4 +1,4 @@
-* LONEPAIR: a lone NMOS (C) and a lone PMOS (D) side by side, hand-written for test_bruteforce.py
+* LONEPAIR: a lone NMOS (C) and a lone PMOS (D) side by side, written for test_bruteforce.py
 .SUBCKT LONEPAIR A B C D Y Z VDD VSS
 MN_A Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MP_A Y A p1 VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -326,7 +326,7 @@ rules", Rules from the second review). The case on x gates nothing in the pick.
 | stall width independent of the drawn width | the NMOS side at l = 0.50 um, tt, bisected from a 0.30 um keeper | 0.554 um against 0.547 um from 0.15 um (1.3%) |
 | stall width near the bench's width floor | one drawn keeper NMOS of 0.30 um at l = 0.13 um, tt, no device added | Y still falls, where the bench stalls at 0.203 um |
 | held x after 1 us | an operating point with the same held inputs, every cell and hot corner | equal within 0.01 mV |
-| crosstalk step bound | the drawn keeper's crosstalk deck at tt (build/keeper_energy/crosstalk) run again by hand with its step bound edited from 5 ps to 20 ps (build/keeper_energy/stepcheck) | no peak or end value moved by more than 16 mV |
+| crosstalk step bound | the drawn keeper's crosstalk deck at tt run again with its step bound edited from 5 ps to 20 ps | no peak or end value moved by more than 16 mV |
 | crosstalk dip on Y | the fixed form of the second review's case 2, 0.555 V | 0.52 to 0.60 V here, on the extracted cells |
 
 ### What the study leaves out

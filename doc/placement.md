@@ -147,7 +147,7 @@ across any empty slots. It then recomputes breaks, width_nm and sites from the c
 above. A `-` where a device stands, or a `-` left out, makes the report illegal (exit 1). An
 entry it cannot read is an error (exit 2).
 
-The cases below are test inputs in tests/cases/bruteforce, each with its least worked by hand
+The cases below are test inputs in tests/cases/bruteforce, each with its least written out
 in tests/python/test_bruteforce.py:
 
 | case | lone devices | least breaks | least sites | width |

@@ -136,9 +136,9 @@ same day, after the table above was made, and passes drc and lvs.
 lone_break holds a lone NMOS (the B of an ACP2_1 state stage) under a PMOS break: the NOR's
 series PMOS give the PMOS row four odd nets, and the least width puts its break across B's
 empty slot, where the break's 0.89 um costs 0.2 um more than the NMOS row's gaps. It placed in
-7 sites (3,070 nm, the hand count of ctest Place.LoneDeviceUnderABreak) and routed in 9 sites
-in 28 s on one core, `taskset -c 2 build/cmake/kocgen --out /tmp/lb
-tests/cases/routing/lone_break.cell`, 2026-12-21. It passes drc and lvs (`signoff run
+7 sites (3,070 nm, the sum written out in ctest Place.LoneDeviceUnderABreak) and routed in 9 sites
+in 28 s on one core, `taskset -c 2 build/cmake/kocgen --out OUT
+tests/cases/routing/lone_break.cell` with OUT a scratch folder, 2026-12-21. It passes drc and lvs (`signoff run
 signoff/routing.toml --only drc,lvs`, same day, 16 and 32 items).
 
 The budget, measured the same day on 2 cores from an empty build/routing, with merge_bait:
