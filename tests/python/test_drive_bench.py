@@ -1,6 +1,4 @@
-"""The drive bench (benches/drive.py): its Liberty expressions, tables and picks, its reading of
-OpenSTA, the opened netlists and the doc section; then, on the built cells, one whole run with
-every limit of the ngspice check."""
+"""The drive bench."""
 import subprocess
 import sys
 from pathlib import Path

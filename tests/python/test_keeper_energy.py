@@ -1,4 +1,4 @@
-"""The keeper energy study's netlist edits, energy parts and keeper pick (benches/studies/keeper_energy.py)"""
+"""The keeper energy study."""
 import math
 import sys
 from pathlib import Path

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Random draw of cells with lone devices: z3 against the enumerator"""
+"""Random draw of cells with lone devices."""
 import argparse
 import random
 import re
