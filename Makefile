@@ -65,7 +65,7 @@ lib: cells
 $(BUILD)/extracted/%.spice: $(BUILD)/done/%
 	signoff extract signoff/kocgen.toml $* -j 1 --out $(BUILD)/signoff/kocgen.extract.$* > /dev/null
 
-CHARACTERISER := $(addprefix char/,characterise.py cells.py library.py spice.py ramp.py arcs.py constraint.py \
+CHARACTERISER := $(addprefix char/,characterise.py cells.py library.py spice.py driver.py arcs.py constraint.py \
 	leakage.py kitlib.py libread.py edge.py extracted.py) signoff/kocgen.toml
 
 $(BUILD)/char/%.json: $(BUILD)/extracted/$$(notdir $$*).spice cells/$$(notdir $$*)/char.py $(CHARACTERISER)
@@ -86,7 +86,7 @@ kit-driver: lib
 	$(MAKE) -j $(JOBS) $(KIT_DRIVER)
 	python3 -m char.kit_driver --merge $(KIT_DRIVER)
 
-$(BUILD)/kit_driver/%.json: $(BUILD)/lib/kocgen_$$(patsubst %/,%,$$(dir $$*)).lib char/kit_driver.py char/ramp.py char/arcs.py
+$(BUILD)/kit_driver/%.json: $(BUILD)/lib/kocgen_$$(patsubst %/,%,$$(dir $$*)).lib char/kit_driver.py char/driver.py char/arcs.py
 	@mkdir -p $(@D)
 	python3 -m char.kit_driver --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) > $(BUILD)/kit_driver/$(subst /,.,$*).txt
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "block"))
 import open_loops  # noqa: E402
 import timing  # noqa: E402
 from char import cells as cellmodel  # noqa: E402
-from char import kitlib, libread, ramp, spice  # noqa: E402
+from char import kitlib, libread, spice  # noqa: E402
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 SPICE_CORNER = "typ_1p20V_25C"
@@ -880,9 +880,9 @@ def spice_bench(b, folder, capacitor=None):
             else:
                 continue
             nets.update({"VDD": supply, "VSS": "0"})
-            ports = ramp.subckt_ports(kit if cell == DRIVER else text, cell)
-            lines.append(ramp.instance(i["name"][2:], cell, ports, nets))
-    except (ramp.RampError, KeyError) as e:
+            ports = spice.subckt_ports(kit if cell == DRIVER else text, cell)
+            lines.append(spice.instance(i["name"][2:], cell, ports, nets))
+    except (spice.SpiceError, KeyError) as e:
         raise BenchError(f"{b['cell']} {b['build']}: cannot place an instance ({e})") from None
     if capacitor is not None:
         lines.append(f"cload yl 0 {capacitor:.6g}")

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import arcs, ramp, spice  # noqa: E402
+from char import arcs, spice  # noqa: E402
 from char import edge as declared  # noqa: E402
 from char.cells import CELLS  # noqa: E402
 
@@ -52,12 +52,12 @@ def ports():
     """Port order of the stage and of each kit load, from their .subckt lines."""
     try:
         kit = spice.STDCELL.read_text()
-        return {"C2R_1": ramp.subckt_ports(NETLIST.read_text(), "C2R_1"),
-                "sg13g2_inv_1": ramp.subckt_ports(kit, "sg13g2_inv_1"),
-                "sg13g2_dllrq_1": ramp.subckt_ports(kit, "sg13g2_dllrq_1")}
+        return {"C2R_1": spice.subckt_ports(NETLIST.read_text(), "C2R_1"),
+                "sg13g2_inv_1": spice.subckt_ports(kit, "sg13g2_inv_1"),
+                "sg13g2_dllrq_1": spice.subckt_ports(kit, "sg13g2_dllrq_1")}
     except OSError as e:
         raise BenchError(f"cannot read a netlist ({e})") from None
-    except ramp.RampError as e:
+    except spice.SpiceError as e:
         raise BenchError(str(e)) from None
 
 
@@ -74,7 +74,7 @@ def deck(corner, edge_name, slew, wire, vdd, order):
 
     # Set the state with B, which starts at A's level and then moves to let A's edge through
     b_from, b_to = (0, 1) if rising else (1, 0)
-    b_points = [(0.0, ramp.level(b_from)), (B_START, ramp.level(b_from)), (B_START + arcs.SIDE_EDGE, ramp.level(b_to))]
+    b_points = [(0.0, spice.level(b_from)), (B_START, spice.level(b_from)), (B_START + arcs.SIDE_EDGE, spice.level(b_to))]
     lines.append(f"vb b 0 {arcs.pwl(b_points)}")
 
     # Drive A on the declared edge
@@ -84,13 +84,13 @@ def deck(corner, edge_name, slew, wire, vdd, order):
 
     # Place the stage and the loads of its net. The next stage shares B, so it switches with Y as it
     # does in a pipeline with room ahead, and its Miller charge is part of the load.
-    lines += [ramp.instance("stage2", "C2R_1", order["C2R_1"],
+    lines += [spice.instance("stage2", "C2R_1", order["C2R_1"],
                             {"A": "a", "B": "b", "R": "r", "Y": "y", "VDD": "vc", "VSS": "0"}),
-              ramp.instance("stage3", "C2R_1", order["C2R_1"],
+              spice.instance("stage3", "C2R_1", order["C2R_1"],
                             {"A": "y", "B": "b", "R": "r", "Y": "y3", "VDD": "vc", "VSS": "0"}),
-              ramp.instance("stage2_n", "sg13g2_inv_1", order["sg13g2_inv_1"],
+              spice.instance("stage2_n", "sg13g2_inv_1", order["sg13g2_inv_1"],
                             {"A": "y", "Y": "y_n", "VDD": "vc", "VSS": "0"}),
-              ramp.instance("id2", "sg13g2_dllrq_1", order["sg13g2_dllrq_1"],
+              spice.instance("id2", "sg13g2_dllrq_1", order["sg13g2_dllrq_1"],
                             {"D": "0", "GATE_N": "y", "RESET_B": "vc", "Q": "q", "VDD": "vc", "VSS": "0"}),
               f"cwire y 0 {wire:.6g}"]
 

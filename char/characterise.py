@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, constraint, edge, extracted, kitlib, leakage, ramp, spice
+from . import arcs, constraint, driver, edge, extracted, kitlib, leakage, spice
 from .cells import CELLS
 
 ROOT = spice.ROOT
@@ -17,7 +17,7 @@ def safer(first, second):
     return [[max(a, b) for a, b in zip(row_a, row_b, strict=True)] for row_a, row_b in zip(first, second, strict=True)]
 
 
-def constraints(work, cell, netlist, ports, corner, vdd, slews, waveform, thresholds):
+def constraints(work, cell, netlist, ports, corner, vdd, load, slews, waveform, thresholds):
     """Recovery and removal of every constrained pin, each value the safer of a search on the
     declared edges and one with kit inverters on both pins."""
     out = []
@@ -25,11 +25,9 @@ def constraints(work, cell, netlist, ports, corner, vdd, slews, waveform, thresh
         checks = [c for c in cell.constraints if c[0] == constrained]
         driven = {}
         for pin in sorted({constrained} | {related for _, related, _ in checks}):
-            start, _ = cell.experiments[pin][-1]
-            side = {p: v for p, v in start.items() if p != pin}
-            print(f"{cell.name} {corner}: kit inverter ramps of {pin}", flush=True)
-            driven[pin] = ramp.search(work / f"ramp_{pin}", cell.name, pin, side, netlist, ports, corner, slews,
-                                      edges=("fall",))
+            print(f"{cell.name} {corner}: kit inverter nets of {pin} at the constraint slews", flush=True)
+            driven[pin] = driver.search(work / f"net_{pin}_constraint", cell, pin, netlist, ports, corner, vdd, load,
+                                        slews, edges=("fall",))
         ideal = [arcs.edge_drive(s, waveform, thresholds) for s in slews]
 
         searches = []
@@ -49,7 +47,7 @@ def constraints(work, cell, netlist, ports, corner, vdd, slews, waveform, thresh
                         "recovery": safer(on_edge[0], on_kit[0]), "removal": safer(on_edge[1], on_kit[1]),
                         "declared": {"recovery": on_edge[0], "removal": on_edge[1]},
                         "kit": {"recovery": on_kit[0], "removal": on_kit[1],
-                                "ramps": {constrained: driven[constrained], related: driven[related]}},
+                                "drives": {constrained: driven[constrained], related: driven[related]}},
                         "rounds": [searches[2 * n].runs, searches[2 * n + 1].runs],
                         "copies": [[[search.copies[(i, k)] for k in range(len(slews))] for i in range(len(slews))]
                                    for search in searches[2 * n:2 * n + 2]]})
@@ -82,12 +80,16 @@ def characterise(cell_name, corner, out, netlist):
     result["leakage"] = leakage.run(work / "leakage", cell, netlist, ports, corner, vdd)
     quiet = leakage.quiet(result["leakage"])
 
-    # Arcs, one run a sequence and slew; a sequence with no arc needs no load but the least
+    # Arcs, one run a sequence and slew, each pin driven from a kit inverter whose net capacitance
+    # gives the slew; a sequence with no arc needs no load but the least
+    result["drives"] = {}
     for pin in cell.inputs:
+        print(f"{cell.name} {corner}: kit inverter nets of {pin}", flush=True)
+        drives = driver.search(work / f"net_{pin}", cell, pin, netlist, ports, corner, vdd, loads[0], slews)
+        result["drives"][pin] = drives
         result["records"][pin] = []
-        for i, slew in enumerate(slews):
-            print(f"{cell.name} {corner}: {pin} at {slew * 1e12:.1f} ps", flush=True)
-            drive = arcs.edge_drive(slew, waveform, kit["thresholds"])
+        for i, (slew, drive) in enumerate(zip(slews, drives)):
+            print(f"{cell.name} {corner}: {pin} at {slew * 1e12:.1f} ps from {drive['driver']}", flush=True)
             records = []
             for n, sequence in enumerate(cell.experiments[pin]):
                 some = any(step.arcs for step in sequence[1])
@@ -95,8 +97,8 @@ def characterise(cell_name, corner, out, netlist):
                                     drive, loads if some else loads[:1], vdd, quiet)
             result["records"][pin].append(records)
 
-    result["constraints"] = constraints(work, cell, netlist, ports, corner, vdd, result["constraint_slews"],
-                                        waveform, kit["thresholds"])
+    result["constraints"] = constraints(work, cell, netlist, ports, corner, vdd, loads[0],
+                                        result["constraint_slews"], waveform, kit["thresholds"])
 
     # Replace the records whole, so that a stopped run keeps the earlier ones
     part = Path(out).with_name(Path(out).name + ".part")
@@ -116,7 +118,7 @@ def main(argv=None):
     began = time.monotonic()
     try:
         characterise(a.cell, a.corner, out, netlist)
-    except (spice.SpiceError, ramp.RampError, arcs.ArcError, kitlib.KitError, leakage.LeakageError,
+    except (spice.SpiceError, driver.DriverError, arcs.ArcError, kitlib.KitError, leakage.LeakageError,
             constraint.ConstraintError, edge.EdgeError, extracted.NetlistError, OSError, ValueError) as e:
         print(f"characterise: {a.cell} {a.corner}: {e}", file=sys.stderr)
         return 1

@@ -4,13 +4,11 @@ from pathlib import Path
 
 from . import edge as declared
 from . import spice
-from .ramp import instance
+from .spice import instance
 
 LEAD = 0.2e-9
 SETTLE = 3e-9          # the output settles this long after the later pin has fallen
 TAIL = 3               # a pin has fallen three slews past its 50% point
-SLOW_RAMP = 1e-9       # a kit inverter's input ramp this slow or slower is quasi-static in its first
-QUIET = 0.25           # quarter, where the inverter's output sits within 0.03% of the rail
 WIDTH = 25e-12         # half-width of a bracket about a seed from one or two neighbours
 NARROW = 8e-12         # the same about a seed from three, which lie on a plane within 6 ps
 WIDENINGS = 8          # a bracket that misses the flip doubles its width at most this often
@@ -23,35 +21,24 @@ class ConstraintError(Exception):
 
 def middle(stimulus):
     """Time from the start of a pin's falling stimulus to the pin's 50% point: the declared edge's
-    own, or the kit inverter's as its ramp search measured it, with the other inputs held."""
+    own, or the kit inverter's as its net search measured it at the pin's reference step."""
     if "waveform" in stimulus:
         return declared.middle(stimulus["waveform"], stimulus["slew"], "fall", stimulus["thresholds"])
-    return stimulus["fall_middle"]
+    return stimulus["middle"]["fall"]
 
 
 def source(name, node, stimulus, start, vdd):
     """Lines that make a pin fall from vdd at start: the declared edge on the pin, or a kit
-    inverter whose input rises over the ramp. Also the time by which the pin has fallen, three
-    slews past its 50% point (99.3% of the declared edge)."""
+    inverter whose input rises over its ramp into the pin's net capacitance. Also the time by
+    which the pin has fallen, three slews past its 50% point (99.3% of the declared edge)."""
     done = start + middle(stimulus) + TAIL * stimulus["slew"]
     if "waveform" in stimulus:
         points = [(0.0, vdd)] + declared.volts(stimulus["waveform"], stimulus["slew"], start, "fall",
                                                stimulus["thresholds"], vdd)
         return [f"v{name} {node} 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"], done
-    ramp = stimulus["fall"]
-    if start < 0:
-        ramp_in = f"pwl(0 {vdd * -start / ramp:.6g} {start + ramp:.9g} {{vdd}})"
-    else:
-        ramp_in = f"pwl(0 0 {start:.9g} 0 {start + ramp:.9g} {{vdd}})"
-    return [f"vi{name} i{name} 0 {ramp_in}", f"xd{name} {node} i{name} vdrv 0 {stimulus['driver']}"], done
-
-
-def quiet_time(stimulus):
-    """How far into a stimulus nothing moves but a kit inverter's input: the first quarter of a
-    slow ramp, which a run can start part-way up from an operating point."""
-    if "waveform" in stimulus or stimulus["fall"] < SLOW_RAMP:
-        return 0.0
-    return QUIET * stimulus["fall"]
+    ramp_in = f"pwl(0 0 {start:.9g} 0 {start + stimulus['input']:.9g} {{vdd}})"
+    return [f"vi{name} i{name} 0 {ramp_in}", f"xd{name} {node} i{name} vdrv 0 {stimulus['driver']}",
+            f"cn{name} {node} 0 {stimulus['net']['fall']:.6g}"], done
 
 
 def deck(cell, constrained, copies, netlist_path, ports, corner, vdd):
@@ -65,10 +52,6 @@ def deck(cell, constrained, copies, netlist_path, ports, corner, vdd):
     for k, (related, side, stimulus_c, stimulus_r, offset) in enumerate(copies):
         start_c = LEAD + max(0.0, -offset)
         start_r = start_c + offset
-
-        # Start the run where the earlier pin's stimulus first moves anything but an input ramp
-        skipped = min(start_c + quiet_time(stimulus_c), start_r + quiet_time(stimulus_r)) - LEAD
-        start_c, start_r = start_c - skipped, start_r - skipped
         nets = {p: ("high" if value else "0") for p, value in side.items()}
         nets.update({constrained: f"c{k}", related: f"r{k}", "VDD": "vcell", "VSS": "0"})
         nets.update({o: f"{o.lower()}_{k}" for o in cell.outputs})

@@ -2,7 +2,7 @@
 
 from . import cells as cellmodel
 from . import spice
-from .ramp import instance, level
+from .spice import instance, level
 
 
 class LeakageError(Exception):

@@ -107,3 +107,19 @@ def run(folder, deck, names):
     if errors:
         raise SpiceError(f"{folder}: {errors[0].strip()}")
     return parse(r.stdout, names, folder)
+
+
+def subckt_ports(netlist, cell):
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SpiceError(f"no subcircuit {cell} in the netlist")
+
+
+def instance(name, cell, ports, nets):
+    return f"x{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
+
+
+def level(value):
+    return "{vdd}" if value else "0"

@@ -3,27 +3,26 @@
 import argparse
 import json
 import sys
-from pathlib import Path
 
-from . import extracted, kitlib, ramp, spice
+from . import arcs, driver, extracted, kitlib, spice
 from .cells import CELLS
 
 SHARES = [0.001, 0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99, 0.999]
 
 
-def deck(cell, pin, side, netlist_path, ports, corner, found, edge="rise"):
-    lines = [f"{cell} pin {pin} edge shape (kocgen char)", spice.header(corner), f".include {netlist_path}",
-             "vdrv vdrv 0 {vdd}", "vcell vcell 0 {vdd}"]
-    line, stop = ramp.pulse("in0", "in0", 0.1e-9, found["rise"], found["rise"] + ramp.SETTLE, found["fall"])
-    nets = {p: (p.lower() if p in side else f"s_{p.lower()}") for p in ports}
-    nets.update({pin: "p0", "VDD": "vcell", "VSS": "0"})
-    lines += [line, f"xdrv0 p0 in0 vdrv 0 {found['driver']}", ramp.instance("c0", cell, ports, nets)]
-    lines += [f"v{p.lower()} {p.lower()} 0 {ramp.level(v)}" for p, v in side.items()]
+def deck(cell, pin, netlist_path, ports, corner, drive, load, vdd, edge="rise"):
+    """The pin's reference sequence with the drive at one load, and the times at which the pin's
+    edge at its reference step passes each share of the swing."""
+    sequence, s = driver.reference(cell, pin, edge)
+    copies = [(load, edge, drive["driver"], drive["net"][edge])]
+    text, rows, _ = arcs.deck(cell, pin, sequence, netlist_path, ports, corner, drive, copies, vdd)
+    t0 = rows[s]["start"]
+    lines = []
     for n, share in enumerate(SHARES):
         level = share if edge == "rise" else round(1 - share, 6)
-        lines.append(f".meas tran w{n} when v(p0)={{{level}*vdd}} {edge}=1")
-    lines += [spice.tran(stop + found["fall"] + ramp.SETTLE, spice.max_step(found["slew"])), ".end"]
-    return "\n".join(lines) + "\n"
+        lines.append(f".meas tran w{n} when v(p0)={{{level}*vdd}} {edge}=1 td={t0:.6g}")
+    head, tail = text.rsplit(".tran", 1)
+    return head + "\n".join(lines) + "\n.tran" + tail
 
 
 def shape(times, lower=0.2, upper=0.8):
@@ -44,28 +43,32 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("pin")
     ap.add_argument("corner")
-    ap.add_argument("--slew", type=int, default=6, help="index slew whose ramp is used")
+    ap.add_argument("--slew", type=int, default=4, help="index slew whose net capacitance is used")
     ap.add_argument("--edge", choices=["rise", "fall"], default="rise",
                     help="the pin's edge; a falling one is given as the rise it mirrors")
     a = ap.parse_args(argv)
     netlist = spice.ROOT / "build" / "extracted" / f"{a.cell}.spice"
     folder = spice.ROOT / "build" / "char" / "waveform"
     try:
-        slew = kitlib.read(a.corner)["delay"]["index_1"][a.slew] * 1e-9
-        ports = extracted.ports(netlist, CELLS[a.cell])
-        side = {p: 0 for p in CELLS[a.cell].inputs if p != a.pin}
+        cell = CELLS[a.cell]
+        kit = kitlib.read(a.corner)
+        slew = kit["delay"]["index_1"][a.slew] * 1e-9
+        load = kit["delay"]["index_2"][0] * 1e-12
+        vdd = spice.corners()[a.corner]["vdd"]
+        ports = extracted.ports(netlist, cell)
 
-        # Find the ramp into the inverter that gives the slew at the pin, then record its edge
-        found = ramp.search(folder / "ramp", a.cell, a.pin, side, netlist, ports, a.corner, [slew])[0]
-        v = spice.run(folder / "edge", deck(a.cell, a.pin, side, netlist, ports, a.corner, found, a.edge),
+        # Find the net capacitance that gives the slew at the pin, then record its edge
+        drive = driver.search(folder / "net", cell, a.pin, netlist.resolve(), ports, a.corner, vdd, load, [slew],
+                              edges=(a.edge,))[0]
+        v = spice.run(folder / "edge", deck(cell, a.pin, netlist.resolve(), ports, a.corner, drive, load, vdd, a.edge),
                       [f"w{n}" for n in range(len(SHARES))])
         points = shape([v[f"w{n}"] for n in range(len(SHARES))])
-    except (OSError, KeyError, IndexError, ValueError, kitlib.KitError, spice.SpiceError, ramp.RampError,
+    except (OSError, KeyError, IndexError, ValueError, kitlib.KitError, spice.SpiceError, driver.DriverError,
             extracted.NetlistError) as e:
         print(f"waveform: {e}", file=sys.stderr)
         return 1
-    print(f"# {'rising' if a.edge == 'rise' else 'falling'} edge of {found['driver']} at {a.cell} pin {a.pin}, {a.corner}, "
-          f"slew {found['slew'] * 1e12:.1f} ps")
+    print(f"# {'rising' if a.edge == 'rise' else 'falling'} edge of {drive['driver']} at {a.cell} pin {a.pin}, "
+          f"{a.corner}, slew {drive['pin_slew'][a.edge] * 1e12:.1f} ps, net {drive['net'][a.edge] * 1e15:.2f} fF")
     print("waveform = " + json.dumps(points))
     return 0
 

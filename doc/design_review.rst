@@ -21,10 +21,10 @@ The runs named in the table:
 - **kocgen-C2_1**: ``make library``, then build/kocgen/C2_1/route.txt, 2026-12-20.
 - **routing-set**: ``signoff run signoff/routing.toml --only drc,lvs`` and the table of
   "Routing: z3 on tracks by zone", 2026-12-20.
-- **char-declared**: ``make lib`` with every input on the declared edge, then ``signoff run
-  signoff/kocgen.toml`` on this tree, 2026-12-20. Verdict SIGNOFF OPEN: arcs 155 of 155,
-  liberty 52 of 52, logic 21 of 21, rebuilt 6 of 6; routed and two faults are open, each on
-  signoff/pending.
+- **char-kit**: ``make lib`` with every input driven from a kit inverter, then ``signoff run
+  signoff/kocgen.toml`` on this tree, 2026-12-21. Verdict SIGNOFF OPEN: arcs 155 of 155,
+  liberty 52 of 52, logic 21 of 21, rebuilt 6 of 6, routed 6 of 6; two faults are open, each
+  on signoff/pending.
 - **budget-lib**: ``taskset -c 0,1 make lib`` in a clean clone on a quiet machine ("The CI
   budget on 2 cores").
 - **block-routed**, **block-sim**, **block-timing**: the block's ``signoff run
@@ -59,7 +59,7 @@ The runs named in the table:
      - serious
      - MUTEX2_1's Liberty has its four arcs and the G1 or G2 fall of each hand-over, with
        ``vectors`` that never raise both requests in one step.
-     - char-declared: liberty and arcs pass on MUTEX2_1 at both corners, with logic.
+     - char-kit: liberty and arcs pass on MUTEX2_1 at both corners, with logic.
    * - **O4.** C2R_1 with a reset PMOS in the pull-up of x computes the set function.
      - serious
      - An inverter makes Rb = !R; an NMOS gated by Rb cuts the pull-down of x and a PMOS
@@ -265,12 +265,11 @@ The runs named in the table:
        low with A falling 379 ps after R and lets it rise at 429 ps, while the declared edge
        already lets it rise at 364 ps.
      - serious
-     - Delays stay on the declared edge, and every datasheet states each pin whose delay a
-       kit inverter in the loop moves by more than 5% (char/kit_driver.csv). Each recovery
-       and removal value is the safer of a declared-edge bisection and a kit-inverter one.
-     - char-declared: at the typical corner, R at 18.6 ps and A at 1263 ps, the declared
-       edge flips at 364.8 ps and the kit inverters at 398.2 ps; the table holds 398.2 ps
-       recovery and -363.2 ps removal. pytest
+     - Each recovery and removal value is the safer of a declared-edge bisection and one with
+       kit inverters driving, made as for the delays.
+     - char-kit: at the typical corner, R at 18.6 ps and A at 1263 ps, the declared edge
+       flips at 323.6 ps and the kit inverters at 328.3 ps; the table holds 328.3 ps
+       recovery and -322.1 ps removal. pytest
        test_char_figures::test_c2r_1_constraints_hold_with_both_stimuli (two grid points,
        both stimuli: held at the removal, released at the recovery, held 30% short of it);
        signoff's arcs check on the declared edge.
@@ -304,7 +303,7 @@ The runs named in the table:
      - serious
      - Internal energy takes off the quiet leakage of the state before the step and
        C * VDD * (V_end - V_start) of each rising output, both voltages measured.
-     - char-declared: no output-arc energy of either Liberty is negative. pytest
+     - char-kit: no output-arc energy of either Liberty is negative. pytest
        test_char_tables::test_largest_load_energies_against_settled_runs (140 points of the
        slow 300 fF column within 3.54% of runs settled to 0.1%) and
        test_no_output_arc_energy_is_negative (a copy with one negative value fails).
@@ -328,6 +327,11 @@ The runs named in the table:
        pruned search against the exhaustive one;
        test_place_vs_bruteforce: z3 equals the enumerator on ACP2_1, lone_shared and
        lone_break. The random draw of 200 cells with lone devices (seed 1): 200 equal.
+   * - **Kit-driven delays.** Driven by sg13g2_inv_1, cells ran up to 35% slower than
+       tables from an ideal source.
+     - serious
+     - Tables are driven from a kit inverter; net capacitance makes the slew.
+     - pytest test_kit_driven_points; char/kit_driver.csv: 2,156 points within 5% or 2 ps.
    * - **Block timing** (third round, also noted). A timing script with per-segment
        constraints can read "No paths found", or a 0 ps arc, wherever OpenSTA cuts a
        handshake loop inside a segment. OpenSTA chooses the cuts itself, before

@@ -12,8 +12,8 @@ module ACP2_1 (A, B, Y);
   ACP2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.1691, 0.1514);
-    (B => Y) = (0.1671, 0.1671);
+    (A => Y) = (0.1785, 0.1602);
+    (B => Y) = (0.1750, 0.1750);
   endspecify
 endmodule
 `endcelldefine

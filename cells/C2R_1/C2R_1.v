@@ -13,9 +13,9 @@ module C2R_1 (A, B, R, Y);
   C2R_1_state u_state (Y, A, B, R);
 
   specify
-    (A => Y) = (0.2129, 0.2195);
-    (B => Y) = (0.2074, 0.2109);
-    (R => Y) = (0.2424, 0.1839);
+    (A => Y) = (0.2245, 0.2280);
+    (B => Y) = (0.2164, 0.2172);
+    (R => Y) = (0.2483, 0.1910);
   endspecify
 endmodule
 `endcelldefine

@@ -12,8 +12,8 @@ module C2_1 (A, B, Y);
   C2_1_state u_state (Y, A, B);
 
   specify
-    (A => Y) = (0.1706, 0.1987);
-    (B => Y) = (0.1655, 0.1920);
+    (A => Y) = (0.1810, 0.2076);
+    (B => Y) = (0.1734, 0.1987);
   endspecify
 endmodule
 `endcelldefine

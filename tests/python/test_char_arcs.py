@@ -22,7 +22,8 @@ WAVEFORM = [(0.0, 0.0), (1.0, 0.1), (2.0, 0.2), (5.0, 0.8), (6.0, 0.9), (8.0, 1.
 THRESHOLDS = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
               "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 90.0}
 DRIVE = arcs.edge_drive(90e-12, WAVEFORM, THRESHOLDS)
-KIT = {"driver": "sg13g2_inv_1", "rise": 100e-12, "fall": 200e-12, "slew": 96.6e-12}
+KIT = arcs.kit_drive(96.6e-12, "sg13g2_inv_1", {"rise": 20e-15, "fall": 28e-15})
+KIT_LENGTH = arcs.KIT_INPUT + 6 * 96.6e-12       # 629.6 ps
 
 # Quiet leakage of every state, unequal so that a step charged with the wrong state shows
 QUIET = {"C2_1": {"!A & B": 1e-6, "A & !B": 3e-6, "A & B": 5e-6, "!A & !B": 7e-6},
@@ -45,10 +46,11 @@ def simulator(monkeypatch, cell, pin, sequence, loads, values=None, drive=DRIVE,
         runs.append(deck)
         v = {}
         for s, row in enumerate(rows):
-            for j, _ in enumerate(loads):
+            for j, _ in enumerate(arcs.copies_of(drive, loads)):
                 tag = f"{s}_{j}"
                 v[f"q{tag}"] = -50e-15
                 v[f"c{tag}"], v[f"s{tag}"] = (2 + s + j) * 1e-15, (90 + s) * 1e-12
+                v[f"h{tag}"] = row["start"] + (40 + s) * 1e-12
                 for o in cell.outputs:
                     v[f"u{o.lower()}{tag}"] = row["before"][o] * VDD
                     v[f"v{o.lower()}{tag}"] = row["after"][o] * VDD
@@ -97,10 +99,15 @@ def test_hidden_steps_give_records_without_arcs(monkeypatch):
     assert [(r["edge"], r["hidden"], r["arcs"]) for r in got] == [("rise", True, []), ("fall", True, [])]
 
 
-def test_a_kit_drive_gives_records_with_its_own_ramps(monkeypatch):
-    simulator(monkeypatch, C2_1, "A", SEQUENCE, [1e-15], drive=KIT)
-    got = records(C2_1, "A", SEQUENCE, [1e-15], drive=KIT)
-    assert [(r["edge"], r["ramp"]) for r in got] == [("rise", 100e-12), ("fall", 200e-12)]
+def test_a_kit_drive_takes_each_edge_from_the_copy_of_its_net(monkeypatch):
+    # Copies: 1 fF rising, 1 fF falling, 20 fF rising, 20 fF falling
+    simulator(monkeypatch, C2_1, "A", SEQUENCE, [1e-15, 20e-15], drive=KIT)
+    got = records(C2_1, "A", SEQUENCE, [1e-15, 20e-15], drive=KIT)
+    assert [(r["step"], r["edge"], r["load"], r["net"]) for r in got] == [
+        (1, "rise", 1e-15, 20e-15), (1, "rise", 20e-15, 20e-15), (3, "fall", 1e-15, 28e-15), (3, "fall", 20e-15, 28e-15)]
+    assert [r["pin_charge"] for r in got] == [near(3e-15), near(5e-15), near(6e-15), near(8e-15)]
+    assert [r["ramp"] for r in got] == [near(KIT_LENGTH)] * 4
+    assert [r["pin_middle"] for r in got] == [near(41e-12), near(41e-12), near(43e-12), near(43e-12)]
 
 
 # Settling
@@ -191,7 +198,7 @@ def test_energy_of_the_mutex_hand_over(monkeypatch):
 def test_a_declared_edge_lasts_its_full_length():
     assert arcs.ramp_of(DRIVE, 1) == near(240e-12) == edge.length(WAVEFORM, 90e-12, "rise", THRESHOLDS)
     assert arcs.ramp_of(DRIVE, 0) == near(144e-12) == edge.length(WAVEFORM, 90e-12, "fall", THRESHOLDS)
-    assert (arcs.ramp_of(KIT, 1), arcs.ramp_of(KIT, 0)) == (100e-12, 200e-12)
+    assert (arcs.ramp_of(KIT, 1), arcs.ramp_of(KIT, 0)) == (near(KIT_LENGTH), near(KIT_LENGTH))
 
 
 def test_steps_follow_one_another():
@@ -218,9 +225,9 @@ def test_a_step_whose_outputs_hold_waits_for_no_load():
         near(10e-12 + 1e-9), near(240e-12 + 4.6e-9), near(10e-12 + 1e-9), near(144e-12 + 4.6e-9)]
 
 
-def test_a_kit_drive_takes_its_ramps():
+def test_a_kit_drive_waits_six_slews_past_its_input():
     _, rows = arcs.timeline(C2_1, "A", SEQUENCE, KIT, 10e-15)
-    assert [row["ramp"] for row in rows] == [arcs.SIDE_EDGE, 100e-12, arcs.SIDE_EDGE, 200e-12]
+    assert [row["ramp"] for row in rows] == [arcs.SIDE_EDGE, near(KIT_LENGTH), arcs.SIDE_EDGE, near(KIT_LENGTH)]
 
 
 def test_a_step_that_leaves_an_output_unknown_fails():
@@ -281,14 +288,19 @@ def test_the_deck_measures_every_arc_and_both_ends_of_each_output(monkeypatch):
     assert "find i(" not in deck
 
 
-def test_a_kit_drive_puts_an_inverter_before_each_copy(monkeypatch):
+def test_a_kit_drive_puts_an_inverter_and_its_net_before_each_copy(monkeypatch):
     loads = [1e-15, 20e-15]
     runs = simulator(monkeypatch, C2_1, "A", SEQUENCE, loads, drive=KIT)
     records(C2_1, "A", SEQUENCE, loads, drive=KIT)
     deck = runs[0]
     assert deck.startswith("C2_1 pin A, slew 96.6 ps (kocgen char)\n")
-    assert "xdrv0 d0 in vdrv 0 sg13g2_inv_1\nvs0 d0 p0 0\n" in deck
-    assert "xdrv1 d1 in vdrv 0 sg13g2_inv_1\nvs1 d1 p1 0\n" in deck
+    assert "xdrv0 d0 in vdrv 0 sg13g2_inv_1\ncn0 d0 0 2e-14\nvs0 d0 p0 0\n" in deck
+    assert "xdrv1 d1 in vdrv 0 sg13g2_inv_1\ncn1 d1 0 2.8e-14\nvs1 d1 p1 0\n" in deck
+    assert "cly_2 y_2 0 2e-14\n" in deck and "cly_3 y_3 0 2e-14\n" in deck
 
-    # The inverter's input moves the other way: high while A is low, low over A's 100 ps rise
-    assert "vin in 0 pwl(0 {vdd} 1.51e-09 {vdd} 1.61e-09 0 " in deck
+    # The inverter's input moves the other way: high while A is low, low over its 50 ps ramp
+    assert "vin in 0 pwl(0 {vdd} 1.51e-09 {vdd} 1.56e-09 0 " in deck
+
+    # Each copy measures the pin's edge of its own net: A rises in step 1 and falls in step 3
+    assert ".meas tran s1_0 " in deck and ".meas tran s1_1 " not in deck
+    assert ".meas tran s3_1 " in deck and ".meas tran s3_0 " not in deck

@@ -18,7 +18,8 @@ PORTS = ["A", "B", "R", "Y", "VDD", "VSS"]
 
 
 def kit(slew, middle):
-    return {"driver": "sg13g2_inv_1", "fall": slew * 1.3, "slew": slew, "fall_middle": middle}
+    return {"driver": "sg13g2_inv_1", "input": 50 * PS, "net": {"fall": slew * 0.25e-3}, "slew": slew,
+            "middle": {"fall": middle}}
 
 
 # The two pins load their drivers differently, so equal slews do not give equal middles
@@ -56,7 +57,7 @@ class Bench:
         out = []
         for related, _, stimulus_c, stimulus_r, offset in copies:
             i, k = STIMULI_C.index(stimulus_c), STIMULI_R.index(stimulus_r)
-            m = offset + stimulus_r["fall_middle"] - stimulus_c["fall_middle"] + self.skews[related][i][k]
+            m = offset + stimulus_r["middle"]["fall"] - stimulus_c["middle"]["fall"] + self.skews[related][i][k]
             out.append((m, m >= self.flips[related][i][k]))
         return out
 
@@ -142,8 +143,8 @@ def test_the_middle_of_a_kit_inverter_is_its_measured_one():
 
 
 def test_a_kit_stimulus_without_its_middle_fails():
-    stimulus = {"driver": "sg13g2_inv_1", "fall": 30 * PS, "slew": 25 * PS}
-    with pytest.raises(KeyError, match="fall_middle"):
+    stimulus = {"driver": "sg13g2_inv_1", "input": 50 * PS, "net": {"fall": 5e-15}, "slew": 25 * PS}
+    with pytest.raises(KeyError, match="middle"):
         constraint.Search("R against A", "A", {"B": 1}, [stimulus], [kit(25 * PS, 40 * PS)])
 
 
@@ -166,8 +167,8 @@ def test_a_copy_offsets_its_start_by_the_difference_of_the_middles(stimuli_c, st
 # Seeds
 
 def seeded(flips, slews_c=(1e-10, 4e-10), slews_r=(1e-10, 4e-10)):
-    found = constraint.Search("R against A", "A", {"B": 1}, [{"slew": s, "fall_middle": 0.0} for s in slews_c],
-                              [{"slew": s, "fall_middle": 0.0} for s in slews_r])
+    found = constraint.Search("R against A", "A", {"B": 1}, [{"slew": s, "middle": {"fall": 0.0}} for s in slews_c],
+                              [{"slew": s, "middle": {"fall": 0.0}} for s in slews_r])
     found.flips = {p: (flip - 1 * PS, flip + 1 * PS) for p, flip in flips.items()}
     found.aims = dict(flips)
     return found
@@ -355,7 +356,7 @@ def test_copies_run_in_groups_of_slower_slew_and_stimulus(monkeypatch):
     # Kit before declared at each slew, fast before slow
     assert [name for name, _ in runs] == ["group0", "group1", "group2", "group3"]
     assert "xdc0" in runs[0][1] and "vc0 c0 0 pwl(0 1.2 " in runs[1][1]
-    assert "vir1 ir1 0 pwl(0 0 2.1e-10 0" in runs[2][1]
+    assert "vir1 ir1 0 pwl(0 0 2.1e-10 0" in runs[2][1] and "cnr1 r1 0 1.2909e-13\n" in runs[2][1]
 
 
 @pytest.mark.parametrize("share, fails, captured", [
@@ -390,11 +391,12 @@ def test_a_declared_copy_puts_the_falling_edge_on_the_pin():
     assert points[1] == (near(210 * PS), near(0.96)) and points[2] == (near(240 * PS), near(0.24))
 
 
-def test_a_kit_copy_drives_the_pin_from_an_inverter():
-    stimulus = {"driver": "sg13g2_inv_1", "fall": 30 * PS, "slew": 25 * PS, "fall_middle": 40 * PS}
+def test_a_kit_copy_drives_the_pin_from_an_inverter_into_its_net():
+    stimulus = {"driver": "sg13g2_inv_1", "input": 50 * PS, "net": {"fall": 6e-15}, "slew": 25 * PS,
+                "middle": {"fall": 40 * PS}}
     text, _ = deck([copy(stimulus, stimulus, 50 * PS), copy(stimulus, stimulus, -50 * PS)])
-    assert "vic0 ic0 0 pwl(0 0 2e-10 0 2.3e-10 {vdd})\nxdc0 c0 ic0 vdrv 0 sg13g2_inv_1\n" in text
-    assert "vir0 ir0 0 pwl(0 0 2.5e-10 0 2.8e-10 {vdd})\nxdr0 r0 ir0 vdrv 0 sg13g2_inv_1\n" in text
+    assert "vic0 ic0 0 pwl(0 0 2e-10 0 2.5e-10 {vdd})\nxdc0 c0 ic0 vdrv 0 sg13g2_inv_1\ncnc0 c0 0 6e-15\n" in text
+    assert "vir0 ir0 0 pwl(0 0 2.5e-10 0 3e-10 {vdd})\nxdr0 r0 ir0 vdrv 0 sg13g2_inv_1\ncnr0 r0 0 6e-15\n" in text
     assert "vic1 ic1 0 pwl(0 0 2.5e-10 0 " in text and "vir1 ir1 0 pwl(0 0 2e-10 0 " in text
     assert ".meas tran m1 trig v(c1) val={0.5*vdd} fall=1 targ v(r1) val={0.5*vdd} fall=1" in text
 
@@ -441,37 +443,3 @@ def test_safer_of_grids_of_unequal_size_fails():
         characterise.safer([[1 * PS, 2 * PS]], [[1 * PS]])
     with pytest.raises(ValueError):
         characterise.safer([[1 * PS], [2 * PS]], [[1 * PS]])
-
-
-# A slow kit ramp's quiet first quarter is left out of the run
-
-SLOW = {"driver": "sg13g2_inv_1", "fall": 40e-9, "slew": 2.5e-9, "fall_middle": 20e-9}
-
-
-def test_quiet_time_is_a_quarter_of_a_slow_kit_ramp_only():
-    assert constraint.quiet_time(SLOW) == near(10e-9)
-    assert constraint.quiet_time(dict(SLOW, fall=0.999e-9)) == 0.0
-    assert constraint.quiet_time(dict(SLOW, fall=1e-9)) == near(0.25e-9)
-    assert constraint.quiet_time(declared(2.5e-9)) == 0.0
-
-
-def test_two_slow_ramps_start_a_quarter_up():
-    # The ramps start at 0.2 and 5.2 ns, and the run leaves out the earlier one's first 10 ns:
-    # the inputs start at 9.8 / 40 and 4.8 / 40 of VDD (0.294 and 0.144 V) and reach VDD at
-    # -9.8 + 40 = 30.2 ns and -4.8 + 40 = 35.2 ns
-    text, _ = deck([copy(SLOW, SLOW, 5e-9)])
-    assert "vic0 ic0 0 pwl(0 0.294 3.02e-08 {vdd})\n" in text
-    assert "vir0 ir0 0 pwl(0 0.144 3.52e-08 {vdd})\n" in text
-
-
-def test_a_declared_pin_keeps_the_run_from_its_start():
-    # The kit ramp starts at 0.2 ns and the declared pin at 2.2 ns, which moves at once: the run
-    # starts 2 ns in, the declared edge at 0.2 ns and the kit input at 1.8 / 40 of VDD (0.054 V)
-    text, _ = deck([copy(declared(30 * PS), SLOW, -2e-9)])
-    assert text.count("vc0 c0 0 pwl(0 1.2 2e-10 1.2 ") == 1
-    assert "vir0 ir0 0 pwl(0 0.054 3.82e-08 {vdd})\n" in text
-
-    # With the declared pin 20 ns behind, the kit ramp's quarter comes first and is left out
-    text, _ = deck([copy(SLOW, declared(30 * PS), 20e-9)])
-    assert "vic0 ic0 0 pwl(0 0.294 3.02e-08 {vdd})\n" in text
-    assert "vr0 r0 0 pwl(0 1.2 1.02e-08 1.2 " in text

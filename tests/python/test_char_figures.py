@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from char import cells, kit_driver, libread, ramp, specify, spice  # noqa: E402
+from char import cells, kit_driver, libread, specify, spice  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 RECORDS = ROOT / "build" / "char" / CORNER / "C2_1.json"
@@ -57,10 +57,10 @@ def test_internal_energy_is_supply_less_the_load(records):
 def test_leakage_op_point_against_a_held_transient(records, tmp_path):
     # With both inputs low every node of C2_1 is driven, so a held transient settles within ns
     netlist = ROOT / "build" / "extracted" / "C2_1.spice"
-    ports = ramp.subckt_ports(netlist.read_text(), "C2_1")
+    ports = spice.subckt_ports(netlist.read_text(), "C2_1")
     nets = {"A": "0", "B": "0", "Y": "y", "VDD": "vc", "VSS": "0"}
     deck = "\n".join(["C2_1 held leakage (kocgen test)", spice.header(CORNER), f".include {netlist}",
-                      "vc vc 0 {vdd}", ramp.instance("c", "C2_1", ports, nets),
+                      "vc vc 0 {vdd}", spice.instance("c", "C2_1", ports, nets),
                       ".meas tran held avg i(vc) from=18n to=20n", ".tran 1p 20.1n 0 10p", ".end"]) + "\n"
     held = -records["vdd"] * spice.run(tmp_path / "held", deck, ["held"])["held"]
     op = next(x["power"] for x in records["leakage"] if x["when"] == "!A & !B")
@@ -112,18 +112,19 @@ def table_value(corner, cell, output, related, when, edge, i, j):
     return kit_driver.table_point(lib, cell, output, related, when, edge, i, j)
 
 
-def driven_delay(tmp_path, corner, cell, nets, sources, driver, ramp_in, edge, output, out_edge, load):
+def driven_delay(tmp_path, corner, cell, nets, sources, driver, net, edge, output, out_edge, load):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    ports = ramp.subckt_ports(netlist.read_text(), cell)
+    ports = spice.subckt_ports(netlist.read_text(), cell)
     start = 3e-9
     level = "0 {vdd}" if edge == "fall" else "{vdd} 0"
     low, high = level.split()
     lines = [f"{cell} driven point (kocgen test)", spice.header(corner), f".include {netlist}",
              "vc vc 0 {vdd}", "vd vd 0 {vdd}", *sources,
-             f"vin in 0 pwl(0 {low} {start} {low} {start + ramp_in:.6g} {high})",
-             f"xd p in vd 0 {driver}", ramp.instance("c", cell, ports, nets), f"cl {nets[output]} 0 {load:.6g}",
+             f"vin in 0 pwl(0 {low} {start} {low} {start + 50e-12:.6g} {high})",
+             f"xd p in vd 0 {driver}", f"cn p 0 {net:.6g}", spice.instance("c", cell, ports, nets),
+             f"cl {nets[output]} 0 {load:.6g}",
              f".meas tran d trig v(p) val={{0.5*vdd}} {edge}=1 targ v({nets[output]}) val={{0.5*vdd}} {out_edge}=1",
-             spice.tran(start + ramp_in + 15e-9, 10e-12), ".end"]
+             spice.tran(start + 15e-9, 10e-12), ".end"]
     return spice.run(tmp_path / "driven", "\n".join(lines) + "\n", ["d"])["d"]
 
 
@@ -131,7 +132,7 @@ def test_c2r_1_reset_release_with_the_kit_driver(tmp_path):
     i, j = 5, 2
     row = study_row("C2R_1", CORNER, "R", "Y", "A & B", 1.263, 0.039)
     got = driven_delay(tmp_path, CORNER, "C2R_1", {"A": "a", "B": "b", "R": "p", "Y": "y", "VDD": "vc", "VSS": "0"},
-                       ["va a 0 {vdd}", "vb b 0 {vdd}"], row["driver"], float(row["ramp_ns"]) * 1e-9, "fall", "Y",
+                       ["va a 0 {vdd}", "vb b 0 {vdd}"], row["driver"], float(row["net_ff"]) * 1e-15, "fall", "Y",
                        "rise", 39e-15)
     table = table_value(CORNER, "C2R_1", "Y", "R", "A & B", "rise", i, j)
     print(f"C2R_1 R -> Y rise at 1263 ps, 39 fF: own deck {got * 1e12:.1f} ps, study {row['driven_ns']} ns, "
@@ -146,7 +147,7 @@ def test_mutex2_1_hand_over_with_the_kit_driver(tmp_path):
     got = driven_delay(tmp_path, CORNER, "MUTEX2_1",
                        {"R1": "p", "R2": "r2", "G1": "g1", "G2": "g2", "VDD": "vc", "VSS": "0"},
                        ["vr2 r2 0 pwl(0 0 1n 0 1.01n {vdd})", "cg2 g2 0 23.4f"],
-                       row["driver"], float(row["ramp_ns"]) * 1e-9, "fall", "G1", "fall", 23.4e-15)
+                       row["driver"], float(row["net_ff"]) * 1e-15, "fall", "G1", "fall", 23.4e-15)
     table = table_value(CORNER, "MUTEX2_1", "G1", "R1", "R2", "fall", i, j)
     print(f"MUTEX2_1 R1 -> G1 fall when R2 at 640.8 ps, 23.4 fF: own deck {got * 1e12:.1f} ps, "
           f"study {row['driven_ns']} ns, table {table * 1e12:.1f} ps, study's table {row['table_ns']} ns")
@@ -165,10 +166,10 @@ def test_c2r_1_constraints_hold_with_both_stimuli(tmp_path, i, k, stimulus):
     check = next(c for c in data["constraints"] if c["related"] == "A")
     recovery, removal = check["recovery"][i][k], check["removal"][i][k]
     netlist = ROOT / "build" / "extracted" / "C2R_1.spice"
-    ports = ramp.subckt_ports(netlist.read_text(), "C2R_1")
+    ports = spice.subckt_ports(netlist.read_text(), "C2R_1")
     slews = data["constraint_slews"]
     if stimulus == "kit":
-        ramp_r, ramp_a = check["kit"]["ramps"]["R"][i], check["kit"]["ramps"]["A"][k]
+        ramp_r, ramp_a = check["kit"]["drives"]["R"][i], check["kit"]["drives"]["A"][k]
     else:
         waveform = edge.shape()
         ramp_r = arcs.edge_drive(slews[i], waveform, data["thresholds"])

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from char import arcs, edge, kitlib, leakage, libread, ramp, spice  # noqa: E402
+from char import arcs, driver, kitlib, leakage, libread, spice  # noqa: E402
 from char.cells import CELLS  # noqa: E402
 
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
@@ -37,13 +37,13 @@ def setting(cell_name, corner):
     cell = CELLS[cell_name]
     records = json.loads((ROOT / "build" / "char" / corner / f"{cell_name}.json").read_text())
     netlist = ROOT / "build" / "extracted" / f"{cell_name}.spice"
-    return {"cell": cell, "netlist": netlist.resolve(), "ports": ramp.subckt_ports(netlist.read_text(), cell_name),
+    return {"cell": cell, "netlist": netlist.resolve(), "ports": spice.subckt_ports(netlist.read_text(), cell_name),
             "vdd": records["vdd"], "quiet": leakage.quiet(records["leakage"]), "kit": kitlib.read(corner),
-            "corner": corner}
+            "corner": corner, "drives": records["drives"]}
 
 
-def fresh(folder, run, pin, sequence, slew, loads, stretch=1.0):
-    drive = arcs.edge_drive(slew, edge.shape(), run["kit"]["thresholds"])
+def fresh(folder, run, pin, sequence, drive, loads, stretch=1.0):
+    """A run of one sequence with the pin driven as characterisation drives it."""
     return arcs.run(folder, run["cell"], pin, sequence, run["netlist"], run["ports"], run["corner"], drive, loads,
                     run["vdd"], run["quiet"], stretch)
 
@@ -122,17 +122,16 @@ def energy_runs(tmp_path, corner):
     jobs = []
     for name, cell in CELLS.items():
         run = setting(name, corner)
-        slews = [s * 1e-9 for s in run["kit"]["delay"]["index_1"]]
         largest = run["kit"]["delay"]["index_2"][-1] * 1e-12
         for pin in cell.inputs:
             for n, sequence in enumerate(cell.experiments[pin]):
                 if any(step.arcs for step in sequence[1]):
-                    jobs += [(name, pin, i, run, tmp_path / f"{name}_{pin}_{n}_{i}", sequence, slew, largest)
-                             for i, slew in enumerate(slews)]
+                    jobs += [(name, pin, i, run, tmp_path / f"{name}_{pin}_{n}_{i}", sequence, drive, largest)
+                             for i, drive in enumerate(run["drives"][pin])]
 
     def one(job):
-        name, pin, i, run, folder, sequence, slew, load = job
-        return name, pin, i, fresh(folder, run, pin, sequence, slew, [load], STRETCH)
+        name, pin, i, run, folder, sequence, drive, load = job
+        return name, pin, i, fresh(folder, run, pin, sequence, drive, [load], STRETCH)
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(one, jobs))
 
@@ -217,12 +216,14 @@ def test_delays_between_grid_points(tmp_path, cell_name, corner):
     loads = [c * 1e-12 for c in tables["delay"][1]]
     middle_slews = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
     middle_loads = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
+    drives = driver.search(tmp_path / "nets", cell, pin, run["netlist"], run["ports"], corner, run["vdd"], loads[0],
+                           middle_slews)
 
     def one(item):
-        n, slew = item
-        return slew, fresh(tmp_path / f"slew{n}", run, pin, sequence, slew, middle_loads)
+        n, drive = item
+        return drive["slew"], fresh(tmp_path / f"slew{n}", run, pin, sequence, drive, middle_loads)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(one, enumerate(middle_slews)))
+        results = list(pool.map(one, enumerate(drives)))
 
     misses, worst = [], (0.0, "")
     for slew, records in results:

@@ -408,13 +408,14 @@ def test_kit_driver_section(tmp_path):
     headings = [line for line in page.splitlines() if line.startswith("## ")]
     assert headings.index("## Driving from a kit inverter") == headings.index("## Leakage") - 1
     text = kit_section(page)
-    assert "ideal source of one declared edge shape" in text
+    assert "whose input is an ideal ramp of 50 ps from rail to rail" in text
+    assert "A capacitor on the net between the inverter and the pin makes the index slew" in text
     assert ("from sg13g2_inv_1 at input slews of 0.0966 and 1.263 ns and loads of 0.0234 and 0.039 pF, "
             "at typ_1p20V_25C and slow_1p08V_125C") in text
-    assert ("| R fall | Y rise | A & B | 1.263 | 0.039 | typ_1p20V_25C | 0.4068 | 0.4630 | +13.8% |"
+    assert ("| R fall | Y rise | A & B | 1.263 | 0.039 | typ_1p20V_25C | 0.4068 | 0.4630 | +13.8% | 1 of 3 |"
             in text)
     assert len([line for line in text.splitlines() if line.startswith("| ")]) == 2
-    assert "The other pins, A and B, stay within 5% at the points studied." in text
+    assert "The other pins, A and B, stay within 5% or 2 ps at every point." in text
     assert "From `python3 -m char.kit_driver` (tests/cases/datasheet/kit_driver.csv)." in text
 
 
@@ -422,7 +423,7 @@ def test_kit_driver_every_pin_within(tmp_path):
     r, out = run(tmp_path, "C2_1")
     assert r.returncode == 0, r.stderr
     text = kit_section(out.read_text())
-    assert "Every input pin stays within 5% at the points studied." in text
+    assert "Every point of every input pin lies within 5% or 2 ps of its table." in text
     assert "| input |" not in text
 
 
@@ -433,7 +434,7 @@ def test_kit_driver_worst_of_unequal_differences(tmp_path, order):
     r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
     assert r.returncode == 0, r.stderr
     text = kit_section(out.read_text())
-    assert "| R rise | Y rise | any | 0.0966 | 0.039 | typ_1p20V_25C | 1.0000 | 1.1200 | +12.0% |" in text
+    assert "| R rise | Y rise | any | 0.0966 | 0.039 | typ_1p20V_25C | 1.0000 | 1.1200 | +12.0% | 2 of 2 |" in text
     assert "+7.0%" not in text
 
 
@@ -444,7 +445,7 @@ def test_kit_driver_negative_larger_than_positive(tmp_path, order):
     r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
     assert r.returncode == 0, r.stderr
     text = kit_section(out.read_text())
-    assert "| R fall | Y rise | any | 0.0966 | 0.0234 | slow_1p08V_125C | 1.0000 | 0.8900 | -11.0% |" in text
+    assert "| R fall | Y rise | any | 0.0966 | 0.0234 | slow_1p08V_125C | 1.0000 | 0.8900 | -11.0% | 2 of 2 |" in text
     assert "+8.0%" not in text
 
 
@@ -453,9 +454,22 @@ def test_kit_driver_limit(tmp_path):
     r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
     assert r.returncode == 0, r.stderr
     text = kit_section(out.read_text())
-    assert "| A rise | Y rise | any | 0.0966 | 0.0234 | typ_1p20V_25C | 1.0000 | 1.0501 | +5.01% |" in text
+    assert "| A rise | Y rise | any | 0.0966 | 0.0234 | typ_1p20V_25C | 1.0000 | 1.0501 | +5.01% | 1 of 1 |" in text
     assert len([line for line in text.splitlines() if line.startswith("| ")]) == 2
-    assert "The other pins, B and R, stay within 5% at the points studied." in text
+    assert "The other pins, B and R, stay within 5% or 2 ps at every point." in text
+
+
+@pytest.mark.parametrize("table, driven, difference, past", [
+    # 5% of 20 ps is 1 ps: 2 ps holds there
+    ("0.0200", "0.0219", "9.5", False), ("0.0200", "0.0221", "10.5", True),
+    ("0.0200", "0.0181", "-9.5", False), ("0.0200", "0.0179", "-10.5", True)])
+def test_kit_driver_floor_of_2_ps(tmp_path, table, driven, difference, past):
+    rows = [point("A", "1.0"), point("B", "1.0"),
+            f"C2R_1,typ_1p20V_25C,R,rise,Y,fall,,0.0966,0.0234,{table},{driven},{difference},sg13g2_inv_1"]
+    r, out = run(tmp_path, "C2R_1", kit_driver=study(tmp_path, rows))
+    assert r.returncode == 0, r.stderr
+    text = kit_section(out.read_text())
+    assert ("| R rise | Y fall |" in text) is past
 
 
 def test_kit_driver_missing_file_fails(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from char import kit_driver, libread, ramp, spice  # noqa: E402
+from char import kit_driver, libread, spice  # noqa: E402
 
 DRIVER = "sg13g2_inv_1"
 INPUT = 50e-12              # the inverter's input ramp, rail to rail
@@ -17,9 +17,11 @@ LIMIT, FLOOR = 0.05, 2e-12  # the specification's 5%, or 2 ps where that is more
 
 def deck(cell, corner, copies, pin, edge, output, out_edge, load, start, stop):
     """copies: (net capacitance, events), events (time, input, level) from the inputs' start levels
-    in a dict under None. The driven pin moves through the inverter's input."""
+    in a dict under None. The driven pin moves through the inverter's input. load is one
+    capacitance on the measured output, or a capacitance for each output."""
+    loads = load if isinstance(load, dict) else {output: load}
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    ports = ramp.subckt_ports(netlist.read_text(), cell)
+    ports = spice.subckt_ports(netlist.read_text(), cell)
     lines = [f"{cell} {pin} driven by {DRIVER} (kocgen test)", spice.header(corner), f".include {netlist}",
              "vd vd 0 {vdd}", "vc vc 0 {vdd}"]
     names = []
@@ -40,9 +42,11 @@ def deck(cell, corner, copies, pin, edge, output, out_edge, load, start, stop):
             lines.append(f"v{p.lower()}{k} {node} 0 pwl(" + " ".join(
                 f"{t:.9g} {'{vdd}' if v else 0}" for t, v in wave) + ")")
         nets = {p: f"{p.lower()}{k}" for p in events[None]}
+        nets.update({o: f"{o.lower()}{k}" for o in loads})
         nets.update({output: f"o{k}", "VDD": "vc", "VSS": "0"})
         lines += [f"xd{k} {pin.lower()}{k} i{k} vd 0 {DRIVER}", f"cn{k} {pin.lower()}{k} 0 {net:.6g}",
-                  ramp.instance(f"c{k}", cell, ports, nets), f"cl{k} o{k} 0 {load:.6g}"]
+                  spice.instance(f"c{k}", cell, ports, nets)]
+        lines += [f"cl{k}{o.lower()} {nets[o]} 0 {c:.6g}" for o, c in loads.items()]
         lo, hi = ("0.2", "0.8") if edge == "rise" else ("0.8", "0.2")
         node = f"{pin.lower()}{k}"
         lines += [f".meas tran s{k} trig v({node}) val={{{lo}*vdd}} {edge}=1 td={start:.9g} "
@@ -107,3 +111,4 @@ def test_c2r_1_r_rise_at_2507_ps_and_1_ff(tmp_path):
     print(f"C2R_1 R rise -> Y fall, 2507 ps, 1 fF, {corner}: {DRIVER} " + ", ".join(f"{d * 1e12:.1f}" for d in got)
           + f" ps in A & B, !A & B, A & !B; table {want * 1e12:.1f} ps ({100 * (max(got) - want) / want:+.1f}%)")
     assert within(max(got), want)
+

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import stage_latency as bench  # noqa: E402
-from char import arcs, edge, ramp, spice  # noqa: E402
+from char import arcs, edge, spice  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 SLEW = 98.7e-12
@@ -38,17 +38,17 @@ def test_rise_against_a_second_deck(netlist, tmp_path):
     # by two WHEN measurements on another time grid
     vdd = spice.corners()[CORNER]["vdd"]
     kit = spice.STDCELL.read_text()
-    c2r = ramp.subckt_ports(netlist.read_text(), "C2R_1")
-    inv = ramp.subckt_ports(kit, "sg13g2_inv_1")
-    latch = ramp.subckt_ports(kit, "sg13g2_dllrq_1")
+    c2r = spice.subckt_ports(netlist.read_text(), "C2R_1")
+    inv = spice.subckt_ports(kit, "sg13g2_inv_1")
+    latch = spice.subckt_ports(kit, "sg13g2_dllrq_1")
     start = 1.2e-9
     points = [(0.0, 0.0)] + edge.volts(edge.shape(), SLEW, start, "rise", bench.THRESHOLDS, vdd)
     lines = ["C2R_1 stage rise, second deck (kocgen test)", spice.header(CORNER), f".include {netlist}",
              "vp p 0 {vdd}", "vr r 0 pwl(0 {vdd} 0.3n {vdd} 0.31n 0)", f"va a 0 {arcs.pwl(points)}",
-             ramp.instance("dut", "C2R_1", c2r, {"A": "a", "B": "p", "R": "r", "Y": "y", "VDD": "p", "VSS": "0"}),
-             ramp.instance("next", "C2R_1", c2r, {"A": "y", "B": "p", "R": "r", "Y": "n", "VDD": "p", "VSS": "0"}),
-             ramp.instance("inv", "sg13g2_inv_1", inv, {"A": "y", "Y": "yn", "VDD": "p", "VSS": "0"}),
-             ramp.instance("latch", "sg13g2_dllrq_1", latch,
+             spice.instance("dut", "C2R_1", c2r, {"A": "a", "B": "p", "R": "r", "Y": "y", "VDD": "p", "VSS": "0"}),
+             spice.instance("next", "C2R_1", c2r, {"A": "y", "B": "p", "R": "r", "Y": "n", "VDD": "p", "VSS": "0"}),
+             spice.instance("inv", "sg13g2_inv_1", inv, {"A": "y", "Y": "yn", "VDD": "p", "VSS": "0"}),
+             spice.instance("latch", "sg13g2_dllrq_1", latch,
                            {"D": "0", "GATE_N": "y", "RESET_B": "p", "Q": "q", "VDD": "p", "VSS": "0"}),
              f"cw y 0 {WIRE:.6g}",
              ".meas tran ta when v(a)={0.5*vdd} rise=1",

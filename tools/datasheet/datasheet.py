@@ -36,7 +36,8 @@ KIT_LEFS = ["sg13g2_tech.lef", "sg13g2_stdcell.lef"]
 KIT_DRIVER_COLUMNS = ["cell", "corner", "pin", "pin_edge", "output", "output_edge", "when", "slew_ns", "load_pf",
                       "table_ns", "driven_ns", "difference_pct", "driver"]
 KIT_DRIVER_NUMBERS = ["slew_ns", "load_pf", "table_ns", "driven_ns", "difference_pct"]
-KIT_DRIVER_LIMIT = 5.0   # %, a pin past it is shown with its largest difference
+KIT_DRIVER_LIMIT, KIT_DRIVER_FLOOR = 5.0, 0.002   # %, or ns where that is more: a pin past it is shown
+KIT_INPUT = 50          # ps, the kit inverter's input ramp in characterisation, rail to rail
 
 NEGATIVE_ENERGY = ("An input pin's own energy can be negative: on a rising input edge the pin's gate-to-drain "
                    "coupling and the charge of inner nodes flow back into the supply, so the energy drawn from "
@@ -625,12 +626,17 @@ def kit_driver_section(cells, name, path):
     if unstudied:
         raise DatasheetError(f"{path}: no row for {name}'s input {', '.join(unstudied)}")
 
-    # The worst row of each pin past the limit; the first of equals in the file's order
+    # The worst row of each pin past the limit; the first of equals in the file's order. A point
+    # exactly at the limit, to the written digits, is within it.
+    def past(r):
+        return abs(r["driven_ns_value"] - r["table_ns_value"]) > max(KIT_DRIVER_LIMIT / 100 * r["table_ns_value"],
+                                                                       KIT_DRIVER_FLOOR) + 1e-9
     worst, within = [], []
     for pin in inputs:
-        row = max((r for r in rows if r["pin"] == pin), key=lambda r: abs(r["difference_pct_value"]))
-        if abs(row["difference_pct_value"]) > KIT_DRIVER_LIMIT:
-            worst.append(row)
+        mine = [r for r in rows if r["pin"] == pin]
+        outside = [r for r in mine if past(r)]
+        if outside:
+            worst.append((max(outside, key=lambda r: abs(r["difference_pct_value"])), len(outside), len(mine)))
         else:
             within.append(pin)
 
@@ -638,31 +644,36 @@ def kit_driver_section(cells, name, path):
         found = sorted({r[column + "_value"] for r in rows})
         return f"{one if len(found) == 1 else many} {listed([figure(v) for v in found])} {unit}"
 
-    drivers = list(dict.fromkeys(r["driver"] for r in rows))
+    drivers = sorted({r["driver"] for r in rows})
     corners = [c for c in CORNERS.values() if [r for r in rows if r["corner"] == c]]
+    limit = f"{KIT_DRIVER_LIMIT:g}% or {KIT_DRIVER_FLOOR * 1000:g} ps"
     lines = ["## Driving from a kit inverter", "",
-             "The Liberty's tables are characterised with every input driven from an ideal source of one "
-             "declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with "
-             f"the pin. A study drove each input of {name} from {listed(drivers)} at "
+             "The Liberty's delay and slew tables are characterised with each input driven from a kit inverter "
+             f"whose input is an ideal ramp of {KIT_INPUT} ps from rail to rail. A capacitor on the net between "
+             "the inverter and the pin makes the index slew, the pin's slew between 20% and 80%, as the load on "
+             "a driver's net makes a slow edge in a block. The inverter is sg13g2_inv_1, or the next kit "
+             "inverter where the bare edge of sg13g2_inv_1 is slower than the index slew.", "",
+             f"A study drove each input of {name} again, in decks of its own that give each side state of an "
+             f"arc its own capacitor, from {listed(drivers)} at "
              f"{values('slew_ns', 'an input slew of', 'input slews of', 'ns')} and "
-             f"{values('load_pf', 'a load of', 'loads of', 'pF')}, at {listed(corners)}, and compared the delay "
+             f"{values('load_pf', 'a load of', 'loads of', 'pF')}, at {listed(corners)}, and compared each delay "
              f"with the table's.", ""]
     if worst:
         header = ["input", "output", "when", "slew (ns)", "load (pF)", "corner", "table (ns)", "driven (ns)",
-                  "difference"] + (["driver"] if len(drivers) > 1 else [])
+                  "difference", "points outside"] + (["driver"] if len(drivers) > 1 else [])
         table = [[f"{r['pin']} {r['pin_edge']}", f"{r['output']} {r['output_edge']}", r["when"] or "any",
                   figure(r["slew_ns_value"]), figure(r["load_pf_value"]), r["corner"], ns(r["table_ns_value"]),
-                  ns(r["driven_ns_value"]), signed(r["difference_pct"]) + "%"]
-                 + ([r["driver"]] if len(drivers) > 1 else []) for r in worst]
+                  ns(r["driven_ns_value"]), signed(r["difference_pct"]) + "%", f"{count} of {total}"]
+                 + ([r["driver"]] if len(drivers) > 1 else []) for r, count, total in worst]
         pins_past = "The pin" if len(worst) == 1 else "Each pin"
-        lines += [f"{pins_past} whose delay moves by more than {KIT_DRIVER_LIMIT:g}%, at its largest difference:",
+        lines += [f"{pins_past} with a point outside {limit} of its table, at its largest difference:",
                   ""] + markdown(header, table) + [""]
     else:
-        lines += [f"Every input pin stays within {KIT_DRIVER_LIMIT:g}% at the points studied.", ""]
+        lines += [f"Every point of every input pin lies within {limit} of its table.", ""]
     lines += [f"From `python3 -m char.kit_driver` ({shown(path)}).", ""]
     if worst and within:
         lines += [f"The other pin{'s' if len(within) > 1 else ''}, {listed(within)}, "
-                  f"stay{'s' if len(within) == 1 else ''} within {KIT_DRIVER_LIMIT:g}% at the points studied.", ""]
+                  f"stay{'s' if len(within) == 1 else ''} within {limit} at every point.", ""]
     return lines
 
 

@@ -108,7 +108,7 @@ A missing tool makes `.ci/run` fail with its name.
     make block-check  # the block's gate-level simulation, timing at both corners and density
     make lib          # characterise every cell at both corners into build/lib
     make specify      # fill the Verilog models' specify delays from the typical Liberty
-    make kit-driver   # delays with sg13g2_inv_1 in the loop, against the tables (char/kit_driver.csv)
+    make kit-driver   # every table point again in decks of its own, kit inverter driving (char/kit_driver.csv)
     make datasheets   # write cells/NAME/NAME.md from the Liberty and the last signoff run
     make template     # write template/sg13g2.tmpl again from the kit
     make pending      # print the open items
@@ -128,8 +128,9 @@ The four central cells, C2_1 (two-input C-element, weak keeper), C2R_1 (the same
 ACP2_1 (asymmetric C-element) and MUTEX2_1 (mutex with NOR-gated grants), from their cell files
 to DRC, LVS, extraction, LEF, originality, abutment and the logic check at both corners, with
 MUTEX2_1's grant bench and the keeper stall bench of the three C-elements, and Liberty at
-typ_1p20V_25C and slow_1p08V_125C from ngspice runs on the extracted netlists, every input on
-the declared edge of `[models] waveform`. The Liberty passes signoff's liberty and arcs checks
+typ_1p20V_25C and slow_1p08V_125C from ngspice runs on the extracted netlists, every input
+driven from a kit inverter whose net capacitance makes the index slew. The Liberty passes
+signoff's liberty and arcs checks
 and reads in OpenSTA and in Yosys as a library (`read_liberty -lib`). The block
 arbiter_pipeline uses all four cells with kit gates and latches, is placed and routed by ORFS
 and passes signoff's `routed` check. Its gate-level netlist runs every handshake in iverilog with

@@ -69,8 +69,8 @@ char.py defines the cell with the dataclasses of char/cells.py, under the cell's
 A `Step(pin, value, arcs)` drives one pin. `arc("Y", "rise", "B")` names the output edge the
 step causes and the Liberty condition of the other inputs under which it is taken, and a step
 with `hidden=True` drives the pin while the outputs hold, which gives the pin's own energy. The
-start vector of each input's last sequence also holds the other inputs while the kit inverter's
-ramp is searched for that pin, for recovery and removal and for the kit-driver study.
+first step of each edge of a pin that moves an output is where the net capacitance of its kit
+inverter is set to each index slew, for the tables and for recovery and removal.
 
 tests/python/test_char_cells.py checks every entry against its own statetable: each arc must be
 an output edge under its condition, every output edge of a driven step must be measured, each

@@ -153,16 +153,16 @@ The segments in the run block-timing, in ps:
 
 | segment | typical | slow |
 |---|---|---|
-| loop at u_stage1/B | 405.7 | 660.9 |
-| loop at u_stage2/B | 367.4 | 601.3 |
-| loop at u_stage3/B | 378.8 | 618.5 |
-| loop at u_stage4/B (through the sink) | 314.9 | 513.8 |
-| loop at u_take1/A (client 2's acknowledge) | 505.8 | 817.7 |
-| loop at u_take2/A (client 1's acknowledge) | 534.6 | 866.1 |
-| req1 to ack1 | 986.2 | 1599.0 |
-| req2 to ack2 | 955.9 | 1550.0 |
-| req1 to sink_req | 1402.0 | 2273.0 |
-| req2 to sink_req | 1370.0 | 2222.0 |
+| loop at u_stage1/B | 419.3 | 684.0 |
+| loop at u_stage2/B | 378.4 | 619.1 |
+| loop at u_stage3/B | 389.7 | 636.3 |
+| loop at u_stage4/B (through the sink) | 324.9 | 531.3 |
+| loop at u_take1/A (client 2's acknowledge) | 518.4 | 838.8 |
+| loop at u_take2/A (client 1's acknowledge) | 547.1 | 887.3 |
+| req1 to ack1 | 1002.0 | 1624.0 |
+| req2 to ack2 | 971.3 | 1575.0 |
+| req1 to sink_req | 1441.0 | 2333.0 |
+| req2 to sink_req | 1409.0 | 2282.0 |
 
 The worst path from a request runs through the mutex's hand-over arc: the other client's
 request falls and its grant rises.
@@ -178,12 +178,12 @@ the kit's SPICE netlists, and the wire's 2.477 fF from the SPEF.
 
 | corner | edge | slew at A (ps) | load on Y (fF) | OpenSTA (ps) | ngspice (ps) | difference |
 |---|---|---|---|---|---|---|
-| typical | rise | 109.5 | 11.62 | 177.8 | 176.0 | +1.0% |
-| typical | fall | 93.1 | 10.92 | 178.4 | 179.9 | -0.8% |
-| slow | rise | 169.3 | 11.62 | 289.0 | 284.5 | +1.6% |
-| slow | fall | 147.9 | 10.92 | 283.5 | 283.2 | +0.1% |
+| typical | rise | 109.6 | 11.62 | 190.1 | 188.3 | +1.0% |
+| typical | fall | 93.0 | 10.91 | 186.8 | 191.7 | -2.6% |
+| slow | rise | 169.2 | 11.62 | 309.0 | 305.0 | +1.3% |
+| slow | fall | 147.6 | 10.91 | 295.4 | 302.4 | -2.3% |
 
-The two agree within 2%, inside the 10% that timing.py allows. The segment delays above are
+The two agree within 3%, inside the 10% that timing.py allows. The segment delays above are
 sums of the same Liberty arcs, so this comparison holds for them too. No segment was
 simulated whole.
 
@@ -230,4 +230,4 @@ block.
   under `taskset -c 0,1`.
 - **block-sim**, **block-timing**, **block-density**: `make block-check` (`python3
   block/sim.py block`, `python3 block/timing.py`, `python3 block/density.py`) on the same
-  tree, 2026-12-21.
+  tree, 2026-12-21, with the Liberty characterised with kit inverters driving.

@@ -48,20 +48,23 @@ on an otherwise idle machine on 2026-12-20:
 
 ## Characterisation
 
-In lib-2core the eight cell and corner jobs took, in one core's seconds:
+The tables are now characterised with a kit inverter and its net capacitor before every copy
+of the cell, two copies a load. The latest timed run is lib-8core-kit: `make lib JOBS=8` on 8
+cores in the working tree after `make library`, on 2026-12-21, with all eight jobs at once. It
+took 1,132 s wall, and the jobs took, in one core's seconds:
 
 | cell | typical | slow |
 |---|---|---|
-| C2_1 | 69 | 54 |
-| C2R_1 | 572, of which 369 recovery and removal | 525, of which 317 recovery and removal |
-| ACP2_1 | 94 | 80 |
-| MUTEX2_1 | 372 | 339 |
+| C2_1 | 224 | 221 |
+| C2R_1 | 935, of which 283 recovery and removal | 969, of which 284 recovery and removal |
+| ACP2_1 | 236 | 237 |
+| MUTEX2_1 | 1,110 | 1,126 |
 
-The recovery and removal searches take 686 s of one core, 343 s on 2 cores, inside their
-6-minute line. The arcs take 1,417 s of one core, 709 s on 2 cores, against their 8 minutes.
-MUTEX2_1 is the largest part, because its grants settle slowly at 300 fF and every step of its
-sequences waits for that load. In ci-2core, `make lib` took 1,219 s, 116 s more than lib-2core,
-because make ran the jobs two at a time and C2R_1's slow corner started last.
+That is 5,057 s of one core. The recovery and removal searches take 567 s of it, inside their
+6-minute line on 2 cores. The arcs take about 4,490 s, about 2,245 s on 2 cores against their
+8 minutes, so todo:budget:characterise stays open. No 2-core run of this characterisation has
+been timed yet. The jobs' own times above are CPU seconds from runs that shared the 8 cores, so
+the 2-core `make lib` is expected near 2,530 s, and the whole 2-core CI over its 60 minutes.
 
 ## Which part gives way
 

@@ -230,38 +230,38 @@ The load on Y and the drivers' energy are left out.
 
 | cell | input | corner | Y rise delay, kocgen (ps) | kit (ps) | Y fall delay, kocgen (ps) | kit (ps) | C in, kocgen (fF) | kit (fF) |
 |---|---|---|---|---|---|---|---|---|
-| C2_1 | A | typ_1p20V_25C | 129.8 | 141.7 | 154.2 | 228.8 | 2.65 | 6.26 |
-| C2_1 | A | slow_1p08V_125C | 198.7 | 211.6 | 232.1 | 345.6 | 2.57 | 5.86 |
-| C2_1 | B | typ_1p20V_25C | 125.4 | 146.0 | 149.2 | 222.2 | 2.97 | 6.32 |
-| C2_1 | B | slow_1p08V_125C | 193.4 | 219.2 | 226.6 | 333.2 | 2.87 | 5.92 |
-| C2R_1 | A | typ_1p20V_25C | 170.2 | 212.5 | 173.8 | 239.4 | 3.08 | 6.26 |
-| C2R_1 | A | slow_1p08V_125C | 266.6 | 318.5 | 263.7 | 362.8 | 3.00 | 5.86 |
-| C2R_1 | B | typ_1p20V_25C | 164.2 | 217.2 | 166.3 | 232.9 | 2.82 | 6.32 |
-| C2R_1 | B | slow_1p08V_125C | 258.7 | 326.5 | 254.0 | 350.5 | 2.71 | 5.92 |
-| C2R_1 | R | typ_1p20V_25C | 198.2 | 146.0 | 148.4 | 83.5 | 3.59 | 2.88 |
-| C2R_1 | R | slow_1p08V_125C | 313.1 | 212.3 | 229.3 | 122.5 | 3.47 | 2.72 |
-| ACP2_1 | A | typ_1p20V_25C | 128.6 | 132.9 | 111.9 | 112.9 | 2.89 | 3.21 |
-| ACP2_1 | A | slow_1p08V_125C | 196.6 | 201.5 | 170.0 | 170.6 | 2.79 | 3.03 |
-| ACP2_1 | B | typ_1p20V_25C | 124.4 | 154.0 | never | never | 1.40 | 3.37 |
-| ACP2_1 | B | slow_1p08V_125C | 192.2 | 235.3 | never | never | 1.34 | 3.13 |
+| C2_1 | A | typ_1p20V_25C | 137.5 | 141.7 | 159.8 | 228.8 | 2.65 | 6.26 |
+| C2_1 | A | slow_1p08V_125C | 210.8 | 211.6 | 238.5 | 345.6 | 2.57 | 5.86 |
+| C2_1 | B | typ_1p20V_25C | 130.9 | 146.0 | 153.3 | 222.2 | 2.96 | 6.32 |
+| C2_1 | B | slow_1p08V_125C | 202.8 | 219.2 | 231.8 | 333.2 | 2.86 | 5.92 |
+| C2R_1 | A | typ_1p20V_25C | 179.0 | 212.5 | 179.5 | 239.4 | 3.07 | 6.26 |
+| C2R_1 | A | slow_1p08V_125C | 278.1 | 318.5 | 269.5 | 362.8 | 2.99 | 5.86 |
+| C2R_1 | B | typ_1p20V_25C | 170.4 | 217.2 | 170.1 | 232.9 | 2.81 | 6.32 |
+| C2R_1 | B | slow_1p08V_125C | 267.7 | 326.5 | 258.6 | 350.5 | 2.71 | 5.92 |
+| C2R_1 | R | typ_1p20V_25C | 202.3 | 146.0 | 154.2 | 83.5 | 3.59 | 2.88 |
+| C2R_1 | R | slow_1p08V_125C | 321.0 | 212.3 | 240.6 | 122.5 | 3.46 | 2.72 |
+| ACP2_1 | A | typ_1p20V_25C | 135.7 | 132.9 | 117.5 | 112.9 | 2.88 | 3.21 |
+| ACP2_1 | A | slow_1p08V_125C | 207.8 | 201.5 | 178.3 | 170.6 | 2.78 | 3.03 |
+| ACP2_1 | B | typ_1p20V_25C | 129.5 | 154.0 | never | never | 1.39 | 3.37 |
+| ACP2_1 | B | slow_1p08V_125C | 200.7 | 235.3 | never | never | 1.34 | 3.13 |
 
 | cell | corner | Y rise slew, kocgen (ps) | kit (ps) | Y fall slew, kocgen (ps) | kit (ps) | leakage, kocgen (pW) | kit (pW) | energy per cycle, kocgen (fJ) | kit (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| C2_1 | typ_1p20V_25C | 77.9 | 80.5 | 71.0 | 106.3 | 179.7 | 308.6 | 21.57 | 29.41 |
-| C2_1 | slow_1p08V_125C | 114.5 | 115.5 | 106.9 | 161.2 | 761.3 | 1328.2 | 16.79 | 23.07 |
-| C2R_1 | typ_1p20V_25C | 85.1 | 166.8 | 74.0 | 115.4 | 253.1 | 311.0 | 24.41 | 32.91 |
-| C2R_1 | slow_1p08V_125C | 125.9 | 240.2 | 111.4 | 175.1 | 1210.9 | 1211.0 | 19.04 | 25.85 |
-| ACP2_1 | typ_1p20V_25C | 78.8 | 80.0 | 61.0 | 57.8 | 174.8 | 192.3 | 20.96 | 16.45 |
-| ACP2_1 | slow_1p08V_125C | 115.8 | 114.6 | 93.0 | 87.9 | 796.1 | 817.8 | 16.39 | 12.89 |
+| C2_1 | typ_1p20V_25C | 78.5 | 80.5 | 71.0 | 106.3 | 179.7 | 308.6 | 21.67 | 29.41 |
+| C2_1 | slow_1p08V_125C | 114.7 | 115.5 | 106.3 | 161.2 | 761.3 | 1328.2 | 16.80 | 23.07 |
+| C2R_1 | typ_1p20V_25C | 85.6 | 166.8 | 74.0 | 115.4 | 253.1 | 311.0 | 24.49 | 32.91 |
+| C2R_1 | slow_1p08V_125C | 125.9 | 240.2 | 110.9 | 175.1 | 1210.9 | 1211.0 | 19.09 | 25.85 |
+| ACP2_1 | typ_1p20V_25C | 79.4 | 80.0 | 61.4 | 57.8 | 174.8 | 192.3 | 21.22 | 16.45 |
+| ACP2_1 | slow_1p08V_125C | 116.1 | 114.6 | 92.8 | 87.9 | 796.1 | 817.8 | 16.52 | 12.89 |
 
 | bench | Y rise delay | Y fall delay | Y rise slew | Y fall slew | Y slews, capacitor for the loads | C of the pin whose rise moves Y | C of the pin whose rise holds Y | energy per cycle | leakage, inputs low |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | 15% | 15% | 30% | 30% | none | 20% | none | 20% | 25% |
-| C2_1 kocgen | -1.1% | +0.6% | -21.6% | -19.7% | +10.2%, +7.5% | -5.1% | +29.4% | +5.0% | -0.0% |
+| C2_1 kocgen | +3.3% | +3.3% | -21.3% | -19.8% | +10.6%, +7.3% | -5.5% | +29.1% | +5.5% | -0.0% |
 | C2_1 kit | +11.6% | +13.2% | -23.9% | -19.6% | +5.6%, +10.2% | +3.5% | +30.2% | -1.4% | +9.9% |
-| C2R_1 kocgen | -0.5% | +0.5% | -20.7% | -19.9% | +8.9%, +6.8% | -7.6% | +25.1% | +5.4% | -0.0% |
+| C2R_1 kocgen | +3.2% | +2.8% | -20.6% | -19.9% | +9.0%, +6.7% | -7.9% | +24.8% | +5.8% | -0.0% |
 | C2R_1 kit | +13.2% | +13.8% | -20.0% | -16.6% | +6.0%, +12.7% | +3.5% | +30.2% | +3.5% | +11.2% |
-| ACP2_1 kocgen | +0.8% | +1.0% | -21.6% | -20.6% | +9.9%, +9.8% | -12.3% | +1.5% | -2.9% | +0.0% |
+| ACP2_1 kocgen | +6.4% | +6.1% | -20.9% | -20.1% | +10.8%, +10.5% | -12.6% | +1.1% | -1.7% | +0.0% |
 | ACP2_1 kit | +2.2% | +7.3% | -18.3% | -22.6% | +16.0%, +7.9% | -8.3% | +20.0% | -12.4% | +10.0% |
 
 The ngspice check runs the cycle on the closed bench, with the build on a supply of its own.
@@ -270,18 +270,18 @@ cells too, which `make pytest` extracts first) and the inverters from the kit's 
 the same 20-80% slew, and an operating point with every input low gives the leakage.
 
 The last table gives each bench's difference from ngspice, and the run prints both figures of
-every point (build/drive/table.md holds them). The delays differ by -1.1% to +1.0% for
+every point (build/drive/table.md holds them). The delays differ by +2.8% to +6.4% for
 kocgen's cells and by +2.2% to +13.8% for the kit builds, so the kit's Liberty makes its builds
 slower than ngspice finds them on the kit's own extracted cells. OpenSTA's Y slews differ by
--21.6% to -19.7% for kocgen's cells and by -23.9% to -16.6% for the kit builds. The four load
+-21.3% to -19.8% for kocgen's cells and by -23.9% to -16.6% for the kit builds. The four load
 inverters draw more charge late in Y's edge than their Liberty capacitance gives, and with a
-capacitor of that value in their place the slews differ by +6.8% to +10.2% and by
+capacitor of that value in their place the slews differ by +6.7% to +10.8% and by
 +5.6% to +16.0%. A pin's charge on a rise that holds Y depends on the other inputs (C2_1 A capacitance
-differs by +29.4%), so only the pin whose rise moves Y is held to the limit. The energy per
-cycle differs by -2.9% to +5.4% for kocgen's cells and by -12.4% to +3.5% for the kit
+differs by +29.1%), so only the pin whose rise moves Y is held to the limit. The energy per
+cycle differs by -1.7% to +5.8% for kocgen's cells and by -12.4% to +3.5% for the kit
 builds, whose Liberty gives no energy to an input that moves while its gate's output holds.
 
-Run: `python3 benches/drive.py --doc`, 2026-12-21, 17 s of CPU.
+Run: `python3 benches/drive.py --doc`, 2026-12-21, 24 s of CPU.
 
 ## Rules from the second review
 

@@ -19,33 +19,52 @@ slow_1p08V_125C (ss, 1.08 V, 125 C).
 
 ## Input edge and grid
 
-Every table point drives the input pin from an ideal PWL source of one declared edge, the
-`[models] waveform` of signoff/kocgen.toml. The shape is the rising output of sg13g2_inv_1,
-driven by an ideal ramp, at C2_1's pin A at the typical corner. char/edge.py stretches it so
-that its span between the library's 20% and 80% slew thresholds equals the index slew, and
-mirrors it for a falling edge. This is the edge that signoff's arcs check simulates again, and
-the edge that OpenSTA's delay calculation assumes at a pin. No kit inverter runs in the loop,
-and no ramp is searched or tuned. The pin's Miller charge shows in its capacitance, never as a
-bent stimulus.
+Every table point drives its input pin from a kit inverter, as a gate drives the pin in a block.
+The inverter's input is an ideal ramp of 50 ps from rail to rail, and a capacitor on the net
+between the inverter and the pin makes the index slew, because in a block a slow edge comes
+mostly from the load on the driver's net. The pin's own charge, Miller charge of the gates that
+switch with it included, loads the inverter as it would in a block, so a gate that switches
+inside the cell bends the edge and moves the delay. The delay runs from the pin's 50% point to
+the output's.
 
-The edge has long tails. From 0 to 1% of the swing it takes 1.71 slews, and from 99% to 100%
-another 1.89, so the whole edge lasts 8.92 slews (22.4 ns at the largest index slew). Each
-driven step waits for the whole edge.
+sg13g2_inv_1 drives every slew that its bare edge (no capacitor) is faster than. The 18.6 ps
+slew takes sg13g2_inv_2 at the slow corner and, at the typical corner, on the pins that load
+sg13g2_inv_1 most (C2_1 B, C2R_1 B and R). char/driver.py finds the capacitance of each edge of
+each pin at each index slew by the secant method, so that the pin's slew between the library's
+20% and 80% thresholds equals the index slew within 0.5% or 0.5 ps. The slew is set at the
+pin's reference step, its first step of that edge that moves an output (its first step of that
+edge where none does, as for ACP2_1's B falling), with the least load on the outputs. At the
+typical corner the capacitor is about 19.5 fF for a rise and 28 fF for a fall at 96.6 ps, and
+622 fF and 839 fF at 2507 ps.
+
+One capacitor serves one edge, so each run holds two copies of the cell for each load, one
+driven for the pin's rise and one for its fall. A step in another side state, or at another
+load, keeps the capacitor of its reference step, and its slew at the pin is within 2.4% of the
+index value (at 18.6 ps, where that is 0.4 ps). The capacitances of each pin are kept in
+build/char/CORNER/NAME.json under `drives`, and each datasheet states how its index slew is
+made.
+
+The declared edge, the `[models] waveform` of signoff/kocgen.toml, is the rising edge of
+sg13g2_inv_1 made this way at C2_1's pin A at 640.8 ps, as A rises with B high at the typical
+corner. char/edge.py stretches it so that its span between the 20% and 80% thresholds equals
+the index slew, and mirrors it for a falling edge. It is the edge that signoff's arcs check
+drives from an ideal source, and one of the two stimuli of the recovery and removal searches.
+Its shape is that of a capacitor charged through the inverter: from 0 to 1% of the swing in
+0.02 slews, and from 99% to 100% in 0.98 slews, 3.59 slews in all. To record it again, run
+`python3 -m char.waveform C2_1 A typ_1p20V_25C --slew 4`.
 
 The grid is the kit's 7 x 7 delay template (input slew 0.0186 to 2.5074 ns, load 0.001 to
 0.3 pF) with 50% delay thresholds. Recovery and removal use the kit's 4 x 4 constraint grid
 (0.0186 to 2.5074 ns on both pins). The transient step is at most 10 ps, and finer on fast
-edges (an eighth of the edge) because `.meas` interpolates between time points. The seven loads
-of a slew share one ngspice run, as seven copies of the cell on one source.
-
-To record the edge again, run `python3 -m char.waveform C2_1 A typ_1p20V_25C --slew 4`. It
-searches the inverter's input ramp that gives the fifth index slew (640.8 ps) at the pin and
-prints the normalised shape. A new shape changes every table, so you must characterise again.
+edges (an eighth of the edge) because `.meas` interpolates between time points. The loads of a
+slew share one ngspice run, as fourteen copies of the cell, each behind its own inverter and
+capacitor on one input source. A driven step waits for the inverter's input ramp and six slews,
+past 99.9% of the swing of a capacitor's edge.
 
 ## Arcs
 
 Each cell's measurements are sequences of input steps in its entry, cells/NAME/char.py, written with the classes of char/cells.py. A step moves one input;
-the driven pin moves on the declared edge, the other inputs on ideal 10 ps edges. Before and
+the driven pin moves through its kit inverter, the other inputs on ideal 10 ps edges. Before and
 after every step the statetable of the cell gives the expected outputs, and a run whose output
 ends a step more than 2% of the supply from its rail stops the characterisation. A step that
 moves an output is an arc, with the side state written as its `when`:
@@ -108,22 +127,18 @@ held when A falls, Y stays low. char/constraint.py bisects the offset between th
 points at which the outcome flips, to 2 ps, for each of the 16 grid points.
 
 Each point is searched twice, once with both pins on the declared edge and once with both
-driven by kit inverters (sg13g2_inv_4 at 18.6 ps, sg13g2_inv_1 elsewhere, each input ramp
-searched to give the index slew at the pin with the other inputs held). The kit inverter's
-edge sags where the pin feeds an inner gate that switches with it, so the two flips part by up
-to 205 ps (slow corner, R against B, both pins at 2507 ps). Each table value is the safer of
-the two: recovery the later release, removal the longer hold. At the typical corner, R at
-18.6 ps and A at 1263 ps, the declared edge flips at 364.8 ps and the kit inverters at
-398.2 ps, so the table's recovery is 398.2 ps and its removal -363.2 ps.
+driven by kit inverters into the capacitors that give the constraint grid's slews at their
+reference falls (R falling with A and B high, A falling with B high), as for the delays. The
+two flips part by up to 13.6 ps (slow corner, R against B, R at 18.6 ps and B at 2507 ps).
+Each table value is the safer of the two: recovery the later release, removal the longer hold.
+At the typical corner, R at 18.6 ps and A at 1263 ps, the declared edge flips at 323.6 ps and
+the kit inverters at 328.3 ps, so the table's recovery is 328.3 ps and its removal -322.1 ps.
 
 A search starts at a point once the points before it in both slews are finished. Its bracket is
 seeded from them: from a plane through three neighbours inside the grid, with a bracket of
 +-8 ps, and along the grid's edges by carrying on the last step in the root of the slew, with
 +-25 ps. Both ends are checked, and an end that misses the flip moves out by twice the width.
-A run stops 3 ns after the later pin has fallen (three slews past its 50% point). Where a kit
-inverter's input ramp is 1 ns or slower, the run starts a quarter of the way up it, from an
-operating point: over that quarter the inverter's output stays within 0.03% of the rail, so
-nothing but the input moves.
+A run stops 3 ns after the later pin has fallen (three slews past its 50% point).
 
 Recovery is the offset at the nearest released run (R's fall first), removal the negated offset
 at the nearest held run. Both tables are `timing_type` recovery_falling and removal_falling with
@@ -156,89 +171,96 @@ for A -> Y) and describes the C-element only through an enable that the cell doe
 MUTEX2_1's statetable gives X X for two requests that were both low and rise together. That is
 the metastable case, which the cell resolves but no table can predict.
 
-## Driving from a kit inverter
+## The kit-driver study
 
-A kit inverter in the loop can change a delay where an inner gate switches with the pin: the
-inner gate's Miller charge bends the inverter's edge. `make kit-driver` (char/kit_driver.py)
-drives every input of every cell from sg13g2_inv_1 at the six index slews that it reaches
-(96.6 ps to 2507 ps, its input ramp searched for each slew with the other inputs held as at
-the start of the pin's arc sequence), at all seven loads and both corners, and compares each
-delay with the table's. The result is committed as
-char/kit_driver.csv, and each datasheet states every pin whose delay moves by more than 5%.
+`make kit-driver` (char/kit_driver.py) simulates every point of every delay table again, in
+decks of its own that share nothing with the characterisation's sequences. Each arc's side
+state is a copy of its own, brought there by the steps before it, and each copy gets its own
+net capacitance by the secant method, so that the pin's slew is the index slew in that state,
+not only at the reference step. The driver is the same: sg13g2_inv_1 with a 50 ps input ramp,
+or sg13g2_inv_2 where the bare edge of sg13g2_inv_1 is slower than the slew. Each delay, the
+slowest state where one arc has several, is compared with the table against the
+specification's 5% or 2 ps, and the result is committed as char/kit_driver.csv. A pin with a
+point outside stands in signoff/pending under todo:kit_driver:CELL:PIN with its count and
+largest difference, and a test holds the two equal. Another test holds the study's table
+values equal to the committed Liberty, so a study older than the tables fails.
 
-The largest difference of each pin, from the run of 2026-12-21 (`make kit-driver JOBS=4`, 16 min
-on 4 jobs), after ACP2_1 was redrawn with its lone B and the keeper lengthened to 0.70 um:
+In the run of 2026-12-21 (`make kit-driver JOBS=7`, 31 min on 7 jobs), all 2,156 points lie
+within 5% or 2 ps. The largest difference of each pin:
 
-| pin | arc | slew, load, corner | table | sg13g2_inv_1 | difference |
+| pin | arc | slew, load, corner | table | driven | difference |
 |---|---|---|---|---|---|
-| C2_1 A | A rise -> Y rise when B | 640.8 ps, 1 fF, slow | 286.5 ps | 335.4 ps | +17.1% |
-| C2_1 B | B rise -> Y rise when A | 2507 ps, 23.4 fF, slow | 611.8 ps | 644.7 ps | +5.4% |
-| C2R_1 A | A rise -> Y rise when B & !R | 1263 ps, 1 fF, slow | 467.9 ps | 533.6 ps | +14.1% |
-| C2R_1 B | B fall -> Y fall when !A & !R | 2507 ps, 23.4 fF, slow | 868.4 ps | 917.9 ps | +5.7% |
-| C2R_1 R | R rise -> Y fall | 2507 ps, 1 fF, typical | 352.6 ps | 474.5 ps | +34.6% |
-| ACP2_1 A | A rise -> Y rise when B | 2507 ps, 23.4 fF, typical | 516.4 ps | 645.3 ps | +25.0% |
-| ACP2_1 B | B rise -> Y rise when A | 2507 ps, 39 fF, typical | 429.2 ps | 449.8 ps | +4.8% |
-| MUTEX2_1 R1 | R1 rise -> G1 rise when !R2 | 2507 ps, 1 fF, typical | 497.9 ps | 601.8 ps | +20.9% |
-| MUTEX2_1 R2 | R2 rise -> G2 rise when !R1 | 2507 ps, 1 fF, typical | 483.2 ps | 576.6 ps | +19.3% |
+| C2_1 A | A rise -> Y rise when B | 18.6 ps, 1 fF, slow | 120.9 ps | 119.7 ps | -0.93% |
+| C2_1 B | B fall -> Y fall when !A | 18.6 ps, 300 fF, slow | 1375.5 ps | 1384.1 ps | +0.62% |
+| C2R_1 A | A rise -> Y rise when B & !R | 18.6 ps, 1 fF, slow | 183.7 ps | 181.3 ps | -1.33% |
+| C2R_1 B | B rise -> Y rise when A & !R | 18.6 ps, 1 fF, slow | 178.0 ps | 176.4 ps | -0.92% |
+| C2R_1 R | R rise -> Y fall | 18.6 ps, 300 fF, slow | 1300.6 ps | 1309.2 ps | +0.66% |
+| ACP2_1 A | A fall -> Y fall when !B | 18.6 ps, 300 fF, slow | 1248.4 ps | 1255.7 ps | +0.59% |
+| ACP2_1 B | B rise -> Y rise when A | 1263 ps, 1 fF, slow | 394.4 ps | 395.8 ps | +0.35% |
+| MUTEX2_1 R1 | R1 fall -> G1 fall when R2 | 18.6 ps, 300 fF, slow | 1258.9 ps | 1266.7 ps | +0.62% |
+| MUTEX2_1 R2 | R2 fall -> G2 fall when R1 | 18.6 ps, 300 fF, slow | 1247.3 ps | 1255.2 ps | +0.63% |
 
-Of the 1,848 points, 249 are faster with the kit inverter, by 2.23% at most. The difference is
-largest at a small load and a slow input, where the cell's delay is short against the time that
-the sagging edge spends near mid-rail. At C2R_1's R, 1263 ps and 39 fF (typical), the table
-gives 407.8 ps for Y's rise and the kit inverter 466.0 ps. If your design drives such a pin from
-a weak gate with a slow edge, time it with the datasheet's figure, or drive the pin from a
-stronger gate.
+The largest differences sit at 18.6 ps, driven by sg13g2_inv_2 into 0.7 to 2.7 fF, where the
+pin's slew in a state other than the reference one moves most. The typical corner stays within
+0.45%.
+
+The tables hold for a driver whose slow edge comes from its net's load. An inverter whose own
+input ramps slowly gives a weaker edge at the pin, which the cell's inner gates bend further,
+so a pin driven that way is slower than its table.
 
 ## Between grid points
 
 Timing tools interpolate the tables bilinearly. tests/python/test_char_tables.py simulates one
 arc of each cell at both corners at the midpoint of every grid cell, in slew and in load (36
 points an arc), and compares delay and slew with the interpolated table, against the
-specification's 5% or 2 ps. The run of 2026-12-21 (`pytest -s tests/python/test_char_tables.py`,
-after ACP2_1 was redrawn and the keeper lengthened to 0.70 um) found every midpoint within it:
+specification's 5% or 2 ps. Each midpoint slew has a net capacitance of its own, searched as
+for the grid. The run of 2026-12-21 (`pytest -s tests/python/test_char_tables.py`, with the
+tables driven from kit inverters) found every midpoint within it:
 
 | arc | typical, largest difference | slow, largest difference |
 |---|---|---|
-| C2_1 A -> Y rise when B | 5.00% (delay at 1885 ps, 12.2 fF: table 305.6 ps, run 321.7 ps) | 4.55% (slew at 952 ps, 12.2 fF) |
-| C2R_1 A -> Y rise when B & !R | 4.40% (delay at 1885 ps, 12.2 fF) | 3.60% (delay at 1885 ps, 12.2 fF) |
-| ACP2_1 A -> Y rise when B | 4.06% (slew at 952 ps, 12.2 fF) | 4.29% (slew at 952 ps, 12.2 fF) |
-| MUTEX2_1 R1 -> G1 rise when !R2 | 2.75% (slew at 1885 ps, 12.2 fF) | 2.52% (slew at 1885 ps, 12.2 fF) |
+| C2_1 A -> Y rise when B | 4.84% (delay at 1885 ps, 12.2 fF: table 316.5 ps, run 332.6 ps) | 4.45% (slew at 952 ps, 12.2 fF) |
+| C2R_1 A -> Y rise when B & !R | 4.23% (delay at 1885 ps, 12.2 fF) | 3.67% (delay at 1885 ps, 12.2 fF) |
+| ACP2_1 A -> Y rise when B | 4.22% (slew at 485 ps, 12.2 fF) | 4.13% (slew at 952 ps, 12.2 fF) |
+| MUTEX2_1 R1 -> G1 rise when !R2 | 2.62% (slew at 1885 ps, 12.2 fF) | 2.58% (slew at 1885 ps, 12.2 fF) |
 
 So no point was added to the kit's grid. Note that C2_1's typical delay at 1885 ps and 12.2 fF
-sits at the limit (16.1 ps against 5% of 321.7 ps), where the 0.50 um keeper gave 4.21%. A
-grid point between 1263 and 2507 ps would widen the margin. The largest differences sit in the
-widest cells of the grid, between 1263 and 2507 ps and between 1 and 23.4 fF.
+sits close to the limit (16.1 ps against 5% of 332.6 ps, 16.6 ps). A grid point between 1263
+and 2507 ps would widen the margin. The largest differences sit in the widest cells of the
+grid, between 1263 and 2507 ps and between 1 and 23.4 fF.
 
 ## Checks of the figures
 
 signoff's arcs check simulates one point of each delay and slew table again on the declared
 edge, and the cell's work at each recovery and removal. The project's own tests cover what it
-does not (`pytest -s` of test_char_tables, test_char_kit_driver and test_char_figures, 2026-12-21):
+does not (`pytest -s` of test_char_tables, test_char_kit_driver, test_char_figures and
+test_kit_driven_points, 2026-12-21):
 
 | figure | compared with | result |
 |---|---|---|
-| internal energy at the largest load | every output-arc energy of the slow Liberty's 300 fF column (140 points) against runs whose settling is three times as long, so that each output ends within 0.1% of its rail (test_char_tables); the test allows 5% or 0.2 fJ | largest difference 2.88% (C2R_1 R -> Y fall, 18.6 ps). No output-arc energy of either Liberty is negative, and a copy with one value negated fails the check |
-| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 from the formula; the test allows 5% | 434.72 fJ against 430.56 fJ |
+| internal energy at the largest load | every output-arc energy of the slow Liberty's 300 fF column (140 points) against runs whose settling is three times as long, so that each output ends within 0.1% of its rail (test_char_tables); the test allows 5% or 0.2 fJ | largest difference 2.87% (C2R_1 R -> Y fall, 18.6 ps). No output-arc energy of either Liberty is negative, and a copy with one value negated fails the check |
+| internal energy, its load term | the growth of the supply energy of C2_1's A -> Y rise from 1 fF to 300 fF, against (300 - 1) fF * VDD^2 from the formula; the test allows 5% | 434.73 fJ against 430.56 fJ |
 | leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 174.58 pW both |
 | specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | within 0.05 ps, the models' rounding to four decimals of a ns |
-| kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 466.0 ps against the study's 466.0 ps (table 407.8 ps, +14.3%), and 336.2 ps against 337.3 ps (table 313.4 ps, +7.6%) |
+| kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 415.3 ps against the study's 415.3 ps (table 415.4 ps), and 329.0 ps against 330.3 ps (table 330.2 ps) |
+| kit-driven tables | test_kit_driven_points, decks of its own with sg13g2_inv_1, a 50 ps input ramp and a net capacitance searched for the index slew in each state: C2_1 A rise -> Y rise when B at 96.6 ps, 1 fF, and C2R_1 R rise -> Y fall at 2507 ps, 1 fF, the slowest of its three states, typical; the specification's 5% or 2 ps | 112.9 ps against 113.0 ps, and 362.5 ps against 362.7 ps |
 | recovery and removal | C2R_1 at two grid points with both stimuli: Y held with A falling at the removal, released at the recovery, held 30% short of it | held and released as the table says, with both stimuli, at R 18.6 ps with A 1263 ps and at R 1263 ps with A 516.4 ps |
 
 ## Run time
 
-`taskset -c 0,1 make lib` in a clean clone, after `make library`, on an otherwise idle machine
-(2026-12-20) took 1,103 s on 2 cores, and the Liberty it wrote equals the committed one byte for
-byte. The jobs' times, from build/char/CORNER.CELL.txt:
+`make lib JOBS=8` on 8 cores, after `make library`, with all eight cell and corner jobs at once
+(2026-12-21), took 1,132 s wall. The jobs' times, from build/char/CORNER.CELL.txt:
 
 | cell | typical | slow |
 |---|---|---|
-| C2_1 | 69 s | 54 s |
-| C2R_1 | 572 s, of which 369 s recovery and removal | 525 s, of which 317 s recovery and removal |
-| ACP2_1 | 94 s | 80 s |
-| MUTEX2_1 | 372 s | 339 s |
+| C2_1 | 224 s | 221 s |
+| C2R_1 | 935 s, of which 283 s recovery and removal | 969 s, of which 284 s recovery and removal |
+| ACP2_1 | 236 s | 237 s |
+| MUTEX2_1 | 1,110 s | 1,126 s |
 
-The arcs take 1,417 s of one core in all, the recovery and removal searches 686 s. MUTEX2_1 is
-the longest arcs job because its grants settle slowly at 300 fF (a 3 to 4.7 ns slew), and every
-step of its sequence waits for the largest load. Each recovery and removal search runs 104 to
-111 copies for its 16 points, against 208 in the earlier search, which bisected every point
-from a 3 ns bracket of its own. "The CI budget on 2 cores" holds the lines that these times are
-measured against.
+The jobs take 5,057 s of one core in all, the recovery and removal searches 567 s of it. An
+arcs run holds fourteen copies of the cell, each behind its own inverter, and the net
+capacitance searches take 20 to 45 s a pin. MUTEX2_1 is the longest job because its
+grants settle slowly at 300 fF (a 3 to 4.7 ns slew), and every step of its sequence waits for
+the largest load. "The CI budget on 2 cores" holds the lines that these times are measured
+against.

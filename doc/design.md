@@ -174,12 +174,13 @@ cases on unbuilt cells".
 
 The Liberty of each corner (typ_1p20V_25C and slow_1p08V_125C) comes from ngspice runs on the
 netlists that `signoff extract` gives for the drawn layouts. Every table point drives its pin
-on one declared edge, the `[models] waveform` of signoff/kocgen.toml, on the kit's 7 x 7 grid
-with a transient step of at most 10 ps. Each cell's arcs come from sequences of input steps,
-and the state is held in a Liberty `statetable`. C2R_1's recovery and removal values are the
-safer of two searches, one on the declared edge and one with kit inverters driving. The
-kit-inverter study (`make kit-driver`) puts every pin whose delay moves by more than 5% into the
-datasheets. See "Characterisation".
+from a kit inverter, with a capacitor on its net that makes the index slew, on the kit's 7 x 7
+grid with a transient step of at most 10 ps. Each cell's arcs come from sequences of input
+steps, and the state is held in a Liberty `statetable`. C2R_1's recovery and removal values
+are the safer of two searches, one on the declared edge (`[models] waveform`, the inverter's
+edge recorded once) and one with kit inverters driving. The kit-driver study (`make
+kit-driver`) simulates every table point again in decks of its own and holds it to 5% or 2 ps.
+See "Characterisation".
 
 ## The block
 

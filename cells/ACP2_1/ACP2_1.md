@@ -45,8 +45,8 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| A | input | Metal1 | 0.002882 | 0.002898 | 0.002782 | 0.002798 |
-| B | input | Metal1 | 0.001461 | 0.001331 | 0.001406 | 0.00128 |
+| A | input | Metal1 | 0.002874 | 0.002885 | 0.002775 | 0.002791 |
+| B | input | Metal1 | 0.001454 | 0.001327 | 0.001403 | 0.001276 |
 | Y | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
 | VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |
@@ -61,10 +61,10 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| A fall | Y fall | !B | 0.1514 | 0.0920 | 0.2245 | 0.1493 |
-| A rise | Y rise | B | 0.1691 | 0.1190 | 0.2525 | 0.1833 |
-| A fall | Y fall | B | 0.1498 | 0.0919 | 0.2218 | 0.1493 |
-| B rise | Y rise | A | 0.1671 | 0.1189 | 0.2519 | 0.1831 |
+| A fall | Y fall | !B | 0.1602 | 0.0920 | 0.2345 | 0.1489 |
+| A rise | Y rise | B | 0.1785 | 0.1192 | 0.2646 | 0.1833 |
+| A fall | Y fall | B | 0.1582 | 0.0921 | 0.2314 | 0.1489 |
+| B rise | Y rise | A | 0.1750 | 0.1190 | 0.2621 | 0.1829 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -74,10 +74,10 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| A fall | Y fall | !B | 0.01376 | 0.0105 |
-| A rise | Y rise | B | 0.008137 | 0.006474 |
-| A fall | Y fall | B | 0.0134 | 0.0101 |
-| B rise | Y rise | A | 0.009485 | 0.007503 |
+| A fall | Y fall | !B | 0.01404 | 0.01064 |
+| A rise | Y rise | B | 0.008189 | 0.006495 |
+| A fall | Y fall | B | 0.0136 | 0.01023 |
+| B rise | Y rise | A | 0.009498 | 0.007498 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -85,8 +85,8 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| A | any | -0.001948 | 0.002302 | -0.001501 | 0.001794 |
-| B | any | -7.62e-05 | 8.27e-05 | -6.186e-05 | 7.161e-05 |
+| A | any | -0.001937 | 0.002293 | -0.001492 | 0.001788 |
+| B | any | -7.527e-05 | 8.194e-05 | -6.112e-05 | 7.119e-05 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -94,17 +94,13 @@ An input pin's own energy can be negative: on a rising input edge the pin's gate
 
 ## Driving from a kit inverter
 
-The Liberty's tables are characterised with every input driven from an ideal source of one declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with the pin. A study drove each input of ACP2_1 from sg13g2_inv_1 at input slews of 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared the delay with the table's.
+The Liberty's delay and slew tables are characterised with each input driven from a kit inverter whose input is an ideal ramp of 50 ps from rail to rail. A capacitor on the net between the inverter and the pin makes the index slew, the pin's slew between 20% and 80%, as the load on a driver's net makes a slow edge in a block. The inverter is sg13g2_inv_1, or the next kit inverter where the bare edge of sg13g2_inv_1 is slower than the index slew.
 
-The pin whose delay moves by more than 5%, at its largest difference:
+A study drove each input of ACP2_1 again, in decks of its own that give each side state of an arc its own capacitor, from sg13g2_inv_1 and sg13g2_inv_2 at input slews of 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared each delay with the table's.
 
-| input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
-|---|---|---|---|---|---|---|---|---|
-| A rise | Y rise | B | 2.507 | 0.0234 | typ_1p20V_25C | 0.5163 | 0.6453 | +24.98% |
+Every point of every input pin lies within 5% or 2 ps of its table.
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
-
-The other pin, B, stays within 5% at the points studied.
 
 ## Leakage
 

@@ -47,9 +47,9 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| A | input | Metal1 | 0.003061 | 0.0031 | 0.002986 | 0.003013 |
-| B | input | Metal1 | 0.002835 | 0.0028 | 0.00273 | 0.002693 |
-| R | input | Metal1 | 0.003591 | 0.003591 | 0.003472 | 0.003471 |
+| A | input | Metal1 | 0.003055 | 0.003089 | 0.002978 | 0.003004 |
+| B | input | Metal1 | 0.002824 | 0.002791 | 0.002725 | 0.002686 |
+| R | input | Metal1 | 0.003591 | 0.003579 | 0.003465 | 0.003464 |
 | Y | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
 | VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |
@@ -64,12 +64,12 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| A fall | Y fall | !B & !R | 0.2195 | 0.1055 | 0.3271 | 0.1674 |
-| A rise | Y rise | B & !R | 0.2129 | 0.1242 | 0.3263 | 0.1914 |
-| B fall | Y fall | !A & !R | 0.2109 | 0.1052 | 0.3180 | 0.1672 |
-| B rise | Y rise | A & !R | 0.2074 | 0.1241 | 0.3197 | 0.1912 |
-| R rise | Y fall | any | 0.1839 | 0.0927 | 0.2802 | 0.1506 |
-| R fall | Y rise | A & B | 0.2424 | 0.1237 | 0.3759 | 0.1908 |
+| A fall | Y fall | !B & !R | 0.2280 | 0.1051 | 0.3335 | 0.1670 |
+| A rise | Y rise | B & !R | 0.2245 | 0.1244 | 0.3384 | 0.1914 |
+| B fall | Y fall | !A & !R | 0.2172 | 0.1048 | 0.3232 | 0.1667 |
+| B rise | Y rise | A & !R | 0.2164 | 0.1241 | 0.3294 | 0.1910 |
+| R rise | Y fall | any | 0.1910 | 0.0926 | 0.2919 | 0.1507 |
+| R fall | Y rise | A & B | 0.2483 | 0.1236 | 0.3848 | 0.1909 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -79,12 +79,12 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| A fall | Y fall | !B & !R | 0.01646 | 0.01256 |
-| A rise | Y rise | B & !R | 0.009809 | 0.007825 |
-| B fall | Y fall | !A & !R | 0.01631 | 0.01242 |
-| B rise | Y rise | A & !R | 0.009032 | 0.00722 |
-| R rise | Y fall | any | 0.01691 | 0.01328 |
-| R fall | Y rise | A & B | 0.01752 | 0.01395 |
+| A fall | Y fall | !B & !R | 0.01667 | 0.01262 |
+| A rise | Y rise | B & !R | 0.009889 | 0.007909 |
+| B fall | Y fall | !A & !R | 0.01641 | 0.01242 |
+| B rise | Y rise | A & !R | 0.009047 | 0.007263 |
+| R rise | Y fall | any | 0.01704 | 0.01334 |
+| R fall | Y rise | A & B | 0.01753 | 0.01394 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -92,9 +92,9 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| A | any | -0.002381 | 0.002694 | -0.001836 | 0.002093 |
-| B | any | -0.001971 | 0.001991 | -0.0015 | 0.001526 |
-| R | any | 0.0008207 | 0.006095 | 0.0007176 | 0.004818 |
+| A | any | -0.002372 | 0.002686 | -0.001831 | 0.002089 |
+| B | any | -0.001967 | 0.001987 | -0.001498 | 0.001527 |
+| R | any | 0.0008714 | 0.006098 | 0.0007641 | 0.004837 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -106,24 +106,20 @@ Each constraint is taken at the smallest slew of its table on both pins (0.0186 
 
 | pin | related pin | type | when | typ (ns) | slow (ns) |
 |---|---|---|---|---|---|
-| R fall | A | recovery_falling | B | 0.1078 | 0.1641 |
-| R fall | A | removal_falling | B | -0.1049 | -0.1553 |
-| R fall | B | recovery_falling | A | 0.1047 | 0.1594 |
-| R fall | B | removal_falling | A | -0.1015 | -0.1527 |
+| R fall | A | recovery_falling | B | 0.1054 | 0.1595 |
+| R fall | A | removal_falling | B | -0.1031 | -0.1578 |
+| R fall | B | recovery_falling | A | 0.1039 | 0.1578 |
+| R fall | B | removal_falling | A | -0.1016 | -0.1560 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
 ## Driving from a kit inverter
 
-The Liberty's tables are characterised with every input driven from an ideal source of one declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with the pin. A study drove each input of C2R_1 from sg13g2_inv_1 at input slews of 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared the delay with the table's.
+The Liberty's delay and slew tables are characterised with each input driven from a kit inverter whose input is an ideal ramp of 50 ps from rail to rail. A capacitor on the net between the inverter and the pin makes the index slew, the pin's slew between 20% and 80%, as the load on a driver's net makes a slow edge in a block. The inverter is sg13g2_inv_1, or the next kit inverter where the bare edge of sg13g2_inv_1 is slower than the index slew.
 
-Each pin whose delay moves by more than 5%, at its largest difference:
+A study drove each input of C2R_1 again, in decks of its own that give each side state of an arc its own capacitor, from sg13g2_inv_1 and sg13g2_inv_2 at input slews of 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared each delay with the table's.
 
-| input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
-|---|---|---|---|---|---|---|---|---|
-| A rise | Y rise | B & !R | 1.263 | 0.001 | slow_1p08V_125C | 0.4679 | 0.5336 | +14.05% |
-| B fall | Y fall | !A & !R | 2.507 | 0.0234 | slow_1p08V_125C | 0.8684 | 0.9179 | +5.70% |
-| R rise | Y fall | any | 2.507 | 0.001 | typ_1p20V_25C | 0.3526 | 0.4745 | +34.58% |
+Every point of every input pin lies within 5% or 2 ps of its table.
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
 

@@ -46,8 +46,8 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| A | input | Metal1 | 0.002633 | 0.002673 | 0.002556 | 0.002587 |
-| B | input | Metal1 | 0.002986 | 0.002962 | 0.00288 | 0.002854 |
+| A | input | Metal1 | 0.002627 | 0.002668 | 0.00255 | 0.002581 |
+| B | input | Metal1 | 0.002973 | 0.002952 | 0.002873 | 0.002847 |
 | Y | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
 | VSS | supply (ground) | Metal1 | n/a | n/a | n/a | n/a |
@@ -62,10 +62,10 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| A fall | Y fall | !B | 0.1987 | 0.1027 | 0.2940 | 0.1635 |
-| A rise | Y rise | B | 0.1706 | 0.1181 | 0.2549 | 0.1821 |
-| B fall | Y fall | !A | 0.1920 | 0.1024 | 0.2879 | 0.1631 |
-| B rise | Y rise | A | 0.1655 | 0.1180 | 0.2494 | 0.1818 |
+| A fall | Y fall | !B | 0.2076 | 0.1023 | 0.3014 | 0.1629 |
+| A rise | Y rise | B | 0.1810 | 0.1183 | 0.2680 | 0.1820 |
+| B fall | Y fall | !A | 0.1987 | 0.1021 | 0.2938 | 0.1627 |
+| B rise | Y rise | A | 0.1734 | 0.1181 | 0.2597 | 0.1817 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -75,10 +75,10 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| A fall | Y fall | !B | 0.01464 | 0.01112 |
-| A rise | Y rise | B | 0.008351 | 0.006621 |
-| B fall | Y fall | !A | 0.01541 | 0.01174 |
-| B rise | Y rise | A | 0.006986 | 0.005546 |
+| A fall | Y fall | !B | 0.01488 | 0.01119 |
+| A rise | Y rise | B | 0.008462 | 0.006677 |
+| B fall | Y fall | !A | 0.01553 | 0.01175 |
+| B rise | Y rise | A | 0.007005 | 0.005545 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -86,8 +86,8 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| A | any | -0.001868 | 0.002212 | -0.001435 | 0.001722 |
-| B | any | -0.002195 | 0.002208 | -0.001693 | 0.001712 |
+| A | any | -0.001859 | 0.002205 | -0.001429 | 0.001716 |
+| B | any | -0.002189 | 0.002203 | -0.00169 | 0.001711 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -95,14 +95,11 @@ An input pin's own energy can be negative: on a rising input edge the pin's gate
 
 ## Driving from a kit inverter
 
-The Liberty's tables are characterised with every input driven from an ideal source of one declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with the pin. A study drove each input of C2_1 from sg13g2_inv_1 at input slews of 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared the delay with the table's.
+The Liberty's delay and slew tables are characterised with each input driven from a kit inverter whose input is an ideal ramp of 50 ps from rail to rail. A capacitor on the net between the inverter and the pin makes the index slew, the pin's slew between 20% and 80%, as the load on a driver's net makes a slow edge in a block. The inverter is sg13g2_inv_1, or the next kit inverter where the bare edge of sg13g2_inv_1 is slower than the index slew.
 
-Each pin whose delay moves by more than 5%, at its largest difference:
+A study drove each input of C2_1 again, in decks of its own that give each side state of an arc its own capacitor, from sg13g2_inv_1 and sg13g2_inv_2 at input slews of 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared each delay with the table's.
 
-| input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
-|---|---|---|---|---|---|---|---|---|
-| A rise | Y rise | B | 0.6408 | 0.001 | slow_1p08V_125C | 0.2865 | 0.3354 | +17.08% |
-| B rise | Y rise | A | 2.507 | 0.0234 | slow_1p08V_125C | 0.6118 | 0.6447 | +5.38% |
+Every point of every input pin lies within 5% or 2 ps of its table.
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
 

@@ -48,8 +48,8 @@ From the repository's tree; the GDS from `make library`.
 
 | pin | direction | layer | rise, typ (pF) | fall, typ (pF) | rise, slow (pF) | fall, slow (pF) |
 |---|---|---|---|---|---|---|
-| R1 | input | Metal1 | 0.003143 | 0.003153 | 0.003045 | 0.003059 |
-| R2 | input | Metal1 | 0.003198 | 0.003186 | 0.0031 | 0.003092 |
+| R1 | input | Metal1 | 0.003134 | 0.003147 | 0.003036 | 0.003052 |
+| R2 | input | Metal1 | 0.003189 | 0.003179 | 0.003091 | 0.003084 |
 | G1 | output | Metal1 | n/a | n/a | n/a | n/a |
 | G2 | output | Metal1 | n/a | n/a | n/a | n/a |
 | VDD | supply (power) | Metal1 | n/a | n/a | n/a | n/a |
@@ -65,14 +65,14 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 
 | input | output | when | delay, typ (ns) | slew, typ (ns) | delay, slow (ns) | slew, slow (ns) |
 |---|---|---|---|---|---|---|
-| R1 rise | G1 rise | !R2 | 0.3405 | 0.2840 | 0.5268 | 0.4400 |
-| R1 fall | G1 fall | !R2 | 0.1708 | 0.0911 | 0.2579 | 0.1491 |
-| R1 fall | G1 fall | R2 | 0.1822 | 0.1058 | 0.2747 | 0.1725 |
-| R2 fall | G1 rise | R1 | 0.4573 | 0.2844 | 0.7129 | 0.4407 |
-| R1 fall | G2 rise | R2 | 0.4620 | 0.2856 | 0.7200 | 0.4425 |
-| R2 rise | G2 rise | !R1 | 0.3335 | 0.2850 | 0.5156 | 0.4417 |
-| R2 fall | G2 fall | !R1 | 0.1654 | 0.0910 | 0.2498 | 0.1488 |
-| R2 fall | G2 fall | R1 | 0.1739 | 0.1040 | 0.2618 | 0.1697 |
+| R1 rise | G1 rise | !R2 | 0.3512 | 0.2840 | 0.5385 | 0.4400 |
+| R1 fall | G1 fall | !R2 | 0.1796 | 0.0913 | 0.2670 | 0.1487 |
+| R1 fall | G1 fall | R2 | 0.1909 | 0.1055 | 0.2836 | 0.1719 |
+| R2 fall | G1 rise | R1 | 0.4652 | 0.2844 | 0.7214 | 0.4407 |
+| R1 fall | G2 rise | R2 | 0.4702 | 0.2856 | 0.7288 | 0.4425 |
+| R2 rise | G2 rise | !R1 | 0.3439 | 0.2850 | 0.5270 | 0.4416 |
+| R2 fall | G2 fall | !R1 | 0.1740 | 0.0908 | 0.2588 | 0.1484 |
+| R2 fall | G2 fall | R1 | 0.1824 | 0.1039 | 0.2706 | 0.1690 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -82,14 +82,14 @@ The internal energy of each arc, at the same point.
 
 | input | output | when | typ (pJ) | slow (pJ) |
 |---|---|---|---|---|
-| R1 rise | G1 rise | !R2 | 0.01337 | 0.01082 |
-| R1 fall | G1 fall | !R2 | 0.01221 | 0.009853 |
-| R1 fall | G1 fall | R2 | 0.03209 | 0.02587 |
+| R1 rise | G1 rise | !R2 | 0.01338 | 0.01088 |
+| R1 fall | G1 fall | !R2 | 0.01231 | 0.009928 |
+| R1 fall | G1 fall | R2 | 0.03211 | 0.0259 |
 | R2 fall | G1 rise | R1 | 0 | 0 |
 | R1 fall | G2 rise | R2 | 0 | 0 |
-| R2 rise | G2 rise | !R1 | 0.01342 | 0.01086 |
-| R2 fall | G2 fall | !R1 | 0.01094 | 0.008835 |
-| R2 fall | G2 fall | R1 | 0.02996 | 0.02414 |
+| R2 rise | G2 rise | !R1 | 0.01344 | 0.01092 |
+| R2 fall | G2 fall | !R1 | 0.01102 | 0.008894 |
+| R2 fall | G2 fall | R1 | 0.02994 | 0.02416 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -97,8 +97,8 @@ The energy of an input edge alone, at the same input slew:
 
 | pin | when | rise, typ (pJ) | fall, typ (pJ) | rise, slow (pJ) | fall, slow (pJ) |
 |---|---|---|---|---|---|
-| R1 | any | -0.002097 | 0.002613 | -0.001609 | 0.002049 |
-| R2 | any | -0.002052 | 0.002451 | -0.001583 | 0.001918 |
+| R1 | any | -0.002085 | 0.002601 | -0.001599 | 0.002039 |
+| R2 | any | -0.002041 | 0.002439 | -0.001573 | 0.001907 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -106,14 +106,11 @@ An input pin's own energy can be negative: on a rising input edge the pin's gate
 
 ## Driving from a kit inverter
 
-The Liberty's tables are characterised with every input driven from an ideal source of one declared edge shape. A kit inverter in the loop can add delay where an inner gate switches with the pin. A study drove each input of MUTEX2_1 from sg13g2_inv_1 at input slews of 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared the delay with the table's.
+The Liberty's delay and slew tables are characterised with each input driven from a kit inverter whose input is an ideal ramp of 50 ps from rail to rail. A capacitor on the net between the inverter and the pin makes the index slew, the pin's slew between 20% and 80%, as the load on a driver's net makes a slow edge in a block. The inverter is sg13g2_inv_1, or the next kit inverter where the bare edge of sg13g2_inv_1 is slower than the index slew.
 
-Each pin whose delay moves by more than 5%, at its largest difference:
+A study drove each input of MUTEX2_1 again, in decks of its own that give each side state of an arc its own capacitor, from sg13g2_inv_1 and sg13g2_inv_2 at input slews of 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.507 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, at typ_1p20V_25C and slow_1p08V_125C, and compared each delay with the table's.
 
-| input | output | when | slew (ns) | load (pF) | corner | table (ns) | driven (ns) | difference |
-|---|---|---|---|---|---|---|---|---|
-| R1 rise | G1 rise | !R2 | 2.507 | 0.001 | typ_1p20V_25C | 0.4979 | 0.6018 | +20.88% |
-| R2 rise | G2 rise | !R1 | 2.507 | 0.001 | typ_1p20V_25C | 0.4832 | 0.5766 | +19.32% |
+Every point of every input pin lies within 5% or 2 ps of its table.
 
 From `python3 -m char.kit_driver` (char/kit_driver.csv).
 
