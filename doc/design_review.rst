@@ -332,6 +332,11 @@ The runs named in the table:
      - serious
      - Tables are driven from a kit inverter; net capacitance makes the slew.
      - pytest test_kit_driven_points; char/kit_driver.csv: 2,156 points within 5% or 2 ps.
+   * - **Hand-over load.** Hand-over tables assume equal grant loads; 300 fF on the old grant
+       triples the delay.
+     - serious
+     - Stated; OpenSTA 3.1.0 times no Liberty form of that load (todo:liberty:mutex_handover_load).
+     - pytest test_kit_driven_points, test_opensta_related_output (both xfail).
    * - **Block timing** (third round, also noted). A timing script with per-segment
        constraints can read "No paths found", or a 0 ps arc, wherever OpenSTA cuts a
        handshake loop inside a segment. OpenSTA chooses the cuts itself, before

@@ -112,3 +112,21 @@ def test_c2r_1_r_rise_at_2507_ps_and_1_ff(tmp_path):
           + f" ps in A & B, !A & B, A & !B; table {want * 1e12:.1f} ps ({100 * (max(got) - want) / want:+.1f}%)")
     assert within(max(got), want)
 
+
+# MUTEX2_1's hand-over: R1 falls with R2 high, G1 falls into its own load and G2 rises once G1's
+# pin is below mid-rail, so the old grant's load is part of the new grant's delay
+HANDOVER = pytest.mark.xfail(strict=True, reason="listed miss: the hand-over table assumes equal loads on both "
+                             "grants, and OpenSTA 3.1.0 times no Liberty form of the old grant's load without a "
+                             "warning (signoff/pending, todo:liberty:mutex_handover_load)")
+
+
+@HANDOVER
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_mutex2_1_hand_over_with_the_old_grant_at_300_ff(tmp_path, corner):
+    state = {None: {"R1": 1, "R2": 0}, "steps": [(1e-9, "R2", 1), (3e-9, "R1", 0)]}
+    got = driven(tmp_path, "MUTEX2_1", corner, [state], "R1", "fall", "G2", "rise", 96.6e-12,
+                 {"G1": 300e-15, "G2": 23.4e-15}, 3e-9, 9e-9)[0]
+    want = table(corner, "MUTEX2_1", "G2", "R1", "R2", "rise", 1, 1)
+    print(f"MUTEX2_1 R1 fall -> G2 rise when R2, 96.6 ps, G1 300 fF, G2 23.4 fF, {corner}: {DRIVER} "
+          f"{got * 1e12:.1f} ps, table {want * 1e12:.1f} ps ({100 * (got - want) / want:+.1f}%)")
+    assert within(got, want)

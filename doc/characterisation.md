@@ -81,6 +81,21 @@ outputs in one step. Its whole energy is booked on the arc of the request's own 
 fall when R2), and the other arc (R1 -> G2 rise when R2) carries none, so that a timing tool
 that adds both arcs' energies counts the step once.
 
+Each copy of a cell carries one load on every output, so MUTEX2_1's hand-over tables assume
+that the old grant carries the new grant's load. The new grant rises only once the old grant's
+pin is below mid-rail (rule M1), so the hand-over's delay holds the old grant's fall into its
+own load. With 300 fF on the old grant and 23.4 fF on the new one, R1 at 96.6 ps from
+sg13g2_inv_1, the hand-over takes 1,330.6 ps against the table's 470.2 ps at the typical corner
+(+183%) and 2,185.5 ps against 728.8 ps at the slow corner (+200%)
+(tests/python/test_kit_driven_points.py, 2026-12-21). For a hand-over between grants of unequal
+loads, read the table at the heavier of the two loads, which bounds the delay from above.
+OpenSTA 3.1.0 times neither Liberty form that would carry the old grant's load:
+tests/python/test_opensta_related_output.py shows that it looks a table over
+`related_out_total_output_net_capacitance` up at no load on the related output, and that an arc
+from an output pin is timed but draws its warning 1212, which signoff's liberty check fails.
+A Verilog specify path cannot start at an output port either. This stands in signoff/pending
+as todo:liberty:mutex_handover_load.
+
 MUTEX2_1's logic check runs `vectors` that never raise both requests in one step, because the
 winner of two requests that rise together is decided by metastability, which no table can name.
 The skew bench (mutex_MUTEX2_1) covers simultaneous requests.
