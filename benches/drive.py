@@ -634,9 +634,7 @@ def plan(benches, cases, slew, loops, folder):
 
 def holds_inputs(b, part):
     """Whether a case holds its other inputs by case analysis, so that `when` picks one arc. A kocgen
-    cell's are held only where it has several arcs from the pin for Y's edge: OpenSTA drops an arc
-    without `when` once another arc's `when` holds, and so loses C2R_1's R -> Y fall with A and B
-    held high."""
+    cell's are held only where it has several arcs from the pin for Y's edge."""
     if b["build"] == "kit" or not part["y"]:
         return True
     cell = next(g["cell"] for g in b["gates"] if g["build"])
@@ -1151,8 +1149,7 @@ Each arc is timed from every state that the cell holds. The other inputs and the
 are held at that state by case analysis, and the arcs from every pin that does not move are
 disabled, because OpenSTA takes a pin's slew as the largest over all arcs into it, held ones
 included. A kocgen cell's inputs are held only where its Liberty has more than one arc from the
-pin for that edge of Y. OpenSTA drops an arc without `when` once another arc's `when` holds,
-and so loses C2R_1's R -> Y fall when A and B are held high. A delay runs from the input pin's
+pin for that edge of Y, so that `when` picks the arc of the state. A delay runs from the input pin's
 50% point to Y's, and the table gives the slowest over the states (the script prints the state
 of each). The Y slew is the slowest of its edge.
 

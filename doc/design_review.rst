@@ -22,7 +22,7 @@ The runs named in the table:
 - **routing-set**: ``signoff run signoff/routing.toml --only drc,lvs`` and the table of
   "Routing: z3 on tracks by zone", 2026-12-20.
 - **char-kit**: ``make lib`` with every input driven from a kit inverter, then ``signoff run
-  signoff/kocgen.toml`` on this tree, 2026-12-21. Verdict SIGNOFF OPEN: arcs 155 of 155,
+  signoff/kocgen.toml`` on this tree, 2026-12-21. Verdict SIGNOFF OPEN: arcs 163 of 163,
   liberty 52 of 52, logic 21 of 21, rebuilt 6 of 6, routed 6 of 6; two faults are open, each
   on signoff/pending.
 - **budget-lib**: ``taskset -c 0,1 make lib`` in a clean clone on a quiet machine ("The CI
@@ -331,12 +331,17 @@ The runs named in the table:
        tables from an ideal source.
      - serious
      - Tables are driven from a kit inverter; net capacitance makes the slew.
-     - pytest test_kit_driven_points; char/kit_driver.csv: 2,156 points within 5% or 2 ps.
+     - pytest test_kit_driven_points; char/kit_driver.csv: 2,352 points within 5% or 2 ps.
    * - **Hand-over load.** Hand-over tables assume equal grant loads; 300 fF on the old grant
        triples the delay.
      - serious
      - Stated; OpenSTA 3.1.0 times no Liberty form of that load (todo:liberty:mutex_handover_load).
      - pytest test_kit_driven_points, test_opensta_related_output (both xfail).
+   * - **Reset under constants.** C2R_1's R -> Y fall group had no ``when``; OpenSTA
+       dropped it with A and B held high.
+     - moderate
+     - Each state that holds Y high has its own R -> Y fall group.
+     - pytest test_liberty_case_analysis, both corners.
    * - **Block timing** (third round, also noted). A timing script with per-segment
        constraints can read "No paths found", or a 0 ps arc, wherever OpenSTA cuts a
        handshake loop inside a segment. OpenSTA chooses the cuts itself, before

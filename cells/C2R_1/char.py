@@ -18,14 +18,14 @@ C2R_1 = Cell(
         "B": [({"A": 0, "B": 0, "R": 0}, [Step("B", 1, hidden=True), Step("B", 0, hidden=True)]),
               ({"A": 0, "B": 0, "R": 0}, [Step("A", 1), Step("B", 1, arc("Y", "rise", "A & !R")),
                                           Step("A", 0), Step("B", 0, arc("Y", "fall", "!A & !R"))])],
-        # Y falls on R from each state that holds Y high; the table takes the slowest
+        # Y falls on R from each state that holds Y high, each state its own when
         "R": [({"A": 0, "B": 0, "R": 1}, [Step("R", 0, hidden=True), Step("R", 1, hidden=True)]),
               ({"A": 1, "B": 1, "R": 1}, [
             Step("R", 0, arc("Y", "rise", "A & B")),
-            Step("R", 1, arc("Y", "fall")),
-            Step("R", 0, arc("Y", "rise", "A & B")), Step("A", 0), Step("R", 1, arc("Y", "fall")),
+            Step("R", 1, arc("Y", "fall", "A & B")),
+            Step("R", 0, arc("Y", "rise", "A & B")), Step("A", 0), Step("R", 1, arc("Y", "fall", "!A & B")),
             Step("A", 1), Step("R", 0, arc("Y", "rise", "A & B")), Step("B", 0),
-            Step("R", 1, arc("Y", "fall"))])],
+            Step("R", 1, arc("Y", "fall", "A & !B"))])],
     },
     leakage=[("!A & !B & !R", [["000"]]), ("A & B & !R", [["110"]]),
              ("A & !B & !R", [["000", "100"], ["110", "100"]]),

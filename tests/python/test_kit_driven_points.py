@@ -100,17 +100,17 @@ def test_c2_1_a_rise_at_96_6_ps_and_1_ff(tmp_path):
 
 
 def test_c2r_1_r_rise_at_2507_ps_and_1_ff(tmp_path):
-    # Y falls on R from each state that holds it high; the table holds the slowest
+    # Y falls on R from each state that holds it high, each state with a table of its own
     corner = "typ_1p20V_25C"
     release = [(1e-9, "R", 0)]
     states = [{None: {"A": 1, "B": 1, "R": 1}, "steps": release + [(22e-9, "R", 1)]},
               {None: {"A": 1, "B": 1, "R": 1}, "steps": release + [(20e-9, "A", 0), (22e-9, "R", 1)]},
               {None: {"A": 1, "B": 1, "R": 1}, "steps": release + [(20e-9, "B", 0), (22e-9, "R", 1)]}]
     got = driven(tmp_path, "C2R_1", corner, states, "R", "rise", "Y", "fall", 2.5074e-9, 1e-15, 22e-9, 45e-9)
-    want = table(corner, "C2R_1", "Y", "R", "", "fall", 6, 0)
+    wants = [table(corner, "C2R_1", "Y", "R", when, "fall", 6, 0) for when in ("A & B", "!A & B", "A & !B")]
     print(f"C2R_1 R rise -> Y fall, 2507 ps, 1 fF, {corner}: {DRIVER} " + ", ".join(f"{d * 1e12:.1f}" for d in got)
-          + f" ps in A & B, !A & B, A & !B; table {want * 1e12:.1f} ps ({100 * (max(got) - want) / want:+.1f}%)")
-    assert within(max(got), want)
+          + " ps in A & B, !A & B, A & !B; tables " + ", ".join(f"{w * 1e12:.1f}" for w in wants) + " ps")
+    assert all(within(d, w) for d, w in zip(got, wants))
 
 
 # MUTEX2_1's hand-over: R1 falls with R2 high, G1 falls into its own load and G2 rises once G1's

@@ -205,8 +205,7 @@ Each arc is timed from every state that the cell holds. The other inputs and the
 are held at that state by case analysis, and the arcs from every pin that does not move are
 disabled, because OpenSTA takes a pin's slew as the largest over all arcs into it, held ones
 included. A kocgen cell's inputs are held only where its Liberty has more than one arc from the
-pin for that edge of Y. OpenSTA drops an arc without `when` once another arc's `when` holds,
-and so loses C2R_1's R -> Y fall when A and B are held high. A delay runs from the input pin's
+pin for that edge of Y, so that `when` picks the arc of the state. A delay runs from the input pin's
 50% point to Y's, and the table gives the slowest over the states (the script prints the state
 of each). The Y slew is the slowest of its edge.
 

@@ -72,7 +72,7 @@ moves an output is an arc, with the side state written as its `when`:
 | cell | arcs |
 |---|---|
 | C2_1 | A -> Y rise when B, fall when !B; B -> Y rise when A, fall when !A |
-| C2R_1 | A -> Y rise when B & !R, fall when !B & !R; the same for B; R -> Y rise when A & B; R -> Y fall, the slowest of the three states that hold Y high |
+| C2R_1 | A -> Y rise when B & !R, fall when !B & !R; the same for B; R -> Y rise when A & B; R -> Y fall when A & B, when !A & B and when A & !B, the three states that hold Y high |
 | ACP2_1 | A -> Y rise when B, fall when B and when !B; B -> Y rise when A (B never makes Y fall) |
 | MUTEX2_1 | R1 -> G1 rise and fall when !R2; the hand-over R1 -> G1 fall and R1 -> G2 rise when R2; the same with 1 and 2 exchanged |
 
@@ -172,7 +172,10 @@ or G1Q and G2Q for MUTEX2_1) in `state_function` and `internal_node`, and carrie
 ```
 
 OpenSTA reads both files without a warning and times each output's arcs from its `timing`
-groups, with their `when` states. Yosys cannot resolve an internal node in a `function`, so the
+groups, with their `when` states. Every timing group names its side state in `when`, so with
+inputs held by constants or by case analysis OpenSTA keeps the arcs of the state that holds:
+tests/python/test_liberty_case_analysis.py times C2R_1's R rise -> Y fall with A and B tied high
+and with both held by `set_case_analysis`. Yosys cannot resolve an internal node in a `function`, so the
 earlier form, `function : "IQ"`, stopped `read_liberty` and ORFS synthesis with "Can't resolve
 wire name IQ in C2_1". Yosys does not model `state_function` either, so you must read the files
 as a library (`read_liberty -lib`), which gives a black box of each cell. ORFS synthesis does
@@ -200,8 +203,9 @@ point outside stands in signoff/pending under todo:kit_driver:CELL:PIN with its 
 largest difference, and a test holds the two equal. Another test holds the study's table
 values equal to the committed Liberty, so a study older than the tables fails.
 
-In the run of 2026-12-21 (`make kit-driver JOBS=7`, 31 min on 7 jobs), all 2,156 points lie
-within 5% or 2 ps. The largest difference of each pin:
+In the runs of 2026-12-21 (`make kit-driver JOBS=7`, 31 min on 7 jobs, and for C2R_1 on the
+tables of this tree `python3 -m char.kit_driver --cell C2R_1` at each corner, 24 min), all
+2,352 points lie within 5% or 2 ps. The largest difference of each pin:
 
 | pin | arc | slew, load, corner | table | driven | difference |
 |---|---|---|---|---|---|
@@ -209,7 +213,7 @@ within 5% or 2 ps. The largest difference of each pin:
 | C2_1 B | B fall -> Y fall when !A | 18.6 ps, 300 fF, slow | 1375.5 ps | 1384.1 ps | +0.62% |
 | C2R_1 A | A rise -> Y rise when B & !R | 18.6 ps, 1 fF, slow | 183.7 ps | 181.3 ps | -1.33% |
 | C2R_1 B | B rise -> Y rise when A & !R | 18.6 ps, 1 fF, slow | 178.0 ps | 176.4 ps | -0.92% |
-| C2R_1 R | R rise -> Y fall | 18.6 ps, 300 fF, slow | 1300.6 ps | 1309.2 ps | +0.66% |
+| C2R_1 R | R rise -> Y fall when !A & B | 18.6 ps, 300 fF, slow | 1300.6 ps | 1309.2 ps | +0.66% |
 | ACP2_1 A | A fall -> Y fall when !B | 18.6 ps, 300 fF, slow | 1248.4 ps | 1255.7 ps | +0.59% |
 | ACP2_1 B | B rise -> Y rise when A | 1263 ps, 1 fF, slow | 394.4 ps | 395.8 ps | +0.35% |
 | MUTEX2_1 R1 | R1 fall -> G1 fall when R2 | 18.6 ps, 300 fF, slow | 1258.9 ps | 1266.7 ps | +0.62% |
@@ -258,7 +262,7 @@ test_kit_driven_points, 2026-12-21):
 | leakage | the operating point of C2_1 with A and B low against a transient held for 20 ns | 174.58 pW both |
 | specify delays | each model's numbers against the typical Liberty's table at (0.0966 ns, 0.0234 pF), read apart | within 0.05 ps, the models' rounding to four decimals of a ns |
 | kit-inverter delays | two points of char/kit_driver.csv in decks of the test's own: C2R_1 R -> Y rise at 1263 ps, 39 fF, and MUTEX2_1's hand-over R1 -> G1 fall at 640.8 ps, 23.4 fF, typical; the test allows 2% | 415.3 ps against the study's 415.3 ps (table 415.4 ps), and 329.0 ps against 330.3 ps (table 330.2 ps) |
-| kit-driven tables | test_kit_driven_points, decks of its own with sg13g2_inv_1, a 50 ps input ramp and a net capacitance searched for the index slew in each state: C2_1 A rise -> Y rise when B at 96.6 ps, 1 fF, and C2R_1 R rise -> Y fall at 2507 ps, 1 fF, the slowest of its three states, typical; the specification's 5% or 2 ps | 112.9 ps against 113.0 ps, and 362.5 ps against 362.7 ps |
+| kit-driven tables | test_kit_driven_points, decks of its own with sg13g2_inv_1, a 50 ps input ramp and a net capacitance searched for the index slew in each state: C2_1 A rise -> Y rise when B at 96.6 ps, 1 fF, and C2R_1 R rise -> Y fall at 2507 ps, 1 fF, in each of its three states, typical; the specification's 5% or 2 ps | 112.9 ps against 113.0 ps, and 362.5, 347.9 and 348.0 ps against 362.7, 348.3 and 348.4 ps |
 | recovery and removal | C2R_1 at two grid points with both stimuli: Y held with A falling at the removal, released at the recovery, held 30% short of it | held and released as the table says, with both stimuli, at R 18.6 ps with A 1263 ps and at R 1263 ps with A 516.4 ps |
 
 ## Run time

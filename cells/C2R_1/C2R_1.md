@@ -68,8 +68,10 @@ The delay and slew tables end at an input slew of 2.5074 ns and an output load o
 | A rise | Y rise | B & !R | 0.2245 | 0.1244 | 0.3384 | 0.1914 |
 | B fall | Y fall | !A & !R | 0.2172 | 0.1048 | 0.3232 | 0.1667 |
 | B rise | Y rise | A & !R | 0.2164 | 0.1241 | 0.3294 | 0.1910 |
-| R rise | Y fall | any | 0.1910 | 0.0926 | 0.2919 | 0.1507 |
+| R rise | Y fall | !A & B | 0.1844 | 0.0924 | 0.2819 | 0.1500 |
+| R rise | Y fall | A & !B | 0.1835 | 0.0919 | 0.2803 | 0.1495 |
 | R fall | Y rise | A & B | 0.2483 | 0.1236 | 0.3848 | 0.1909 |
+| R rise | Y fall | A & B | 0.1910 | 0.0926 | 0.2919 | 0.1507 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
@@ -83,8 +85,10 @@ The internal energy of each arc, at the same point.
 | A rise | Y rise | B & !R | 0.009889 | 0.007909 |
 | B fall | Y fall | !A & !R | 0.01641 | 0.01242 |
 | B rise | Y rise | A & !R | 0.009047 | 0.007263 |
-| R rise | Y fall | any | 0.01704 | 0.01334 |
+| R rise | Y fall | !A & B | 0.01467 | 0.01137 |
+| R rise | Y fall | A & !B | 0.01476 | 0.0115 |
 | R fall | Y rise | A & B | 0.01753 | 0.01394 |
+| R rise | Y fall | A & B | 0.01704 | 0.01334 |
 
 From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
