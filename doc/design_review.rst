@@ -155,8 +155,8 @@ The runs named in the table:
        output and the other grant's pin.
      - Run mutex_handover (study "Second review: two cases on unbuilt cells", tt): the plain
        Seitz mutex had both grants above VDD/2 for 512.9 ps; the NOR form 0 ps. On the drawn
-       MUTEX2_1 (signoff-tree), the larger min(G1, G2) of the two hand-overs was 0.2885 of
-       VDD.
+       MUTEX2_1 (signoff-tree), the larger min(G1, G2) of the two hand-overs, from a grant
+       still rising, was 0.2885 of VDD.
    * - **Second review, case 2.** CINV2_1: a state node on the output pin is flipped for
        good by crosstalk.
      - serious

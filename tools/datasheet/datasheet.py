@@ -22,7 +22,8 @@ TEXTS = {"about": str, "power_up": str, "figures": list, "kit": list}
 
 FIGURES = {
     "keeper_margin": "Keeper margin, the stall width of the keeper over its drawn width, on the smaller side",
-    "mutex_grants": "Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero",
+    "mutex_grants": ("Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero and both "
+                     "hand-overs, the old request released 2 ns after it rose"),
     "mutex_zero_skew": "Both grants high (both_high_frac) at zero skew, the worst of the mismatch samples",
 }
 

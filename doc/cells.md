@@ -77,13 +77,14 @@ placement is unchanged by them.
 The logic check runs a sequence of vectors in which both requests never rise in one step
 (signoff/kocgen.toml says why). The grant bench (benches/mutex_grants.sp) drives both requests
 from kit inverters at skews of +-100, 10, 1, 0.1, 0.01 and 0.001 ps and at 0, and runs both
-hand-overs with 300 fF on the old grant and 5 fF on the new one. benches/mutex_grants.py
+hand-overs with 300 fF on the old grant and 5 fF on the new one, releasing the old request 2 ns
+after it rose, before that grant has reached its rail. benches/mutex_grants.py
 prints the largest min(G1, G2) over each run as a share of VDD and fails a run that ends
 with no grant held or both. A second deck repeats zero skew over 20 mismatch samples.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | limit |
 |---|---|---|---|
-| both_high_frac, all skews and hand-overs | 0.2885 (hand-over a) | 0.1897 | at most 0.5 |
+| both_high_frac, all skews and hand-overs from a grant still rising | 0.2885 (hand-over a) | 0.1897 | at most 0.5 |
 | both_high_frac at zero skew, worst of 20 mismatch samples | 0.0206 (sample 12) | | at most 0.5 |
 
 Run: `signoff run signoff/kocgen.toml`, 2026-12-20 (spec/table.md). In that run's hand-over a
@@ -123,8 +124,8 @@ cannot be read.
 | area | | 21.77 um2 | 43.55 um2 |
 | grant delay, R1 to G1 and R2 to G2 | typ_1p20V_25C | 159.3 ps, 153.5 ps | 171.7 ps, 171.7 ps |
 | grant delay, R1 to G1 and R2 to G2 | slow_1p08V_125C | 256.9 ps, 247.4 ps | 274.1 ps, 274.1 ps |
-| both_high_frac, all skews and hand-overs | typ_1p20V_25C | 0.2885 (hand-over a) | 0.2150 (hand-over a) |
-| both_high_frac, all skews and hand-overs | slow_1p08V_125C | 0.1897 (hand-over a) | 0.1496 (hand-over a) |
+| both_high_frac, all skews and hand-overs from a grant still rising | typ_1p20V_25C | 0.2885 (hand-over a) | 0.2150 (hand-over a) |
+| both_high_frac, all skews and hand-overs from a grant still rising | slow_1p08V_125C | 0.1897 (hand-over a) | 0.1496 (hand-over a) |
 | both_high_frac at zero skew | typ_1p20V_25C | 0.0186 | 0.0837 |
 | both_high_frac at zero skew | slow_1p08V_125C | 0.0181 | 0.0967 |
 | cases that end with one grant held | both | 15 of 15 | 15 of 15 |
@@ -140,7 +141,7 @@ with the waiting request's grant. The kit build costs twice the area and 7 to 12
 delay. Its grants pull up from VDD rather than from the other NAND output, and they lift
 further while the pair resolves. Its peak grows from 0.0246 of VDD at 1 ps of skew to 0.0837 at
 zero skew (typ_1p20V_25C), where MUTEX2_1 stays at 0.0195 or less. It hands over with a lower
-both_high_frac than MUTEX2_1 does.
+both_high_frac than MUTEX2_1 does from a grant still rising.
 
 Note that MUTEX2_1 grants G2 at every skew of 1 ps or less, even when R1 leads, at both corners.
 The kit build, whose netlist is symmetrical, grants the earlier request down to 0.001 ps. An
@@ -280,7 +281,7 @@ differs by +29.1%), so only the pin whose rise moves Y is held to the limit. The
 cycle differs by -1.7% to +5.8% for kocgen's cells and by -12.4% to +3.5% for the kit
 builds, whose Liberty gives no energy to an input that moves while its gate's output holds.
 
-Run: `python3 benches/drive.py --doc`, 2026-12-21, 24 s of CPU.
+Run: `python3 benches/drive.py --doc`, 2026-12-21, 23 s of CPU.
 
 ## Rules from the second review
 

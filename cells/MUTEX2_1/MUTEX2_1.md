@@ -130,8 +130,8 @@ From `make lib` (char/characterise.py, ngspice on the extracted netlist).
 
 | figure | corner | value | netlist |
 |---|---|---|---|
-| Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero | typ_1p20V_25C | 0.2885 of VDD | layout |
-| Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero | slow_1p08V_125C | 0.1897 of VDD | layout |
+| Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero and both hand-overs, the old request released 2 ns after it rose | typ_1p20V_25C | 0.2885 of VDD | layout |
+| Both grants high (both_high_frac), the largest min(G1, G2) over skews down to zero and both hand-overs, the old request released 2 ns after it rose | slow_1p08V_125C | 0.1897 of VDD | layout |
 | Both grants high (both_high_frac) at zero skew, the worst of the mismatch samples | typ_1p20V_25C, worst of 20 samples | 0.0206 of VDD | layout |
 
 From `signoff run signoff/kocgen.toml` (spec/values.csv).
