@@ -127,6 +127,7 @@ def nets(folder, cell, pin, netlist, ports, corner, slew, load, found):
                 chosen[k] = driver.DRIVERS[later]
                 seen[k] = []
                 continue
+            # From the bare edge, a first guess of 5 kohm of drive, then the secant
             seen[k].append((trial[k], got))
             trial[k] = driver.secant(seen[k], slew) if len(seen[k]) > 1 else slew / 5e3
     raise StudyError(f"{pin}: no net capacitance gave {slew * 1e12:.1f} ps in every state")

@@ -304,3 +304,19 @@ def test_a_kit_drive_puts_an_inverter_and_its_net_before_each_copy(monkeypatch):
     # Each copy measures the pin's edge of its own net: A rises in step 1 and falls in step 3
     assert ".meas tran s1_0 " in deck and ".meas tran s1_1 " not in deck
     assert ".meas tran s3_1 " in deck and ".meas tran s3_0 " not in deck
+
+
+def test_pin_steps_give_each_copy_its_own_inverter_and_net(monkeypatch):
+    # Two kit drives on one timeline: sg13g2_inv_1 into 20 fF and sg13g2_inv_2 into 5 fF
+    drives = [arcs.kit_drive(96.6e-12, "sg13g2_inv_1", {"rise": 20e-15, "fall": 20e-15}),
+              arcs.kit_drive(96.6e-12, "sg13g2_inv_2", {"rise": 5e-15, "fall": 5e-15})]
+    runs = simulator(monkeypatch, C2_1, "A", SEQUENCE, [1e-15, 1e-15], drive=drives[0])
+    got = arcs.pin_steps("/nonexistent", C2_1, "A", SEQUENCE, "cell.spice", PORTS["C2_1"], "typ_1p20V_25C",
+                         drives, 1e-15, VDD)
+    deck = runs[0]
+    assert "xdrv0 d0 in vdrv 0 sg13g2_inv_1\ncn0 d0 0 2e-14\n" in deck
+    assert "xdrv1 d1 in vdrv 0 sg13g2_inv_2\ncn1 d1 0 5e-15\n" in deck
+
+    # A's steps are 1 and 3, each with its slew and its 50% point from the step's start
+    assert [sorted(copy) for copy in got] == [[1, 3], [1, 3]]
+    assert got[0][1] == (near(91e-12), near(41e-12)) and got[1][3] == (near(93e-12), near(43e-12))
