@@ -42,11 +42,11 @@ The steps took these times on 2 cores in the timed runs of "The CI budget on 2 c
 
 | step | time | run |
 |---|---|---|
-| apt, venv, generator and tests' build (`make generator`, part of `make library`) | 59 s | ci-2core |
-| every cell (`make cells`, the rest of `make library`) | 336 s | ci-2core |
-| `make lib` | 1,103 s | lib-2core |
+| apt, venv, generator and tests' build (`make generator`, part of `make library`) | 74 s | ci-2core-kit |
+| every cell (`make cells`, the rest of `make library`) | 450 s | ci-2core-kit |
+| `make lib` | 2,126 s | ci-2core-kit |
 | `make block` | 36 s | block-2core |
-| `.ci/run`, which runs `make check` | 3,906 s | ci-2core-input, with another CI run on the other cores for its first half |
+| `.ci/run`, which runs `make check` | 4,402 s | ci-2core-kit, with another CI run on the other cores for its first 41 minutes |
 
 ## Sign-off
 

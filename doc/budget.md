@@ -31,20 +31,25 @@ on an otherwise idle machine on 2026-12-20:
   before, ngspice ran its default of more than one thread in each of the bench's runs beside
   signoff's own. That is the one change to what `signoff run` executes, and the drop from about
   1,580 s is most likely its effect, but it was not measured apart.
+- **ci-2core-kit**: the same command in a clean clone of 2fd1347, with the tables characterised
+  from kit inverters, on 2026-12-21, with another CI run (of 9de7e5b, under `taskset -c 2-7`) on
+  the six other cores for its first 41 minutes. It passed in 4,402 s, 73.4 minutes, over the
+  60 and under the 100 that a run must stay within. `make lib` took 2,126 s, and its jobs 3,661 s
+  of one core (C2R_1 681 and 737 s, MUTEX2_1 827 and 817 s).
 
-| part | make target | budget on 2 cores | ci-2core | ci-2core-block | ci-2core-input | ci-2core-cells |
-|---|---|---|---|---|---|---|
-| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s | 50 s | 85 s |
-| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over | 373 s, over | 268 s |
-| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s | 61 s | 59 s |
-| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` | 953 s for the whole of `make lib` | 839 s for the whole of `make lib` |
-| recovery and removal searches (C2R_1) | lib | 6 min | (below) | | | |
-| ORFS block | block | 8 min | not built | 44 s | 53 s | 47 s |
-| unit tests | unit | | 67 s | 40 s | about 40 s | 44 s |
-| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all | 598 s in all | 418 s in all |
-| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over | about 1,580 s, over | about 180 s |
-| datasheets against the committed ones | datasheets-check | | 2 s | 1 s | 3 s | 2 s |
-| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s | 199 s | 125 s |
+| part | make target | budget on 2 cores | ci-2core | ci-2core-block | ci-2core-input | ci-2core-cells | ci-2core-kit |
+|---|---|---|---|---|---|---|---|
+| install and build (apt, venv, generator, tests) | generator | 5 min | 59 s | 43 s | 50 s | 85 s | 74 s |
+| generation, all cells (z3) | cells | 5 min | 336 s, over | 343 s, over | 373 s, over | 268 s | 450 s, over |
+| routing set: generation | routing | 4 min with its drc and lvs | 49 s | 56 s | 61 s | 59 s | 84 s |
+| characterisation arcs, typical and slow | lib | 8 min | 1,219 s for the whole of `make lib`, over (below) | 878 s for the whole of `make lib` | 953 s for the whole of `make lib` | 839 s for the whole of `make lib` | 2,126 s for the whole of `make lib`, over |
+| recovery and removal searches (C2R_1) | lib | 6 min | (below) | | | | |
+| ORFS block | block | 8 min | not built | 44 s | 53 s | 47 s | 61 s |
+| unit tests | unit | | 67 s | 40 s | about 40 s | 44 s | 64 s |
+| Python tests, with the brute force | pytest | 1 min for the brute force | 523 s in all | 351 s in all | 598 s in all | 418 s in all | 1,065 s in all |
+| `signoff run signoff/kocgen.toml` | signoff | 15 min | 1,606 s, over | about 1,130 s, over | about 1,580 s, over | about 180 s | about 290 s |
+| datasheets against the committed ones | datasheets-check | | 2 s | 1 s | 3 s | 2 s | 3 s |
+| the routing set's drc, lvs and faults | signoff-routing | (drc and lvs in the 4 min above) | 232 s, of which drc and lvs 37 s | 140 s | 199 s | 125 s | 183 s |
 
 ## Characterisation
 
@@ -60,11 +65,12 @@ took 1,132 s wall, and the jobs took, in one core's seconds:
 | ACP2_1 | 236 | 237 |
 | MUTEX2_1 | 1,110 | 1,126 |
 
-That is 5,057 s of one core. The recovery and removal searches take 567 s of it, inside their
-6-minute line on 2 cores. The arcs take about 4,490 s, about 2,245 s on 2 cores against their
-8 minutes, so todo:budget:characterise stays open. No 2-core run of this characterisation has
-been timed yet. The jobs' own times above are CPU seconds from runs that shared the 8 cores, so
-the 2-core `make lib` is expected near 2,530 s, and the whole 2-core CI over its 60 minutes.
+That is 5,057 s of one core, with eight jobs sharing eight cores. The recovery and removal
+searches take 567 s of it, inside their 6-minute line on 2 cores, and the arcs about 4,490 s. In
+ci-2core-kit, two jobs at a time, the jobs took 3,661 s of one core and `make lib` 2,126 s on
+2 cores, against 14 minutes for the arcs and the searches together, so todo:budget:characterise
+stays open. That run did not time the arcs and the searches apart. The whole 2-core CI took
+73.4 minutes, over its 60 (todo:budget:check).
 
 ## Which part gives way
 
