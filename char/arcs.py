@@ -170,11 +170,13 @@ def copies_of(drive, loads):
     return [(load, edge, drive["driver"], drive["net"][edge]) for load in loads for edge in ("rise", "fall")]
 
 
-def pin_steps(folder, cell, pin, sequence, netlist_path, ports, corner, drives, load, vdd):
+def pin_steps(folder, cell, pin, sequence, netlist_path, ports, corner, slew, drivers, load, vdd):
     """The pin's slew and its 50% time from the step's start, at each of its steps, for one copy a
-    kit drive, all on the timeline of the first: [{step: (slew, middle)}] by copy."""
-    copies = [(load, None, d["driver"], d["net"]["rise"]) for d in drives]
-    text, rows, names = deck(cell, pin, sequence, netlist_path, ports, corner, drives[0], copies, vdd)
+    (kit inverter, net capacitance) of drivers, on the timeline of one slew: [{step: (slew, middle)}]
+    by copy."""
+    copies = [(load, None, name, net) for name, net in drivers]
+    drive = kit_drive(slew, drivers[0][0], {"rise": drivers[0][1], "fall": drivers[0][1]})
+    text, rows, names = deck(cell, pin, sequence, netlist_path, ports, corner, drive, copies, vdd)
     v = spice.run(folder, text, names)
     return [{s: (v[f"s{s}_{j}"], v[f"h{s}_{j}"] - row["start"]) for s, row in enumerate(rows)
              if row["step"].pin == pin} for j in range(len(copies))]

@@ -50,8 +50,7 @@ def secant(points, target):
 def run(folder, cell, pin, sequence, netlist, ports, corner, vdd, load, slew, copies):
     """Slew and 50% time of the pin at every step of a sequence, for copies (driver, net capacitance)
     on the timeline of one slew: [{step: (slew, middle)}] by copy."""
-    drives = [arcs.kit_drive(slew, driver, {"rise": net, "fall": net}) for driver, net in copies]
-    return arcs.pin_steps(folder, cell, pin, sequence, netlist, ports, corner, drives, load, vdd)
+    return arcs.pin_steps(folder, cell, pin, sequence, netlist, ports, corner, slew, copies, load, vdd)
 
 
 def search(folder, cell, pin, netlist, ports, corner, vdd, load, slews, edges=("rise", "fall")):
@@ -93,11 +92,11 @@ def search(folder, cell, pin, netlist, ports, corner, vdd, load, slews, edges=("
             target, d = slews[k], chosen[k]
             trial = {e: secant(history[(k, e)], target) for e in edges}
             result = {"slew": target, "driver": d, "net": {}, "pin_slew": {}, "middle": {}}
-            for sequence, members in groups.values():
+            for g, (sequence, members) in enumerate(groups.values()):
                 # One copy an edge: each edge's capacitance is tried where its reference step lies
                 copies = [(d, trial[e]) for e, _ in members]
-                got = run(folder / f"slew{k}" / f"round{round_}_{len(result['net'])}", cell, pin, sequence, netlist,
-                          ports, corner, vdd, load, target, copies)
+                got = run(folder / f"slew{k}" / f"round{round_}_{g}", cell, pin, sequence, netlist, ports, corner,
+                          vdd, load, target, copies)
                 for (edge, s), steps in zip(members, got):
                     measured, middle = steps[s]
                     history[(k, edge)].append((trial[edge], measured))

@@ -62,9 +62,9 @@ def deck(cell, pin, netlist, ports, corner, slew, copies):
     state's steps; the pin through the driver, whose input ramps the other way."""
     lines = [f"{cell.name} pin {pin}, slew {slew * 1e12:.1f} ps, kit inverter study (kocgen char)",
              spice.header(corner), f".include {netlist}", "vdrv vdrv 0 {vdd}", "vcell vcell 0 {vdd}"]
-    names, stop = [], 0.0
+    names, stop, largest = [], 0.0, max(c[3] for c in copies)
     for k, ((start, steps), name, net, load) in enumerate(copies):
-        starts, end = times(cell, pin, steps, slew, max(c[3] for c in copies))
+        starts, end = times(cell, pin, steps, slew, largest)
         stop = max(stop, end)
         for p in cell.inputs:
             level = start[p] if p != pin else 1 - start[p]

@@ -308,11 +308,10 @@ def test_a_kit_drive_puts_an_inverter_and_its_net_before_each_copy(monkeypatch):
 
 def test_pin_steps_give_each_copy_its_own_inverter_and_net(monkeypatch):
     # Two kit drives on one timeline: sg13g2_inv_1 into 20 fF and sg13g2_inv_2 into 5 fF
-    drives = [arcs.kit_drive(96.6e-12, "sg13g2_inv_1", {"rise": 20e-15, "fall": 20e-15}),
-              arcs.kit_drive(96.6e-12, "sg13g2_inv_2", {"rise": 5e-15, "fall": 5e-15})]
-    runs = simulator(monkeypatch, C2_1, "A", SEQUENCE, [1e-15, 1e-15], drive=drives[0])
+    drivers = [("sg13g2_inv_1", 20e-15), ("sg13g2_inv_2", 5e-15)]
+    runs = simulator(monkeypatch, C2_1, "A", SEQUENCE, [1e-15, 1e-15], drive=KIT)
     got = arcs.pin_steps("/nonexistent", C2_1, "A", SEQUENCE, "cell.spice", PORTS["C2_1"], "typ_1p20V_25C",
-                         drives, 1e-15, VDD)
+                         96.6e-12, drivers, 1e-15, VDD)
     deck = runs[0]
     assert "xdrv0 d0 in vdrv 0 sg13g2_inv_1\ncn0 d0 0 2e-14\n" in deck
     assert "xdrv1 d1 in vdrv 0 sg13g2_inv_2\ncn1 d1 0 5e-15\n" in deck

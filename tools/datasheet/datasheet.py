@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from char import lefread, library, libread  # noqa: E402
+from char.arcs import KIT_INPUT  # noqa: E402
 
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 SLEW = 0.0966   # ns, a point of the kit's 7x7 delay grid
@@ -38,7 +39,6 @@ KIT_DRIVER_COLUMNS = ["cell", "corner", "pin", "pin_edge", "output", "output_edg
                       "table_ns", "driven_ns", "difference_pct", "driver"]
 KIT_DRIVER_NUMBERS = ["slew_ns", "load_pf", "table_ns", "driven_ns", "difference_pct"]
 KIT_DRIVER_LIMIT, KIT_DRIVER_FLOOR = 5.0, 0.002   # %, or ns where that is more: a pin past it is shown
-KIT_INPUT = 50          # ps, the kit inverter's input ramp in characterisation, rail to rail
 
 NEGATIVE_ENERGY = ("An input pin's own energy can be negative: on a rising input edge the pin's gate-to-drain "
                    "coupling and the charge of inner nodes flow back into the supply, so the energy drawn from "
@@ -650,7 +650,7 @@ def kit_driver_section(cells, name, path):
     limit = f"{KIT_DRIVER_LIMIT:g}% or {KIT_DRIVER_FLOOR * 1000:g} ps"
     lines = ["## Driving from a kit inverter", "",
              "The Liberty's delay and slew tables are characterised with each input driven from a kit inverter "
-             f"whose input is an ideal ramp of {KIT_INPUT} ps from rail to rail. A capacitor on the net between "
+             f"whose input is an ideal ramp of {KIT_INPUT * 1e12:g} ps from rail to rail. A capacitor on the net between "
              "the inverter and the pin makes the index slew, the pin's slew between 20% and 80%, as the load on "
              "a driver's net makes a slow edge in a block. The inverter is sg13g2_inv_1, or the next kit "
              "inverter where the bare edge of sg13g2_inv_1 is slower than the index slew.", "",
